@@ -1,0 +1,43 @@
+# TAVEL build
+
+CELLS    := tavel_ama1_1
+JOBS     ?= $(shell nproc)
+CMAKE_BUILD := build/cmake
+TAVEL    := $(CMAKE_BUILD)/tavel
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+.PHONY: all tavel cells test signoff views clean
+
+all: tavel cells
+
+# Build the generator
+tavel:
+	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(CMAKE_BUILD) -j $(JOBS)
+
+# Generate layout, GDS and LEF for every cell
+cells: $(foreach c,$(CELLS),build/lef/$(c).lef)
+
+build/mag/%.mag: cells/%/%.cdl cells/%/%.toml tavel
+	$(TAVEL) gen $* --out build
+
+build/lef/%.lef build/gds/%.gds: build/mag/%.mag scripts/magic/gds_lef.tcl
+	mkdir -p build/lef build/gds build/log
+	CELL=$* $(MAGIC) scripts/magic/gds_lef.tcl > build/log/magic_$*.log 2>&1 || { tail -20 build/log/magic_$*.log; exit 1; }
+
+# Run the unit tests
+test: tavel
+	cd $(CMAKE_BUILD) && ctest --output-on-failure -j $(JOBS)
+
+# Judge the library
+signoff: cells
+	signoff run signoff/tavel.toml
+
+# Copy built views into the committed tree (never run in CI)
+views: cells
+	mkdir -p lef
+	cp $(foreach c,$(CELLS),build/lef/$(c).lef) lef/
+
+clean:
+	rm -rf build

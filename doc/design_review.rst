@@ -1,0 +1,259 @@
+Design review
+=============
+
+This table holds the findings raised against the TAVEL plan. Each row gives the
+failing case, its severity, the fix or the reason for none, and the test or run
+that covers it. R1 to R21 came from the review held before design work began.
+R22 to R25 came from a second reading of the plan, and each was held by reasoning
+alone because none of the parts it concerns exists yet, so nothing was simulated
+for them. R26 was found while the first cells were drawn.
+
+A row whose part is built later names the step of the order of work (TAVEL
+architecture, Order of work) that covers it. Until then the part keeps its
+``brief:`` row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A change moves pin A of tavel_cma_1 and the committed LEF is not renewed.
+       Magic and the characteriser wrote straight into ``lef/`` and ``lib/``, so
+       ``[[rebuilt]]`` compared each file with itself and passed.
+     - high
+     - Every view is built into ``build/`` and signoff reads it there.
+       ``[[rebuilt]]`` pairs ``lef/``, ``lib/`` and ``verilog/`` with
+       ``build/``, and only ``make views`` copies into the committed folders. CI
+       never runs it.
+     - ``[[rebuilt]]`` on ``lef/`` in every signoff run. Step 3: the ``lib/``
+       and ``verilog/`` pairs, and one run with an altered committed LEF that
+       must fail rebuilt.
+   * - R2
+     - The ama1_cin_a patch rewired the CDL, which is both the generator's input
+       and the LVS schematic. Layout and schematic changed together and netgen
+       still matched them.
+     - high
+     - The patch changes only the generator's gate binding for the layout. The
+       CDL and the Verilog stay clean.
+     - Step 9: ``[[fault]]`` entries that fail lvs and logic, and a reading of
+       report.json that shows logic failing on the truth table rather than on a
+       missing extraction.
+   * - R3
+     - The sizing_sign command was written with its sense inverted. On a clean
+       copy the loop lowers D, so the command failed there and passed on the
+       patched copy.
+     - high
+     - The command passes when the final D is at or below the start and fails
+       when it is worse.
+     - Step 8: the sizing_sign ``[[fault]]`` entry in every CI run.
+   * - R4
+     - An nfet group that grows from 0.65 um to 0.70 um is drawn as two 0.35 um
+       fingers. No model bin covers that width and Magic extracts it as
+       special_nfet_01v8, so simulation and LVS both fail.
+     - high
+     - An nfet uses one finger from 0.42 um to 0.65 um and two from 0.84 um up.
+       The step from 0.65 um to 0.84 um is taken whole, and the generator
+       refuses any other width with the device and its width.
+     - Step 1: ``tests/unit/cdl_test.cpp``, the CDL reader's finger-range cases
+       at 0.36, 0.65, 0.66 and 0.84 um.
+   * - R5
+     - Sizing changes the tt Liberty, while fixed specify delays in the Verilog
+       stay as they were and still lie inside the table range that signoff
+       checks.
+     - high
+     - The specify block of ``build/verilog`` is written from
+       ``build/lib/tavel_tt.lib`` at one stated grid point, and the committed
+       ``verilog/`` is held by ``[[rebuilt]]``.
+     - Step 3: an own test of which table entry each delay is, which must fail
+       on a changed entry and on a garbled Liberty file, and ``[[rebuilt]]``.
+   * - R6
+     - The netlist draws the first Monte Carlo sample while it is parsed, before
+       ``setseed`` runs, so sample 1 differed between identical runs.
+     - high
+     - The session runs ``setseed``, then ``reset``, then the sample loop.
+     - Step 7: a test that two runs give equal figures and that the first 64
+       samples of mc1000 equal the 64 of CI.
+   * - R7
+     - ``MC_MM_SWITCH=1`` placed before the tt section is reset to 0 by it, and
+       the samples come out identical with no error. The kit's ``mc`` section
+       also leaves out corners/tt.spice, which leaves the special_nfet_01v8 of
+       dlxtp_1 undefined.
+     - high
+     - The full tt section is loaded first, with the switches and parameter
+       files after it. A session with Monte Carlo on fails with fewer than 2
+       distinct values.
+     - Step 7: a case with the switch before the library that must fail, and a
+       case for each mode on one of our cells and on dlxtp_1 that must show
+       sigma above 0.
+   * - R8
+     - With J = D/D0 (E/E0)^0.5 (A/A0)^0.5 from an all-floor start, every move
+       widens. A flipped loop can then accept a point with E = 1.3 E0 and
+       D = 0.9 D0, which ends faster than the start.
+     - high
+     - The loop minimises D within energy and area budgets, with energy and
+       area as tie-breakers, and the fault's run starts from an interior point
+       in ``tests/cases/size``.
+     - Step 8: the sizing_sign ``[[fault]]`` entry, and a listed miss if a
+       patched run still ends no worse.
+   * - R9
+     - ``max_number_of_conflicts`` bounds each internal CP-SAT solve and not the
+       run, so no case just past the limit can be defined.
+     - high
+     - One worker and a deterministic-time limit, which counts work and gives
+       the same result on any machine. Any status but OPTIMAL fails the run.
+     - Step 1: ``tests/unit/place_test.cpp``, a placement case just past the
+       deterministic-time limit that must fail.
+   * - R10
+     - A minimisation stopped by the rlimit returned unknown together with a
+       model of cost 36 against an optimum of 32, and the reason text varied.
+     - high
+     - Unknown fails the run, its model is never read, and no code depends on
+       the reason text.
+     - Step 1: ``tests/unit/router_test.cpp``, a routing case just past the
+       rlimit that must fail.
+   * - R11
+     - One 7x7 sweep of one fa_1 arc took 54.4 s at a 1 ps step and 10.8 s at
+       5 ps. Release 3 would need about 158 minutes on 2 cores at 1 ps, past the
+       CI limit before anything else runs.
+     - high
+     - One session per cell and corner with ``alterparam``, ``reset`` and
+       ``destroy all``, both edges in each transient, a 5 ps maximum step, side
+       states screened at three points and a transient limit by count.
+     - Step 3: the stage's wall time and transient count, printed in every CI
+       run against 15 minutes on 2 cores, and the 5 ps against 1 ps comparison
+       recorded in this row.
+   * - R12
+     - The sizing fault ran 40 evaluations of 35 s to 100 s each on a clean and
+       a patched copy, which is 47 to 133 minutes of CI.
+     - high
+     - The fault's run has its own budget of 6 evaluations, evaluations are
+       cached by width vector, and energy is taken from the Monte Carlo session.
+     - Step 8: the stage's printed wall time against 6 minutes.
+   * - R13
+     - Every ``tran`` stays in memory at about 14.5 MB per sample at 1 ps. One
+       1000-sample session needs about 14.6 GB, and two exceed 24 GiB.
+     - high
+     - ``destroy all`` after each sample, figures streamed to a file, and a job
+       count capped by measured peak memory.
+     - Step 7: a benchmark that prints peak memory at 8 and at 64 samples.
+   * - R14
+     - Steps 1, 3 and 6 each held far more than one issue's work: the whole
+       generator with the 28-device CMA, the whole characteriser, and four
+       cells at 40 evaluations each.
+     - high
+     - The order of work has 14 steps. tavel_ama1_1 is alone in step 1 and
+       tavel_cma_1 follows in step 2, the characteriser is split by cell kind,
+       and sizing takes one cell per issue.
+     - Step 1: the order of work filed as issues, one step each. No test.
+   * - R15
+     - Six adders and fa_1 at four supplies and 1000 samples come to about
+       28,000 samples, which is 2 to 8 core-hours.
+     - high
+     - The study is a step of its own, run outside CI in chunks with a fixed
+       seed per chunk, and its report names the run.
+     - Step 13: ``reports/study/adders.md`` and its run line.
+   * - R16
+     - 1.6, 1.4 and 1.2 V are 89%, 78% and 67% of 1.8 V, not the 94%, 87.5% and
+       81% of the thesis.
+     - medium
+     - Supplies of 1.80, 1.69, 1.58 and 1.46 V, with 1.20 V added as a
+       near-threshold point.
+     - Step 13: the header of the study's table.
+   * - R17
+     - signoff's spec sampling uses mismatch only, while the sizing and
+       datasheet figures use mismatch and process. The two could disagree on
+       which cell misses its peer.
+     - medium
+     - A figure and its bound always come from the same engine, sample count
+       and mode.
+     - Step 7: the misses list, which names both for each row.
+   * - R18
+     - The capacitance of tavel_sbpass_1's Z must be measured with the driver
+       off, and signoff does not compare an output's value.
+     - medium
+     - Z is measured with EN = 0, and an own test holds the Liberty value to
+       the measurement.
+     - Step 11: that test.
+   * - R19
+     - In a 1.2 V run of fa_1 the SUM measure failed in some samples and the
+       loop kept the previous value. ngspice still exits 0 after a failed
+       ``meas``.
+     - medium
+     - The reader requires every expected measure and fails on a missing or
+       non-finite value.
+     - Step 3: a runner case with a measure that never triggers.
+   * - R20
+     - A 64-sample fa_1 session took 39 s of user time in 24 s of wall time,
+       because ngspice used a second thread.
+     - medium
+     - ``set num_threads=1`` and ``OMP_NUM_THREADS=1`` in every run, so the job
+       count matches the cores.
+     - Step 3: the runner's deck header, and a benchmark that prints user and
+       wall time.
+   * - R21
+     - A test inverter with scnmos and scpmoshvt devices and no drawn implants
+       failed drc on nsdm.1 and psdm.1 and abutment on hvtp.2, nsdm.1 and
+       psdm.1. The implants that Magic grows from the devices stop short of the
+       cell edge.
+     - high
+     - The emitter writes nsdm, psdm, hvtp and npc as mask hints at the
+       template's heights.
+     - Step 1: signoff drc and abutment on tavel_ama1_1 in every CI run.
+   * - R22
+     - tavel_ama3_1 drives its SUM inverter from the COUT pin. Characterised
+       with 5 fF on COUT and routed with 50 fF there, SUM is about 160 ps late.
+       The SUM table has no COUT-load axis, so neither OpenSTA nor a
+       re-simulation of the table points sees it.
+     - high
+     - SUM gets its own inverter on carry bar, followed by the SUM output
+       inverter, so COUT drives nothing inside the cell (12 devices).
+     - Step 10, when tavel_ama3_1 is drawn. Until then the row
+       ``brief:case:ama3_sum_isolated``.
+   * - R23
+     - If the process switch or its parameter files have no effect while
+       mismatch works, the samples still differ and every mode still shows
+       sigma above 0. With 3 ps of mismatch sigma and 8 ps of process sigma,
+       mean + 3 sigma would be reported 16 ps low.
+     - high
+     - A process-only session that must show sigma above 0, and a check that
+       the combined variance equals the sum of the process-only and
+       mismatch-only variances within sampling error.
+     - Step 7, when the Monte Carlo session is built. Until then the row
+       ``brief:case:mc_process_only``.
+   * - R24
+     - The bench drives ideal ramps, loads COUT with a fixed 5 fF and counts
+       only VPWR charge. Widening the CIN devices of tavel_ama1_1 from
+       0.42/0.42 um to 0.65/1.00 um adds about 2.4 fF, or about 8 ps per bit in
+       a chain, which the bench never sees. The loop can then accept a move
+       that slows the carry chain, and the comparison with kit peers has the
+       same bias.
+     - medium
+     - Inputs are driven through a fixed kit inverter, COUT carries the cell's
+       own CIN load, energy includes the charge delivered through the input
+       pins, and kit peers use the same bench.
+     - Steps 7 and 8, when the bench and the sizing loop are built. Until then
+       the row ``brief:case:bench_input_load``.
+   * - R25
+     - The data pins of tavel_lutmx4_1 reach pass-gate diffusion directly. With
+       A0 = 0 and A1 = 1, a rising S0 charges about 4 fF through the driving
+       latch's output pfet, which adds up to 17 ps at tt. The S0 to X table has
+       no term for that driver.
+     - medium
+     - An inverter on each data input and a single inverting output stage
+       (about 26 devices). tavel_cymx2_1 isolates its data inputs in the same
+       way.
+     - Steps 6 and 11, when the two cells are drawn. Until then the row
+       ``brief:case:lut_inputs_buffered``.
+   * - R26
+     - An NPC band across the full cell width whose y extent only partly
+       overlaps a kit cell's band fails npc.1 where the two cells abut. Most kit
+       cells draw theirs at y = 0.975 um to 1.345 um over their whole width.
+     - high
+     - The emitter keeps the kit's band at both cell ends and widens it only
+       inside the cell.
+     - abutment in every signoff run.

@@ -1,0 +1,205 @@
+// Cell configuration
+#include "netlist/cell_config.h"
+
+#include "core/error.h"
+
+#include <toml++/toml.hpp>
+
+#include <climits>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <initializer_list>
+#include <set>
+#include <sstream>
+
+namespace tavel {
+
+namespace {
+
+std::string type_name(const toml::node& node) {
+    std::ostringstream out;
+    out << node.type();
+    return out.str();
+}
+
+class Reader {
+public:
+    explicit Reader(std::string file) : file_(std::move(file)) {}
+
+    [[noreturn]] void fail(const toml::source_region& where, const std::string& message) const {
+        if (where.begin.line > 0) throw Error(file_ + ":" + std::to_string(where.begin.line) + ": " + message);
+        throw Error(file_ + ": " + message);
+    }
+
+    [[noreturn]] void fail(const std::string& message) const { throw Error(file_ + ": " + message); }
+
+    // Refuse any key outside the allowed set
+    void check_keys(const toml::table& table, std::initializer_list<const char*> allowed,
+                    const std::string& prefix) const {
+        for (auto&& [key, node] : table) {
+            bool known = false;
+            for (const char* name : allowed) known = known || key.str() == name;
+            if (!known) fail(key.source(), "unknown key " + prefix + std::string(key.str()));
+        }
+    }
+
+    std::string string(const toml::node& node, const std::string& key) const {
+        const auto* value = node.as_string();
+        if (!value) fail(node.source(), key + " must be a string, found " + type_name(node));
+        if (value->get().empty()) fail(node.source(), key + " is empty");
+        return value->get();
+    }
+
+    const toml::table& table(const toml::node& node, const std::string& key) const {
+        const auto* value = node.as_table();
+        if (!value) fail(node.source(), key + " must be a table, found " + type_name(node));
+        return *value;
+    }
+
+    const toml::array& array(const toml::node& node, const std::string& key) const {
+        const auto* value = node.as_array();
+        if (!value) fail(node.source(), key + " must be an array, found " + type_name(node));
+        return *value;
+    }
+
+    long long integer(const toml::node& node, const std::string& key) const {
+        const auto* value = node.as_integer();
+        if (!value) fail(node.source(), key + " must be an integer, found " + type_name(node));
+        return value->get();
+    }
+
+    double number(const toml::node& node, const std::string& key) const {
+        if (const auto* value = node.as_integer()) return static_cast<double>(value->get());
+        const auto* value = node.as_floating_point();
+        if (!value) fail(node.source(), key + " must be a number, found " + type_name(node));
+        return value->get();
+    }
+
+    bool boolean(const toml::node& node, const std::string& key) const {
+        const auto* value = node.as_boolean();
+        if (!value) fail(node.source(), key + " must be true or false, found " + type_name(node));
+        return value->get();
+    }
+
+private:
+    std::string file_;
+};
+
+void read_pins(const Reader& reader, const toml::node& node, CellConfig& config) {
+    const toml::table& pins = reader.table(node, "pins");
+    if (pins.empty()) reader.fail(node.source(), "pins is empty");
+    for (auto&& [key, value] : pins) {
+        std::string name(key.str());
+        std::string direction = reader.string(value, "pins." + name);
+        if (direction != "input" && direction != "output")
+            reader.fail(value.source(), "pins." + name + " must be input or output, found " + direction);
+        config.pins[name] = direction;
+    }
+}
+
+void read_generator(const Reader& reader, const toml::node& node, GeneratorLimits& limits) {
+    const toml::table& generator = reader.table(node, "generator");
+    reader.check_keys(generator,
+                      {"placement_deterministic_time", "routing_rlimit", "max_widen_sites", "allow_met1"},
+                      "generator.");
+
+    if (const toml::node* value = generator.get("placement_deterministic_time")) {
+        double time = reader.number(*value, "generator.placement_deterministic_time");
+        if (!std::isfinite(time) || time <= 0.0)
+            reader.fail(value->source(), "generator.placement_deterministic_time must be positive");
+        limits.placement_deterministic_time = time;
+    }
+    if (const toml::node* value = generator.get("routing_rlimit")) {
+        long long rlimit = reader.integer(*value, "generator.routing_rlimit");
+        if (rlimit <= 0) reader.fail(value->source(), "generator.routing_rlimit must be positive");
+        if (rlimit > UINT_MAX)
+            reader.fail(value->source(), "generator.routing_rlimit must be at most " + std::to_string(UINT_MAX) +
+                                             " because z3 takes the resource limit as an unsigned int");
+        limits.routing_rlimit = rlimit;
+    }
+
+    // Allow zero extra sites, which means no widening is tried
+    if (const toml::node* value = generator.get("max_widen_sites")) {
+        long long sites = reader.integer(*value, "generator.max_widen_sites");
+        if (sites < 0 || sites > INT_MAX)
+            reader.fail(value->source(), "generator.max_widen_sites must be 0 or more");
+        limits.max_widen_sites = static_cast<int>(sites);
+    }
+    if (const toml::node* value = generator.get("allow_met1"))
+        limits.allow_met1 = reader.boolean(*value, "generator.allow_met1");
+}
+
+void read_sizing_groups(const Reader& reader, const toml::node& node, CellConfig& config) {
+    const toml::array& groups = reader.array(node, "sizing_group");
+    std::set<std::string> names;
+    std::set<std::string> sized;
+    for (size_t index = 0; index < groups.size(); ++index) {
+        const std::string key = "sizing_group[" + std::to_string(index) + "]";
+        const toml::table& table = reader.table(groups[index], key);
+        reader.check_keys(table, {"name", "devices"}, key + ".");
+
+        // Name the group
+        const toml::node* name = table.get("name");
+        if (!name) reader.fail(table.source(), key + ".name is missing");
+        SizingGroup group;
+        group.name = reader.string(*name, key + ".name");
+        if (!names.insert(group.name).second)
+            reader.fail(name->source(), key + ".name " + group.name + " is used twice");
+
+        // List its devices
+        const toml::node* devices = table.get("devices");
+        if (!devices) reader.fail(table.source(), key + ".devices is missing");
+        const toml::array& list = reader.array(*devices, key + ".devices");
+        if (list.empty()) reader.fail(devices->source(), key + ".devices is empty");
+        for (const toml::node& device : list) {
+            std::string device_name = reader.string(device, key + ".devices");
+            if (!sized.insert(device_name).second)
+                reader.fail(device.source(), key + ".devices names " + device_name + ", which is already sized");
+            group.devices.push_back(device_name);
+        }
+        config.sizing_groups.push_back(std::move(group));
+    }
+}
+
+}  // namespace
+
+CellConfig read_cell_config(const std::string& path) {
+    Reader reader(path);
+
+    // Load the text
+    std::error_code status;
+    if (std::filesystem::is_directory(path, status)) throw Error(path + ": cannot open");
+    std::ifstream in(path, std::ios::binary);
+    if (!in) throw Error(path + ": cannot open");
+    std::ostringstream text;
+    text << in.rdbuf();
+    if (in.bad()) throw Error(path + ": cannot open");
+
+    toml::table root;
+    try {
+        root = toml::parse(text.str(), path);
+    } catch (const toml::parse_error& error) {
+        reader.fail(error.source(), std::string(error.description()));
+    }
+
+    CellConfig config;
+    config.file = path;
+    reader.check_keys(root, {"cell", "peer", "pins", "generator", "sizing_group"}, "");
+
+    // Read the required keys
+    const toml::node* cell = root.get("cell");
+    if (!cell) reader.fail("cell is missing");
+    config.cell = reader.string(*cell, "cell");
+    const toml::node* pins = root.get("pins");
+    if (!pins) reader.fail("pins is missing");
+    read_pins(reader, *pins, config);
+
+    // Read the optional ones
+    if (const toml::node* peer = root.get("peer")) config.peer = reader.string(*peer, "peer");
+    if (const toml::node* generator = root.get("generator")) read_generator(reader, *generator, config.limits);
+    if (const toml::node* groups = root.get("sizing_group")) read_sizing_groups(reader, *groups, config);
+    return config;
+}
+
+}  // namespace tavel

@@ -1,0 +1,90 @@
+// Placement problem and objective
+#pragma once
+
+#include <string>
+#include <tuple>
+#include <vector>
+
+#include "netlist/netlist.h"
+
+namespace tavel {
+
+// One drawn finger. Unflipped, its source is on the left and its drain on the right.
+struct Unit {
+    int device = -1;
+    int finger = 0;
+    Polarity polarity = Polarity::N;
+    std::string gate, source, drain;
+    int width_nm = 0;  // width of this finger
+};
+
+struct PlaceProblem {
+    std::string cell;
+    std::vector<Unit> units;
+    std::vector<std::string> supplies;  // nets on the rails, left out of density and span
+};
+
+struct Slot {
+    int unit = -1;       // -1: this row is empty in the column
+    bool flipped = false;
+};
+
+struct Column {
+    std::string gate;
+    Slot p, n;
+};
+
+// Lexicographic: fewest sites, then least channel density, then least total span.
+struct Objective {
+    int sites = 0;
+    int density = 0;
+    int span = 0;
+    auto key() const { return std::tie(sites, density, span); }
+    bool operator<(const Objective& o) const { return key() < o.key(); }
+    bool operator==(const Objective& o) const { return key() == o.key(); }
+};
+
+struct Placement {
+    std::vector<Column> columns;
+    std::vector<bool> wide;  // boundary i lies between column i and i + 1
+    Objective objective;
+    double deterministic_time = 0.0;  // used by CP-SAT (0 for brute force)
+    std::string method;
+};
+
+struct PlaceLimits {
+    double max_deterministic_time = 30.0;
+    int seed = 1;
+};
+
+// Column pitch and end allowance of the template, in nm
+inline constexpr int kPitchTight = 430;   // licon.11 + licon.1 + poly.1a at a shared contact
+inline constexpr int kPitchWide = 990;    // diffusion break: two contacts, licon.5c ends, difftap.3
+inline constexpr int kEndAllowance = 495; // cell edge to the first gate centre
+inline constexpr int kSite = 460;
+
+// Split devices into units (two-finger devices give two units that share the drain net).
+PlaceProblem make_problem(const Subckt& subckt);
+
+// Left and right diffusion nets of a unit in its slot.
+const std::string& left_net(const Unit& unit, bool flipped);
+const std::string& right_net(const Unit& unit, bool flipped);
+
+// Objective of a column order with flips, choosing the fewest wide boundaries the
+// rules need. Fills `wide` with that choice. Throws Error if the columns are not a
+// legal arrangement of every unit (a unit twice or missing, gate mismatch, a gate
+// net with fewer columns than max(p, n) units would need).
+Objective evaluate(const PlaceProblem& problem, const std::vector<Column>& columns,
+                   std::vector<bool>& wide);
+
+// Objective for given wide flags (which must include every required one).
+Objective objective_for(const PlaceProblem& problem, const std::vector<Column>& columns,
+                        const std::vector<bool>& wide);
+
+int sites_for_width(int width_nm);
+int content_width(const std::vector<bool>& wide);  // 2 * kEndAllowance + pitches
+
+Placement place_cpsat(const PlaceProblem& problem, const PlaceLimits& limits);
+Placement place_brute(const PlaceProblem& problem);  // Error past 8 units
+
+}  // namespace tavel

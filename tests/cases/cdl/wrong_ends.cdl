@@ -1,0 +1,4 @@
+* .ENDS names another subckt
+.SUBCKT tavel_test_one A Y VGND VNB
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ENDS tavel_test_two

@@ -1,0 +1,5 @@
+# Unterminated string
+cell = "tavel_test_inv
+
+[pins]
+A = "input"

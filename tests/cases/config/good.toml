@@ -1,0 +1,24 @@
+# Complete configuration with every optional table
+cell = "tavel_ama1_1"
+peer = "sky130_fd_sc_hd__fa_1"
+
+[pins]
+A = "input"
+B = "input"
+CIN = "input"
+COUT = "output"
+SUM = "output"
+
+[generator]
+placement_deterministic_time = 12.5
+routing_rlimit = 250000000
+max_widen_sites = 2
+allow_met1 = false
+
+[[sizing_group]]
+name = "carry_n"
+devices = ["MN0", "MN1"]
+
+[[sizing_group]]
+name = "output_p"
+devices = ["MP8"]

@@ -1,0 +1,9 @@
+# Routing limit one past the largest unsigned int
+cell = "tavel_test_inv"
+
+[pins]
+A = "input"
+Y = "output"
+
+[generator]
+routing_rlimit = 4294967296

@@ -1,0 +1,4 @@
+# No cell name
+[pins]
+A = "input"
+Y = "output"

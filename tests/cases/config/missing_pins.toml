@@ -1,0 +1,2 @@
+# No pins table
+cell = "tavel_test_inv"

@@ -1,0 +1,30 @@
+// full adder tables with one SUM row changed, for the reader's tests
+primitive onerow_sum (SUM, A, B, CIN);
+    output SUM;
+    input A, B, CIN;
+    table
+       0 0 0 : 0;
+       0 0 1 : 1;
+       0 1 0 : 1;
+       0 1 1 : 0;
+       1 0 0 : 0;
+       1 0 1 : 0;
+       1 1 0 : 0;
+       1 1 1 : 1;
+    endtable
+endprimitive
+
+primitive onerow_cout (COUT, A, B, CIN);
+    output COUT;
+    input A, B, CIN;
+    table
+       1 1 1 : 1; // rows may come in any order
+       0 0 0 : 0;
+       0 0 1 : 0;
+       0 1 0 : 0;
+       0 1 1 : 1;
+       1 0 0 : 0;
+       1 0 1 : 1;
+       1 1 0 : 1;
+    endtable
+endprimitive

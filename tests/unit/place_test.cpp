@@ -1,0 +1,500 @@
+// Placement tests
+#include "core/error.h"
+#include "netlist/cdl.h"
+#include "place/problem.h"
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <algorithm>
+#include <filesystem>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using Catch::Matchers::ContainsSubstring;
+using tavel::Column;
+using tavel::Objective;
+using tavel::Placement;
+using tavel::PlaceProblem;
+using tavel::Polarity;
+using tavel::Slot;
+using tavel::Unit;
+
+namespace fs = std::filesystem;
+
+namespace {
+
+const fs::path kSourceDir = TAVEL_SOURCE_DIR;
+
+PlaceProblem load_case(const std::string& name) {
+    tavel::Netlist netlist = tavel::read_cdl((kSourceDir / "tests/cases/place" / name).string());
+    REQUIRE(netlist.subckts.size() == 1);
+    return tavel::make_problem(netlist.subckts[0]);
+}
+
+std::vector<fs::path> cdl_files(const fs::path& folder) {
+    std::vector<fs::path> files;
+    for (const auto& entry : fs::directory_iterator(folder))
+        if (entry.is_regular_file() && entry.path().extension() == ".cdl") files.push_back(entry.path());
+    std::sort(files.begin(), files.end());
+    return files;
+}
+
+std::string text(const Objective& objective) {
+    std::ostringstream out;
+    out << objective.sites << " sites, density " << objective.density << ", span " << objective.span;
+    return out.str();
+}
+
+// Print columns as GATE[p n] with a quote on flipped units and | at wide boundaries
+std::string text(const Placement& placement) {
+    std::ostringstream out;
+    for (std::size_t c = 0; c < placement.columns.size(); ++c) {
+        const Column& column = placement.columns[c];
+        auto slot = [](const Slot& s) {
+            return s.unit < 0 ? std::string("-") : std::to_string(s.unit) + (s.flipped ? "'" : "");
+        };
+        out << column.gate << "[" << slot(column.p) << " " << slot(column.n) << "]";
+        if (c + 1 < placement.columns.size()) out << (placement.wide[c] ? " | " : " ");
+    }
+    return out.str();
+}
+
+Unit make_unit(Polarity polarity, const std::string& gate, const std::string& source,
+               const std::string& drain) {
+    Unit unit;
+    unit.polarity = polarity;
+    unit.gate = gate;
+    unit.source = source;
+    unit.drain = drain;
+    unit.width_nm = 420;
+    return unit;
+}
+
+PlaceProblem make_units(const std::string& cell, std::vector<Unit> units) {
+    PlaceProblem problem;
+    problem.cell = cell;
+    problem.supplies = {"VPWR", "VGND"};
+    for (std::size_t u = 0; u < units.size(); ++u) units[u].device = static_cast<int>(u);
+    problem.units = std::move(units);
+    return problem;
+}
+
+Column column(const std::string& gate, int p, bool p_flipped, int n, bool n_flipped) {
+    Column result;
+    result.gate = gate;
+    result.p = {p, p_flipped};
+    result.n = {n, n_flipped};
+    return result;
+}
+
+bool same_placement(const Placement& a, const Placement& b) {
+    if (a.columns.size() != b.columns.size()) return false;
+    for (std::size_t c = 0; c < a.columns.size(); ++c) {
+        const Column& x = a.columns[c];
+        const Column& y = b.columns[c];
+        if (x.gate != y.gate || x.p.unit != y.p.unit || x.p.flipped != y.p.flipped ||
+            x.n.unit != y.n.unit || x.n.flipped != y.n.flipped)
+            return false;
+    }
+    return a.wide == b.wide && a.objective == b.objective &&
+           a.deterministic_time == b.deterministic_time && a.method == b.method;
+}
+
+// Solve one problem both ways and hold the objectives equal
+void compare_placers(const PlaceProblem& problem, const std::string& label) {
+    const Placement exact = tavel::place_cpsat(problem, tavel::PlaceLimits{});
+    const Placement brute = tavel::place_brute(problem);
+    std::cout << "  " << label << ": " << problem.units.size() << " units\n"
+              << "    cp-sat      " << text(exact.objective) << "  " << text(exact)
+              << "  (deterministic time " << exact.deterministic_time << ")\n"
+              << "    brute force " << text(brute.objective) << "  " << text(brute) << "\n";
+    CHECK(exact.method == "cp-sat");
+    CHECK(brute.method == "brute force");
+    CHECK(exact.objective == brute.objective);
+
+    std::vector<bool> wide;
+    CHECK(tavel::evaluate(problem, exact.columns, wide) == exact.objective);
+    CHECK(wide == exact.wide);
+}
+
+std::string refusal(const std::function<void()>& action) {
+    try {
+        action();
+    } catch (const tavel::Error& error) {
+        std::cout << "    refused: " << error.what() << "\n";
+        return error.what();
+    }
+    FAIL("the input was accepted");
+    return {};
+}
+
+// Two-input NAND units: 0 and 1 pull Y up, 2 and 3 form the series stack through mid
+PlaceProblem nand2_units() {
+    return make_units("example_nand2", {make_unit(Polarity::P, "A", "VPWR", "Y"),
+                                        make_unit(Polarity::P, "B", "VPWR", "Y"),
+                                        make_unit(Polarity::N, "A", "mid", "Y"),
+                                        make_unit(Polarity::N, "B", "VGND", "mid")});
+}
+
+// Three gates with no nfet under B
+PlaceProblem gap_units() {
+    return make_units("example_gap", {make_unit(Polarity::P, "A", "VPWR", "Y"),
+                                      make_unit(Polarity::P, "B", "Y", "VPWR"),
+                                      make_unit(Polarity::P, "C", "VPWR", "Z"),
+                                      make_unit(Polarity::N, "A", "VGND", "Z"),
+                                      make_unit(Polarity::N, "C", "VGND", "Y")});
+}
+
+}  // namespace
+
+TEST_CASE("CP-SAT matches brute force on the placement cases", "[place]") {
+    std::cout << "place: CP-SAT objective against brute force on tests/cases/place\n";
+    const std::vector<fs::path> files = cdl_files(kSourceDir / "tests/cases/place");
+    REQUIRE(files.size() >= 9);
+    for (const fs::path& file : files) {
+        tavel::Netlist netlist = tavel::read_cdl(file.string());
+        REQUIRE(!netlist.subckts.empty());
+        for (const tavel::Subckt& subckt : netlist.subckts)
+            compare_placers(tavel::make_problem(subckt), file.filename().string() + " " + subckt.name);
+    }
+    std::cout << "  checked " << files.size() << " case files\n";
+}
+
+TEST_CASE("CP-SAT matches brute force on small library cells", "[place]") {
+    std::cout << "place: CP-SAT objective against brute force on cells/*/*.cdl up to 8 units\n";
+    const fs::path cells = kSourceDir / "cells";
+    REQUIRE(fs::is_directory(cells));
+    int read = 0;
+    int checked = 0;
+    for (const auto& folder : fs::directory_iterator(cells)) {
+        if (!folder.is_directory()) continue;
+        for (const fs::path& file : cdl_files(folder.path())) {
+            tavel::Netlist netlist = tavel::read_cdl(file.string());
+            for (const tavel::Subckt& subckt : netlist.subckts) {
+                ++read;
+                const PlaceProblem problem = tavel::make_problem(subckt);
+                if (problem.units.size() > 8) {
+                    std::cout << "  " << subckt.name << ": " << problem.units.size()
+                              << " units, past brute force\n";
+                    continue;
+                }
+                compare_placers(problem, subckt.name);
+                ++checked;
+            }
+        }
+    }
+    std::cout << "  checked " << checked << " of " << read << " library subckts\n";
+}
+
+TEST_CASE("two-finger devices split into units that share the drain", "[place]") {
+    std::cout << "place: inv_fingers.cdl gives two units per device with swapped terminals\n";
+    const PlaceProblem problem = load_case("inv_fingers.cdl");
+    REQUIRE(problem.units.size() == 4);
+    CHECK(problem.supplies == std::vector<std::string>{"VPWR", "VGND"});
+
+    const Unit& first = problem.units[0];
+    const Unit& second = problem.units[1];
+    CHECK(first.device == 0);
+    CHECK(second.device == 0);
+    CHECK(first.finger == 0);
+    CHECK(second.finger == 1);
+    CHECK(first.polarity == Polarity::N);
+    CHECK(first.width_nm == 420);
+    CHECK(second.width_nm == 420);
+    CHECK(first.source == "VGND");
+    CHECK(first.drain == "Y");
+    CHECK(second.source == "Y");
+    CHECK(second.drain == "VGND");
+    CHECK(problem.units[2].width_nm == 630);
+    CHECK(problem.units[3].width_nm == 630);
+    CHECK(problem.units[3].source == "Y");
+
+    // Two columns on gate A with each row reading supply, Y, supply: 990 + 430 = 1420 nm
+    // is 4 sites, A sits at 1 and 3 (span 2, crossing boundary 2), and Y only at 2.
+    const Placement placement = tavel::place_cpsat(problem, tavel::PlaceLimits{});
+    std::cout << "  " << text(placement.objective) << "  " << text(placement) << "\n";
+    CHECK(placement.objective == Objective{4, 1, 2});
+}
+
+TEST_CASE("the pfet-nfet pairing follows the output nets", "[place]") {
+    std::cout << "place: pairing.cdl pairs each pfet with the nfet on its own output\n";
+    const PlaceProblem problem = load_case("pairing.cdl");
+    const Placement placement = tavel::place_cpsat(problem, tavel::PlaceLimits{});
+    std::cout << "  " << text(placement.objective) << "  " << text(placement) << "\n";
+
+    // Paired by output: Y1 at 0, Y2 at 4, A at 1 and 3, so 4 sites, density 1, span 2.
+    // Crossed pairing puts Y1 and Y2 at both ends (span 10, density 3).
+    CHECK(placement.objective == Objective{4, 1, 2});
+    for (const Column& column : placement.columns) {
+        REQUIRE(column.p.unit >= 0);
+        REQUIRE(column.n.unit >= 0);
+        CHECK(problem.units[column.p.unit].drain == problem.units[column.n.unit].drain);
+    }
+
+    // Score the crossed pairing for contrast
+    std::vector<bool> wide;
+    const Objective crossed = tavel::evaluate(
+        problem, {column("A", 0, true, 2, true), column("A", 1, false, 3, false)}, wide);
+    std::cout << "  crossed pairing: " << text(crossed) << "\n";
+    CHECK(placement.objective < crossed);
+}
+
+TEST_CASE("an unpaired pfet gets a column with an empty nfet slot", "[place]") {
+    std::cout << "place: unpaired.cdl places SETB over an empty nfet slot at the cell end\n";
+    const PlaceProblem problem = load_case("unpaired.cdl");
+    const Placement placement = tavel::place_cpsat(problem, tavel::PlaceLimits{});
+    std::cout << "  " << text(placement.objective) << "  " << text(placement) << "\n";
+    REQUIRE(placement.columns.size() == 2);
+    int empty = 0;
+    for (const Column& column : placement.columns)
+        if (column.n.unit < 0) {
+            ++empty;
+            CHECK(column.gate == "SETB");
+        }
+    CHECK(empty == 1);
+
+    // The p row reads VPWR, Y, VPWR across SETB and A, and the nfet under A has Y on its
+    // left, so Y sits at position 2 alone: 990 + 430 = 1420 nm is 4 sites, and density
+    // and span are both 0.
+    CHECK(placement.objective == Objective{4, 0, 0});
+    CHECK(placement.wide == std::vector<bool>{false});
+}
+
+TEST_CASE("evaluate scores a diffusion break", "[place]") {
+    std::cout << "place: evaluate on a two-input NAND with and without a shared contact\n";
+    const PlaceProblem problem = nand2_units();
+    std::vector<bool> wide;
+
+    // A[0 2] B[1 3], all plain. Boundary 0 breaks in both rows (Y against VPWR,
+    // Y against VGND), so it is wide: 990 + 990 = 1980 nm, ceil(1980 / 460) = 5 sites.
+    // A at 1, B at 3, Y at 2 and 4 (span 2), mid at 0 and 4 (span 4): span 6.
+    // Only mid crosses boundary 2, so density 1.
+    const std::vector<Column> broken = {column("A", 0, false, 2, false),
+                                        column("B", 1, false, 3, false)};
+    const Objective with_break = tavel::evaluate(problem, broken, wide);
+    std::cout << "  broken: " << text(with_break) << "\n";
+    CHECK(with_break == Objective{5, 1, 6});
+    CHECK(wide == std::vector<bool>{true});
+    refusal([&] { tavel::objective_for(problem, broken, {false}); });
+
+    // A[0' 2'] B[1 3']: VPWR meets VPWR and mid meets mid, so the boundary is tight:
+    // 990 + 430 = 1420 nm, 4 sites. Y at 0 and 4 (span 4) crosses boundary 2, mid sits
+    // at 2 alone: density 1, span 4.
+    const std::vector<Column> shared = {column("A", 0, true, 2, true),
+                                        column("B", 1, false, 3, true)};
+    const Objective with_share = tavel::evaluate(problem, shared, wide);
+    std::cout << "  shared: " << text(with_share) << "\n";
+    CHECK(with_share == Objective{4, 1, 4});
+    CHECK(wide == std::vector<bool>{false});
+    CHECK(tavel::objective_for(problem, shared, {false}) == with_share);
+    CHECK(tavel::objective_for(problem, shared, {true}) == Objective{5, 1, 4});
+
+    // Compare both ways round
+    CHECK(with_share < with_break);
+    CHECK_FALSE(with_break < with_share);
+}
+
+TEST_CASE("evaluate widens one side of a single empty slot", "[place]") {
+    std::cout << "place: evaluate with an empty nfet slot between two nfets\n";
+    const PlaceProblem problem = gap_units();
+    std::vector<bool> wide;
+
+    // A[0 3] B[1 -] C[2 4], all plain. The p row shares Y and VPWR, but the n row has
+    // one empty slot between two units, so boundary 0 or 1 is wide and the right one is
+    // taken: 990 + 430 + 990 = 2410 nm, 6 sites. Y at 2 and 6, Z at 2 and 6: span 8.
+    // Boundary 2 has no crossing net, boundary 4 has Y and Z: density 2.
+    const std::vector<Column> columns = {column("A", 0, false, 3, false),
+                                         column("B", 1, false, -1, false),
+                                         column("C", 2, false, 4, false)};
+    const Objective objective = tavel::evaluate(problem, columns, wide);
+    std::cout << "  plain: " << text(objective) << "\n";
+    CHECK(objective == Objective{6, 2, 8});
+    CHECK(wide == std::vector<bool>{false, true});
+
+    // Either side meets the rule, neither side does not, both cost a site more
+    CHECK(tavel::objective_for(problem, columns, {true, false}) == objective);
+    CHECK(tavel::objective_for(problem, columns, {true, true}) == Objective{7, 2, 8});
+    CHECK_THAT(refusal([&] { tavel::objective_for(problem, columns, {false, false}); }),
+               ContainsSubstring("boundary 0 or 1 must be wide"));
+    refusal([&] { tavel::objective_for(problem, columns, {true}); });
+
+    // Mirror it so the densest boundary is on the left: C[2' 4'] B[1' -] A[0' 3'] puts
+    // Y and Z at 0 and 4, which cross boundary 2 only. Same 6 sites, density 2, span 8.
+    const std::vector<Column> mirrored = {column("C", 2, true, 4, true),
+                                          column("B", 1, true, -1, false),
+                                          column("A", 0, true, 3, true)};
+    const Objective mirror = tavel::evaluate(problem, mirrored, wide);
+    std::cout << "  mirrored: " << text(mirror) << "\n";
+    CHECK(mirror == Objective{6, 2, 8});
+    CHECK(wide == std::vector<bool>{false, true});
+}
+
+TEST_CASE("empty slots at the cell end or in pairs need no wide boundary", "[place]") {
+    std::cout << "place: evaluate with an empty pfet slot at the end and two empty nfet slots\n";
+    const PlaceProblem problem =
+        make_units("example_runs", {make_unit(Polarity::N, "A", "VGND", "Y"),
+                                    make_unit(Polarity::P, "B", "VPWR", "Y"),
+                                    make_unit(Polarity::P, "C", "Y", "VPWR"),
+                                    make_unit(Polarity::P, "D", "VPWR", "Z"),
+                                    make_unit(Polarity::N, "D", "VGND", "Z")});
+    std::vector<bool> wide;
+
+    // A[- 0] B[1 -] C[2 -] D[3 4], all plain. The p row shares Y and VPWR, the n row
+    // has a run of two empty slots: 990 + 3 * 430 = 2280 nm, 5 sites. Y at 2 and 4
+    // (span 2) crosses no boundary, Z sits at 8: density 0, span 2.
+    const std::vector<Column> columns = {
+        column("A", -1, false, 0, false), column("B", 1, false, -1, false),
+        column("C", 2, false, -1, false), column("D", 3, false, 4, false)};
+    const Objective objective = tavel::evaluate(problem, columns, wide);
+    std::cout << "  " << text(objective) << "\n";
+    CHECK(objective == Objective{5, 0, 2});
+    CHECK(wide == std::vector<bool>{false, false, false});
+}
+
+TEST_CASE("objectives order by sites, then density, then span", "[place]") {
+    std::cout << "place: Objective comparison in both orders on each field\n";
+    const Objective fewer_sites{4, 3, 20};
+    const Objective more_sites{5, 0, 0};
+    CHECK(fewer_sites < more_sites);
+    CHECK_FALSE(more_sites < fewer_sites);
+
+    const Objective lower_density{4, 1, 20};
+    const Objective higher_density{4, 2, 0};
+    CHECK(lower_density < higher_density);
+    CHECK_FALSE(higher_density < lower_density);
+
+    const Objective shorter{4, 1, 3};
+    const Objective longer{4, 1, 4};
+    CHECK(shorter < longer);
+    CHECK_FALSE(longer < shorter);
+    CHECK_FALSE(shorter < shorter);
+    CHECK_FALSE(shorter == longer);
+}
+
+TEST_CASE("sites and content width", "[place]") {
+    std::cout << "place: width to sites at the site boundary\n";
+    CHECK(tavel::content_width({}) == 990);
+    CHECK(tavel::content_width({false, true}) == 990 + 430 + 990);
+    CHECK(tavel::sites_for_width(460) == 1);
+    CHECK(tavel::sites_for_width(461) == 2);
+    CHECK(tavel::sites_for_width(990) == 3);
+    refusal([] { tavel::sites_for_width(0); });
+}
+
+TEST_CASE("a placement just past the deterministic-time limit fails", "[place]") {
+    std::cout << "place: mux2.cdl at 0.9 of the deterministic time it needs\n";
+    const PlaceProblem problem = load_case("mux2.cdl");
+    REQUIRE(problem.units.size() == 8);
+
+    // The case needed 0.0138467 with OR-Tools 9.15, measured with
+    // ./build/cmake-place/unit_tests "[place]", which prints it below.
+    const Placement full = tavel::place_cpsat(problem, tavel::PlaceLimits{});
+    std::cout << "  needed " << full.deterministic_time << "\n";
+    REQUIRE(full.deterministic_time > 0.0);
+
+    // Pass with a tenth to spare
+    tavel::PlaceLimits spare;
+    spare.max_deterministic_time = 1.1 * full.deterministic_time;
+    CHECK(tavel::place_cpsat(problem, spare).objective == full.objective);
+
+    // Fail at nine tenths of it
+    tavel::PlaceLimits limits;
+    limits.max_deterministic_time = 0.9 * full.deterministic_time;
+    std::ostringstream limit;
+    limit << limits.max_deterministic_time;
+    const std::string message = refusal([&] { tavel::place_cpsat(problem, limits); });
+    CHECK_THAT(message, ContainsSubstring("place_mux2"));
+    CHECK_THAT(message, ContainsSubstring(limit.str()));
+    CHECK((message.find("FEASIBLE") != std::string::npos ||
+           message.find("UNKNOWN") != std::string::npos));
+}
+
+TEST_CASE("two runs give the same placement", "[place]") {
+    std::cout << "place: place_cpsat twice on mux2.cdl and aoi21.cdl, place_brute twice on mux2.cdl\n";
+    for (const char* name : {"mux2.cdl", "aoi21.cdl"}) {
+        const PlaceProblem problem = load_case(name);
+        const Placement first = tavel::place_cpsat(problem, tavel::PlaceLimits{});
+        const Placement second = tavel::place_cpsat(problem, tavel::PlaceLimits{});
+        std::cout << "  " << name << ": " << text(first) << " / " << text(second) << "\n";
+        CHECK(same_placement(first, second));
+    }
+
+    // Brute force keeps the first of equal arrangements, so it repeats too
+    const PlaceProblem problem = load_case("mux2.cdl");
+    const Placement first = tavel::place_brute(problem);
+    const Placement second = tavel::place_brute(problem);
+    std::cout << "  mux2.cdl by brute force: " << text(first) << " / " << text(second) << "\n";
+    CHECK(same_placement(first, second));
+}
+
+TEST_CASE("brute force takes at most 8 units", "[place]") {
+    std::cout << "place: place_brute on 8 units, then 9\n";
+    std::vector<Unit> units;
+    for (int u = 0; u < 9; ++u)
+        units.push_back(make_unit(u % 2 ? Polarity::N : Polarity::P, "G" + std::to_string(u / 2),
+                                  "VPWR", "n" + std::to_string(u)));
+    const PlaceProblem nine = make_units("example_nine", units);
+    units.pop_back();
+    const PlaceProblem eight = make_units("example_eight", units);
+
+    const Placement placed = tavel::place_brute(eight);
+    std::cout << "  8 units: " << text(placed.objective) << "\n";
+    CHECK(placed.columns.size() == 4);
+    CHECK_THAT(refusal([&] { tavel::place_brute(nine); }), ContainsSubstring("at most 8"));
+}
+
+TEST_CASE("evaluate refuses an illegal arrangement", "[place]") {
+    std::cout << "place: evaluate on wrong gates, missing, doubled and misplaced units\n";
+    const PlaceProblem problem = nand2_units();
+    std::vector<bool> wide;
+    auto refuse = [&](const std::vector<Column>& columns) {
+        return refusal([&] { tavel::evaluate(problem, columns, wide); });
+    };
+
+    CHECK_THAT(refuse({column("B", 0, false, 2, false), column("A", 1, false, 3, false)}),
+               ContainsSubstring("has gate"));
+    CHECK_THAT(refuse({column("A", 0, false, 2, false), column("B", 1, false, -1, false)}),
+               ContainsSubstring("unit 3 is missing"));
+    CHECK_THAT(refuse({column("A", 0, false, 2, false), column("B", 1, false, 3, false),
+                       column("A", 0, true, -1, false)}),
+               ContainsSubstring("placed twice"));
+    CHECK_THAT(refuse({column("A", 2, false, 0, false), column("B", 1, false, 3, false)}),
+               ContainsSubstring("wrong row"));
+    CHECK_THAT(refuse({column("A", 0, false, 2, false), column("B", 1, false, 7, false)}),
+               ContainsSubstring("does not exist"));
+    CHECK_THAT(refuse({column("A", 0, false, 2, false), column("B", 1, false, 3, false),
+                       column("B", -1, false, -1, false)}),
+               ContainsSubstring("both rows are empty"));
+    refuse({});
+
+    // Split the pair on gate A over two columns
+    CHECK_THAT(refuse({column("A", 0, false, -1, false), column("A", -1, false, 2, false),
+                       column("B", 1, false, 3, false)}),
+               ContainsSubstring("pairing needs 1"));
+}
+
+TEST_CASE("make_problem and the placers refuse bad input", "[place]") {
+    std::cout << "place: three fingers, no devices, a missing case file\n";
+    tavel::Subckt subckt;
+    subckt.name = "example_bad";
+    refusal([&] { tavel::make_problem(subckt); });
+
+    tavel::Device device;
+    device.name = "MN0";
+    device.drain = "Y";
+    device.gate = "A";
+    device.source = "VGND";
+    device.width_nm = 1260;
+    device.fingers = 3;
+    subckt.devices.push_back(device);
+    CHECK_THAT(refusal([&] { tavel::make_problem(subckt); }), ContainsSubstring("MN0"));
+
+    const PlaceProblem empty = make_units("example_empty", {});
+    refusal([&] { tavel::place_cpsat(empty, tavel::PlaceLimits{}); });
+    refusal([&] { tavel::place_brute(empty); });
+    refusal([] { load_case("no_such_case.cdl"); });
+}

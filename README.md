@@ -1,0 +1,87 @@
+# TAVEL
+
+TAVEL is a library of SKY130 standard cells for eFPGA logic elements, with a carry chain that can use approximate adders. The cells are drawn for rows of sky130_fd_sc_hd, so you can place them beside the kit's cells and route them in an OpenROAD block. The library is built by `tavel`, a C++17 program that orders each cell's transistor columns with OR-Tools CP-SAT, assigns its li1 and met1 tracks with z3 and writes Magic .mag layout. Magic then writes the GDS and the LEF, and the command `signoff` judges the result.
+
+Every cell starts from a CDL schematic in `cells/`, which is also the schematic for LVS. The layout is never used to derive a schematic.
+
+## Cell template
+
+| item | value |
+|---|---|
+| height | 2.72 um |
+| site | unithd, 0.46 um, and every cell is a whole number of sites wide |
+| rails | met1, 0.48 um wide, VGND centred on y = 0 and VPWR on y = 2.72 um |
+| pins | li1, each pin shape on a point of the hd grid (x = 0.23 + 0.46 i, y = 0.17 + 0.34 j) |
+| devices | nfet_01v8 and pfet_01v8_hvt, L = 0.15 um |
+| nfet width | 0.42 um to 0.65 um on one finger, 0.84 um to 1.30 um on two |
+| pfet width | 0.42 um to 1.00 um on one finger, 1.01 um to 2.00 um on two |
+| taps | none in the cell |
+
+The specification allows nfets down to 0.36 um, but the kit's models have no nfet_01v8 bin under 0.42 um at L = 0.15 um, and Magic extracts a narrower scnmos as special_nfet_01v8. Every nfet finger is therefore 0.42 um or wider, and `tavel` refuses a width outside the ranges above. Because the cells hold no taps, your rows must use sky130_fd_sc_hd__tapvpwrvgnd_1.
+
+## Cells
+
+| cell | function | inputs | outputs | devices | kit peer |
+|---|---|---|---|---|---|
+| tavel_ama1_1 | approximate mirror adder AMA1 | A, B, CIN | SUM, COUT | 18 | sky130_fd_sc_hd__fa_1 |
+
+Every cell also has VPWR, VGND, VPB and VNB. tavel_ama1_1 is the only cell drawn so far. The other nine cells of the plan are listed in `signoff/pending` until they are drawn.
+
+AMA1 gives the following outputs, with A as the high bit of the input.
+
+| A B CIN | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
+|---|---|---|---|---|---|---|---|---|
+| SUM | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
+| COUT | 0 | 0 | 1 | 1 | 0 | 1 | 1 | 1 |
+
+It differs from an exact full adder in SUM at 010 and 100 and in COUT at 010.
+
+## Building and testing
+
+On a fresh machine with the tools below, run these from the repository root:
+
+```
+make          # build tavel and every library view into build/
+make test     # build and run the unit tests (ctest)
+make signoff  # judge the library with signoff
+```
+
+`make` writes the layout to `build/mag`, the GDS to `build/gds` and the LEF to `build/lef`. `make signoff` runs `signoff run signoff/tavel.toml` and leaves its report in `build/signoff/tavel`. Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` or `SIGNOFF ERROR` means that the library is broken.
+
+After a change that alters a cell, run `make views` to copy the built LEF into `lef/` and commit it. signoff's rebuilt check fails when a committed view differs from the one just built. CI never copies views.
+
+CI runs `.ci/run`, which installs the Debian packages that are missing, runs `make test` and `make`, runs signoff and prints `signoff/pending` with the wall time of each stage. You can run it locally with `bash .ci/run`.
+
+## Requirements
+
+| what | version | where it comes from |
+|---|---|---|
+| signoff | 1.6 | installed on the machine |
+| Magic | 8.3 | installed on the machine |
+| ngspice | 45 | installed on the machine |
+| netgen | 1.5 | installed on the machine |
+| KLayout | 0.30 | installed on the machine |
+| Yosys, OpenROAD and OpenSTA | | installed on the machine |
+| sky130A PDK | | `$PDK_ROOT/sky130A` (default `/opt/pdk`) |
+| OR-Tools | | `/opt/or-tools`, found by CMake |
+| cmake, g++, make | | Debian |
+| z3 | | Debian (libz3-dev) |
+| toml++ | | Debian (libtomlplusplus-dev) |
+| Catch2 v3 | | Debian (catch2) |
+
+The build uses `-O2` and never `-march=native`, because gcc 12 miscompiles the code under it on some hosts.
+
+## Repository layout
+
+| path | contents |
+|---|---|
+| `cells/NAME/` | `NAME.cdl` (schematic), `NAME.v` (functional Verilog) and `NAME.toml` (pins, kit peer, sizing groups) |
+| `src/` | the `tavel` program |
+| `scripts/magic/` | Tcl scripts that make Magic write GDS and LEF |
+| `tests/unit/` | unit tests |
+| `tests/cases/` | test inputs written by the project |
+| `tests/fixtures/` | test inputs taken from elsewhere |
+| `signoff/` | the signoff configuration, the locked limits (`tavel.limits.toml`, never edited) and the pending list |
+| `lef/` | committed LEF, copied from `build/` by `make views` |
+| `doc/` | the design review table |
+| `build/` | everything that is built, never committed |
