@@ -19,7 +19,9 @@ tavel:
 # Generate layout, GDS and LEF for every cell
 cells: $(foreach c,$(CELLS),build/lef/$(c).lef)
 
-build/mag/%.mag: cells/%/%.cdl cells/%/%.toml tavel
+.PRECIOUS: build/mag/%.mag
+.SECONDEXPANSION:
+build/mag/%.mag: cells/$$*/$$*.cdl cells/$$*/$$*.toml | tavel
 	$(TAVEL) gen $* --out build
 
 build/lef/%.lef build/gds/%.gds: build/mag/%.mag scripts/magic/gds_lef.tcl

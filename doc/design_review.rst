@@ -6,7 +6,7 @@ failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. R1 to R21 came from the review held before design work began.
 R22 to R25 came from a second reading of the plan, and each was held by reasoning
 alone because none of the parts it concerns exists yet, so nothing was simulated
-for them. R26 was found while the first cells were drawn.
+for them. R26 to R29 were found while the first cells were drawn.
 
 A row whose part is built later names the step of the order of work (TAVEL
 architecture, Order of work) that covers it. Until then the part keeps its
@@ -257,3 +257,42 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - The emitter keeps the kit's band at both cell ends and widens it only
        inside the cell.
      - abutment in every signoff run.
+   * - R27
+     - met1 rows were laid at a 280 nm pitch from y = 0.595 um, off the li1
+       rows. Each via's li1 square then fell between two li1 rows and blocked
+       both, and its 230 nm pad left 95 nm to the next met1 row where m1.2 needs
+       140 nm. tavel_ama1_1 had no routing with met1 allowed, and z3 proved it
+       unsat in about 2 s with four such rows.
+     - high
+     - met1 rows sit on the li1 rows of the hd grid (y = 0.17 + 0.34 j), so a
+       via's li1 square is an li1 node and its pad leaves 155 nm to the next
+       row.
+     - The generation of tavel_ama1_1 in every CI run, which needs met1.
+   * - R28
+     - At a 0.43 um gate pitch the li1 of a diffusion contact between two gates
+       runs 45 nm from the li1 of either gate's poly contact, where li.3 needs
+       170 nm. tavel_ama1_1 had no routing at 0.43 um and 0.52 um pitch, with
+       met1 allowed.
+     - medium
+     - The pitch between shared contacts is 0.68 um, which leaves exactly li.3
+       between a contact column and a poly contact, and a diffusion break is
+       1.46 um. tavel_ama1_1 is then 17 sites (21.27 um2) against 16 sites for
+       sky130_fd_sc_hd__fa_1. A 0.43 um pitch where both contacts are supply
+       contacts would save about two sites and is not built yet.
+     - The generation of tavel_ama1_1 in every CI run. The hand-worked
+       placement tests in tests/unit/place_test.cpp use these pitches.
+   * - R29
+     - The first routing z3 finds for tavel_ama1_1 carries met1 cost 128, and
+       proving the least met1 did not finish within 2e9 rlimit (a linear
+       search lowered it by one per 60e6). The plan asks for the least met1 and
+       then the least wire.
+     - medium
+     - The router lowers each cost by a fixed sweep of neighbourhoods (one
+       net at a time, then windows across the cell) under a check budget
+       counted in rlimit, and then asks z3 for a cheaper routing of the whole
+       cell. An unsat answer proves the cost least. Otherwise the result says
+       that it is unproven and the cell keeps a ``route:`` row in
+       ``signoff/pending``.
+     - tests/unit/router_test.cpp, "a check budget leaves the cost unproven".
+       The generator's log in every CI run gives the costs and whether each is
+       proven.

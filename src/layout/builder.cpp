@@ -47,6 +47,9 @@ public:
         layout_.met1_allowed = allow_met1;
         layout_.route.cell = subckt.name;
         layout_.route.rlimit = config.limits.routing_rlimit;
+        layout_.route.check_rlimit = config.limits.routing_check_rlimit;
+        layout_.route.window_width = config.limits.routing_window;
+        layout_.route.window_passes = config.limits.routing_window_passes;
         layout_.route.seed = 1;
         allow_met1_ = allow_met1;
     }
@@ -86,6 +89,17 @@ private:
 
     const Column& column(int c) const { return placement_.columns[c]; }
 
+    // Contact positions at boundary b (-1 and the column count are the cell ends).
+    // A tight boundary has one, halfway between its gates; a wide one has two,
+    // each as far from its gate as on a tight boundary.
+    std::vector<int> boundary_slots(int b) const {
+        int columns = static_cast<int>(placement_.columns.size());
+        if (b < 0) return {gate_x_[0] - kContactOffset};
+        if (b + 1 >= columns) return {gate_x_[columns - 1] + kContactOffset};
+        if (!placement_.wide[b]) return {(gate_x_[b] + gate_x_[b + 1]) / 2};
+        return {gate_x_[b] + kContactOffset, gate_x_[b + 1] - kContactOffset};
+    }
+
     int add_object(route::Object object, std::vector<DrawnShape> drawn) {
         layout_.route.objects.push_back(std::move(object));
         layout_.drawn.push_back(std::move(drawn));
@@ -122,11 +136,11 @@ private:
             gate_x_[c] = gate_x_[c - 1] + (placement_.wide[c - 1] ? kPitchWide : kPitchTight);
 
         std::set<int> xs;
-        for (int c = 0; c < columns; ++c) {
-            xs.insert(gate_x_[c]);
-            xs.insert(gate_x_[c] - kHalfPitch);
-            xs.insert(gate_x_[c] + kHalfPitch);
-            if (c + 1 < columns && placement_.wide[c]) xs.insert((gate_x_[c] + gate_x_[c + 1]) / 2);
+        for (int c = 0; c < columns; ++c) xs.insert(gate_x_[c]);
+        for (int b = -1; b < columns; ++b) {
+            std::vector<int> slots = boundary_slots(b);
+            xs.insert(slots.begin(), slots.end());
+            if (b >= 0 && b + 1 < columns && placement_.wide[b]) xs.insert((gate_x_[b] + gate_x_[b + 1]) / 2);
         }
         for (int x = *xs.begin() - kHalfPitch; x - kLiWidth / 2 >= 2 * kLiEdge; x -= kHalfPitch) xs.insert(x);
         for (int x = *xs.rbegin() + kHalfPitch; x + kLiWidth / 2 <= layout_.width - 2 * kLiEdge; x += kHalfPitch)
@@ -228,8 +242,7 @@ private:
                         else
                             island.regions.push_back({x0 + kPolyToDiff, low(tall), x1, high(tall)});
                     }
-                    island.slots.push_back(gate_x_[b] + kHalfPitch);
-                    if (wide) island.slots.push_back(gate_x_[b + 1] - kHalfPitch);
+                    island.slots = boundary_slots(b);
                     islands_.push_back(island);
                     continue;
                 }
@@ -238,16 +251,17 @@ private:
                     throw Error(subckt_.name + ": boundary " + std::to_string(b) + " joins " +
                                 right_net(*lu, left->flipped) + " and " + left_net(*ru, right->flipped) +
                                 " on a tight pitch");
-                int end = kHalfPitch + kLicon / 2 + kDiffLiconEnd;
+                int end = kLicon / 2 + kDiffLiconEnd;
+                std::vector<int> slots = boundary_slots(b);
                 if (lu) {
                     Island island;
                     island.p = p;
                     island.net = right_net(*lu, left->flipped);
                     island.column = b;
                     island.min_width = lu->width_nm;
-                    int s = gate_x_[b] + kHalfPitch;
+                    int s = slots.front();
                     island.regions.push_back({gate_x_[b] + kGateLength / 2, low(lu->width_nm),
-                                              gate_x_[b] + end, high(lu->width_nm)});
+                                              s + end, high(lu->width_nm)});
                     island.slots.push_back(s);
                     islands_.push_back(island);
                 }
@@ -257,8 +271,8 @@ private:
                     island.net = left_net(*ru, right->flipped);
                     island.column = b + 1;
                     island.min_width = ru->width_nm;
-                    int s = gate_x_[b + 1] - kHalfPitch;
-                    island.regions.push_back({gate_x_[b + 1] - end, low(ru->width_nm),
+                    int s = slots.back();
+                    island.regions.push_back({s - end, low(ru->width_nm),
                                               gate_x_[b + 1] - kGateLength / 2, high(ru->width_nm)});
                     island.slots.push_back(s);
                     islands_.push_back(island);
@@ -415,6 +429,10 @@ private:
                     Rect pad{std::min(x - half, g - kGateLength / 2), y - kLicon / 2 - kPolyLiconEnd,
                              std::max(x + half, g + kGateLength / 2), y + kLicon / 2 + kPolyLiconEnd};
                     if (pad.x0 < kPolyEdge || pad.x1 > layout_.width - kPolyEdge) continue;
+
+                    // Keep the contact's NPC inside the band, clear of the kit's band at the ends
+                    int npc_half = kLicon / 2 + kNpcPolyLiconEnclosure;
+                    if (x - npc_half < kNpcEdgeLength || x + npc_half > layout_.width - kNpcEdgeLength) continue;
                     Rect cut = square(x, y, kLicon / 2);
                     Rect across{x - kLicon / 2 - kLiLiconEnd, y - kLicon / 2, x + kLicon / 2 + kLiLiconEnd,
                                 y + kLicon / 2};
@@ -429,6 +447,20 @@ private:
                         contact.allowed_nets = {gate_net};
                         contact.wire_cost = dx == 0 ? 2 : 3;
                         add_object(contact, {{"poly", pad}, {"polycont", cut}, {"locali", li}});
+
+                        // Stack an mcon on the licon to reach met1 straight from the gate
+                        if (!allow_met1_) continue;
+                        Rect m1{x - kMcon / 2 - kMet1McnEnclosure, y - kMcon / 2 - kMet1McnSide,
+                                x + kMcon / 2 + kMet1McnEnclosure, y + kMcon / 2 + kMet1McnSide};
+                        if (m1.x0 < kMet1Edge || m1.x1 > layout_.width - kMet1Edge) continue;
+                        route::Object stacked = contact;
+                        stacked.name += " with mcon";
+                        stacked.shapes.push_back({Layer::Mcon, cut});
+                        stacked.shapes.push_back({Layer::Met1, m1});
+                        stacked.met1_cost = 2;
+                        stacked.wire_cost += 2;
+                        add_object(stacked, {{"poly", pad}, {"polycont", cut}, {"locali", li}, {"viali", cut},
+                                             {"metal1", m1}});
                     }
                 }
             }
@@ -462,9 +494,11 @@ private:
         std::vector<int> li_rows = {kNContactY};
         li_rows.insert(li_rows.end(), std::begin(kChannelRows), std::end(kChannelRows));
         li_rows.push_back(kPContactY[0]);
-        std::vector<int> m1_rows = {kNViaY};
-        m1_rows.insert(m1_rows.end(), std::begin(kChannelRows), std::end(kChannelRows));
-        m1_rows.push_back(kPViaY);
+        std::vector<int> m1_rows;
+        for (int y : kMet1Rows)
+            if (y - kMcon / 2 - kMet1McnSide - kMet1Space >= kRailHalfWidth &&
+                y + kMcon / 2 + kMet1McnSide + kMet1Space <= kCellHeight - kRailHalfWidth)
+                m1_rows.push_back(y);
         int w = layout_.width;
 
         auto add_wire = [&](const std::string& name, Layer layer, const Rect& r, int cost, bool met1) {
@@ -478,8 +512,9 @@ private:
             add_object(wire, {{layer == Layer::Li ? "locali" : "metal1", r}});
         };
 
-        // li1, with nodes on the diffusion rows as tall as a contact's li so that
-        // a wire beside a contact never leaves a notch
+        // li1 segments between grid nodes; a node is covered by the segments that
+        // meet there. On the diffusion rows they are as tall as a contact's li so
+        // that a wire beside a contact never leaves a notch.
         auto li_node = [&](size_t i, size_t j) {
             Rect node = square(xs_[i], li_rows[j], kLiWidth / 2);
             if (j == 0 || j + 1 == li_rows.size()) {
@@ -492,7 +527,6 @@ private:
             for (size_t i = 0; i < xs_.size(); ++i) {
                 Rect node = li_node(i, j);
                 std::string at = "(" + std::to_string(xs_[i]) + "," + std::to_string(li_rows[j]) + ")";
-                add_wire("li " + at, Layer::Li, node, 1, false);
                 if (i + 1 < xs_.size()) add_wire("li h " + at, Layer::Li, hull(node, li_node(i + 1, j)), 1, false);
                 if (j + 1 < li_rows.size()) add_wire("li v " + at, Layer::Li, hull(node, li_node(i, j + 1)), 2, false);
             }
@@ -507,7 +541,6 @@ private:
                 if (x - via_half < kMet1Edge || x + via_half > w - kMet1Edge) continue;
                 std::string at = "(" + std::to_string(x) + "," + std::to_string(y) + ")";
                 Rect node = square(x, y, kMet1Width / 2);
-                add_wire("m1 " + at, Layer::Met1, node, 1, true);
                 if (i + 1 < xs_.size() && xs_[i + 1] + via_half <= w - kMet1Edge)
                     add_wire("m1 h " + at, Layer::Met1, hull(node, square(xs_[i + 1], y, kMet1Width / 2)), 1, true);
                 if (j + 1 < m1_rows.size())
@@ -516,7 +549,8 @@ private:
 
                 route::Object via;
                 via.name = "via " + at;
-                Rect li = square(x, y, kLiWidth / 2), cut = square(x, y, kMcon / 2), m1 = square(x, y, via_half);
+                Rect li = square(x, y, kLiWidth / 2), cut = square(x, y, kMcon / 2);
+                Rect m1{x - via_half, y - kMcon / 2 - kMet1McnSide, x + via_half, y + kMcon / 2 + kMet1McnSide};
                 via.shapes = {{Layer::Li, li}, {Layer::Mcon, cut}, {Layer::Met1, m1}};
                 via.allowed_nets = allowed(m1);
                 if (via.allowed_nets.empty()) continue;
@@ -555,6 +589,9 @@ private:
 
     // List the spacing rules the solver enforces
     void rules() {
+        layout_.route.join_width[static_cast<int>(Layer::Li)] = kLiWidth;
+        layout_.route.join_width[static_cast<int>(Layer::Met1)] = kMet1Width;
+        layout_.route.join_width[static_cast<int>(Layer::Poly)] = kGateLength;
         layout_.route.rules = {
             {Layer::Li, Layer::Li, kLiSpace, false, "li.3"},
             {Layer::Met1, Layer::Met1, kMet1Space, false, "m1.2"},

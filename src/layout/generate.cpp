@@ -37,14 +37,17 @@ GenerateReport generate_cell(const std::string& cells_dir, const std::string& ce
               << report.placement.objective.span << ", deterministic time " << report.placement.deterministic_time
               << " of " << limits.max_deterministic_time << std::endl;
 
-    // Route, widening before met1 is allowed; only unsat moves on
+    // Route in li1, then one site wider, then with met1 at each width; only unsat moves on
     struct Attempt {
         int extra;
         bool met1;
     };
     std::vector<Attempt> attempts = {{0, false}};
     if (config.limits.max_widen_sites > 0) attempts.push_back({config.limits.max_widen_sites, false});
-    if (config.limits.allow_met1) attempts.push_back({config.limits.max_widen_sites, true});
+    if (config.limits.allow_met1) {
+        attempts.push_back({0, true});
+        if (config.limits.max_widen_sites > 0) attempts.push_back({config.limits.max_widen_sites, true});
+    }
 
     for (size_t a = 0; a < attempts.size(); ++a) {
         CellLayout layout = build_layout(subckt, config, problem, report.placement, attempts[a].extra, attempts[a].met1);
@@ -52,11 +55,14 @@ GenerateReport generate_cell(const std::string& cells_dir, const std::string& ce
         line << "+" << attempts[a].extra << " sites, " << (attempts[a].met1 ? "li1 and met1" : "li1 only") << ", "
              << layout.route.objects.size() << " objects";
         std::cout << cell << ": routing " << line.str() << std::endl;
+        layout.route.progress = &std::cout;
         try {
             route::Solution solution = route::solve(layout.route, layout.widest_channel);
             report.rlimit_used += solution.rlimit_used;
-            line << ": routed, met1 cost " << solution.met1_cost << ", wire cost " << solution.wire_cost
-                 << ", rlimit used " << solution.rlimit_used;
+            auto proof = [](bool least) { return least ? " (proven least)" : " (not proven least)"; };
+            line << ": routed, met1 cost " << solution.met1_cost << proof(solution.met1_least) << ", wire cost "
+                 << solution.wire_cost << proof(solution.wire_least) << ", rlimit used " << solution.rlimit_used
+                 << " of " << layout.route.rlimit;
             report.attempts.push_back(line.str());
             std::cout << cell << ": " << report.attempts.back() << std::endl;
 

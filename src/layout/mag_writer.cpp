@@ -18,9 +18,12 @@ namespace {
 
 // Magic keeps one type per point of a plane, so every plane is cut into disjoint
 // rectangles here, the first type of a plane's list winning where shapes overlap.
+// A type keeps the rectangles of the first plane that lists it. An mcon may sit
+// on a licon (Magic stacks the two contacts), so viali only clips locali, as the
+// mcon_cut stand-in, and keeps its own shape from the metal1 plane.
 const std::vector<std::vector<std::string>> kPlanes = {
     {"ndiffc", "pdiffc", "polycont", "scnmos", "scpmoshvt", "poly", "ndiff", "pdiff"},
-    {"ndiffc", "pdiffc", "polycont", "viali", "locali"},
+    {"ndiffc", "pdiffc", "polycont", "mcon_cut", "locali"},
     {"viali", "metal1"},
     {"nwell"},
     {"pwell"},
@@ -109,8 +112,6 @@ std::map<std::string, std::vector<Rect>> resolve_plane(const std::vector<std::st
     return result;
 }
 
-bool overlaps(const Rect& a, const Rect& b) { return a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1; }
-
 }  // namespace
 
 std::string write_mag(const CellLayout& layout, const route::Solution& solution) {
@@ -132,6 +133,7 @@ std::string write_mag(const CellLayout& layout, const route::Solution& solution)
     shapes["nwell"].push_back({-kNwellOverhang, kNwellBottom, w + kNwellOverhang, kNwellTop});
     shapes["pwell"].push_back({25, 105, w - 25, kNsdmTop});
 
+    shapes["mcon_cut"] = shapes["viali"];
     std::map<std::string, std::vector<Rect>> resolved;
     for (const auto& plane : kPlanes)
         for (auto& [type, rects] : resolve_plane(plane, shapes))
@@ -145,7 +147,20 @@ std::string write_mag(const CellLayout& layout, const route::Solution& solution)
         if (labels.count(port)) continue;
         const Rect& speck = objects[o].shapes.front().rect;
         int x = (speck.x0 + speck.x1) / 2, y = (speck.y0 + speck.y1) / 2;
-        labels[port] = {x, y, x, y};
+
+        // Spread the label over the largest li1 rectangle holding the point, so
+        // that the LEF pin is a whole rectangle rather than a tile fragment
+        Rect label{x, y, x, y};
+        long long largest = -1;
+        for (const Rect& r : resolved["locali"]) {
+            if (r.x0 > x || r.x1 < x || r.y0 > y || r.y1 < y) continue;
+            long long area = (long long)(r.x1 - r.x0) * (r.y1 - r.y0);
+            if (area > largest) {
+                largest = area;
+                label = r;
+            }
+        }
+        labels[port] = label;
     }
     for (size_t p = 0; p < layout.ports.size(); ++p) {
         const std::string& direction = layout.port_directions[p];

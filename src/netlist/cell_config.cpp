@@ -101,7 +101,8 @@ void read_pins(const Reader& reader, const toml::node& node, CellConfig& config)
 void read_generator(const Reader& reader, const toml::node& node, GeneratorLimits& limits) {
     const toml::table& generator = reader.table(node, "generator");
     reader.check_keys(generator,
-                      {"placement_deterministic_time", "routing_rlimit", "max_widen_sites", "allow_met1"},
+                      {"placement_deterministic_time", "routing_rlimit", "routing_check_rlimit", "routing_window",
+                       "routing_window_passes", "max_widen_sites", "allow_met1"},
                       "generator.");
 
     if (const toml::node* value = generator.get("placement_deterministic_time")) {
@@ -117,6 +118,26 @@ void read_generator(const Reader& reader, const toml::node& node, GeneratorLimit
             reader.fail(value->source(), "generator.routing_rlimit must be at most " + std::to_string(UINT_MAX) +
                                              " because z3 takes the resource limit as an unsigned int");
         limits.routing_rlimit = rlimit;
+    }
+    if (const toml::node* value = generator.get("routing_check_rlimit")) {
+        long long rlimit = reader.integer(*value, "generator.routing_check_rlimit");
+        if (rlimit <= 0) reader.fail(value->source(), "generator.routing_check_rlimit must be positive");
+        if (rlimit > UINT_MAX)
+            reader.fail(value->source(), "generator.routing_check_rlimit must be at most " +
+                                             std::to_string(UINT_MAX));
+        limits.routing_check_rlimit = rlimit;
+    }
+    if (const toml::node* value = generator.get("routing_window")) {
+        long long width = reader.integer(*value, "generator.routing_window");
+        if (width <= 0 || width > 1000000)
+            reader.fail(value->source(), "generator.routing_window must be 1 to 1000000 nm");
+        limits.routing_window = static_cast<int>(width);
+    }
+    if (const toml::node* value = generator.get("routing_window_passes")) {
+        long long passes = reader.integer(*value, "generator.routing_window_passes");
+        if (passes <= 0 || passes > 100)
+            reader.fail(value->source(), "generator.routing_window_passes must be 1 to 100");
+        limits.routing_window_passes = static_cast<int>(passes);
     }
 
     // Allow zero extra sites, which means no widening is tried

@@ -14,7 +14,10 @@ struct SizingGroup {
 
 struct GeneratorLimits {
     double placement_deterministic_time = 30.0;  // CP-SAT deterministic time units
-    long long routing_rlimit = 400000000;        // z3 resource limit
+    long long routing_rlimit = 400000000;        // z3 resource limit of a whole routing run
+    long long routing_check_rlimit = 0;          // of one check for a cheaper routing; 0: none
+    int routing_window = 0;                      // nm swept for cheaper routings; 0: none
+    int routing_window_passes = 1;
     int max_widen_sites = 1;                     // extra sites tried before met1
     bool allow_met1 = true;
 };

@@ -55,13 +55,16 @@ struct Placement {
 struct PlaceLimits {
     double max_deterministic_time = 30.0;
     int seed = 1;
+    // Gate-net orders (and their mirror images) that must not be returned again
+    std::vector<std::vector<std::string>> excluded_orders;
 };
 
 // Column pitch and end allowance of the template, in nm
-inline constexpr int kPitchTight = 430;   // licon.11 + licon.1 + poly.1a at a shared contact
-inline constexpr int kPitchWide = 990;    // diffusion break: two contacts, licon.5c ends, difftap.3
-inline constexpr int kEndAllowance = 495; // cell edge to the first gate centre
+inline constexpr int kPitchTight = 680;   // room for an li1 column at every contact beside poly contacts (li.3, li.5, licon.8)
+inline constexpr int kPitchWide = 1460;   // diffusion break: two contacts as far from their gates as on a tight pitch, with a free column between
+inline constexpr int kEndAllowance = 620; // cell edge to the first gate: contact, diffusion end and half of difftap.3
 inline constexpr int kSite = 460;
+inline constexpr int kContactOffset = kPitchTight / 2;  // gate centre to its contact
 
 // Split devices into units (two-finger devices give two units that share the drain net).
 PlaceProblem make_problem(const Subckt& subckt);

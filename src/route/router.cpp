@@ -5,13 +5,11 @@
 
 #include <algorithm>
 #include <climits>
-#include <functional>
-#include <iostream>
-#include <cstdlib>
 #include <map>
 #include <memory>
 #include <optional>
 #include <string>
+#include <tuple>
 #include <utility>
 #include <vector>
 
@@ -41,7 +39,7 @@ long long distance_squared(const Rect& a, const Rect& b) {
     long long dx = std::max({0LL, (long long)a.x0 - b.x1, (long long)b.x0 - a.x1});
     long long dy = std::max({0LL, (long long)a.y0 - b.y1, (long long)b.y0 - a.y1});
 
-    // Saturate instead of overflowing on far-apart shapes
+    // Saturate rather than overflow on shapes far apart
     if (dx > INT_MAX || dy > INT_MAX) return LLONG_MAX;
     return dx * dx + dy * dy;
 }
@@ -52,6 +50,19 @@ bool touches(const Rect& a, const Rect& b) {
     return overlap_x >= 0 && overlap_y >= 0 && (overlap_x > 0 || overlap_y > 0);
 }
 
+bool joins(const Rect& a, const Rect& b, int width) {
+    long long ox = (long long)std::min(a.x1, b.x1) - std::max(a.x0, b.x0);
+    long long oy = (long long)std::min(a.y1, b.y1) - std::max(a.y0, b.y0);
+    if (ox < 0 || oy < 0 || (ox == 0 && oy == 0)) return false;
+    bool inside_x = (a.x0 <= b.x0 && b.x1 <= a.x1) || (b.x0 <= a.x0 && a.x1 <= b.x1);
+    bool inside_y = (a.y0 <= b.y0 && b.y1 <= a.y1) || (b.y0 <= a.y0 && a.y1 <= b.y1);
+    if (inside_x && (oy > 0 || ox >= width)) return true;
+    if (inside_y && (ox > 0 || oy >= width)) return true;
+    if (ox == 0) return oy >= width;
+    if (oy == 0) return ox >= width;
+    return ox >= width && oy >= width;
+}
+
 namespace {
 
 struct Gap {
@@ -59,23 +70,18 @@ struct Gap {
     Rect rect;
 };
 
-bool operator<(const Gap& a, const Gap& b) {
-    auto key = [](const Gap& gap) {
-        return std::make_tuple((int)gap.layer, gap.rect.x0, gap.rect.y0, gap.rect.x1, gap.rect.y1);
-    };
-    return key(a) < key(b);
+auto gap_key(const Gap& gap) {
+    return std::make_tuple((int)gap.layer, gap.rect.x0, gap.rect.y0, gap.rect.x1, gap.rect.y1);
 }
 
-bool operator==(const Gap& a, const Gap& b) { return !(a < b) && !(b < a); }
-
-// Everything that ties two objects: contact on a conducting layer, or a rule
+// Two objects close enough to interact
 struct Contact {
     int first = 0, second = 0;
     bool adjacent = false;   // shapes touch on a conducting layer
     bool exclusive = false;  // never both used
     bool same_net = false;   // both used only with one net
-    std::vector<Gap> gaps;   // a same-net pair needs each of these covered
-    std::vector<std::vector<int>> bridges;  // per gap: objects covering it
+    std::vector<Gap> gaps;   // each must be covered when both hold one net
+    std::vector<std::vector<int>> bridges;  // per gap, the objects covering it
 };
 
 struct ShapeRef {
@@ -84,23 +90,16 @@ struct ShapeRef {
     Rect rect;
 };
 
+// Take the facing strip where the projections overlap, else the corner box
 Rect gap_between(const Rect& a, const Rect& b) {
-    Rect gap;
-    auto span = [](int a0, int a1, int b0, int b1, int& g0, int& g1) {
-        if (a1 < b0) {
-            g0 = a1;
-            g1 = b0;
-        } else if (b1 < a0) {
-            g0 = b1;
-            g1 = a0;
-        } else {
-            g0 = std::max(a0, b0);
-            g1 = std::min(a1, b1);
-        }
+    auto span = [](int a0, int a1, int b0, int b1) -> std::pair<int, int> {
+        if (a1 < b0) return {a1, b0};
+        if (b1 < a0) return {b1, a0};
+        return {std::max(a0, b0), std::min(a1, b1)};
     };
-    span(a.x0, a.x1, b.x0, b.x1, gap.x0, gap.x1);
-    span(a.y0, a.y1, b.y0, b.y1, gap.y0, gap.y1);
-    return gap;
+    auto [x0, x1] = span(a.x0, a.x1, b.x0, b.x1);
+    auto [y0, y1] = span(a.y0, a.y1, b.y0, b.y1);
+    return {x0, y0, x1, y1};
 }
 
 bool covers(const Rect& outer, const Rect& inner) {
@@ -108,15 +107,15 @@ bool covers(const Rect& outer, const Rect& inner) {
            outer.y1 >= inner.y1;
 }
 
-std::string cell_label(const Problem& problem) {
-    return problem.cell.empty() ? std::string("(unnamed cell)") : problem.cell;
+std::string headed(const Problem& problem, const std::string& message) {
+    std::string cell = problem.cell.empty() ? "(unnamed cell)" : problem.cell;
+    return "route " + cell + ": " + message;
 }
 
 [[noreturn]] void refuse(const Problem& problem, const std::string& message) {
-    throw Error("route " + cell_label(problem) + ": " + message);
+    throw Error(headed(problem, message));
 }
 
-// Reject input the encoding cannot represent
 void validate(const Problem& problem) {
     int net_count = (int)problem.nets.size();
     int object_count = (int)problem.objects.size();
@@ -124,8 +123,14 @@ void validate(const Problem& problem) {
     if (problem.rlimit > (long long)UINT_MAX)
         refuse(problem, "rlimit " + std::to_string(problem.rlimit) + " is above z3's limit of " +
                             std::to_string(UINT_MAX));
+    if (problem.window_width < 0 || problem.window_passes < 1)
+        refuse(problem, "window of " + std::to_string(problem.window_width) + " nm and " +
+                            std::to_string(problem.window_passes) + " passes");
+    if (problem.check_rlimit < 0 || problem.check_rlimit > (long long)UINT_MAX)
+        refuse(problem, "check rlimit " + std::to_string(problem.check_rlimit) + " is outside 0 to " +
+                            std::to_string(UINT_MAX));
     for (const Object& object : problem.objects) {
-        if (object.fixed_net >= net_count || object.fixed_net < -1)
+        if (object.fixed_net < -1 || object.fixed_net >= net_count)
             refuse(problem, "object " + object.name + " has fixed net " +
                                 std::to_string(object.fixed_net) + " out of range");
         for (int net : object.allowed_nets)
@@ -150,6 +155,227 @@ void validate(const Problem& problem) {
             refuse(problem, "rule " + rule.name + " has space " + std::to_string(rule.space));
 }
 
+// One net's view of the objects it may use, under local indices
+struct NetGraph {
+    std::vector<int> objects;                      // local to global index
+    std::vector<int> first, next;                  // neighbours, compressed rows
+    std::vector<std::optional<z3::expr>> literal;  // choice Boolean, none when fixed
+    std::vector<std::vector<int>> needs;           // sets of which one must be reached
+    int root = -1;                                 // local index of a fixed root
+
+    // Search state
+    std::vector<signed char> state;  // -1 open, 0 excluded, 1 used
+    std::vector<char> reach, witness;
+    std::vector<int> parent;
+    int anchor = -1;
+    bool current = false;
+};
+
+// Connectivity as a z3 theory. Every used object of a net must reach the
+// net's anchor (its fixed root, else its first used object) through objects
+// that may still hold the net, and so must one object of every need. A
+// failure is explained by the excluded objects that cut it off.
+class Connectivity : public z3::user_propagator_base {
+public:
+    Connectivity(z3::solver& solver, std::vector<NetGraph> graphs);
+
+    void push() override { limits_.push_back(trail_.size()); }
+    void pop(unsigned scopes) override;
+    user_propagator_base* fresh(z3::context&) override { return this; }
+    void fixed(const z3::expr& literal, const z3::expr& value) override;
+    void final() override;
+
+private:
+    bool check(int net);
+
+    z3::context& ctx_;
+    std::vector<NetGraph> graphs_;
+    std::vector<std::pair<int, int>> slot_of_;  // by ast id: net and local index, or -1
+    std::vector<std::pair<int, int>> trail_;
+    std::vector<size_t> limits_;
+
+    // Scratch space
+    std::vector<int> queue_, far_;
+    std::vector<char> mark_, seen_;
+};
+
+Connectivity::Connectivity(z3::solver& solver, std::vector<NetGraph> graphs)
+    : z3::user_propagator_base(&solver), ctx_(solver.ctx()), graphs_(std::move(graphs)) {
+    size_t largest = 0;
+    for (int n = 0; n < (int)graphs_.size(); ++n) {
+        NetGraph& graph = graphs_[n];
+        largest = std::max(largest, graph.objects.size());
+        for (int i = 0; i < (int)graph.objects.size(); ++i)
+            if (graph.literal[i]) {
+                unsigned id = graph.literal[i]->id();
+                if (id >= slot_of_.size()) slot_of_.resize(id + 1, {-1, -1});
+                slot_of_[id] = {n, i};
+                add(*graph.literal[i]);
+            }
+    }
+    mark_.assign(largest, 0);
+    register_fixed();
+    register_final();
+}
+
+void Connectivity::pop(unsigned scopes) {
+    size_t target = limits_[limits_.size() - scopes];
+    limits_.resize(limits_.size() - scopes);
+    while (trail_.size() > target) {
+        auto [net, index] = trail_.back();
+        trail_.pop_back();
+        graphs_[net].state[index] = -1;
+        graphs_[net].current = false;
+    }
+}
+
+void Connectivity::fixed(const z3::expr& literal, const z3::expr& value) {
+    unsigned id = literal.id();
+    if (id >= slot_of_.size() || slot_of_[id].first < 0) return;
+    auto [net, index] = slot_of_[id];
+    NetGraph& graph = graphs_[net];
+    bool used = value.is_true();
+    graph.state[index] = used ? 1 : 0;
+    trail_.push_back({net, index});
+
+    // Skip the search while the witness paths of the last one stay intact
+    if (graph.current) {
+        if (graph.anchor < 0 && !used) return;
+        if (!used && !graph.witness[index]) {
+            graph.reach[index] = 0;
+            return;
+        }
+        if (used && graph.anchor >= 0 && graph.reach[index]) {
+            bool intact = true;
+            for (int at = index; at >= 0 && !graph.witness[at]; at = graph.parent[at])
+                intact &= graph.reach[at] && graph.state[at] != 0;
+            if (intact) {
+                for (int at = index; at >= 0 && !graph.witness[at]; at = graph.parent[at])
+                    graph.witness[at] = 1;
+                return;
+            }
+        }
+    }
+    check(net);
+}
+
+void Connectivity::final() {
+    for (int n = 0; n < (int)graphs_.size(); ++n) {
+        graphs_[n].current = false;
+        if (!check(n)) return;
+    }
+}
+
+// Walk the net from its anchor; on success keep the paths that matter, else
+// raise a conflict on the smaller of the two rings around the cut
+bool Connectivity::check(int net) {
+    NetGraph& graph = graphs_[net];
+    int size = (int)graph.objects.size();
+    int anchor = graph.root;
+    for (int i = 0; anchor < 0 && i < size; ++i)
+        if (graph.state[i] == 1) anchor = i;
+    graph.anchor = anchor;
+    graph.current = true;
+    std::fill(graph.reach.begin(), graph.reach.end(), 0);
+    if (anchor < 0) return true;
+
+    // Walk over objects that may hold the net
+    queue_.assign(1, anchor);
+    graph.reach[anchor] = 1;
+    graph.parent[anchor] = -1;
+    for (size_t head = 0; head < queue_.size(); ++head) {
+        int at = queue_[head];
+        for (int e = graph.first[at]; e < graph.first[at + 1]; ++e) {
+            int next = graph.next[e];
+            if (!graph.reach[next] && graph.state[next] != 0) {
+                graph.reach[next] = 1;
+                graph.parent[next] = at;
+                queue_.push_back(next);
+            }
+        }
+    }
+
+    // Look for a used object or a need left outside
+    int stray = -1;
+    for (int i = 0; i < size && stray < 0; ++i)
+        if (graph.state[i] == 1 && !graph.reach[i] && graph.literal[i]) stray = i;
+    int starved = -1;
+    for (size_t k = 0; stray < 0 && starved < 0 && k < graph.needs.size(); ++k) {
+        bool reached = false;
+        for (int i : graph.needs[k]) reached |= graph.reach[i] != 0;
+        if (!reached) starved = (int)k;
+    }
+
+    if (stray < 0 && starved < 0) {
+        std::fill(graph.witness.begin(), graph.witness.end(), 0);
+        auto keep = [&](int i) {
+            for (int at = i; at >= 0 && !graph.witness[at]; at = graph.parent[at]) graph.witness[at] = 1;
+        };
+        keep(anchor);
+        for (int i = 0; i < size; ++i)
+            if (graph.state[i] == 1) keep(i);
+        for (const auto& need : graph.needs)
+            for (int i : need)
+                if (graph.reach[i]) {
+                    keep(i);
+                    break;
+                }
+        return true;
+    }
+
+    // Collect the excluded objects bordering a region
+    auto ring_of = [&](const std::vector<int>& region) {
+        std::vector<int> ring;
+        for (int at : region)
+            for (int e = graph.first[at]; e < graph.first[at + 1]; ++e) {
+                int next = graph.next[e];
+                if (graph.state[next] == 0 && !mark_[next]) {
+                    mark_[next] = 1;
+                    ring.push_back(next);
+                }
+            }
+        for (int i : ring) mark_[i] = 0;
+        return ring;
+    };
+    std::vector<int> ring = ring_of(queue_);
+
+    // Walk back from the side cut off, whose ring is often the tighter one
+    seen_.assign(size, 0);
+    far_.clear();
+    std::vector<int> excluded_needs;
+    if (stray >= 0) {
+        far_.push_back(stray);
+    } else {
+        for (int i : graph.needs[starved]) {
+            if (graph.state[i] != 0) far_.push_back(i);
+            else excluded_needs.push_back(i);
+        }
+    }
+    for (int i : far_) seen_[i] = 1;
+    for (size_t head = 0; head < far_.size(); ++head) {
+        int at = far_[head];
+        for (int e = graph.first[at]; e < graph.first[at + 1]; ++e) {
+            int next = graph.next[e];
+            if (!seen_[next] && graph.state[next] != 0) {
+                seen_[next] = 1;
+                far_.push_back(next);
+            }
+        }
+    }
+    std::vector<int> far_ring = ring_of(far_);
+    for (int i : excluded_needs)
+        if (std::find(far_ring.begin(), far_ring.end(), i) == far_ring.end()) far_ring.push_back(i);
+    if (far_ring.size() < ring.size()) ring.swap(far_ring);
+
+    z3::expr_vector reasons(ctx_);
+    for (int i : ring) reasons.push_back(*graph.literal[i]);
+    if (graph.literal[anchor]) reasons.push_back(*graph.literal[anchor]);
+    if (stray >= 0) reasons.push_back(*graph.literal[stray]);
+    graph.current = false;
+    conflict(reasons);
+    return false;
+}
+
 class Router {
 public:
     explicit Router(const Problem& problem) : problem_(problem) {}
@@ -166,13 +392,13 @@ private:
     void add_choices();
     void add_spacing();
     void add_terminals();
-    void add_flows();
     void add_line_cuts();
-    void add_objective();
+    std::vector<NetGraph> net_graphs() const;
 
-    Solution read_model(const z3::model& model, long long spent) const;
-    std::vector<std::pair<int, std::vector<int>>> drop_islands(Solution& solution,
-                                                                const z3::model& model) const;
+    bool minimise(int phase, Solution& best, const std::string& limit_text);
+    void report(const std::string& phase) const;
+    Solution read_model() const;
+    long long spent() const;
     std::string fault_in(const Solution& solution) const;
 
     bool fixed(int object) const { return problem_.objects[object].fixed_net >= 0; }
@@ -181,19 +407,22 @@ private:
     }
     Literal holds(int object, int net) const;
     z3::expr named(const std::string& name) { return ctx_->bool_const(name.c_str()); }
+    int cost_of(int object, int phase) const {
+        return phase == 0 ? problem_.objects[object].met1_cost : problem_.objects[object].wire_cost;
+    }
 
     const Problem& problem_;
     std::vector<ShapeRef> shapes_;
     std::vector<Contact> contacts_;
     std::vector<std::vector<int>> domain_;      // nets each object may hold, sorted
     std::vector<std::vector<int>> neighbours_;  // objects touching on a conducting layer
-    std::vector<int> fixed_root_;               // per net: first fixed object or -1
+    std::vector<int> fixed_root_;               // per net: its first fixed object or -1
 
+    // The context outlives everything built in it
     std::unique_ptr<z3::context> ctx_;
-    std::unique_ptr<z3::optimize> optimizer_;
+    std::unique_ptr<z3::solver> solver_;
     std::vector<std::vector<z3::expr>> choice_;  // per object, parallel to domain_
     std::vector<z3::expr> used_;
-    std::vector<std::vector<std::pair<int, z3::expr>>> root_choice_;  // per net: object, literal
 };
 
 // Find every pair of objects close enough to matter
@@ -217,17 +446,16 @@ void Router::collect_contacts() {
     std::map<std::pair<int, int>, int> index_of;
     auto contact_for = [&](int a, int b) -> Contact& {
         auto key = std::make_pair(std::min(a, b), std::max(a, b));
-        auto found = index_of.find(key);
-        if (found != index_of.end()) return contacts_[found->second];
-        index_of.emplace(key, (int)contacts_.size());
-        Contact contact;
-        contact.first = key.first;
-        contact.second = key.second;
-        contacts_.push_back(contact);
-        return contacts_.back();
+        auto [found, inserted] = index_of.emplace(key, (int)contacts_.size());
+        if (inserted) {
+            contacts_.emplace_back();
+            contacts_.back().first = key.first;
+            contacts_.back().second = key.second;
+        }
+        return contacts_[found->second];
     };
 
-    // Sweep along x; a pair matters only within the widest rule
+    // Sweep along x; no pair farther apart than the widest rule matters
     for (size_t i = 0; i < shapes_.size(); ++i) {
         const ShapeRef& a = shapes_[i];
         for (size_t j = i + 1; j < shapes_.size(); ++j) {
@@ -238,12 +466,20 @@ void Router::collect_contacts() {
             if (fixed(a.object) && fixed(b.object) && !conducting) continue;
 
             bool touching = touches(a.rect, b.rect);
+
+            // Refuse a corner overlap that would leave a neck under the layer's width
+            bool neck = false;
+            if (touching && conducting && (size_t)a.layer < problem_.join_width.size()) {
+                int width = problem_.join_width[(int)a.layer];
+                neck = width > 0 && !joins(a.rect, b.rect, width);
+            }
+            if (neck) touching = false;
             bool adjacent = conducting && touching;
             const auto& rules = rules_by_pair[(int)a.layer * kLayerCount + (int)b.layer];
             if (!adjacent && rules.empty()) continue;
             long long distance = distance_squared(a.rect, b.rect);
 
-            bool exclusive = false, same_net = adjacent, needs_bridge = false;
+            bool exclusive = neck, same_net = adjacent, needs_bridge = false;
             for (int r : rules) {
                 const Rule& rule = problem_.rules[r];
                 if (distance >= (long long)rule.space * rule.space) continue;
@@ -256,7 +492,7 @@ void Router::collect_contacts() {
             }
             if (!exclusive && !same_net) continue;
 
-            // Pairs of fixed objects only count for connectivity
+            // Keep pairs of fixed objects for connectivity only
             if (fixed(a.object) && fixed(b.object)) {
                 if (adjacent) contact_for(a.object, b.object).adjacent = true;
                 continue;
@@ -279,8 +515,10 @@ void Router::collect_contacts() {
     }
 
     for (Contact& contact : contacts_) {
-        std::sort(contact.gaps.begin(), contact.gaps.end());
-        contact.gaps.erase(std::unique(contact.gaps.begin(), contact.gaps.end()), contact.gaps.end());
+        auto less = [](const Gap& x, const Gap& y) { return gap_key(x) < gap_key(y); };
+        auto equal = [](const Gap& x, const Gap& y) { return gap_key(x) == gap_key(y); };
+        std::sort(contact.gaps.begin(), contact.gaps.end(), less);
+        contact.gaps.erase(std::unique(contact.gaps.begin(), contact.gaps.end(), equal), contact.gaps.end());
     }
 
     neighbours_.assign(objects.size(), {});
@@ -359,11 +597,7 @@ void Router::prune_domains() {
         int candidate = first_fixed ? contact.second : contact.first;
         int net = objects[first_fixed ? contact.first : contact.second].fixed_net;
         std::vector<int>& nets = domain_[candidate];
-        if (contact.exclusive) {
-            nets.clear();
-            continue;
-        }
-        bool keep = allows(candidate, net);
+        bool keep = !contact.exclusive && allows(candidate, net);
         for (size_t g = 0; keep && g < contact.gaps.size(); ++g) {
             keep = false;
             for (int bridge : contact.bridges[g]) keep |= may_hold(bridge, net);
@@ -372,7 +606,7 @@ void Router::prune_domains() {
         if (keep) nets.push_back(net);
     }
 
-    // Keep a net only where it can reach the net's terminals
+    // Drop a net where it cannot reach the net's terminals
     std::vector<int> mark(object_count, -1);
     for (int n = 0; n < net_count; ++n) {
         std::vector<int> queue;
@@ -380,7 +614,10 @@ void Router::prune_domains() {
             if (objects[o].fixed_net == n) queue.push_back(o);
         for (const auto& group : problem_.nets[n].terminal_groups)
             for (int o : group)
-                if (allows(o, n)) queue.push_back(o);
+                if (allows(o, n) && mark[o] != n) {
+                    mark[o] = n;
+                    queue.push_back(o);
+                }
         for (int o : queue) mark[o] = n;
         for (size_t head = 0; head < queue.size(); ++head)
             for (int next : neighbours_[queue[head]])
@@ -404,11 +641,10 @@ Router::Literal Router::holds(int object, int net) const {
     return choice_[object][at - domain_[object].begin()];
 }
 
-// Give each candidate one Boolean per net it may hold
+// Give each candidate one Boolean per net it may hold, at most one true
 void Router::add_choices() {
     int object_count = (int)problem_.objects.size();
     choice_.assign(object_count, {});
-    used_.clear();
     used_.reserve(object_count);
     for (int o = 0; o < object_count; ++o) {
         if (fixed(o)) {
@@ -427,8 +663,8 @@ void Router::add_choices() {
             used_.push_back(choice_[o][0]);
         } else {
             used_.push_back(named(stem + "u"));
-            optimizer_->add(used_[o] == z3::mk_or(all));
-            optimizer_->add(z3::atmost(all, 1));
+            solver_->add(used_[o] == z3::mk_or(all));
+            solver_->add(z3::atmost(all, 1));
         }
     }
 }
@@ -440,22 +676,22 @@ void Router::add_spacing() {
         if (domain_[a].empty() || domain_[b].empty()) continue;
         if (fixed(a) && fixed(b)) continue;
         if (contact.exclusive) {
-            optimizer_->add(!used_[a] || !used_[b]);
+            solver_->add(!used_[a] || !used_[b]);
             continue;
         }
 
-        // Both used means one net; one direction suffices with at most one net each
+        // Make both used mean one net; one direction suffices with at most one net each
         int from = fixed(a) ? b : a, to = from == a ? b : a;
         for (int n : domain_[from]) {
             z3::expr chosen = *holds(from, n);
             Literal other = holds(to, n);
             if (!other)
-                optimizer_->add(!chosen || !used_[to]);
+                solver_->add(!chosen || !used_[to]);
             else if (!fixed(to))
-                optimizer_->add(!chosen || !used_[to] || *other);
+                solver_->add(!chosen || !used_[to] || *other);
         }
 
-        // Same net needs every gap covered
+        // Require every gap covered when both hold one net
         for (size_t g = 0; g < contact.gaps.size(); ++g)
             for (int n : domain_[a]) {
                 Literal first = holds(a, n), second = holds(b, n);
@@ -471,165 +707,50 @@ void Router::add_spacing() {
                 if (filled) continue;
                 clause.push_back(!*first);
                 clause.push_back(!*second);
-                optimizer_->add(z3::mk_or(clause));
+                solver_->add(z3::mk_or(clause));
             }
     }
 }
 
-// Require a used object in every terminal group and a pin where asked
+// Require the terminals and pins, and a neighbour for everything used
 void Router::add_terminals() {
     const auto& nets = problem_.nets;
+    int object_count = (int)problem_.objects.size();
     for (int n = 0; n < (int)nets.size(); ++n) {
         for (const auto& group : nets[n].terminal_groups) {
             z3::expr_vector any(*ctx_);
             for (int o : group)
                 if (Literal held = holds(o, n)) any.push_back(*held);
-            optimizer_->add(z3::mk_or(any));
+            solver_->add(z3::mk_or(any));
         }
         if (nets[n].needs_pin) {
             z3::expr_vector any(*ctx_);
-            for (int o = 0; o < (int)problem_.objects.size(); ++o)
+            for (int o = 0; o < object_count; ++o)
                 if (problem_.objects[o].pin_site)
                     if (Literal held = holds(o, n)) any.push_back(*held);
-            optimizer_->add(z3::mk_or(any));
+            solver_->add(z3::mk_or(any));
         }
     }
+
+    // The connectivity theory implies these, but stating them saves z3 many conflicts.
+    // A net without a fixed root may consist of one object, so it is left out.
+    for (int o = 0; o < object_count; ++o)
+        for (int n : domain_[o]) {
+            if (fixed_root_[n] < 0 || fixed_root_[n] == o) continue;
+            z3::expr_vector support(*ctx_);
+            for (int next : neighbours_[o])
+                if (Literal held = holds(next, n)) support.push_back(*held);
+            solver_->add(z3::implies(*holds(o, n), z3::mk_or(support)));
+        }
 }
 
-// Join every terminal to its net's root with a path of unit flow, one
-// commodity per terminal. Each object passes at most one unit in and out, so
-// the path from the root cannot end anywhere but in a sink, and stray cycles
-// connect nothing.
-void Router::add_flows() {
-    const auto& objects = problem_.objects;
-    const auto& nets = problem_.nets;
-    int object_count = (int)objects.size();
-    root_choice_.assign(nets.size(), {});
-
-    for (int n = 0; n < (int)nets.size(); ++n) {
-        std::string net_stem = "f" + std::to_string(n) + "_";
-
-        // Choose the root: the first fixed object, else one of the first group
-        std::vector<std::pair<int, z3::expr>> sources;
-        if (fixed_root_[n] >= 0) {
-            sources.push_back({fixed_root_[n], ctx_->bool_val(true)});
-        } else if (!nets[n].terminal_groups.empty()) {
-            std::vector<int> group = nets[n].terminal_groups.front();
-            std::sort(group.begin(), group.end());
-            group.erase(std::unique(group.begin(), group.end()), group.end());
-            z3::expr_vector all(*ctx_);
-            for (int o : group) {
-                Literal held = holds(o, n);
-                if (!held) continue;
-                z3::expr root = named("r" + std::to_string(n) + "_" + std::to_string(o));
-                optimizer_->add(!root || *held);
-                sources.push_back({o, root});
-                all.push_back(root);
-            }
-            optimizer_->add(z3::mk_or(all));
-            if (all.size() > 1) optimizer_->add(z3::atmost(all, 1));
-        }
-        root_choice_[n] = sources;
-        if (sources.empty()) continue;
-
-        // List the sink sets; items already holding a fixed object of the net are joined by its own
-        std::vector<std::vector<int>> sinks;
-        for (int o = 0; o < object_count; ++o)
-            if (objects[o].fixed_net == n && o != fixed_root_[n]) sinks.push_back({o});
-        for (size_t g = 0; g < nets[n].terminal_groups.size(); ++g) {
-            if (g == 0 && fixed_root_[n] < 0) continue;
-            std::vector<int> group;
-            bool joined = false;
-            for (int o : nets[n].terminal_groups[g]) {
-                joined |= objects[o].fixed_net == n;
-                if (allows(o, n)) group.push_back(o);
-            }
-            if (joined) continue;
-            std::sort(group.begin(), group.end());
-            group.erase(std::unique(group.begin(), group.end()), group.end());
-            sinks.push_back(group);
-        }
-        if (nets[n].needs_pin) {
-            std::vector<int> pins;
-            bool joined = false;
-            for (int o = 0; o < object_count; ++o)
-                if (objects[o].pin_site && allows(o, n)) {
-                    joined |= fixed(o);
-                    pins.push_back(o);
-                }
-            if (!joined) sinks.push_back(pins);
-        }
-
-        // Objects the net may use and its directed edges among them
-        std::vector<int> members;
-        for (int o = 0; o < object_count; ++o)
-            if (allows(o, n)) members.push_back(o);
-
-        for (size_t k = 0; k < sinks.size(); ++k) {
-            std::string stem = net_stem + std::to_string(k) + "_";
-            std::map<int, z3::expr> is_sink;
-            z3::expr_vector sink_choices(*ctx_);
-            for (int o : sinks[k]) {
-                z3::expr sink = sinks[k].size() == 1 ? ctx_->bool_val(true) : named(stem + "t" + std::to_string(o));
-                if (sinks[k].size() > 1) {
-                    optimizer_->add(!sink || *holds(o, n));
-                    sink_choices.push_back(sink);
-                }
-                is_sink.emplace(o, sink);
-            }
-            if (sinks[k].empty()) {
-                optimizer_->add(ctx_->bool_val(false));
-                continue;
-            }
-            if (sink_choices.size() > 1) {
-                optimizer_->add(z3::mk_or(sink_choices));
-                optimizer_->add(z3::atmost(sink_choices, 1));
-            }
-
-            // Edge Booleans, indexed by tail
-            std::map<std::pair<int, int>, z3::expr> edge;
-            for (int o : members)
-                for (int p : neighbours_[o]) {
-                    if (!allows(p, n)) continue;
-                    z3::expr flow = named(stem + std::to_string(o) + "_" + std::to_string(p));
-                    if (!fixed(p)) optimizer_->add(!flow || *holds(p, n));
-                    edge.emplace(std::make_pair(o, p), flow);
-                }
-
-            for (int o : members) {
-                z3::expr_vector in(*ctx_), out(*ctx_);
-                for (int p : neighbours_[o]) {
-                    if (!allows(p, n)) continue;
-                    in.push_back(edge.at({p, o}));
-                    out.push_back(edge.at({o, p}));
-                }
-                z3::expr source = ctx_->bool_val(false);
-                for (const auto& [object, literal] : sources)
-                    if (object == o) source = literal;
-                auto found = is_sink.find(o);
-                z3::expr sink = found == is_sink.end() ? ctx_->bool_val(false) : found->second;
-
-                if (in.size() > 1) optimizer_->add(z3::atmost(in, 1));
-                if (out.size() > 1) optimizer_->add(z3::atmost(out, 1));
-                z3::expr any_in = in.empty() ? ctx_->bool_val(false) : z3::mk_or(in);
-                z3::expr any_out = out.empty() ? ctx_->bool_val(false) : z3::mk_or(out);
-
-                // Flow in or starting here leaves or ends here, and the reverse
-                optimizer_->add(z3::implies(any_in || source, any_out || sink));
-                optimizer_->add(z3::implies(any_out || sink, any_in || source));
-                optimizer_->add(z3::implies(source, !any_in));
-                optimizer_->add(z3::implies(sink, !any_out));
-            }
-        }
-    }
-}
-
-// Every line that separates two terminals of a net must be crossed by a used
-// object of that net. The flows imply these, but z3 finds the wire bound far
-// sooner with them stated.
+// Every line that separates two required items of a net must be crossed by a
+// used object of that net. The connectivity theory implies these too, but
+// z3 finds the wire bound far sooner with them stated.
 void Router::add_line_cuts() {
     const auto& objects = problem_.objects;
     int object_count = (int)objects.size();
+    int net_count = (int)problem_.nets.size();
 
     // Take the extent of each object's conducting shapes
     std::vector<std::optional<Rect>> extent(object_count);
@@ -646,7 +767,7 @@ void Router::add_line_cuts() {
         auto low = [&](const Rect& r) { return axis == 0 ? r.x0 : r.y0; };
         auto high = [&](const Rect& r) { return axis == 0 ? r.x1 : r.y1; };
 
-        // Run lines halfway between neighbouring edges, in doubled units
+        // Run the lines halfway between neighbouring edges, in doubled units
         std::vector<long long> edges;
         for (const ShapeRef& shape : shapes_)
             if (conducts(shape.layer)) {
@@ -656,8 +777,7 @@ void Router::add_line_cuts() {
         std::sort(edges.begin(), edges.end());
         edges.erase(std::unique(edges.begin(), edges.end()), edges.end());
 
-        // Find each net's span between the nearest edges of its outermost required items
-        int net_count = (int)problem_.nets.size();
+        // Find each net's span between the inner edges of its outermost required items
         std::vector<std::pair<long long, long long>> span(net_count, {LLONG_MAX, LLONG_MIN});
         for (int n = 0; n < net_count; ++n) {
             std::vector<std::vector<int>> items;
@@ -677,7 +797,6 @@ void Router::add_line_cuts() {
             }
         }
 
-        // Ask each net to cross, and the crossing objects to carry all of them
         std::vector<int> previous_objects, previous_nets;
         for (size_t e = 0; e + 1 < edges.size(); ++e) {
             long long line = edges[e] + edges[e + 1];
@@ -693,45 +812,93 @@ void Router::add_line_cuts() {
                 for (int o : crossing) fixed_crossing |= objects[o].fixed_net == n;
                 if (!fixed_crossing) crossing_nets.push_back(n);
             }
-            if (crossing_nets.empty()) continue;
             if (crossing == previous_objects && crossing_nets == previous_nets) continue;
             previous_objects = crossing;
             previous_nets = crossing_nets;
-
             for (int n : crossing_nets) {
                 z3::expr_vector any(*ctx_);
                 for (int o : crossing)
                     if (Literal held = holds(o, n)) any.push_back(*held);
-                optimizer_->add(z3::mk_or(any));
+                solver_->add(z3::mk_or(any));
             }
-            if (crossing_nets.size() < 2 || std::getenv("TAVEL_NO_CAPACITY")) continue;
-            z3::expr_vector carriers(*ctx_);
-            for (int o : crossing)
-                if (!fixed(o)) carriers.push_back(used_[o]);
-            optimizer_->add(z3::atleast(carriers, (unsigned)crossing_nets.size()));
         }
     }
 }
 
-// Least met1 first, then least wire
-void Router::add_objective() {
+// Build each net's graph for the connectivity theory
+std::vector<NetGraph> Router::net_graphs() const {
     const auto& objects = problem_.objects;
-    z3::symbol met1_id = ctx_->str_symbol("met1");
-    z3::symbol wire_id = ctx_->str_symbol("wire");
-    for (int pass = 0; pass < 2; ++pass)
-        for (int o = 0; o < (int)objects.size(); ++o) {
-            if (fixed(o) || domain_[o].empty()) continue;
-            int cost = pass == 0 ? objects[o].met1_cost : objects[o].wire_cost;
-            if (cost == 0) continue;
-            Z3_optimize_assert_soft(*ctx_, *optimizer_, !used_[o], std::to_string(cost).c_str(),
-                                    pass == 0 ? met1_id : wire_id);
+    int object_count = (int)objects.size();
+    int net_count = (int)problem_.nets.size();
+    std::vector<NetGraph> graphs(net_count);
+    std::vector<int> local(object_count, -1);
+
+    for (int n = 0; n < net_count; ++n) {
+        NetGraph& graph = graphs[n];
+        for (int o = 0; o < object_count; ++o)
+            if (allows(o, n)) {
+                local[o] = (int)graph.objects.size();
+                graph.objects.push_back(o);
+            }
+        int size = (int)graph.objects.size();
+        graph.first.assign(size + 1, 0);
+        for (int i = 0; i < size; ++i) {
+            int o = graph.objects[i];
+            for (int next : neighbours_[o])
+                if (local[next] >= 0) graph.next.push_back(local[next]);
+            graph.first[i + 1] = (int)graph.next.size();
+            if (fixed(o))
+                graph.literal.push_back(std::nullopt);
+            else
+                graph.literal.push_back(*holds(o, n));
         }
+        if (fixed_root_[n] >= 0) graph.root = local[fixed_root_[n]];
+
+        // Collect the needs; one holding a fixed object of the net is met by that object
+        for (int o = 0; o < object_count; ++o)
+            if (objects[o].fixed_net == n) graph.needs.push_back({local[o]});
+        auto add_need = [&](const std::vector<int>& members) {
+            std::vector<int> need;
+            for (int o : members) {
+                if (objects[o].fixed_net == n) return;
+                if (local[o] >= 0) need.push_back(local[o]);
+            }
+            std::sort(need.begin(), need.end());
+            need.erase(std::unique(need.begin(), need.end()), need.end());
+            graph.needs.push_back(need);
+        };
+        for (const auto& group : problem_.nets[n].terminal_groups) add_need(group);
+        if (problem_.nets[n].needs_pin) {
+            std::vector<int> pins;
+            for (int o = 0; o < object_count; ++o)
+                if (objects[o].pin_site) pins.push_back(o);
+            add_need(pins);
+        }
+
+        graph.state.assign(size, -1);
+        for (int i = 0; i < size; ++i)
+            if (!graph.literal[i]) graph.state[i] = 1;
+        graph.reach.assign(size, 0);
+        graph.witness.assign(size, 0);
+        graph.parent.assign(size, -1);
+        for (int o : graph.objects) local[o] = -1;
+    }
+    return graphs;
 }
 
-Solution Router::read_model(const z3::model& model, long long spent) const {
+long long Router::spent() const {
+    z3::stats statistics = solver_->statistics();
+    for (unsigned i = 0; i < statistics.size(); ++i)
+        if (statistics.key(i) == "rlimit count")
+            return statistics.is_uint(i) ? (long long)statistics.uint_value(i)
+                                         : (long long)statistics.double_value(i);
+    return 0;
+}
+
+Solution Router::read_model() const {
     const auto& objects = problem_.objects;
+    z3::model model = solver_->get_model();
     Solution solution;
-    solution.rlimit_used = spent;
     solution.net_of.assign(objects.size(), -1);
     for (int o = 0; o < (int)objects.size(); ++o) {
         if (fixed(o)) {
@@ -744,46 +911,122 @@ Solution Router::read_model(const z3::model& model, long long spent) const {
     return solution;
 }
 
-// Free the objects that are not joined to their net's root. Flows reach every
-// terminal, so these only ever cost nothing or fill a notch; the islands are
-// returned so that a fill can be forced to connect.
-std::vector<std::pair<int, std::vector<int>>> Router::drop_islands(Solution& solution,
-                                                                   const z3::model& model) const {
-    std::vector<std::pair<int, std::vector<int>>> islands;
-    int object_count = (int)problem_.objects.size();
-    std::vector<char> reached(object_count, 0);
-    for (int n = 0; n < (int)problem_.nets.size(); ++n) {
-        std::vector<int> queue;
-        for (const auto& [object, literal] : root_choice_[n])
-            if (model.eval(literal, true).is_true() && solution.net_of[object] == n) queue.push_back(object);
-        for (int o : queue) reached[o] = 1;
-        for (size_t head = 0; head < queue.size(); ++head)
-            for (int next : neighbours_[queue[head]])
-                if (!reached[next] && solution.net_of[next] == n) {
-                    reached[next] = 1;
-                    queue.push_back(next);
-                }
+// Lower one cost. First a fixed sweep of neighbourhoods: each net in turn may
+// move while the others keep their objects, then each window across the cell
+// may change while everything outside keeps the best routing's nets; z3 looks
+// for a cheaper routing in each. Then z3 asks for a cheaper routing of the whole cell, and
+// an unsat answer proves the cost least. Each check may spend at most the
+// problem's check_rlimit (0: no own budget); a check that stops there finds
+// nothing, and one that stops at the total rlimit fails. The cost found is then
+// held for the next phase.
+bool Router::minimise(int phase, Solution& best, const std::string& limit_text) {
+    const auto& objects = problem_.objects;
+    int object_count = (int)objects.size();
+    z3::expr_vector terms(*ctx_);
+    std::vector<int> weights;
+    for (int o = 0; o < object_count; ++o)
+        if (!fixed(o) && !domain_[o].empty() && cost_of(o, phase) > 0) {
+            terms.push_back(used_[o]);
+            weights.push_back(cost_of(o, phase));
+        }
+    auto cost_in = [&](const Solution& solution) {
+        long long cost = 0;
+        for (int o = 0; o < object_count; ++o)
+            if (!fixed(o) && solution.net_of[o] >= 0) cost += cost_of(o, phase);
+        return cost;
+    };
+    const std::string name = phase == 0 ? "met1" : "wire";
+    long long cost = cost_in(best);
+    if (terms.empty()) return true;
+    if (cost == 0) {
+        solver_->add(z3::pble(terms, weights.data(), 0));
+        return true;
     }
 
-    // Group the rest into components per net
-    std::vector<char> seen(reached);
-    for (int o = 0; o < object_count; ++o) {
-        int n = solution.net_of[o];
-        if (n < 0 || seen[o]) continue;
-        std::vector<int> component{o};
-        seen[o] = 1;
-        for (size_t head = 0; head < component.size(); ++head)
-            for (int next : neighbours_[component[head]])
-                if (!seen[next] && solution.net_of[next] == n) {
-                    seen[next] = 1;
-                    component.push_back(next);
-                }
-        std::sort(component.begin(), component.end());
-        islands.push_back({n, component});
+    auto budget = [&](long long limit) {
+        z3::params params(*ctx_);
+        params.set("rlimit", (unsigned)limit);
+        solver_->set(params);
+    };
+    int guards = 0;
+    auto cheaper = [&]() {
+        z3::expr guard = named("cheaper" + std::to_string(phase) + "_" + std::to_string(++guards));
+        solver_->add(z3::implies(guard, z3::pble(terms, weights.data(), (int)(cost - 1))));
+        return guard;
+    };
+
+    // Ask for a cheaper routing under the given assumptions and keep it if found.
+    // A check is not started when its budget would reach the total rlimit.
+    auto improve = [&](z3::expr_vector& assumptions, const std::string& where) {
+        if (problem_.check_rlimit > 0 && spent() + problem_.check_rlimit >= problem_.rlimit) return z3::unknown;
+        z3::check_result result = solver_->check(assumptions);
+        if (result == z3::unknown) {
+            if (problem_.check_rlimit == 0 || spent() >= problem_.rlimit) refuse(problem_, limit_text);
+            return result;
+        }
+        if (result == z3::unsat) return result;
+        best = read_model();
+        long long found = cost_in(best);
+        if (found >= cost) refuse(problem_, "z3 broke the " + name + " bound " + std::to_string(cost - 1));
+        cost = found;
+        report(name + " cost " + std::to_string(cost) + " " + where);
+        return result;
+    };
+
+    budget(problem_.check_rlimit);
+    std::vector<std::pair<int, int>> span(object_count, {INT_MAX, INT_MIN});
+    int left = INT_MAX, right = INT_MIN;
+    for (int o = 0; o < object_count; ++o)
+        for (const Shape& shape : objects[o].shapes) {
+            span[o].first = std::min(span[o].first, shape.rect.x0);
+            span[o].second = std::max(span[o].second, shape.rect.x1);
+            left = std::min(left, shape.rect.x0);
+            right = std::max(right, shape.rect.x1);
+        }
+    for (int pass = 1; problem_.window_width > 0 && pass <= problem_.window_passes; ++pass) {
+        // Reroute one net while every other net keeps its objects
+        for (int net = 0; net < (int)problem_.nets.size(); ++net) {
+            z3::expr_vector assumptions(*ctx_);
+            assumptions.push_back(cheaper());
+            for (int o = 0; o < object_count; ++o) {
+                if (fixed(o) || domain_[o].empty()) continue;
+                int held = best.net_of[o];
+                if (held >= 0 && held != net) assumptions.push_back(*holds(o, held));
+            }
+            improve(assumptions, "rerouting " + problem_.nets[net].name);
+        }
+
+        // Reroute every net inside a window, half a window apart
+        int step = std::max(1, problem_.window_width / 2);
+        for (int x0 = left; x0 < right; x0 += step) {
+            int x1 = x0 + problem_.window_width;
+            z3::expr_vector assumptions(*ctx_);
+            assumptions.push_back(cheaper());
+            for (int o = 0; o < object_count; ++o) {
+                if (fixed(o) || domain_[o].empty()) continue;
+                if (span[o].second >= x0 && span[o].first <= x1) continue;
+                int held = best.net_of[o];
+                assumptions.push_back(held >= 0 ? *holds(o, held) : !used_[o]);
+            }
+            improve(assumptions, "in the window from x = " + std::to_string(x0) + " nm");
+            if (x1 >= right) break;
+        }
     }
-    for (const auto& island : islands)
-        for (int o : island.second) solution.net_of[o] = -1;
-    return islands;
+
+    // Prove the cost least, taking any cheaper routing z3 finds on the way
+    bool proven = false;
+    for (;;) {
+        z3::expr_vector assumptions(*ctx_);
+        assumptions.push_back(cheaper());
+        z3::check_result result = improve(assumptions, "over the whole cell");
+        if (result == z3::sat) continue;
+        proven = result == z3::unsat;
+        break;
+    }
+    report(name + " cost " + std::to_string(cost) + (proven ? ", proven least" : ", not proven least"));
+    budget(0);
+    solver_->add(z3::pble(terms, weights.data(), (int)cost));
+    return proven;
 }
 
 // Hold a solution to the rules again; an empty answer means it passes
@@ -845,105 +1088,65 @@ std::string Router::fault_in(const Solution& solution) const {
     return "";
 }
 
+void Router::report(const std::string& phase) const {
+    if (!problem_.progress) return;
+    *problem_.progress << "route " << problem_.cell << ": " << phase << ", rlimit " << spent() << " of "
+                       << problem_.rlimit << std::endl;
+}
+
 Solution Router::run(const std::string& context) {
     validate(problem_);
     collect_contacts();
     find_bridges();
     prune_domains();
 
-    // Seed z3 before the context exists; these are global parameters
+    // Set the global parameters before the context exists. Relevancy stays off
+    // so that the connectivity theory hears of every assignment.
     z3::set_param("smt.random_seed", (int)problem_.seed);
     z3::set_param("sat.random_seed", (int)problem_.seed);
+    z3::set_param("smt.relevancy", 0);
     z3::set_param("parallel.enable", false);
+
+    // Put the limit on the context, which counts every check against it. z3
+    // 4.13 ignores a global rlimit parameter.
     z3::config config;
     config.set("rlimit", std::to_string(problem_.rlimit).c_str());
     ctx_ = std::make_unique<z3::context>(config);
-    optimizer_ = std::make_unique<z3::optimize>(*ctx_);
-    if (const char* extra = std::getenv("TAVEL_Z3_GLOBAL")) {
-        std::string text = extra;
-        size_t start = 0;
-        while (start < text.size()) {
-            size_t end = text.find(',', start);
-            if (end == std::string::npos) end = text.size();
-            std::string item = text.substr(start, end - start);
-            size_t eq = item.find('=');
-            z3::set_param(item.substr(0, eq).c_str(), item.substr(eq + 1).c_str());
-            start = end + 1;
-        }
-    }
-    if (const char* extra = std::getenv("TAVEL_Z3_OPT")) {
-        std::string text = extra;
-        size_t start = 0;
-        z3::params params(*ctx_);
-        while (start < text.size()) {
-            size_t end = text.find(',', start);
-            if (end == std::string::npos) end = text.size();
-            std::string item = text.substr(start, end - start);
-            size_t eq = item.find('=');
-            std::string key = item.substr(0, eq), value = item.substr(eq + 1);
-            if (value == "true" || value == "false") params.set(key.c_str(), value == "true");
-            else if (isdigit(value[0])) params.set(key.c_str(), (unsigned)std::stoul(value));
-            else params.set(key.c_str(), ctx_->str_symbol(value.c_str()));
-            start = end + 1;
-        }
-        optimizer_->set(params);
-    }
+    solver_ = std::make_unique<z3::solver>(*ctx_, z3::solver::simple());
 
     add_choices();
     add_spacing();
     add_terminals();
-    add_flows();
-    if (!std::getenv("TAVEL_NO_CUTS")) add_line_cuts();
-    add_objective();
+    add_line_cuts();
+    Connectivity connectivity(*solver_, net_graphs());
 
-    std::string limit_text = "z3 stopped at rlimit " + std::to_string(problem_.rlimit) +
-                             " before proving the optimum";
-    for (;;) {
-        if (std::getenv("TAVEL_ROUTE_VERBOSE")) z3::set_param("verbose", 2);
-        z3::check_result result = optimizer_->check();
-        if (std::getenv("TAVEL_ROUTE_STATS")) std::cerr << optimizer_->statistics() << "\n";
-
-        long long spent = 0;
-        z3::stats statistics = optimizer_->statistics();
-        for (unsigned i = 0; i < statistics.size(); ++i)
-            if (statistics.key(i) == "rlimit count")
-                spent = statistics.is_uint(i) ? (long long)statistics.uint_value(i)
-                                              : (long long)statistics.double_value(i);
-
-        // Read the model of a sat result only
-        if (result == z3::unknown) refuse(problem_, limit_text);
-        if (result == z3::unsat) {
-            std::string message = "no routing exists";
-            if (!context.empty()) message += " (" + context + ")";
-            refuse(problem_, message);
-        }
-        if (spent >= problem_.rlimit) refuse(problem_, limit_text);
-
-        z3::model model = optimizer_->get_model();
-        Solution solution = read_model(model, spent);
-        auto islands = drop_islands(solution, model);
-        std::string fault = fault_in(solution);
-        if (fault.empty()) {
-            for (int o = 0; o < (int)problem_.objects.size(); ++o)
-                if (solution.net_of[o] >= 0 && !fixed(o)) {
-                    solution.met1_cost += problem_.objects[o].met1_cost;
-                    solution.wire_cost += problem_.objects[o].wire_cost;
-                }
-            return solution;
-        }
-        if (islands.empty()) refuse(problem_, "z3 model breaks the routing rules: " + fault);
-
-        // Make each island connect through its border, or go unused
-        for (const auto& [net, island] : islands) {
-            z3::expr_vector border(*ctx_);
-            for (int o : island)
-                for (int next : neighbours_[o])
-                    if (!std::binary_search(island.begin(), island.end(), next))
-                        if (Literal held = holds(next, net)) border.push_back(*held);
-            for (int o : island)
-                if (!fixed(o)) optimizer_->add(!*holds(o, net) || z3::mk_or(border));
-        }
+    // Find any routing, then lower its met1 and then its wire
+    std::string limit_text = "z3 stopped at rlimit " + std::to_string(problem_.rlimit);
+    z3::check_result result = solver_->check();
+    if (result == z3::unknown) refuse(problem_, limit_text);
+    if (result == z3::unsat) {
+        std::string message = "no routing exists";
+        if (!context.empty()) message += " (" + context + ")";
+        throw Unsat(headed(problem_, message), spent());
     }
+    Solution best = read_model();
+    report("routing found");
+    bool met1_least = minimise(0, best, limit_text);
+    bool wire_least = minimise(1, best, limit_text);
+    best.met1_least = met1_least;
+    best.wire_least = wire_least;
+
+    // Trust no result that used up the limit, and check the model once more
+    best.rlimit_used = spent();
+    if (best.rlimit_used >= problem_.rlimit) refuse(problem_, limit_text);
+    std::string fault = fault_in(best);
+    if (!fault.empty()) refuse(problem_, "z3 model breaks the routing rules: " + fault);
+    for (int o = 0; o < (int)problem_.objects.size(); ++o)
+        if (best.net_of[o] >= 0 && !fixed(o)) {
+            best.met1_cost += problem_.objects[o].met1_cost;
+            best.wire_cost += problem_.objects[o].wire_cost;
+        }
+    return best;
 }
 
 }  // namespace

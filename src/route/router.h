@@ -1,6 +1,7 @@
 // Track assignment with z3
 #pragma once
 
+#include <ostream>
 #include <string>
 #include <vector>
 
@@ -60,14 +61,24 @@ struct Problem {
     std::vector<Object> objects;
     std::vector<Net> nets;
     std::vector<Rule> rules;
-    long long rlimit = 0;
+    // Least joint, per layer, between two touching shapes: a pair that overlaps only
+    // at a corner by less than this would leave a neck, so it may never be used
+    // together. Layers left out (or 0) join on any contact.
+    std::vector<int> join_width = std::vector<int>(kLayerCount, 0);
+    long long rlimit = 0;        // total for the run; a run that reaches it fails
+    long long check_rlimit = 0;  // budget of one check for a cheaper routing; 0: none
+    int window_width = 0;        // nm; windows swept for cheaper routings first; 0: none
+    int window_passes = 1;
     unsigned seed = 1;
+    std::ostream* progress = nullptr;  // a line per solver phase, when set
 };
 
 struct Solution {
     std::vector<int> net_of;   // per object: net index or -1
     int met1_cost = 0;
     int wire_cost = 0;
+    bool met1_least = false;  // z3 proved no routing has less met1
+    bool wire_least = false;  // ... and none with that met1 has less wire
     long long rlimit_used = 0;
 };
 
@@ -79,13 +90,16 @@ public:
     long long rlimit_used = 0;
 };
 
-// Solve with z3. sat: the optimum's assignment. unsat: Error naming the cell and
-// the widest channel given in `context` (thrown as Unsat). unknown: Error naming the rlimit; the model
-// is never read.
+// Solve with z3. sat: the cheapest assignment found, with met1_least and
+// wire_least telling whether z3 proved it least. unsat: Error naming the cell and
+// the widest channel given in `context` (thrown as Unsat). unknown on the first
+// check or at the total rlimit: Error naming the rlimit. The model of a check
+// that ended unknown is never read.
 Solution solve(const Problem& problem, const std::string& context = "");
 
 // Geometry helpers shared with the builder and the tests
 long long distance_squared(const Rect& a, const Rect& b);  // 0 when touching
 bool touches(const Rect& a, const Rect& b);
+bool joins(const Rect& a, const Rect& b, int width);  // touches without a neck under width
 
 }  // namespace tavel::route

@@ -54,7 +54,9 @@ inline constexpr int kMcon = 170;               // ct.1
 inline constexpr int kMconSpace = 190;          // ct.2
 inline constexpr int kMet1Width = 140;          // m1.1
 inline constexpr int kMet1Space = 140;          // m1.2
-inline constexpr int kMet1McnEnclosure = 60;    // m1.5 on every side, so m1.4 and m1.6 hold too
+// A via's met1 pad is 350 x 240 nm, so that a pad on its own meets m1.6 (0.083 um2)
+inline constexpr int kMet1McnEnclosure = 90;    // m1.5, taken along the met1 rows
+inline constexpr int kMet1McnSide = 35;         // m1.4, across the rows
 
 // Routing grid
 inline constexpr int kHalfPitch = 215;
@@ -62,10 +64,9 @@ inline constexpr int kHalfPitch = 215;
 // 470 nm between rows (poly.2 across the pads), so they get rows of their own.
 inline constexpr int kChannelRows[] = {850, 1190, 1530, 1870};
 inline constexpr int kPolyContactRows[] = {945, 1190, 1415, 1660};
-// Vias that land on diffusion contacts: the lowest and highest mcon rows whose
-// met1 clears the rails
-inline constexpr int kNViaY = 525;
-inline constexpr int kPViaY = 2195;
+// met1 rows on the same hd grid as the li1 rows, so that a via's li1 square is
+// an li1 node and its pad leaves m1.2 to the next row (340 - 120 - 70 = 150)
+inline constexpr int kMet1Rows[] = {510, 850, 1190, 1530, 1870, 2210};
 
 // Edge keep-outs: half of each spacing, so any two cells abut in any flip
 inline constexpr int kDiffEdge = 135, kPolyEdge = 105, kLiEdge = 85, kMet1Edge = 70;

@@ -65,11 +65,14 @@ TEST_CASE("minimal configuration takes the defaults", "[config]") {
 }
 
 TEST_CASE("limits at their edges are accepted", "[config]") {
-    std::cout << "config: edge_values.toml takes an integer time, zero widening and the largest rlimit\n";
+    std::cout << "config: edge_values.toml takes an integer time, zero widening, the largest rlimits and windows\n";
     tavel::CellConfig config = tavel::read_cell_config(config_case("edge_values.toml"));
     CHECK(config.limits.placement_deterministic_time == 30.0);
     CHECK(config.limits.routing_rlimit == 4294967295LL);
     CHECK(config.limits.max_widen_sites == 0);
+    CHECK(config.limits.routing_check_rlimit == 4294967295LL);
+    CHECK(config.limits.routing_window == 1000000);
+    CHECK(config.limits.routing_window_passes == 100);
 }
 
 TEST_CASE("missing configuration file is refused", "[config]") {
@@ -114,6 +117,12 @@ TEST_CASE("bad values are refused", "[config]") {
         {"negative_rlimit.toml", "generator.routing_rlimit must be positive"},
         {"large_rlimit.toml", "generator.routing_rlimit must be at most 4294967295"},
         {"negative_widen.toml", "generator.max_widen_sites must be 0 or more"},
+        {"large_check_rlimit.toml", "generator.routing_check_rlimit must be at most 4294967295"},
+        {"zero_check_rlimit.toml", "generator.routing_check_rlimit must be positive"},
+        {"zero_window.toml", "generator.routing_window must be 1 to 1000000 nm"},
+        {"wide_window.toml", "generator.routing_window must be 1 to 1000000 nm"},
+        {"zero_passes.toml", "generator.routing_window_passes must be 1 to 100"},
+        {"many_passes.toml", "generator.routing_window_passes must be 1 to 100"},
         {"empty_group.toml", "sizing_group[0].devices is empty"},
         {"shared_device.toml", "sizing_group[1].devices names MN0, which is already sized"},
         {"bad_direction.toml", "pins.A must be input or output, found inout"},

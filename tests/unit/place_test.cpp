@@ -213,11 +213,11 @@ TEST_CASE("two-finger devices split into units that share the drain", "[place]")
     CHECK(problem.units[3].width_nm == 630);
     CHECK(problem.units[3].source == "Y");
 
-    // Two columns on gate A with each row reading supply, Y, supply: 990 + 430 = 1420 nm
-    // is 4 sites, A sits at 1 and 3 (span 2, crossing boundary 2), and Y only at 2.
+    // Two columns on gate A with each row reading supply, Y, supply: 1240 + 680 = 1920 nm
+    // is 5 sites, A sits at 1 and 3 (span 2, crossing boundary 2), and Y only at 2.
     const Placement placement = tavel::place_cpsat(problem, tavel::PlaceLimits{});
     std::cout << "  " << text(placement.objective) << "  " << text(placement) << "\n";
-    CHECK(placement.objective == Objective{4, 1, 2});
+    CHECK(placement.objective == Objective{5, 1, 2});
 }
 
 TEST_CASE("the pfet-nfet pairing follows the output nets", "[place]") {
@@ -226,9 +226,9 @@ TEST_CASE("the pfet-nfet pairing follows the output nets", "[place]") {
     const Placement placement = tavel::place_cpsat(problem, tavel::PlaceLimits{});
     std::cout << "  " << text(placement.objective) << "  " << text(placement) << "\n";
 
-    // Paired by output: Y1 at 0, Y2 at 4, A at 1 and 3, so 4 sites, density 1, span 2.
+    // Paired by output: Y1 at 0, Y2 at 4, A at 1 and 3, so 5 sites, density 1, span 2.
     // Crossed pairing puts Y1 and Y2 at both ends (span 10, density 3).
-    CHECK(placement.objective == Objective{4, 1, 2});
+    CHECK(placement.objective == Objective{5, 1, 2});
     for (const Column& column : placement.columns) {
         REQUIRE(column.p.unit >= 0);
         REQUIRE(column.n.unit >= 0);
@@ -258,9 +258,9 @@ TEST_CASE("an unpaired pfet gets a column with an empty nfet slot", "[place]") {
     CHECK(empty == 1);
 
     // The p row reads VPWR, Y, VPWR across SETB and A, and the nfet under A has Y on its
-    // left, so Y sits at position 2 alone: 990 + 430 = 1420 nm is 4 sites, and density
+    // left, so Y sits at position 2 alone: 1240 + 680 = 1920 nm is 5 sites, and density
     // and span are both 0.
-    CHECK(placement.objective == Objective{4, 0, 0});
+    CHECK(placement.objective == Objective{5, 0, 0});
     CHECK(placement.wide == std::vector<bool>{false});
 }
 
@@ -270,28 +270,28 @@ TEST_CASE("evaluate scores a diffusion break", "[place]") {
     std::vector<bool> wide;
 
     // A[0 2] B[1 3], all plain. Boundary 0 breaks in both rows (Y against VPWR,
-    // Y against VGND), so it is wide: 990 + 990 = 1980 nm, ceil(1980 / 460) = 5 sites.
+    // Y against VGND), so it is wide: 1240 + 1460 = 2700 nm, ceil(2700 / 460) = 6 sites.
     // A at 1, B at 3, Y at 2 and 4 (span 2), mid at 0 and 4 (span 4): span 6.
     // Only mid crosses boundary 2, so density 1.
     const std::vector<Column> broken = {column("A", 0, false, 2, false),
                                         column("B", 1, false, 3, false)};
     const Objective with_break = tavel::evaluate(problem, broken, wide);
     std::cout << "  broken: " << text(with_break) << "\n";
-    CHECK(with_break == Objective{5, 1, 6});
+    CHECK(with_break == Objective{6, 1, 6});
     CHECK(wide == std::vector<bool>{true});
     refusal([&] { tavel::objective_for(problem, broken, {false}); });
 
     // A[0' 2'] B[1 3']: VPWR meets VPWR and mid meets mid, so the boundary is tight:
-    // 990 + 430 = 1420 nm, 4 sites. Y at 0 and 4 (span 4) crosses boundary 2, mid sits
+    // 1240 + 680 = 1920 nm, 5 sites. Y at 0 and 4 (span 4) crosses boundary 2, mid sits
     // at 2 alone: density 1, span 4.
     const std::vector<Column> shared = {column("A", 0, true, 2, true),
                                         column("B", 1, false, 3, true)};
     const Objective with_share = tavel::evaluate(problem, shared, wide);
     std::cout << "  shared: " << text(with_share) << "\n";
-    CHECK(with_share == Objective{4, 1, 4});
+    CHECK(with_share == Objective{5, 1, 4});
     CHECK(wide == std::vector<bool>{false});
     CHECK(tavel::objective_for(problem, shared, {false}) == with_share);
-    CHECK(tavel::objective_for(problem, shared, {true}) == Objective{5, 1, 4});
+    CHECK(tavel::objective_for(problem, shared, {true}) == Objective{6, 1, 4});
 
     // Compare both ways round
     CHECK(with_share < with_break);
@@ -305,31 +305,31 @@ TEST_CASE("evaluate widens one side of a single empty slot", "[place]") {
 
     // A[0 3] B[1 -] C[2 4], all plain. The p row shares Y and VPWR, but the n row has
     // one empty slot between two units, so boundary 0 or 1 is wide and the right one is
-    // taken: 990 + 430 + 990 = 2410 nm, 6 sites. Y at 2 and 6, Z at 2 and 6: span 8.
+    // taken: 1240 + 680 + 1460 = 3380 nm, 8 sites. Y at 2 and 6, Z at 2 and 6: span 8.
     // Boundary 2 has no crossing net, boundary 4 has Y and Z: density 2.
     const std::vector<Column> columns = {column("A", 0, false, 3, false),
                                          column("B", 1, false, -1, false),
                                          column("C", 2, false, 4, false)};
     const Objective objective = tavel::evaluate(problem, columns, wide);
     std::cout << "  plain: " << text(objective) << "\n";
-    CHECK(objective == Objective{6, 2, 8});
+    CHECK(objective == Objective{8, 2, 8});
     CHECK(wide == std::vector<bool>{false, true});
 
     // Either side meets the rule, neither side does not, both cost a site more
     CHECK(tavel::objective_for(problem, columns, {true, false}) == objective);
-    CHECK(tavel::objective_for(problem, columns, {true, true}) == Objective{7, 2, 8});
+    CHECK(tavel::objective_for(problem, columns, {true, true}) == Objective{10, 2, 8});
     CHECK_THAT(refusal([&] { tavel::objective_for(problem, columns, {false, false}); }),
                ContainsSubstring("boundary 0 or 1 must be wide"));
     refusal([&] { tavel::objective_for(problem, columns, {true}); });
 
     // Mirror it so the densest boundary is on the left: C[2' 4'] B[1' -] A[0' 3'] puts
-    // Y and Z at 0 and 4, which cross boundary 2 only. Same 6 sites, density 2, span 8.
+    // Y and Z at 0 and 4, which cross boundary 2 only. Same 8 sites, density 2, span 8.
     const std::vector<Column> mirrored = {column("C", 2, true, 4, true),
                                           column("B", 1, true, -1, false),
                                           column("A", 0, true, 3, true)};
     const Objective mirror = tavel::evaluate(problem, mirrored, wide);
     std::cout << "  mirrored: " << text(mirror) << "\n";
-    CHECK(mirror == Objective{6, 2, 8});
+    CHECK(mirror == Objective{8, 2, 8});
     CHECK(wide == std::vector<bool>{false, true});
 }
 
@@ -344,14 +344,14 @@ TEST_CASE("empty slots at the cell end or in pairs need no wide boundary", "[pla
     std::vector<bool> wide;
 
     // A[- 0] B[1 -] C[2 -] D[3 4], all plain. The p row shares Y and VPWR, the n row
-    // has a run of two empty slots: 990 + 3 * 430 = 2280 nm, 5 sites. Y at 2 and 4
+    // has a run of two empty slots: 1240 + 3 * 680 = 3280 nm, 8 sites. Y at 2 and 4
     // (span 2) crosses no boundary, Z sits at 8: density 0, span 2.
     const std::vector<Column> columns = {
         column("A", -1, false, 0, false), column("B", 1, false, -1, false),
         column("C", 2, false, -1, false), column("D", 3, false, 4, false)};
     const Objective objective = tavel::evaluate(problem, columns, wide);
     std::cout << "  " << text(objective) << "\n";
-    CHECK(objective == Objective{5, 0, 2});
+    CHECK(objective == Objective{8, 0, 2});
     CHECK(wide == std::vector<bool>{false, false, false});
 }
 
@@ -377,8 +377,8 @@ TEST_CASE("objectives order by sites, then density, then span", "[place]") {
 
 TEST_CASE("sites and content width", "[place]") {
     std::cout << "place: width to sites at the site boundary\n";
-    CHECK(tavel::content_width({}) == 990);
-    CHECK(tavel::content_width({false, true}) == 990 + 430 + 990);
+    CHECK(tavel::content_width({}) == 1240);
+    CHECK(tavel::content_width({false, true}) == 1240 + 680 + 1460);
     CHECK(tavel::sites_for_width(460) == 1);
     CHECK(tavel::sites_for_width(461) == 2);
     CHECK(tavel::sites_for_width(990) == 3);

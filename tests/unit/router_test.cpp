@@ -9,6 +9,7 @@
 #include <random>
 #include <string>
 #include <tuple>
+#include <utility>
 #include <vector>
 
 #include "core/error.h"
@@ -145,17 +146,34 @@ bool mentions(const tavel::Error& error, const std::string& text) {
     return std::string(error.what()).find(text) != std::string::npos;
 }
 
-// Expect solve() to fail with a message holding every given text
-void require_failure(const Problem& problem, const std::vector<std::string>& texts,
+// Expect solve() to fail with a message holding every given text, as Unsat
+// only when `unsat` is set
+void require_failure(const Problem& problem, const std::vector<std::string>& texts, bool unsat,
                      const std::string& context = "") {
     try {
         solve(problem, context);
+    } catch (const Unsat& error) {
+        INFO(error.what());
+        CHECK(unsat);
+        CHECK(error.rlimit_used > 0);
+        for (const std::string& text : texts) CHECK(mentions(error, text));
+        return;
     } catch (const tavel::Error& error) {
         INFO(error.what());
+        CHECK_FALSE(unsat);
         for (const std::string& text : texts) CHECK(mentions(error, text));
         return;
     }
     FAIL("solve() returned a routing for " << problem.cell);
+}
+
+void require_unsat(const Problem& problem, const std::vector<std::string>& texts,
+                   const std::string& context = "") {
+    require_failure(problem, texts, true, context);
+}
+
+void require_error(const Problem& problem, const std::vector<std::string>& texts) {
+    require_failure(problem, texts, false);
 }
 
 // Two nets whose li paths must cross: a from left to right on row 1, b from
@@ -236,7 +254,7 @@ TEST_CASE("crossing nets need met1", "[route]") {
 
 TEST_CASE("crossing nets without met1 are unsat", "[route]") {
     Grid grid = crossing(false);
-    require_failure(grid.problem, {"tavel_cross", "no routing", "channel 3"}, "channel 3");
+    require_unsat(grid.problem, {"tavel_cross", "no routing", "channel 3"}, "channel 3");
 }
 
 TEST_CASE("a run just past the rlimit fails", "[route]") {
@@ -244,15 +262,76 @@ TEST_CASE("a run just past the rlimit fails", "[route]") {
     Solution full = solve(grid.problem);
     REQUIRE(full.rlimit_used > 0);
 
-    // The crossing measured 1 rlimit count with z3 4.13.3
+    // The crossing measured an rlimit count of 53902 with z3 4.13.3
     Problem short_of = grid.problem;
     short_of.rlimit = full.rlimit_used * 9 / 10;
-    require_failure(short_of, {"tavel_cross", "rlimit " + std::to_string(short_of.rlimit)});
+    require_error(short_of, {"tavel_cross", "rlimit " + std::to_string(short_of.rlimit)});
 
     Problem enough = grid.problem;
     enough.rlimit = full.rlimit_used * 11 / 10;
     Solution again = solve(enough);
     CHECK(again.net_of == full.net_of);
+}
+
+TEST_CASE("a check budget leaves the cost unproven", "[route]") {
+    Grid grid = crossing(true);
+    Solution full = solve(grid.problem);
+    CHECK(full.met1_least);
+    CHECK(full.wire_least);
+    std::cout << "route: crossing with no check budget: met1 " << full.met1_cost << ", wire " << full.wire_cost
+              << ", rlimit " << full.rlimit_used << std::endl;
+
+    // A roomy budget reaches the same proven costs
+    Problem roomy = grid.problem;
+    roomy.check_rlimit = 100 * full.rlimit_used;
+    roomy.progress = &std::cout;
+    Solution same = solve(roomy);
+    CHECK(same.met1_least);
+    CHECK(same.wire_least);
+    CHECK(same.met1_cost == full.met1_cost);
+    CHECK(same.wire_cost == full.wire_cost);
+
+    // A budget of one unit stops every check for a cheaper routing: the first
+    // routing stands, legal but unproven
+    Problem tight = grid.problem;
+    tight.check_rlimit = 1;
+    Solution first = solve(tight);
+    CHECK_FALSE(first.met1_least);
+    CHECK_FALSE(first.wire_least);
+    CHECK(first.met1_cost >= full.met1_cost);
+    std::cout << "  with a check budget of 1: met1 " << first.met1_cost << ", wire " << first.wire_cost
+              << std::endl;
+
+    // A check budget past z3's limit is refused
+    Problem past = grid.problem;
+    past.check_rlimit = 4294967296LL;
+    require_error(past, {"tavel_cross", "check rlimit 4294967296"});
+    past.check_rlimit = -1;
+    require_error(past, {"tavel_cross", "check rlimit -1"});
+}
+
+TEST_CASE("a window sweep keeps a legal routing", "[route]") {
+    Grid grid = crossing(true);
+    Solution full = solve(grid.problem);
+
+    // Sweep two-column windows twice under a roomy budget
+    Problem swept = grid.problem;
+    swept.check_rlimit = 100 * full.rlimit_used;
+    swept.window_width = 2 * kPitchX;
+    swept.window_passes = 2;
+    swept.progress = &std::cout;
+    Solution solution = solve(swept);
+    CHECK(solution.met1_least);
+    CHECK(solution.met1_cost == full.met1_cost);
+    CHECK(solution.wire_cost == full.wire_cost);
+
+    // A negative window or no pass is refused
+    Problem bad = swept;
+    bad.window_width = -1;
+    require_error(bad, {"tavel_cross", "window of -1 nm"});
+    bad.window_width = 2 * kPitchX;
+    bad.window_passes = 0;
+    require_error(bad, {"tavel_cross", "0 passes"});
 }
 
 TEST_CASE("notch between same-net shapes needs its bridge", "[route]") {
@@ -278,10 +357,10 @@ TEST_CASE("notch between same-net shapes needs its bridge", "[route]") {
         CHECK(solution.wire_cost == 102);
     }
     SECTION("45 nm gap without a bridge is unsat") {
-        require_failure(notch(45, 0), {"tavel_notch", "no routing"});
+        require_unsat(notch(45, 0), {"tavel_notch", "no routing"});
     }
     SECTION("a bridge 1 nm short does not count") {
-        require_failure(notch(45, 44), {"tavel_notch", "no routing"});
+        require_unsat(notch(45, 44), {"tavel_notch", "no routing"});
     }
     SECTION("169 nm gap still needs the bridge") {
         Solution solution = solve(notch(169, 169));
@@ -291,6 +370,55 @@ TEST_CASE("notch between same-net shapes needs its bridge", "[route]") {
         Solution solution = solve(notch(170, 0));
         CHECK(solution.net_of == std::vector<int>{0, 0, 0});
         CHECK(solution.wire_cost == 12);
+    }
+}
+
+TEST_CASE("diagonal notch needs a bridge over the corner box", "[route]") {
+    // Two required li squares of one net sit corner to corner 100 nm apart and
+    // are joined cheaply by a detour; the bridge must cover the box between corners
+    auto diagonal = [](Rect bridge) {
+        Problem problem;
+        problem.cell = "tavel_corner";
+        problem.rules = cell_rules();
+        problem.rlimit = kRlimit;
+        problem.objects.push_back(rectangle("low", Layer::Li, {0, 0, 200, 200}, 1));
+        problem.objects.push_back(rectangle("high", Layer::Li, {300, 300, 500, 500}, 1));
+        problem.objects.push_back(rectangle("west", Layer::Li, {-400, 0, 0, 200}, 10));
+        problem.objects.push_back(rectangle("north", Layer::Li, {-400, 200, -230, 900}, 10));
+        problem.objects.push_back(rectangle("top", Layer::Li, {-400, 900, 500, 1070}, 10));
+        problem.objects.push_back(rectangle("east", Layer::Li, {500, 300, 670, 1070}, 10));
+        problem.objects.push_back(rectangle("bridge", Layer::Li, bridge, 100));
+        problem.nets.push_back({"a", false, {{0}, {1}}});
+        return problem;
+    };
+    Solution solution = solve(diagonal({150, 150, 350, 350}));
+    CHECK(solution.net_of == std::vector<int>{0, 0, -1, -1, -1, -1, 0});
+    CHECK(solution.wire_cost == 102);
+    require_unsat(diagonal({150, 150, 350, 299}), {"tavel_corner", "no routing"});
+}
+
+TEST_CASE("a terminal group is met by any one member", "[route]") {
+    // The group offers a near and a far li strip, and the near one is cheaper
+    auto choice = [](bool near_first) {
+        Problem problem;
+        problem.cell = "tavel_group";
+        problem.rules = cell_rules();
+        problem.rlimit = kRlimit;
+        problem.objects.push_back(contact("contact", {0, 0, 170, 170}, 0));
+        problem.objects.push_back(rectangle("near", Layer::Li, {170, 0, 600, 170}, 5));
+        problem.objects.push_back(rectangle("far", Layer::Li, {0, 170, 170, 2000}, 50));
+        int near_index = near_first ? 1 : 2;
+        if (!near_first) std::swap(problem.objects[1], problem.objects[2]);
+        int far_index = near_first ? 2 : 1;
+        problem.nets.push_back({"a", false, {{near_index, far_index}}});
+        problem.nets[0].terminal_groups.insert(problem.nets[0].terminal_groups.begin(), {0});
+        return std::make_pair(problem, near_index);
+    };
+    for (bool near_first : {true, false}) {
+        auto [problem, near_index] = choice(near_first);
+        Solution solution = solve(problem);
+        CHECK(solution.net_of[near_index] == 0);
+        CHECK(solution.wire_cost == 5);
     }
 }
 
@@ -306,7 +434,7 @@ TEST_CASE("different nets keep their spacing", "[route]") {
         problem.nets.push_back({"b", false, {{1}}});
         return problem;
     };
-    require_failure(pair(169), {"tavel_space", "no routing"});
+    require_unsat(pair(169), {"tavel_space", "no routing"});
     CHECK(solve(pair(170)).net_of == std::vector<int>{0, 1});
 }
 
@@ -325,8 +453,8 @@ TEST_CASE("any-net rule forbids both vias", "[route]") {
             problem.nets.push_back({"b", false, {{1}}});
         return problem;
     };
-    require_failure(vias(189, 1), {"tavel_mcon", "no routing"});
-    require_failure(vias(189, 0), {"tavel_mcon", "no routing"});
+    require_unsat(vias(189, 1), {"tavel_mcon", "no routing"});
+    require_unsat(vias(189, 0), {"tavel_mcon", "no routing"});
     CHECK(solve(vias(190, 1)).net_of == std::vector<int>{0, 1});
 }
 
@@ -339,7 +467,7 @@ TEST_CASE("candidate too close to a fixed object is dropped", "[route]") {
     problem.objects.push_back(rectangle("wire", Layer::Li, {200, 0, 370, 170}, 1, {1}));
     problem.nets.push_back({"a", false, {{0}}});
     problem.nets.push_back({"b", false, {{1}}});
-    require_failure(problem, {"tavel_fixed", "no routing"});
+    require_unsat(problem, {"tavel_fixed", "no routing"});
 
     problem.objects[1].shapes[0].rect = {340, 0, 510, 170};
     CHECK(solve(problem).net_of == std::vector<int>{0, 1});
@@ -389,7 +517,7 @@ TEST_CASE("a net that needs a pin must reach a pin site", "[route]") {
     grid.terminal(0, 0, 0);
     grid.terminal(0, 4, 0);
     grid.problem.nets[0].needs_pin = true;
-    require_failure(grid.problem, {"tavel_pin", "no routing"});
+    require_unsat(grid.problem, {"tavel_pin", "no routing"});
 
     grid.problem.objects[grid.at('n', 2, 1)].pin_site = true;
     Solution solution = solve(grid.problem);
@@ -414,61 +542,94 @@ TEST_CASE("garbled problems are refused", "[route]") {
 
     SECTION("no rlimit") {
         grid.problem.rlimit = 0;
-        require_failure(grid.problem, {"tavel_garbled", "rlimit"});
+        require_error(grid.problem, {"tavel_garbled", "rlimit"});
     }
-    SECTION("rlimit beyond z3") {
-        grid.problem.rlimit = 5000000000LL;
-        require_failure(grid.problem, {"tavel_garbled", "rlimit"});
+    SECTION("rlimit at and just past z3's limit") {
+        grid.problem.rlimit = 4294967295LL;
+        CHECK_NOTHROW(solve(grid.problem));
+        grid.problem.rlimit = 4294967296LL;
+        require_error(grid.problem, {"tavel_garbled", "rlimit 4294967296"});
+    }
+    SECTION("fixed net out of range") {
+        grid.problem.objects.back().fixed_net = 1;
+        require_error(grid.problem, {"tavel_garbled", "out of range"});
+    }
+    SECTION("negative cost") {
+        grid.problem.objects[0].wire_cost = -1;
+        require_error(grid.problem, {"tavel_garbled", "negative cost"});
+    }
+    SECTION("inverted rectangle") {
+        Rect& rect = grid.problem.objects[0].shapes[0].rect;
+        std::swap(rect.x0, rect.x1);
+        require_error(grid.problem, {"tavel_garbled", "inverted"});
+    }
+    SECTION("rule without space") {
+        grid.problem.rules[0].space = 0;
+        require_error(grid.problem, {"tavel_garbled", "li.3"});
     }
     SECTION("allowed net out of range") {
         grid.problem.objects[0].allowed_nets.push_back(1);
-        require_failure(grid.problem, {"tavel_garbled", "out of range"});
+        require_error(grid.problem, {"tavel_garbled", "out of range"});
     }
     SECTION("terminal out of range") {
         grid.problem.nets[0].terminal_groups.push_back({(int)grid.problem.objects.size()});
-        require_failure(grid.problem, {"tavel_garbled", "out of range"});
+        require_error(grid.problem, {"tavel_garbled", "out of range"});
     }
     SECTION("empty terminal group") {
         grid.problem.nets[0].terminal_groups.push_back({});
-        require_failure(grid.problem, {"tavel_garbled", "no routing"});
+        require_unsat(grid.problem, {"tavel_garbled", "no routing"});
     }
 }
 
 TEST_CASE("router benchmark on a cell-sized grid", "[.benchmark]") {
-    // Build 25 columns by 5 rows with 10 nets of 2 to 4 contacts on even columns
-    constexpr int kColumns = 25, kRows = 5, kNets = 10;
-    Grid grid("tavel_bench", kColumns, kRows, kNets, true);
-    std::mt19937 random(7);
-    std::vector<std::pair<int, int>> sites;
-    for (int r = 0; r < kRows; ++r)
-        for (int c = 0; c < kColumns; c += 2) sites.push_back({c, r});
-    for (size_t i = sites.size(); i > 1; --i) std::swap(sites[i - 1], sites[random() % i]);
-    size_t next = 0;
-    std::vector<std::pair<int, int>> span(kNets, {kColumns, -1});
-    for (int n = 0; n < kNets; ++n) {
-        int count = 2 + (int)(random() % 3);
-        for (int k = 0; k < count; ++k) {
-            auto [c, r] = sites[next++];
-            grid.terminal(n, c, r);
-            span[n] = {std::min(span[n].first, c), std::max(span[n].second, c)};
+    // Each seed draws 10 nets of 2 to 4 contacts on a 25 by 5 grid: diffusion
+    // contacts on even columns of rows 0 and 4, gate contacts on odd columns
+    // of row 2, each net within 8 columns of a window that moves along the
+    // grid. Nets may use the columns of their contacts widened by two steps.
+    constexpr int kColumns = 25, kRows = 5, kNets = 10, kWindow = 8;
+    for (unsigned seed = 1; seed <= 8; ++seed) {
+        Grid grid("tavel_bench", kColumns, kRows, kNets, true);
+        std::mt19937 random(seed);
+        std::vector<std::pair<int, int>> span(kNets, {kColumns, -1});
+        std::vector<std::vector<char>> taken(kRows, std::vector<char>(kColumns + 2, 0));
+        for (int n = 0; n < kNets; ++n) {
+            int first = n * (kColumns - kWindow) / (kNets - 1);
+            int count = 2 + (int)(random() % 3);
+            for (int k = 0; k < count; ++k) {
+                int column, row;
+                do {
+                    column = first + (int)(random() % kWindow);
+                    row = 2 * (int)(random() % 3);
+                    column = row == 2 ? column | 1 : column & ~1;
+                    if (column >= kColumns) column -= 2;
+                } while (taken[row][column] || taken[row][column + 1] ||
+                         (column > 0 && taken[row][column - 1]));
+                taken[row][column] = 1;
+                grid.terminal(n, column, row);
+                span[n] = {std::min(span[n].first, column), std::max(span[n].second, column)};
+            }
         }
-    }
+        for (int o = 0; o < (int)grid.problem.objects.size(); ++o) {
+            Object& object = grid.problem.objects[o];
+            if (object.fixed_net >= 0) continue;
+            object.allowed_nets.clear();
+            for (int n = 0; n < kNets; ++n)
+                if (grid.first_column(o) >= span[n].first - 2 && grid.last_column(o) <= span[n].second + 2)
+                    object.allowed_nets.push_back(n);
+        }
 
-    // Allow each net inside its contacts' columns widened by two steps
-    for (int o = 0; o < (int)grid.problem.objects.size(); ++o) {
-        Object& object = grid.problem.objects[o];
-        if (object.fixed_net >= 0) continue;
-        object.allowed_nets.clear();
-        for (int n = 0; n < kNets; ++n)
-            if (grid.first_column(o) >= span[n].first - 2 && grid.last_column(o) <= span[n].second + 2)
-                object.allowed_nets.push_back(n);
+        // Time one solve; an unsat draw is reported as such
+        auto start = std::chrono::steady_clock::now();
+        std::string outcome;
+        try {
+            Solution solution = solve(grid.problem);
+            outcome = "rlimit_used " + std::to_string(solution.rlimit_used) + ", met1_cost " +
+                      std::to_string(solution.met1_cost) + ", wire_cost " + std::to_string(solution.wire_cost);
+        } catch (const Unsat& unsat) {
+            outcome = std::string(unsat.what()) + ", rlimit_used " + std::to_string(unsat.rlimit_used);
+        }
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        std::cout << "router benchmark seed " << seed << ": " << grid.problem.objects.size()
+                  << " objects, " << seconds << " s, " << outcome << std::endl;
     }
-
-    auto start = std::chrono::steady_clock::now();
-    Solution solution = solve(grid.problem);
-    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    std::cout << "router benchmark: " << grid.problem.objects.size() << " objects, " << seconds
-              << " s, rlimit_used " << solution.rlimit_used << ", met1_cost " << solution.met1_cost
-              << ", wire_cost " << solution.wire_cost << "\n";
-    CHECK(solution.rlimit_used > 0);
 }

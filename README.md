@@ -25,7 +25,7 @@ The specification allows nfets down to 0.36 um, but the kit's models have no nfe
 |---|---|---|---|---|---|
 | tavel_ama1_1 | approximate mirror adder AMA1 | A, B, CIN | SUM, COUT | 18 | sky130_fd_sc_hd__fa_1 |
 
-Every cell also has VPWR, VGND, VPB and VNB. tavel_ama1_1 is the only cell drawn so far. The other nine cells of the plan are listed in `signoff/pending` until they are drawn.
+Every cell also has VPWR, VGND, VPB and VNB. tavel_ama1_1 is the only cell drawn so far. As `make` generates it, it is 17 sites wide (7.82 um, 21.27 um2), one site more than sky130_fd_sc_hd__fa_1 (16 sites, 20.02 um2), because its contacted gate pitch is 0.68 um (Design review, row R28). The other nine cells of the plan are listed in `signoff/pending` until they are drawn.
 
 AMA1 gives the following outputs, with A as the high bit of the input.
 
