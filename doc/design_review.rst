@@ -276,15 +276,18 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - medium
      - The pitch between shared contacts is 0.68 um, which leaves exactly li.3
        between a contact column and a poly contact, and a diffusion break is
-       1.46 um. tavel_ama1_1 is then 17 sites (21.27 um2) against 16 sites for
-       sky130_fd_sc_hd__fa_1. A 0.43 um pitch where both contacts are supply
-       contacts would save about two sites and is not built yet.
+       1.46 um. Where both rows share a supply or a stack node (two diffusion
+       terminals, no gate, no port), no li1 column rises from the contact, so
+       that boundary keeps 0.43 um. The placer counts both pitches in its site
+       objective.
      - The generation of tavel_ama1_1 in every CI run. The hand-worked
-       placement tests in tests/unit/place_test.cpp use these pitches.
+       placement tests in tests/unit/place_test.cpp use these pitches, and
+       "narrow boundaries share only quiet nets" holds the 0.43 um rule.
    * - R29
-     - The first routing z3 finds for tavel_ama1_1 carries met1 cost 128, and
-       proving the least met1 did not finish within 2e9 rlimit (a linear
-       search lowered it by one per 60e6). The plan asks for the least met1 and
+     - In the generator runs made while the router was written, the first
+       routing z3 found for tavel_ama1_1 carried met1 cost 128, and a linear
+       search for less met1 gained one unit per 60e6 rlimit, so the least met1
+       could not be proven within 2e9. The plan asks for the least met1 and
        then the least wire.
      - medium
      - The router lowers each cost by a fixed sweep of neighbourhoods (one

@@ -125,7 +125,10 @@ private:
             throw Error(subckt_.name + ": placement has " + std::to_string(placement_.wide.size()) +
                         " boundary flags for " + std::to_string(columns) + " columns");
 
-        int content = content_width(placement_.wide);
+        if (placement_.narrow.size() != placement_.wide.size())
+            throw Error(subckt_.name + ": placement has " + std::to_string(placement_.narrow.size()) +
+                        " narrow flags for " + std::to_string(placement_.wide.size()) + " boundaries");
+        int content = content_width(placement_.wide, placement_.narrow);
         int sites = sites_for_width(content) + layout_.extra_sites;
         layout_.width = sites * tech::kSite;
         int offset = ((layout_.width - content) / 2) / 5 * 5;
@@ -133,7 +136,9 @@ private:
         gate_x_.resize(columns);
         gate_x_[0] = offset + kEndAllowance;
         for (int c = 1; c < columns; ++c)
-            gate_x_[c] = gate_x_[c - 1] + (placement_.wide[c - 1] ? kPitchWide : kPitchTight);
+            gate_x_[c] = gate_x_[c - 1] + (placement_.wide[c - 1]     ? kPitchWide
+                                           : placement_.narrow[c - 1] ? kPitchNarrow
+                                                                      : kPitchTight);
 
         std::set<int> xs;
         for (int c = 0; c < columns; ++c) xs.insert(gate_x_[c]);

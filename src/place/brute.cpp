@@ -70,6 +70,7 @@ Placement place_brute(const PlaceProblem& problem) {
                 found_any = true;
                 best.columns = columns;
                 best.wide = wide;
+                best.narrow = narrow_boundaries(problem, columns, wide);
                 best.objective = objective;
             }
         }

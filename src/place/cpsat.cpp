@@ -165,11 +165,16 @@ Placement place_cpsat(const PlaceProblem& problem, const PlaceLimits& limits) {
             std::vector<std::string>& row = shareable[row_of(unit)];
             if (std::find(row.begin(), row.end(), *name) == row.end()) row.push_back(*name);
         }
-    std::vector<sat::BoolVar> wide(std::max(boundary_count, 0));
+    std::vector<sat::BoolVar> wide(std::max(boundary_count, 0)), narrow(std::max(boundary_count, 0));
     for (int b = 0; b < boundary_count; ++b) wide[b] = model.NewBoolVar();
+    for (int b = 0; b < boundary_count; ++b) narrow[b] = model.NewBoolVar();
+    auto quiet = [&](const std::string& name) {
+        return std::find(problem.quiet.begin(), problem.quiet.end(), name) != problem.quiet.end();
+    };
     for (int b = 0; b < boundary_count; ++b) {
+        model.AddLessOrEqual(sat::LinearExpr(wide[b]) + narrow[b], 1);
         for (int r = 0; r < kRows; ++r) {
-            sat::LinearExpr matched;
+            sat::LinearExpr matched, matched_quiet;
             for (const std::string& name : shareable[r]) {
                 sat::LinearExpr left_side, right_side;
                 for (int u = 0; u < unit_count; ++u) {
@@ -184,9 +189,14 @@ Placement place_cpsat(const PlaceProblem& problem, const PlaceLimits& limits) {
                 model.AddLessOrEqual(match, left_side);
                 model.AddLessOrEqual(match, right_side);
                 matched += match;
+                if (quiet(name)) matched_quiet += match;
             }
             model.AddGreaterOrEqual(sat::LinearExpr(wide[b]) + matched,
                                     occupied[r][b] + occupied[r][b + 1] - 1);
+
+            // Narrow only over two empty slots or a shared quiet net
+            model.AddLessOrEqual(narrow[b], matched_quiet + 1 - occupied[r][b]);
+            model.AddLessOrEqual(narrow[b], matched_quiet + 1 - occupied[r][b + 1]);
         }
     }
 
@@ -198,12 +208,14 @@ Placement place_cpsat(const PlaceProblem& problem, const PlaceLimits& limits) {
 
     // Cover the content width with whole sites
     const int tight_width = 2 * kEndAllowance + kPitchTight * boundary_count;
+    const int narrow_width = 2 * kEndAllowance + kPitchNarrow * boundary_count;
     const int wide_width = 2 * kEndAllowance + kPitchWide * boundary_count;
-    const int least_sites = sites_for_width(tight_width);
+    const int least_sites = sites_for_width(narrow_width);
     const int most_sites = sites_for_width(wide_width);
     sat::IntVar sites = model.NewIntVar({least_sites, most_sites});
-    model.AddGreaterOrEqual(kSite * sites, tight_width + (kPitchWide - kPitchTight) *
-                                                             sat::LinearExpr::Sum(wide));
+    model.AddGreaterOrEqual(kSite * sites, tight_width +
+                                               (kPitchWide - kPitchTight) * sat::LinearExpr::Sum(wide) -
+                                               (kPitchTight - kPitchNarrow) * sat::LinearExpr::Sum(narrow));
 
     // Declare density ahead of the position variables. Variable order steers the search,
     // and this order halved the work on tavel_ama1_1.
@@ -328,6 +340,7 @@ Placement place_cpsat(const PlaceProblem& problem, const PlaceLimits& limits) {
 
     // Score with the fewest wide boundaries and hold it to the solver's own figure
     placement.objective = evaluate(problem, placement.columns, placement.wide);
+    placement.narrow = narrow_boundaries(problem, placement.columns, placement.wide);
     const Objective& found = placement.objective;
     const int64_t expected = sites_weight * found.sites + density_weight * found.density +
                              span_weight * found.span;

@@ -140,7 +140,7 @@ Objective score(const PlaceProblem& problem, const std::vector<Column>& columns,
     }
 
     Objective objective;
-    objective.sites = sites_for_width(content_width(wide));
+    objective.sites = sites_for_width(content_width(wide, narrow_boundaries(problem, columns, wide)));
     for (const Extent& extent : extents) objective.span += extent.high - extent.low;
     for (int position = 2; position <= 2 * count - 2; position += 2) {
         int crossing = 0;
@@ -186,6 +186,19 @@ PlaceProblem make_problem(const Subckt& subckt) {
         unit.width_nm = device.width_nm - device.width_nm / 2;
         problem.units.push_back(unit);
     }
+
+    // Mark the quiet nets
+    std::map<std::string, int> terminals;
+    std::map<std::string, bool> gated;
+    for (const Unit& unit : problem.units) {
+        ++terminals[unit.source];
+        ++terminals[unit.drain];
+        gated[unit.gate] = true;
+    }
+    for (const auto& [net, count] : terminals) {
+        bool port = std::find(subckt.ports.begin(), subckt.ports.end(), net) != subckt.ports.end();
+        if (is_supply(problem, net) || (count == 2 && !gated[net] && !port)) problem.quiet.push_back(net);
+    }
     return problem;
 }
 
@@ -203,9 +216,44 @@ int sites_for_width(int width_nm) {
 }
 
 int content_width(const std::vector<bool>& wide) {
+    return content_width(wide, std::vector<bool>(wide.size(), false));
+}
+
+int content_width(const std::vector<bool>& wide, const std::vector<bool>& narrow) {
+    if (narrow.size() != wide.size())
+        throw Error(std::to_string(narrow.size()) + " narrow flags for " + std::to_string(wide.size()) +
+                    " boundaries");
     int width = 2 * kEndAllowance;
-    for (bool flag : wide) width += flag ? kPitchWide : kPitchTight;
+    for (std::size_t b = 0; b < wide.size(); ++b) {
+        if (wide[b] && narrow[b]) throw Error("boundary " + std::to_string(b) + " is both wide and narrow");
+        width += wide[b] ? kPitchWide : narrow[b] ? kPitchNarrow : kPitchTight;
+    }
     return width;
+}
+
+std::vector<bool> narrow_boundaries(const PlaceProblem& problem, const std::vector<Column>& columns,
+                                    const std::vector<bool>& wide) {
+    auto quiet = [&](const std::string& net) {
+        return std::find(problem.quiet.begin(), problem.quiet.end(), net) != problem.quiet.end();
+    };
+    std::vector<bool> narrow(wide.size(), false);
+    for (std::size_t b = 0; b < wide.size() && b + 1 < columns.size(); ++b) {
+        if (wide[b]) continue;
+        bool fits = true;
+        for (Polarity polarity : {Polarity::P, Polarity::N}) {
+            const Slot& left = slot_in(columns[b], polarity);
+            const Slot& right = slot_in(columns[b + 1], polarity);
+            if (left.unit < 0 && right.unit < 0) continue;
+            if (left.unit < 0 || right.unit < 0) {
+                fits = false;
+                continue;
+            }
+            const std::string& shared = right_net(problem.units[left.unit], left.flipped);
+            fits &= shared == left_net(problem.units[right.unit], right.flipped) && quiet(shared);
+        }
+        narrow[b] = fits;
+    }
+    return narrow;
 }
 
 Objective evaluate(const PlaceProblem& problem, const std::vector<Column>& columns,

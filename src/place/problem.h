@@ -22,6 +22,9 @@ struct PlaceProblem {
     std::string cell;
     std::vector<Unit> units;
     std::vector<std::string> supplies;  // nets on the rails, left out of density and span
+    // Nets whose shared contact needs no li1 column into the channel: the supplies
+    // and stack nodes (two diffusion terminals, no gate, no port)
+    std::vector<std::string> quiet;
 };
 
 struct Slot {
@@ -46,7 +49,8 @@ struct Objective {
 
 struct Placement {
     std::vector<Column> columns;
-    std::vector<bool> wide;  // boundary i lies between column i and i + 1
+    std::vector<bool> wide;    // boundary i lies between column i and i + 1
+    std::vector<bool> narrow;  // shared boundaries of quiet nets, or of empty rows
     Objective objective;
     double deterministic_time = 0.0;  // used by CP-SAT (0 for brute force)
     std::string method;
@@ -61,6 +65,7 @@ struct PlaceLimits {
 
 // Column pitch and end allowance of the template, in nm
 inline constexpr int kPitchTight = 680;   // room for an li1 column at every contact beside poly contacts (li.3, li.5, licon.8)
+inline constexpr int kPitchNarrow = 430;  // contact halfway between gates (licon.11), no li1 column
 inline constexpr int kPitchWide = 1460;   // diffusion break: two contacts as far from their gates as on a tight pitch, with a free column between
 inline constexpr int kEndAllowance = 620; // cell edge to the first gate: contact, diffusion end and half of difftap.3
 inline constexpr int kSite = 460;
@@ -84,8 +89,14 @@ Objective evaluate(const PlaceProblem& problem, const std::vector<Column>& colum
 Objective objective_for(const PlaceProblem& problem, const std::vector<Column>& columns,
                         const std::vector<bool>& wide);
 
+// Boundaries that take the narrow pitch: not wide, and in each row either both
+// slots empty or both holding units that share a quiet net
+std::vector<bool> narrow_boundaries(const PlaceProblem& problem, const std::vector<Column>& columns,
+                                    const std::vector<bool>& wide);
+
 int sites_for_width(int width_nm);
-int content_width(const std::vector<bool>& wide);  // 2 * kEndAllowance + pitches
+int content_width(const std::vector<bool>& wide);  // 2 * kEndAllowance + pitches, none narrow
+int content_width(const std::vector<bool>& wide, const std::vector<bool>& narrow);
 
 Placement place_cpsat(const PlaceProblem& problem, const PlaceLimits& limits);
 Placement place_brute(const PlaceProblem& problem);  // Error past 8 units

@@ -119,6 +119,7 @@ void compare_placers(const PlaceProblem& problem, const std::string& label) {
     std::vector<bool> wide;
     CHECK(tavel::evaluate(problem, exact.columns, wide) == exact.objective);
     CHECK(wide == exact.wide);
+    CHECK(tavel::narrow_boundaries(problem, exact.columns, wide) == exact.narrow);
 }
 
 std::string refusal(const std::function<void()>& action) {
@@ -213,11 +214,14 @@ TEST_CASE("two-finger devices split into units that share the drain", "[place]")
     CHECK(problem.units[3].width_nm == 630);
     CHECK(problem.units[3].source == "Y");
 
-    // Two columns on gate A with each row reading supply, Y, supply: 1240 + 680 = 1920 nm
-    // is 5 sites, A sits at 1 and 3 (span 2, crossing boundary 2), and Y only at 2.
+    // Two columns on gate A. Sharing Y between them takes the 680 nm pitch (1920 nm,
+    // 5 sites). Sharing the supplies takes the 430 nm pitch: 1240 + 430 = 1670 nm is
+    // 4 sites, with Y at 0 and 4 and A at 1 and 3, both crossing position 2, so
+    // density 2 and span 6.
     const Placement placement = tavel::place_cpsat(problem, tavel::PlaceLimits{});
     std::cout << "  " << text(placement.objective) << "  " << text(placement) << "\n";
-    CHECK(placement.objective == Objective{5, 1, 2});
+    CHECK(placement.objective == Objective{4, 2, 6});
+    CHECK(placement.narrow == std::vector<bool>{true});
 }
 
 TEST_CASE("the pfet-nfet pairing follows the output nets", "[place]") {
@@ -226,9 +230,11 @@ TEST_CASE("the pfet-nfet pairing follows the output nets", "[place]") {
     const Placement placement = tavel::place_cpsat(problem, tavel::PlaceLimits{});
     std::cout << "  " << text(placement.objective) << "  " << text(placement) << "\n";
 
-    // Paired by output: Y1 at 0, Y2 at 4, A at 1 and 3, so 5 sites, density 1, span 2.
-    // Crossed pairing puts Y1 and Y2 at both ends (span 10, density 3).
-    CHECK(placement.objective == Objective{5, 1, 2});
+    // Paired by output: Y1 at 0, Y2 at 4 and the supplies shared at the narrow pitch,
+    // so 1670 nm is 4 sites, A at 1 and 3 gives density 1 and span 2. Crossed pairing
+    // puts Y1 and Y2 at both ends (span 10, density 3).
+    CHECK(placement.objective == Objective{4, 1, 2});
+    CHECK(placement.narrow == std::vector<bool>{true});
     for (const Column& column : placement.columns) {
         REQUIRE(column.p.unit >= 0);
         REQUIRE(column.n.unit >= 0);
@@ -296,6 +302,52 @@ TEST_CASE("evaluate scores a diffusion break", "[place]") {
     // Compare both ways round
     CHECK(with_share < with_break);
     CHECK_FALSE(with_break < with_share);
+}
+
+TEST_CASE("narrow boundaries share only quiet nets", "[place]") {
+    std::cout << "place: the 430 nm pitch on a NAND whose stack node and supply are shared\n";
+    PlaceProblem problem = nand2_units();
+    problem.quiet = {"VPWR", "VGND", "mid"};
+    std::vector<bool> wide;
+
+    // A[0' 2'] B[1 3'] shares VPWR above and mid below, both quiet: 1240 + 430 =
+    // 1670 nm, 4 sites. Y at 0 and 4 crosses boundary 2: density 1, span 4.
+    const std::vector<Column> shared = {column("A", 0, true, 2, true),
+                                        column("B", 1, false, 3, true)};
+    const Objective quiet_share = tavel::evaluate(problem, shared, wide);
+    std::cout << "  mid quiet: " << text(quiet_share) << "\n";
+    CHECK(quiet_share == Objective{4, 1, 4});
+    CHECK(tavel::narrow_boundaries(problem, shared, wide) == std::vector<bool>{true});
+
+    // With mid taken off the quiet list the same boundary needs the 680 nm pitch
+    problem.quiet = {"VPWR", "VGND"};
+    const Objective loud_share = tavel::evaluate(problem, shared, wide);
+    std::cout << "  mid not quiet: " << text(loud_share) << "\n";
+    CHECK(loud_share == Objective{5, 1, 4});
+    CHECK(tavel::narrow_boundaries(problem, shared, wide) == std::vector<bool>{false});
+    CHECK(quiet_share < loud_share);
+
+    // An empty slot beside a unit never takes the narrow pitch
+    PlaceProblem gap = gap_units();
+    gap.quiet = {"VPWR", "VGND", "Y", "Z"};
+    const std::vector<Column> columns = {column("A", 0, false, 3, false),
+                                         column("B", 1, false, -1, false),
+                                         column("C", 2, false, 4, false)};
+    tavel::evaluate(gap, columns, wide);
+    CHECK(tavel::narrow_boundaries(gap, columns, wide) == std::vector<bool>{false, false});
+
+    // The reader marks the stack node and the supplies, not the output
+    const PlaceProblem read = load_case("nand2.cdl");
+    std::vector<std::string> quiet = read.quiet;
+    std::sort(quiet.begin(), quiet.end());
+    CHECK(quiet == std::vector<std::string>{"VGND", "VPWR", "mid"});
+    const PlaceProblem pairing = load_case("pairing.cdl");
+    CHECK(std::find(pairing.quiet.begin(), pairing.quiet.end(), "Y1") == pairing.quiet.end());
+
+    // Flags that disagree are refused
+    CHECK_THAT(refusal([] { tavel::content_width({true}, {true}); }), ContainsSubstring("both wide and narrow"));
+    CHECK_THAT(refusal([] { tavel::content_width({false}, {}); }), ContainsSubstring("0 narrow flags for 1"));
+    CHECK(tavel::content_width({false, false}, {true, false}) == 1240 + 430 + 680);
 }
 
 TEST_CASE("evaluate widens one side of a single empty slot", "[place]") {

@@ -68,3 +68,12 @@ TEST_CASE("the reader refuses broken tables", "[truth]") {
     CHECK_THROWS_AS(read_adder_table(case_path("absent"), "absent"), Error);
     CHECK_THROWS_AS(read_adder_table(case_path("exact"), "other"), Error);
 }
+
+TEST_CASE("the mirror adder is exact", "[truth]") {
+    const std::string path = std::string(TAVEL_SOURCE_DIR) + "/cells/tavel_cma_1/tavel_cma_1.v";
+    AdderTable table = read_adder_table(path, "tavel_cma_1");
+    std::cout << "tavel_cma_1: SUM " << table.sum << " COUT " << table.cout << std::endl;
+    CHECK(table.sum == kExactAdder.sum);
+    CHECK(table.cout == kExactAdder.cout);
+    CHECK(count_differences(table) == 0);
+}
