@@ -280,7 +280,7 @@ architecture, Order of work) that covers it. Until then the part keeps its
        terminals, no gate, no port), no li1 column rises from the contact, so
        that boundary keeps 0.43 um. The placer counts both pitches in its site
        objective.
-     - The generation of tavel_ama1_1 in every CI run. The hand-worked
+     - The generation of tavel_ama1_1 in every CI run. The worked
        placement tests in tests/unit/place_test.cpp use these pitches, and
        "narrow boundaries share only quiet nets" holds the 0.43 um rule.
    * - R29
