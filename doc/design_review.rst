@@ -6,7 +6,7 @@ failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. R1 to R21 came from the review held before design work began.
 R22 to R25 came from a second reading of the plan, and each was held by reasoning
 alone because none of the parts it concerns exists yet, so nothing was simulated
-for them. R26 to R29 were found while the first cells were drawn.
+for them. R26 to R30 were found while the first cells were drawn.
 
 A row whose part is built later names the step of the order of work (TAVEL
 architecture, Order of work) that covers it. Until then the part keeps its
@@ -299,3 +299,16 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - tests/unit/router_test.cpp, "a check budget leaves the cost unproven".
        The generator's log in every CI run gives the costs and whether each is
        proven.
+   * - R30
+     - CP-SAT found no placement of the 28 units of tavel_cma_1 within 60
+       deterministic-time units, and within 900 it found one but could not
+       prove it optimal. Any status but OPTIMAL fails generation.
+     - high
+     - A cell may list placement groups. Each group is placed and proven on
+       its own, and the groups are joined in the order and facing with the
+       least objective. tavel_cma_1 places its carry stage and its sum stage
+       apart (12 and 16 units) in 0.89 deterministic-time units. Gate columns
+       shared between groups are given up, so the joined placement can miss
+       the optimum of the whole cell.
+     - tests/unit/place_test.cpp, "grouped placement joins its groups in the
+       best order and facing". tavel_cma_1 is generated in step 2.

@@ -30,7 +30,13 @@ GenerateReport generate_cell(const std::string& cells_dir, const std::string& ce
     PlaceProblem problem = make_problem(subckt);
     PlaceLimits limits;
     limits.max_deterministic_time = config.limits.placement_deterministic_time;
-    report.placement = place_cpsat(problem, limits);
+    if (config.placement_groups.empty()) {
+        report.placement = place_cpsat(problem, limits);
+    } else {
+        std::vector<std::vector<std::string>> groups;
+        for (const auto& group : config.placement_groups) groups.push_back(group.devices);
+        report.placement = place_grouped(problem, group_units(problem, subckt, groups), limits);
+    }
     std::cout << cell << ": placed " << problem.units.size() << " units in "
               << report.placement.columns.size() << " columns, " << report.placement.objective.sites
               << " sites, density " << report.placement.objective.density << ", span "

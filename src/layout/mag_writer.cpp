@@ -148,16 +148,20 @@ std::string write_mag(const CellLayout& layout, const route::Solution& solution)
         const Rect& speck = objects[o].shapes.front().rect;
         int x = (speck.x0 + speck.x1) / 2, y = (speck.y0 + speck.y1) / 2;
 
-        // Spread the label over the largest li1 rectangle holding the point, so
-        // that the LEF pin is a whole rectangle rather than a tile fragment
+        // Spread the label over the largest li1 rectangle of the net holding the
+        // point, so that the LEF pin is a whole wire rather than a tile fragment
         Rect label{x, y, x, y};
         long long largest = -1;
-        for (const Rect& r : resolved["locali"]) {
-            if (r.x0 > x || r.x1 < x || r.y0 > y || r.y1 < y) continue;
-            long long area = (long long)(r.x1 - r.x0) * (r.y1 - r.y0);
-            if (area > largest) {
-                largest = area;
-                label = r;
+        for (size_t w = 0; w < objects.size(); ++w) {
+            if (solution.net_of[w] != solution.net_of[o] || objects[w].pin_site) continue;
+            for (const auto& shape : objects[w].shapes) {
+                const Rect& r = shape.rect;
+                if (shape.layer != route::Layer::Li || r.x0 > x || r.x1 < x || r.y0 > y || r.y1 < y) continue;
+                long long area = (long long)(r.x1 - r.x0) * (r.y1 - r.y0);
+                if (area > largest) {
+                    largest = area;
+                    label = r;
+                }
             }
         }
         labels[port] = label;

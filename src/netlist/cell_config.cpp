@@ -151,12 +151,15 @@ void read_generator(const Reader& reader, const toml::node& node, GeneratorLimit
         limits.allow_met1 = reader.boolean(*value, "generator.allow_met1");
 }
 
-void read_sizing_groups(const Reader& reader, const toml::node& node, CellConfig& config) {
-    const toml::array& groups = reader.array(node, "sizing_group");
+// Read [[sizing_group]] or [[placement_group]]: named lists of devices, each device in one group
+std::vector<SizingGroup> read_groups(const Reader& reader, const toml::node& node, const std::string& table_name,
+                                     const std::string& taken) {
+    const toml::array& groups = reader.array(node, table_name);
+    std::vector<SizingGroup> result;
     std::set<std::string> names;
-    std::set<std::string> sized;
+    std::set<std::string> listed;
     for (size_t index = 0; index < groups.size(); ++index) {
-        const std::string key = "sizing_group[" + std::to_string(index) + "]";
+        const std::string key = table_name + "[" + std::to_string(index) + "]";
         const toml::table& table = reader.table(groups[index], key);
         reader.check_keys(table, {"name", "devices"}, key + ".");
 
@@ -175,12 +178,13 @@ void read_sizing_groups(const Reader& reader, const toml::node& node, CellConfig
         if (list.empty()) reader.fail(devices->source(), key + ".devices is empty");
         for (const toml::node& device : list) {
             std::string device_name = reader.string(device, key + ".devices");
-            if (!sized.insert(device_name).second)
-                reader.fail(device.source(), key + ".devices names " + device_name + ", which is already sized");
+            if (!listed.insert(device_name).second)
+                reader.fail(device.source(), key + ".devices names " + device_name + ", which is already " + taken);
             group.devices.push_back(device_name);
         }
-        config.sizing_groups.push_back(std::move(group));
+        result.push_back(std::move(group));
     }
+    return result;
 }
 
 }  // namespace
@@ -206,7 +210,7 @@ CellConfig read_cell_config(const std::string& path) {
 
     CellConfig config;
     config.file = path;
-    reader.check_keys(root, {"cell", "peer", "pins", "generator", "sizing_group"}, "");
+    reader.check_keys(root, {"cell", "peer", "pins", "generator", "sizing_group", "placement_group"}, "");
 
     // Read the required keys
     const toml::node* cell = root.get("cell");
@@ -219,7 +223,10 @@ CellConfig read_cell_config(const std::string& path) {
     // Read the optional ones
     if (const toml::node* peer = root.get("peer")) config.peer = reader.string(*peer, "peer");
     if (const toml::node* generator = root.get("generator")) read_generator(reader, *generator, config.limits);
-    if (const toml::node* groups = root.get("sizing_group")) read_sizing_groups(reader, *groups, config);
+    if (const toml::node* groups = root.get("sizing_group"))
+        config.sizing_groups = read_groups(reader, *groups, "sizing_group", "sized");
+    if (const toml::node* groups = root.get("placement_group"))
+        config.placement_groups = read_groups(reader, *groups, "placement_group", "placed");
     return config;
 }
 

@@ -27,6 +27,7 @@ struct CellConfig {
     std::string peer;                            // nearest sky130_fd_sc_hd cell
     std::map<std::string, std::string> pins;     // signal pin -> input or output
     std::vector<SizingGroup> sizing_groups;
+    std::vector<SizingGroup> placement_groups;   // placed apart, then joined; empty: one placement
     GeneratorLimits limits;
     std::string file;
 };

@@ -99,6 +99,15 @@ int content_width(const std::vector<bool>& wide);  // 2 * kEndAllowance + pitche
 int content_width(const std::vector<bool>& wide, const std::vector<bool>& narrow);
 
 Placement place_cpsat(const PlaceProblem& problem, const PlaceLimits& limits);
+
+// Units of each named device group; every device must be in exactly one.
+std::vector<std::vector<int>> group_units(const PlaceProblem& problem, const Subckt& subckt,
+                                          const std::vector<std::vector<std::string>>& groups);
+
+// Place each group with CP-SAT (each must end OPTIMAL), then join the groups in
+// the order and facing with the least objective. Up to 4 groups.
+Placement place_grouped(const PlaceProblem& problem, const std::vector<std::vector<int>>& groups,
+                        const PlaceLimits& limits);
 Placement place_brute(const PlaceProblem& problem);  // Error past 8 units
 
 }  // namespace tavel

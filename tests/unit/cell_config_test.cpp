@@ -75,6 +75,16 @@ TEST_CASE("limits at their edges are accepted", "[config]") {
     CHECK(config.limits.routing_window_passes == 100);
 }
 
+TEST_CASE("placement groups are read apart from sizing groups", "[config]") {
+    std::cout << "config: placement_groups.toml gives two placement groups and one sizing group\n";
+    tavel::CellConfig config = tavel::read_cell_config(config_case("placement_groups.toml"));
+    REQUIRE(config.placement_groups.size() == 2);
+    CHECK(config.placement_groups[0].name == "a");
+    CHECK(config.placement_groups[1].devices == std::vector<std::string>{"MP1", "MN1"});
+    REQUIRE(config.sizing_groups.size() == 1);
+    CHECK(config.sizing_groups[0].devices.size() == 4);
+}
+
 TEST_CASE("missing configuration file is refused", "[config]") {
     std::cout << "config: a file that does not exist cannot be opened\n";
     std::string path = config_case("absent.toml");
@@ -125,6 +135,7 @@ TEST_CASE("bad values are refused", "[config]") {
         {"many_passes.toml", "generator.routing_window_passes must be 1 to 100"},
         {"empty_group.toml", "sizing_group[0].devices is empty"},
         {"shared_device.toml", "sizing_group[1].devices names MN0, which is already sized"},
+        {"twice_placed.toml", "placement_group[1].devices names MN0, which is already placed"},
         {"bad_direction.toml", "pins.A must be input or output, found inout"},
         {"missing_cell.toml", "cell is missing"},
         {"missing_pins.toml", "pins is missing"},

@@ -191,6 +191,51 @@ TEST_CASE("CP-SAT matches brute force on small library cells", "[place]") {
     std::cout << "  checked " << checked << " of " << read << " library subckts\n";
 }
 
+TEST_CASE("grouped placement joins its groups in the best order and facing", "[place]") {
+    std::cout << "place: pairing.cdl placed as two one-inverter groups\n";
+    tavel::Netlist netlist = tavel::read_cdl((kSourceDir / "tests/cases/place/pairing.cdl").string());
+    const tavel::Subckt& subckt = netlist.subckts.at(0);
+    const PlaceProblem problem = tavel::make_problem(subckt);
+    const Placement whole = tavel::place_cpsat(problem, tavel::PlaceLimits{});
+
+    // Either listing order joins Y1 and Y2 at the ends with the supplies shared
+    for (const auto& groups : {std::vector<std::vector<std::string>>{{"MP0", "MN1"}, {"MP1", "MN0"}},
+                               std::vector<std::vector<std::string>>{{"MP1", "MN0"}, {"MP0", "MN1"}}}) {
+        const Placement joined =
+            tavel::place_grouped(problem, tavel::group_units(problem, subckt, groups), tavel::PlaceLimits{});
+        std::cout << "  " << groups[0][0] << " first: " << text(joined.objective) << "  " << text(joined) << "\n";
+        CHECK(joined.method == "cp-sat by group");
+        CHECK(joined.objective == whole.objective);
+        CHECK(joined.objective == Objective{4, 1, 2});
+        CHECK(joined.narrow == std::vector<bool>{true});
+        std::vector<bool> wide;
+        CHECK(tavel::evaluate(problem, joined.columns, wide) == joined.objective);
+    }
+
+    // A group that splits a NAND's columns keeps its own flips, so the join can
+    // only match the whole cell's optimum or fall behind it
+    tavel::Netlist nand = tavel::read_cdl((kSourceDir / "tests/cases/place/nand2.cdl").string());
+    const tavel::Subckt& nand2 = nand.subckts.at(0);
+    const PlaceProblem nand_problem = tavel::make_problem(nand2);
+    const Placement nand_whole = tavel::place_cpsat(nand_problem, tavel::PlaceLimits{});
+    const Placement nand_joined = tavel::place_grouped(
+        nand_problem, tavel::group_units(nand_problem, nand2, {{"MP0", "MN0"}, {"MP1", "MN1"}}),
+        tavel::PlaceLimits{});
+    std::cout << "  nand2 whole: " << text(nand_whole.objective) << ", by column: " << text(nand_joined.objective)
+              << "\n";
+    CHECK_FALSE(nand_joined.objective < nand_whole.objective);
+
+    // Every device goes in exactly one known group
+    CHECK_THAT(refusal([&] { tavel::group_units(problem, subckt, {{"MP0", "MN1"}, {"MP1"}}); }),
+               ContainsSubstring("MN0 is in no group"));
+    CHECK_THAT(refusal([&] { tavel::group_units(problem, subckt, {{"MP0", "MN1", "MN0"}, {"MP1", "MN0"}}); }),
+               ContainsSubstring("MN0 is in two groups"));
+    CHECK_THAT(refusal([&] { tavel::group_units(problem, subckt, {{"MP0", "MN1", "MX9"}, {"MP1", "MN0"}}); }),
+               ContainsSubstring("no device MX9"));
+    CHECK_THAT(refusal([&] { tavel::place_grouped(problem, {{0}, {1}, {2}, {3}, {}}, tavel::PlaceLimits{}); }),
+               ContainsSubstring("5 groups"));
+}
+
 TEST_CASE("two-finger devices split into units that share the drain", "[place]") {
     std::cout << "place: inv_fingers.cdl gives two units per device with swapped terminals\n";
     const PlaceProblem problem = load_case("inv_fingers.cdl");

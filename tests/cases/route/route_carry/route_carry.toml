@@ -1,0 +1,11 @@
+cell = "route_carry"
+
+[pins]
+A = "input"
+B = "input"
+CIN = "input"
+CB = "output"
+
+[generator]
+routing_rlimit = 400000000
+routing_check_rlimit = 2000000

@@ -37,6 +37,22 @@ AMA1 gives the following outputs, with A as the high bit of the input.
 
 It differs from an exact full adder in SUM at 010 and 100 and in COUT at 010.
 
+## Generator settings
+
+Each cell's toml may set these keys under `[generator]`. Every limit is a count rather than a time, so with the same z3 and OR-Tools a run gives the same layout each time.
+
+| key | meaning | default |
+|---|---|---|
+| placement_deterministic_time | CP-SAT work limit; any status but OPTIMAL fails | 30 |
+| routing_rlimit | z3 resource limit of one routing run; reaching it fails | 400000000 |
+| routing_check_rlimit | z3 budget of one check for a cheaper routing; 0 gives none | 0 |
+| routing_window | width in nm of the windows swept for cheaper routings; 0 sweeps none | 0 |
+| routing_window_passes | sweeps over the nets and windows | 1 |
+| max_widen_sites | sites added when li1 alone does not route | 1 |
+| allow_met1 | whether met1 may be used after widening | true |
+
+A routing is tried in li1 at the placed width, then one site wider, then with met1 at each width. The generator prints the met1 and wire cost of the routing it keeps and whether z3 proved each least. `[[placement_group]]` tables split a large cell into groups that are placed apart and then joined, and `[[sizing_group]]` tables name the widths that the sizing loop will set.
+
 ## Building and testing
 
 On a fresh machine with the tools below, run these from the repository root:
@@ -76,7 +92,7 @@ The build uses `-O2` and never `-march=native`, because gcc 12 miscompiles the c
 
 | path | contents |
 |---|---|
-| `cells/NAME/` | `NAME.cdl` (schematic), `NAME.v` (functional Verilog) and `NAME.toml` (pins, kit peer, sizing groups) |
+| `cells/NAME/` | `NAME.cdl` (schematic), `NAME.v` (functional Verilog) and `NAME.toml` (pins, kit peer, generator limits, sizing and placement groups) |
 | `src/` | the `tavel` program |
 | `scripts/magic/` | Tcl scripts that make Magic write GDS and LEF |
 | `tests/unit/` | unit tests |
