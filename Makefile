@@ -7,12 +7,15 @@ TAVEL    := $(CMAKE_BUILD)/tavel
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all tavel cells test signoff views clean
+.PHONY: all tavel cells test signoff views clean FORCE
 
 all: tavel cells
 
-# Build the generator
-tavel:
+# Build the generator. CMake relinks it only when a source changed, and the
+# cells below are generated again only then.
+tavel: $(TAVEL)
+
+$(TAVEL): FORCE
 	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(CMAKE_BUILD) -j $(JOBS)
 
@@ -21,7 +24,7 @@ cells: $(foreach c,$(CELLS),build/lef/$(c).lef)
 
 .PRECIOUS: build/mag/%.mag
 .SECONDEXPANSION:
-build/mag/%.mag: cells/$$*/$$*.cdl cells/$$*/$$*.toml | tavel
+build/mag/%.mag: cells/$$*/$$*.cdl cells/$$*/$$*.toml $(TAVEL)
 	$(TAVEL) gen $* --out build
 
 build/lef/%.lef build/gds/%.gds: build/mag/%.mag scripts/magic/gds_lef.tcl

@@ -6,7 +6,10 @@ failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. R1 to R21 came from the review held before design work began.
 R22 to R25 came from a second reading of the plan, and each was held by reasoning
 alone because none of the parts it concerns exists yet, so nothing was simulated
-for them. R26 to R30 were found while the first cells were drawn.
+for them. R26 to R30 were found while the first cells were drawn. Their
+figures that no CI run prints come from runs of the generator's placer and
+router on tavel_ama1_1 and tavel_cma_1 through a scratch driver program, made
+while the template was set. That driver is not kept in the repository.
 
 A row whose part is built later names the step of the order of work (TAVEL
 architecture, Order of work) that covers it. Until then the part keeps its
@@ -265,8 +268,8 @@ architecture, Order of work) that covers it. Until then the part keeps its
        unsat in about 2 s with four such rows.
      - high
      - met1 rows sit on the li1 rows of the hd grid (y = 0.17 + 0.34 j), so a
-       via's li1 square is an li1 node and its pad leaves 155 nm to the next
-       row.
+       via's li1 square is an li1 node and its pad (240 nm across the rows)
+       leaves 150 nm to the next row.
      - The generation of tavel_ama1_1 in every CI run, which needs met1.
    * - R28
      - At a 0.43 um gate pitch the li1 of a diffusion contact between two gates

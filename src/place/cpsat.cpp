@@ -101,25 +101,6 @@ Placement place_cpsat(const PlaceProblem& problem, const PlaceLimits& limits) {
     for (int g = 0; g < gate_count; ++g)
         model.AddEquality(sat::LinearExpr::Sum(gate_at[g]), std::max(p_count[g], n_count[g]));
 
-    // Exclude gate orders that failed to route, with their mirror images
-    for (const auto& order : limits.excluded_orders) {
-        if (static_cast<int>(order.size()) != column_count) continue;
-        for (bool mirror : {false, true}) {
-            std::vector<sat::BoolVar> differs;
-            bool possible = true;
-            for (int i = 0; i < column_count; ++i) {
-                const std::string& gate = order[mirror ? column_count - 1 - i : i];
-                auto found = std::find(gates.begin(), gates.end(), gate);
-                if (found == gates.end()) {
-                    possible = false;
-                    break;
-                }
-                differs.push_back(gate_at[found - gates.begin()][i].Not());
-            }
-            if (possible) model.AddBoolOr(differs);
-        }
-    }
-
     // Hold at most one unit per row and column, under the column's gate
     std::vector<std::vector<sat::LinearExpr>> occupied(kRows,
                                                        std::vector<sat::LinearExpr>(column_count));

@@ -59,8 +59,6 @@ struct Placement {
 struct PlaceLimits {
     double max_deterministic_time = 30.0;
     int seed = 1;
-    // Gate-net orders (and their mirror images) that must not be returned again
-    std::vector<std::vector<std::string>> excluded_orders;
 };
 
 // Column pitch and end allowance of the template, in nm
