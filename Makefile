@@ -7,7 +7,9 @@ TAVEL    := $(CMAKE_BUILD)/tavel
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all tavel cells test signoff views clean FORCE
+BENCH_CELLS := tavel_ama1_1 tavel_cma_1
+
+.PHONY: all tavel cells test signoff views bench clean FORCE
 
 all: tavel cells
 
@@ -43,6 +45,12 @@ signoff: cells
 views: cells
 	mkdir -p lef
 	cp $(foreach c,$(CELLS),build/lef/$(c).lef) lef/
+
+# Generate the benchmark cells once on one core and write reports/generator.md
+bench: tavel
+	mkdir -p reports
+	$(TAVEL) bench $(BENCH_CELLS) --out build/bench --report reports/generator.md \
+		--command "make bench" --commit $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build

@@ -11,6 +11,11 @@ figures that no CI run prints come from runs of the generator's placer and
 router on tavel_ama1_1 and tavel_cma_1 through a scratch driver program, made
 while the template was set. That driver is not kept in the repository.
 
+R31 to R35 came from a review of the change to candidate routes and z3
+selection, made by a reviewer given only the specification and the plan. R36
+to R38 were found while that change was built, and R39 onwards came from a
+second such review of the selection over the union of the candidates.
+
 A row whose part is built later names the step of the order of work (TAVEL
 architecture, Order of work) that covers it. Until then the part keeps its
 ``brief:`` row in ``signoff/pending``.
@@ -299,9 +304,9 @@ architecture, Order of work) that covers it. Until then the part keeps its
        cell. An unsat answer proves the cost least. Otherwise the result says
        that it is unproven and the cell keeps a ``route:`` row in
        ``signoff/pending``.
-     - tests/unit/router_test.cpp, "a check budget leaves the cost unproven".
-       The generator's log in every CI run gives the costs and whether each is
-       proven.
+     - Superseded by R31 to R36. The sweeps and the check budget went with
+       the first router, and the selection now proves both costs least over
+       the union of each net's candidates.
    * - R30
      - CP-SAT found no placement of the 28 units of tavel_cma_1 within 60
        deterministic-time units, and within 900 it found one but could not
@@ -315,3 +320,100 @@ architecture, Order of work) that covers it. Until then the part keeps its
        the optimum of the whole cell.
      - tests/unit/place_test.cpp, "grouped placement joins its groups in the
        best order and facing". tavel_cma_1 is generated in step 2.
+   * - R31
+     - A candidate router cannot prove that no routing exists, so an
+       exhausted round count looks like unsat. A fall-back to one more site or
+       to met1 on that answer would make a cell's width depend on the count,
+       and a pfet step from 0.98 um to 0.99 um that moves the NPC band could
+       then change the width of a sizing evaluation.
+     - high
+     - Each cell's toml states its one attempt (``extra_sites``,
+       ``allow_met1``), every count is required, and reaching the round count
+       fails the run like the rlimit, naming the cell, the attempt and the
+       count. There is no fall-back. The pending row
+       ``brief:test:route_widening`` is removed, because no widening is left
+       to test.
+     - tests/unit/generate_test.cpp, "the carry stage in li1 alone fails at its
+       round count", and tests/unit/router_test.cpp, "a run just past the round
+       count fails". The config cases in tests/cases/config refuse a missing
+       or out-of-range count.
+   * - R32
+     - Two columns gated by A at a 0.43 um boundary. The cheapest tree joins
+       an on-gate contact in each column, whose poly pads are 160 nm apart
+       where poly.2 needs 210 nm, and a net with no legal candidate never got
+       a new one.
+     - high
+     - The maze search never adds an object that breaks a rule against the
+       tree or against the path that leads to it, a tree that fails the rule
+       check makes its objects dearer, and the negotiation reroutes every net
+       whose route clashes until all routes fit.
+     - tests/unit/generate_test.cpp, "two same-gate columns at the narrow pitch
+       route", on tests/cases/route/route_fingers.
+   * - R33
+     - The first LEF of tavel_ama1_1, written with ``lef write -hide``, had one
+       met1 obstruction from (0.755, 0.520) to (6.145, 2.200) um over pins A,
+       B and CIN, so the block router could not drop its li1 to met1 via on
+       them.
+     - high
+     - The LEF is written without ``-hide``. Each pin point carries the met1
+       pad of the kit's L1M1_PR via (0.29 by 0.23 um), and in-cell met1 keeps
+       m1.2 (0.14 um) from the pad of every chosen pin point.
+     - tests/unit/router_test.cpp, the cases where met1 must keep off a pin
+       point on its only row. A one-time reading of lef/tavel_ama1_1.lef made
+       in this work found, for every signal pin, grid points on the pin whose
+       pad lies 0.155 um or more from every met1 obstruction. Step 4: the
+       routed check of tavel_le4.
+   * - R34
+     - After the ama1_cin_a patch CIN keeps its port but no gate, and the
+       builder offered wires and pin points only near a net's terminals, so
+       CIN had nothing to route and no layout was written.
+     - high
+     - A net with a pin and no terminal in the cell is offered wires and pin
+       points across the whole cell, and its domain is not pruned by
+       reachability.
+     - tests/unit/router_test.cpp, "a pinned net with no terminal routes".
+       Step 9: the fault's report.json.
+   * - R35
+     - The quality bounds had no figure for tavel_cma_1 and gated nothing.
+     - medium
+     - tavel_ama1_1 may have at most 15 sites and met1 cost 91, tavel_cma_1 at
+       most 20 sites and met1 cost 123. A cell past either bound keeps a row in
+       ``signoff/pending``.
+     - reports/generator.md, written by ``make bench``, and the pending list.
+   * - R36
+     - With z3 choosing one whole route per net, tavel_ama1_1 never routed once
+       the pin pads were rules. Over 200 negotiation rounds 4 to 10 nets kept
+       clashing, and a pool of about 3,000 routes held no legal combination.
+       A pad blocks met1 over several tracks while its pin point costs nothing
+       to move, and a whole route cannot swap a pin stub without the rest.
+     - high
+     - The negotiation runs without the pads and ends when no route clashes.
+       The selection then solves the first router's exact model (a Boolean
+       per object and net with the connectivity propagator) over each net's
+       union of candidate objects with every rule, the pads included. On
+       tavel_ama1_1 the union held 634 of 1243 objects, and z3 found a routing
+       in 1.5e6 rlimit and proved met1 60 and wire 180 least over it. When the
+       selection is unsat, the pads press on the negotiation as a soft cost
+       that doubles each time, and every net is rerouted once more.
+     - The generation of tavel_ama1_1 in every CI run, and reports/generator.md.
+   * - R37
+     - The maze search counted every fixed object of the net as present from
+       the start. On a straight li1 run whose last segment ends 45 nm from the
+       far contact, the step was refused as an unbridged notch although the
+       next step bridges it, and the net found no tree.
+     - high
+     - A notch against a fixed object that no path has reached yet is left to
+       the rule check of the whole tree. An exclusive pair against any fixed
+       object of the net is still refused at once.
+     - tests/unit/router_test.cpp, "a straight li run reaches its far
+       terminal" and "two nets route in li alone".
+   * - R38
+     - A pin point costs nothing to route, so in the negotiation a net never
+       moved its pin off the only met1 row that another net needed, and that
+       net alternated between two li1 crossings.
+     - medium
+     - The pads are left out of the negotiation, and the selection chooses
+       every pin point together with the routes. In the negotiation a pin
+       point is priced like a via pair.
+     - tests/unit/router_test.cpp, the pin point cases on the three-row and
+       five-row grids.

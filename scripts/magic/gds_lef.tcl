@@ -5,5 +5,5 @@ drc off
 load build/mag/$cell.mag
 select top cell
 gds write build/gds/$cell.gds
-lef write build/lef/$cell.lef -hide
+lef write build/lef/$cell.lef
 quit -noprompt

@@ -46,11 +46,9 @@ public:
         layout_.extra_sites = extra_sites;
         layout_.met1_allowed = allow_met1;
         layout_.route.cell = subckt.name;
-        layout_.route.rlimit = config.limits.routing_rlimit;
-        layout_.route.check_rlimit = config.limits.routing_check_rlimit;
-        layout_.route.window_width = config.limits.routing_window;
-        layout_.route.window_passes = config.limits.routing_window_passes;
-        layout_.route.seed = 1;
+        layout_.route.limits.candidates = config.limits.routing_candidates;
+        layout_.route.limits.rounds = config.limits.routing_rounds;
+        layout_.route.limits.rlimit = config.limits.routing_rlimit;
         allow_met1_ = allow_met1;
     }
 
@@ -487,6 +485,10 @@ private:
                 s.second = std::max(s.second, shape.rect.x1);
             }
         }
+        // A net with a pin and no terminal in the cell may use the whole cell
+        for (size_t n = 0; n < layout_.route.nets.size(); ++n)
+            if (layout_.route.nets[n].needs_pin && !span.count(static_cast<int>(n)))
+                span[static_cast<int>(n)] = {0, layout_.width};
         net_span_ = span;
         const int margin = kWireMargin;
         auto allowed = [&](const Rect& r) {
@@ -568,7 +570,9 @@ private:
 
     // Offer pin points on the hd grid. A pin point is a speck of li1 that must
     // sit inside a used wire of its net, with a keep-out that no cut may touch,
-    // so that its label always lands on plain li1.
+    // so that its label always lands on plain li1. It also carries the met1 pad
+    // of the block router's via (the kit's L1M1_PR), which keeps in-cell met1
+    // at m1.2 from it.
     void pin_points() {
         std::vector<int> ys;
         for (int y = kPinGridY0; y < kCellHeight; y += kPinGridDy)
@@ -583,7 +587,9 @@ private:
                 for (int y : ys) {
                     route::Object pin;
                     pin.name = "pin " + layout_.route.nets[n].name + " (" + std::to_string(x) + "," + std::to_string(y) + ")";
-                    pin.shapes = {{Layer::Li, {x - 1, y - 1, x + 1, y + 1}}, {Layer::Mcon, {x, y, x, y}}};
+                    pin.shapes = {{Layer::Li, {x - 1, y - 1, x + 1, y + 1}},
+                                  {Layer::Mcon, {x, y, x, y}},
+                                  {Layer::PinPad, {x - kPinPadHalfX, y - kPinPadHalfY, x + kPinPadHalfX, y + kPinPadHalfY}}};
                     pin.allowed_nets = {static_cast<int>(n)};
                     pin.pin_site = true;
                     add_object(pin, {});
@@ -604,6 +610,8 @@ private:
             {Layer::Mcon, Layer::Mcon, kMconSpace, true, "ct.2"},
             {Layer::Mcon, Layer::PolyLicon, 1, true, "pin keep-out"},
             {Layer::Mcon, Layer::DiffLicon, 1, true, "pin keep-out"},
+            {Layer::Met1, Layer::PinPad, kMet1Space, true, "m1.2 to a pin's via pad"},
+            {Layer::PinPad, Layer::PinPad, kMet1Space, true, "m1.2 between pins' via pads"},
             {Layer::PolyLicon, Layer::PolyLicon, kLiconSpace, true, "licon.2"},
             {Layer::PolyLicon, Layer::DiffLicon, kLiconSpace, true, "licon.2"},
             {Layer::DiffLicon, Layer::DiffLicon, kLiconSpace, true, "licon.2"},

@@ -1,6 +1,7 @@
 // Cell generation
 #include "layout/generate.h"
 
+#include <chrono>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -13,6 +14,14 @@
 
 namespace tavel {
 
+namespace {
+
+double seconds_since(std::chrono::steady_clock::time_point start) {
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+}
+
+}  // namespace
+
 GenerateReport generate_cell(const std::string& cells_dir, const std::string& cell, const std::string& out_dir) {
     namespace fs = std::filesystem;
     fs::path folder = fs::path(cells_dir) / cell;
@@ -23,10 +32,12 @@ GenerateReport generate_cell(const std::string& cells_dir, const std::string& ce
 
     GenerateReport report;
     report.cell = cell;
-    report.rlimit = config.limits.routing_rlimit;
     report.deterministic_time_limit = config.limits.placement_deterministic_time;
+    report.extra_sites = config.limits.extra_sites;
+    report.met1_allowed = config.limits.allow_met1;
 
     // Place
+    auto start = std::chrono::steady_clock::now();
     PlaceProblem problem = make_problem(subckt);
     PlaceLimits limits;
     limits.max_deterministic_time = config.limits.placement_deterministic_time;
@@ -37,64 +48,63 @@ GenerateReport generate_cell(const std::string& cells_dir, const std::string& ce
         for (const auto& group : config.placement_groups) groups.push_back(group.devices);
         report.placement = place_grouped(problem, group_units(problem, subckt, groups), limits);
     }
+    report.placement_seconds = seconds_since(start);
     std::cout << cell << ": placed " << problem.units.size() << " units in "
               << report.placement.columns.size() << " columns, " << report.placement.objective.sites
               << " sites, density " << report.placement.objective.density << ", span "
               << report.placement.objective.span << ", deterministic time " << report.placement.deterministic_time
               << " of " << limits.max_deterministic_time << std::endl;
 
-    // Route in li1, then one site wider, then with met1 at each width; only unsat moves on
-    struct Attempt {
-        int extra;
-        bool met1;
-    };
-    std::vector<Attempt> attempts = {{0, false}};
-    if (config.limits.max_widen_sites > 0) attempts.push_back({config.limits.max_widen_sites, false});
-    if (config.limits.allow_met1) {
-        attempts.push_back({0, true});
-        if (config.limits.max_widen_sites > 0) attempts.push_back({config.limits.max_widen_sites, true});
+    // Build the routing problem of the toml's one attempt
+    start = std::chrono::steady_clock::now();
+    CellLayout layout = build_layout(subckt, config, problem, report.placement, config.limits.extra_sites,
+                                     config.limits.allow_met1);
+    report.build_seconds = seconds_since(start);
+    report.objects = static_cast<int>(layout.route.objects.size());
+    report.limits = layout.route.limits;
+    std::ostringstream attempt;
+    attempt << "+" << config.limits.extra_sites << " sites, " << (config.limits.allow_met1 ? "li1 and met1" : "li1 only")
+            << ", " << layout.route.objects.size() << " objects, " << layout.route.limits.candidates
+            << " candidates per net, " << layout.route.limits.rounds << " rounds, rlimit "
+            << layout.route.limits.rlimit << " per z3 call";
+    std::cout << cell << ": routing " << attempt.str() << std::endl;
+
+    // Route; any failure names the attempt
+    layout.route.progress = &std::cout;
+    start = std::chrono::steady_clock::now();
+    route::Solution solution;
+    try {
+        solution = route::solve(layout.route, layout.widest_channel);
+    } catch (const Error& error) {
+        throw Error(std::string(error.what()) + "; attempt " + attempt.str());
     }
+    report.routing_seconds = seconds_since(start);
+    report.routing = solution.statistics;
+    report.sites = layout.width / 460;
+    report.width_nm = layout.width;
+    report.met1_cost = solution.met1_cost;
+    report.wire_cost = solution.wire_cost;
+    report.met1_used = solution.met1_cost > 0;
+    attempt << ": routed in " << solution.statistics.rounds << " rounds, met1 cost " << solution.met1_cost
+            << ", wire cost " << solution.wire_cost << ", least over " << solution.statistics.candidates
+            << " candidates";
+    report.attempt = attempt.str();
+    std::cout << cell << ": " << report.attempt << std::endl;
+    std::cout << cell << ": routing took " << solution.statistics.generation_seconds << " s in "
+              << solution.statistics.searches << " searches (" << solution.statistics.rejected << " trees rejected) and " << solution.statistics.selection_seconds
+              << " s in " << solution.statistics.selection_calls << " z3 calls" << std::endl;
 
-    for (size_t a = 0; a < attempts.size(); ++a) {
-        CellLayout layout = build_layout(subckt, config, problem, report.placement, attempts[a].extra, attempts[a].met1);
-        std::ostringstream line;
-        line << "+" << attempts[a].extra << " sites, " << (attempts[a].met1 ? "li1 and met1" : "li1 only") << ", "
-             << layout.route.objects.size() << " objects";
-        std::cout << cell << ": routing " << line.str() << std::endl;
-        layout.route.progress = &std::cout;
-        try {
-            route::Solution solution = route::solve(layout.route, layout.widest_channel);
-            report.rlimit_used += solution.rlimit_used;
-            auto proof = [](bool least) { return least ? " (proven least)" : " (not proven least)"; };
-            line << ": routed, met1 cost " << solution.met1_cost << proof(solution.met1_least) << ", wire cost "
-                 << solution.wire_cost << proof(solution.wire_least) << ", rlimit used " << solution.rlimit_used
-                 << " of " << layout.route.rlimit;
-            report.attempts.push_back(line.str());
-            std::cout << cell << ": " << report.attempts.back() << std::endl;
-
-            report.sites = layout.width / 460;
-            report.width_nm = layout.width;
-            report.met1_cost = solution.met1_cost;
-            report.wire_cost = solution.wire_cost;
-            report.met1_used = solution.met1_cost > 0;
-
-            fs::create_directories(fs::path(out_dir) / "mag");
-            fs::path mag = fs::path(out_dir) / "mag" / (cell + ".mag");
-            std::ofstream file(mag);
-            if (!file) throw Error(mag.string() + ": cannot write");
-            file << write_mag(layout, solution);
-            if (!file) throw Error(mag.string() + ": write failed");
-            std::cout << cell << ": wrote " << mag.string() << std::endl;
-            return report;
-        } catch (const route::Unsat& unsat) {
-            report.rlimit_used += unsat.rlimit_used;
-            line << ": unsat, rlimit used " << unsat.rlimit_used;
-            report.attempts.push_back(line.str());
-            std::cout << cell << ": " << report.attempts.back() << std::endl;
-            if (a + 1 == attempts.size()) throw;
-        }
-    }
-    throw Error(cell + ": no routing attempt was made");
+    // Write the layout
+    start = std::chrono::steady_clock::now();
+    fs::create_directories(fs::path(out_dir) / "mag");
+    fs::path mag = fs::path(out_dir) / "mag" / (cell + ".mag");
+    std::ofstream file(mag);
+    if (!file) throw Error(mag.string() + ": cannot write");
+    file << write_mag(layout, solution);
+    if (!file) throw Error(mag.string() + ": write failed");
+    report.write_seconds = seconds_since(start);
+    std::cout << cell << ": wrote " << mag.string() << ", " << report.sites << " sites" << std::endl;
+    return report;
 }
 
 }  // namespace tavel

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 #include "netlist/cell_config.h"
 #include "netlist/netlist.h"
@@ -13,18 +14,25 @@ namespace tavel {
 struct GenerateReport {
     std::string cell;
     Placement placement;
-    int sites = 0;          // final, after any widening
+    int objects = 0;
+    int sites = 0;          // placed width plus the attempt's added sites
     int width_nm = 0;
+    int extra_sites = 0;
+    bool met1_allowed = false;
     bool met1_used = false;
     int met1_cost = 0;
     int wire_cost = 0;
-    long long rlimit_used = 0;   // summed over routing attempts
-    long long rlimit = 0;
+    route::Statistics routing;
+    route::Limits limits;
     double deterministic_time_limit = 0;
-    std::vector<std::string> attempts;  // one line per routing attempt
+    double placement_seconds = 0;
+    double build_seconds = 0;
+    double routing_seconds = 0;
+    double write_seconds = 0;
+    std::string attempt;    // the toml's one attempt and its result
 };
 
-// Place, route and write build/mag/CELL.mag. Throws Error on any failure.
+// Place, route and write OUT/mag/CELL.mag. Throws Error on any failure.
 GenerateReport generate_cell(const std::string& cells_dir, const std::string& cell,
                              const std::string& out_dir);
 

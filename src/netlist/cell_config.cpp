@@ -101,54 +101,40 @@ void read_pins(const Reader& reader, const toml::node& node, CellConfig& config)
 void read_generator(const Reader& reader, const toml::node& node, GeneratorLimits& limits) {
     const toml::table& generator = reader.table(node, "generator");
     reader.check_keys(generator,
-                      {"placement_deterministic_time", "routing_rlimit", "routing_check_rlimit", "routing_window",
-                       "routing_window_passes", "max_widen_sites", "allow_met1"},
+                      {"placement_deterministic_time", "routing_candidates", "routing_rounds", "routing_rlimit",
+                       "extra_sites", "allow_met1"},
                       "generator.");
+    auto required = [&](const char* key) -> const toml::node& {
+        const toml::node* value = generator.get(key);
+        if (!value) reader.fail(generator.source(), std::string("generator.") + key + " is missing");
+        return *value;
+    };
 
-    if (const toml::node* value = generator.get("placement_deterministic_time")) {
-        double time = reader.number(*value, "generator.placement_deterministic_time");
-        if (!std::isfinite(time) || time <= 0.0)
-            reader.fail(value->source(), "generator.placement_deterministic_time must be positive");
-        limits.placement_deterministic_time = time;
-    }
-    if (const toml::node* value = generator.get("routing_rlimit")) {
-        long long rlimit = reader.integer(*value, "generator.routing_rlimit");
-        if (rlimit <= 0) reader.fail(value->source(), "generator.routing_rlimit must be positive");
-        if (rlimit > UINT_MAX)
-            reader.fail(value->source(), "generator.routing_rlimit must be at most " + std::to_string(UINT_MAX) +
-                                             " because z3 takes the resource limit as an unsigned int");
-        limits.routing_rlimit = rlimit;
-    }
-    if (const toml::node* value = generator.get("routing_check_rlimit")) {
-        long long rlimit = reader.integer(*value, "generator.routing_check_rlimit");
-        if (rlimit <= 0) reader.fail(value->source(), "generator.routing_check_rlimit must be positive");
-        if (rlimit > UINT_MAX)
-            reader.fail(value->source(), "generator.routing_check_rlimit must be at most " +
-                                             std::to_string(UINT_MAX));
-        limits.routing_check_rlimit = rlimit;
-    }
-    if (const toml::node* value = generator.get("routing_window")) {
-        long long width = reader.integer(*value, "generator.routing_window");
-        if (width <= 0 || width > 1000000)
-            reader.fail(value->source(), "generator.routing_window must be 1 to 1000000 nm");
-        limits.routing_window = static_cast<int>(width);
-    }
-    if (const toml::node* value = generator.get("routing_window_passes")) {
-        long long passes = reader.integer(*value, "generator.routing_window_passes");
-        if (passes <= 0 || passes > 100)
-            reader.fail(value->source(), "generator.routing_window_passes must be 1 to 100");
-        limits.routing_window_passes = static_cast<int>(passes);
-    }
+    // Read the placement limit
+    const toml::node& time_node = required("placement_deterministic_time");
+    double time = reader.number(time_node, "generator.placement_deterministic_time");
+    if (!std::isfinite(time) || time <= 0.0)
+        reader.fail(time_node.source(), "generator.placement_deterministic_time must be positive");
+    limits.placement_deterministic_time = time;
 
-    // Allow zero extra sites, which means no widening is tried
-    if (const toml::node* value = generator.get("max_widen_sites")) {
-        long long sites = reader.integer(*value, "generator.max_widen_sites");
-        if (sites < 0 || sites > INT_MAX)
-            reader.fail(value->source(), "generator.max_widen_sites must be 0 or more");
-        limits.max_widen_sites = static_cast<int>(sites);
-    }
-    if (const toml::node* value = generator.get("allow_met1"))
-        limits.allow_met1 = reader.boolean(*value, "generator.allow_met1");
+    // Read the routing counts
+    auto count = [&](const char* key, long long low, long long high) {
+        const toml::node& value = required(key);
+        long long number = reader.integer(value, std::string("generator.") + key);
+        if (number < low || number > high)
+            reader.fail(value.source(), std::string("generator.") + key + " must be " + std::to_string(low) +
+                                            " to " + std::to_string(high) + ", found " + std::to_string(number));
+        return number;
+    };
+    limits.routing_candidates = static_cast<int>(count("routing_candidates", 1, 1000));
+    limits.routing_rounds = static_cast<int>(count("routing_rounds", 1, 10000));
+
+    // z3 takes the resource limit as an unsigned int
+    limits.routing_rlimit = count("routing_rlimit", 1, UINT_MAX);
+
+    // Read the attempt
+    limits.extra_sites = static_cast<int>(count("extra_sites", 0, 100));
+    limits.allow_met1 = reader.boolean(required("allow_met1"), "generator.allow_met1");
 }
 
 // Read [[sizing_group]] or [[placement_group]]: named lists of devices, each device in one group
@@ -219,10 +205,12 @@ CellConfig read_cell_config(const std::string& path) {
     const toml::node* pins = root.get("pins");
     if (!pins) reader.fail("pins is missing");
     read_pins(reader, *pins, config);
+    const toml::node* generator = root.get("generator");
+    if (!generator) reader.fail("generator is missing");
+    read_generator(reader, *generator, config.limits);
 
     // Read the optional ones
     if (const toml::node* peer = root.get("peer")) config.peer = reader.string(*peer, "peer");
-    if (const toml::node* generator = root.get("generator")) read_generator(reader, *generator, config.limits);
     if (const toml::node* groups = root.get("sizing_group"))
         config.sizing_groups = read_groups(reader, *groups, "sizing_group", "sized");
     if (const toml::node* groups = root.get("placement_group"))

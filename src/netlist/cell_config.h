@@ -12,14 +12,14 @@ struct SizingGroup {
     std::vector<std::string> devices;
 };
 
+// Every key is required, so that each cell states its one routing attempt
 struct GeneratorLimits {
-    double placement_deterministic_time = 30.0;  // CP-SAT deterministic time units
-    long long routing_rlimit = 400000000;        // z3 resource limit of a whole routing run
-    long long routing_check_rlimit = 0;          // of one check for a cheaper routing; 0: none
-    int routing_window = 0;                      // nm swept for cheaper routings; 0: none
-    int routing_window_passes = 1;
-    int max_widen_sites = 1;                     // extra sites tried before met1
-    bool allow_met1 = true;
+    double placement_deterministic_time = 0;  // CP-SAT deterministic time units
+    int routing_candidates = 0;               // routes searched per net in a round
+    int routing_rounds = 0;                   // selection rounds
+    long long routing_rlimit = 0;             // z3 resource limit of each selection call
+    int extra_sites = 0;                      // sites added to the placed width
+    bool allow_met1 = false;
 };
 
 struct CellConfig {

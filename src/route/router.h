@@ -1,4 +1,4 @@
-// Track assignment with z3
+// In-cell routing
 #pragma once
 
 #include <ostream>
@@ -15,9 +15,10 @@ struct Rect {
 };
 
 // Diff holds every diffusion and PDiff the p-type part again. PolyLicon and
-// DiffLicon are the licon cuts of poly and diffusion contacts.
-enum class Layer { Diff, PDiff, Poly, PolyLicon, DiffLicon, Li, Mcon, Met1 };
-inline constexpr int kLayerCount = 8;
+// DiffLicon are the licon cuts of poly and diffusion contacts. PinPad is the
+// met1 pad that the block router drops on a chosen pin point.
+enum class Layer { Diff, PDiff, Poly, PolyLicon, DiffLicon, Li, Mcon, Met1, PinPad };
+inline constexpr int kLayerCount = 9;
 const char* layer_name(Layer layer);
 bool conducts(Layer layer);  // Poly, Li and Met1 join when shapes touch
 
@@ -27,12 +28,12 @@ struct Shape {
 };
 
 // Anything that can carry a net: a fixed terminal, a wire node or segment, a via,
-// a poly contact. A used object holds exactly one net.
+// a poly contact, a pin point. A used object holds exactly one net.
 struct Object {
     std::string name;
     std::vector<Shape> shapes;
     int fixed_net = -1;              // >= 0: always present with this net
-    std::vector<int> allowed_nets;   // candidates only: the nets that may use it
+    std::vector<int> allowed_nets;   // the nets that may use it, when not fixed
     int met1_cost = 0;               // first objective
     int wire_cost = 0;               // second objective
     bool pin_site = false;           // its li holds a point of the hd pin grid
@@ -52,8 +53,15 @@ struct Rule {
 struct Net {
     std::string name;
     bool needs_pin = false;
-    // Groups of alternatives: at least one object of each group is used by this net.
+    // Groups of alternatives: exactly one route uses at least one object of each.
     std::vector<std::vector<int>> terminal_groups;
+};
+
+// Work limits, all counts
+struct Limits {
+    int candidates = 0;       // routes searched for each net in the first round
+    int rounds = 0;           // negotiation rounds
+    long long rlimit = 0;     // z3 resource limit of each selection call
 };
 
 struct Problem {
@@ -65,36 +73,36 @@ struct Problem {
     // at a corner by less than this would leave a neck, so it may never be used
     // together. Layers left out (or 0) join on any contact.
     std::vector<int> join_width = std::vector<int>(kLayerCount, 0);
-    long long rlimit = 0;        // total for the run; a run that reaches it fails
-    long long check_rlimit = 0;  // budget of one check for a cheaper routing; 0: none
-    int window_width = 0;        // nm; windows swept for cheaper routings first; 0: none
-    int window_passes = 1;
-    unsigned seed = 1;
-    std::ostream* progress = nullptr;  // a line per solver phase, when set
+    Limits limits;
+    std::ostream* progress = nullptr;  // a line per round, when set
+};
+
+struct Statistics {
+    int rounds = 0;
+    int searches = 0;            // maze searches
+    int rejected = 0;            // searched trees that failed the rule check
+    int candidates = 0;          // distinct routes in the final pool
+    int union_objects = 0;       // objects that some net may hold in the selection
+    int selection_calls = 0;
+    long long rlimit_total = 0;  // over every selection call
+    long long rlimit_most = 0;   // of the largest call
+    double generation_seconds = 0;
+    double selection_seconds = 0;
+    double negotiation_seconds = 0;  // of the rounds after the first selection
 };
 
 struct Solution {
     std::vector<int> net_of;   // per object: net index or -1
-    int met1_cost = 0;
-    int wire_cost = 0;
-    bool met1_least = false;  // z3 proved no routing has less met1
-    bool wire_least = false;  // ... and none with that met1 has less wire
-    long long rlimit_used = 0;
+    int met1_cost = 0;         // least over the union of the candidates, not over every routing
+    int wire_cost = 0;         // least over that union with that met1 cost
+    Statistics statistics;
 };
 
-// An unsat result, thrown as its own type so that the generator can widen the
-// cell or allow met1 and try again. Every other failure is a plain Error.
-class Unsat : public Error {
-public:
-    Unsat(const std::string& what, long long used) : Error(what), rlimit_used(used) {}
-    long long rlimit_used = 0;
-};
-
-// Solve with z3. sat: the cheapest assignment found, with met1_least and
-// wire_least telling whether z3 proved it least. unsat: Error naming the cell and
-// the widest channel given in `context` (thrown as Unsat). unknown on the first
-// check or at the total rlimit: Error naming the rlimit. The model of a check
-// that ended unknown is never read.
+// Route every net: candidate routes per net from a negotiation without the pin
+// pads, then z3 selection over the union of each net's candidates with every
+// rule, at the least met1 and then the least wire over that union. Reaching
+// the round count, an unknown z3 answer or a chosen routing that fails the
+// rule check throws Error naming the cell, the part and the count.
 Solution solve(const Problem& problem, const std::string& context = "");
 
 // Geometry helpers shared with the builder and the tests

@@ -57,6 +57,8 @@ inline constexpr int kMet1Space = 140;          // m1.2
 // A via's met1 pad is 350 x 240 nm, so that a pad on its own meets m1.6 (0.083 um2)
 inline constexpr int kMet1McnEnclosure = 90;    // m1.5, taken along the met1 rows
 inline constexpr int kMet1McnSide = 35;         // m1.4, across the rows
+inline constexpr int kPinPadHalfX = 145;        // met1 of the kit's L1M1_PR via
+inline constexpr int kPinPadHalfY = 115;
 
 // Routing grid
 inline constexpr int kHalfPitch = 215;

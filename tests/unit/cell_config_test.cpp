@@ -5,8 +5,10 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <initializer_list>
 #include <iostream>
 #include <string>
+#include <utility>
 
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::StartsWith;
@@ -29,6 +31,22 @@ std::string refusal(const std::string& name) {
     return {};
 }
 
+struct Refusal {
+    const char* file;
+    int line;
+    const char* text;
+};
+
+// Check each refusal's line and text
+void check_refusals(std::initializer_list<Refusal> refusals) {
+    for (const Refusal& expected : refusals) {
+        std::cout << "config: " << expected.file << " must be refused\n";
+        std::string message = refusal(expected.file);
+        CHECK_THAT(message, StartsWith(config_case(expected.file) + ":" + std::to_string(expected.line) + ": "));
+        CHECK_THAT(message, ContainsSubstring(expected.text));
+    }
+}
+
 }  // namespace
 
 TEST_CASE("good configuration", "[config]") {
@@ -40,39 +58,60 @@ TEST_CASE("good configuration", "[config]") {
     CHECK(config.pins == std::map<std::string, std::string>{
                              {"A", "input"}, {"B", "input"}, {"CIN", "input"}, {"COUT", "output"}, {"SUM", "output"}});
     CHECK(config.limits.placement_deterministic_time == 12.5);
+    CHECK(config.limits.routing_candidates == 12);
+    CHECK(config.limits.routing_rounds == 450);
     CHECK(config.limits.routing_rlimit == 250000000);
-    CHECK(config.limits.max_widen_sites == 2);
+    CHECK(config.limits.extra_sites == 2);
     CHECK_FALSE(config.limits.allow_met1);
     REQUIRE(config.sizing_groups.size() == 2);
     CHECK(config.sizing_groups[0].name == "carry_n");
     CHECK(config.sizing_groups[0].devices == std::vector<std::string>{"MN0", "MN1"});
     CHECK(config.sizing_groups[1].name == "output_p");
     CHECK(config.sizing_groups[1].devices == std::vector<std::string>{"MP8"});
+    CHECK(config.placement_groups.empty());
 }
 
-TEST_CASE("minimal configuration takes the defaults", "[config]") {
-    std::cout << "config: minimal.toml leaves peer, limits and groups at their defaults\n";
-    tavel::CellConfig config = tavel::read_cell_config(config_case("minimal.toml"));
-    tavel::GeneratorLimits defaults;
+TEST_CASE("configuration without a generator is refused", "[config]") {
+    std::cout << "config: minimal.toml has no generator table\n";
+    CHECK(refusal("minimal.toml") == config_case("minimal.toml") + ": generator is missing");
+}
+
+TEST_CASE("generator with only its required keys", "[config]") {
+    std::cout << "config: minimal_generator.toml leaves out peer and groups\n";
+    tavel::CellConfig config = tavel::read_cell_config(config_case("minimal_generator.toml"));
     CHECK(config.cell == "tavel_test_inv");
     CHECK(config.peer.empty());
     CHECK(config.pins.size() == 2);
-    CHECK(config.limits.placement_deterministic_time == defaults.placement_deterministic_time);
-    CHECK(config.limits.routing_rlimit == defaults.routing_rlimit);
-    CHECK(config.limits.max_widen_sites == defaults.max_widen_sites);
-    CHECK(config.limits.allow_met1 == defaults.allow_met1);
+    CHECK(config.limits.placement_deterministic_time == 30.0);
+    CHECK(config.limits.routing_candidates == 8);
+    CHECK(config.limits.routing_rounds == 600);
+    CHECK(config.limits.routing_rlimit == 100000000);
+    CHECK(config.limits.extra_sites == 0);
+    CHECK(config.limits.allow_met1);
     CHECK(config.sizing_groups.empty());
+    CHECK(config.placement_groups.empty());
 }
 
-TEST_CASE("limits at their edges are accepted", "[config]") {
-    std::cout << "config: edge_values.toml takes an integer time, zero widening, the largest rlimits and windows\n";
+TEST_CASE("limits at their upper edges are accepted", "[config]") {
+    std::cout << "config: edge_values.toml takes an integer time and the largest counts\n";
     tavel::CellConfig config = tavel::read_cell_config(config_case("edge_values.toml"));
     CHECK(config.limits.placement_deterministic_time == 30.0);
+    CHECK(config.limits.routing_candidates == 1000);
+    CHECK(config.limits.routing_rounds == 10000);
     CHECK(config.limits.routing_rlimit == 4294967295LL);
-    CHECK(config.limits.max_widen_sites == 0);
-    CHECK(config.limits.routing_check_rlimit == 4294967295LL);
-    CHECK(config.limits.routing_window == 1000000);
-    CHECK(config.limits.routing_window_passes == 100);
+    CHECK(config.limits.extra_sites == 100);
+    CHECK(config.limits.allow_met1);
+}
+
+TEST_CASE("limits at their lower edges are accepted", "[config]") {
+    std::cout << "config: low_edge_values.toml takes a small time and the smallest counts\n";
+    tavel::CellConfig config = tavel::read_cell_config(config_case("low_edge_values.toml"));
+    CHECK(config.limits.placement_deterministic_time == 0.001);
+    CHECK(config.limits.routing_candidates == 1);
+    CHECK(config.limits.routing_rounds == 1);
+    CHECK(config.limits.routing_rlimit == 1);
+    CHECK(config.limits.extra_sites == 0);
+    CHECK_FALSE(config.limits.allow_met1);
 }
 
 TEST_CASE("placement groups are read apart from sizing groups", "[config]") {
@@ -97,53 +136,77 @@ TEST_CASE("garbled configuration is refused", "[config]") {
 }
 
 TEST_CASE("unknown keys are refused at every level", "[config]") {
-    struct Refusal {
-        const char* file;
-        int line;
-        const char* text;
-    };
-    const Refusal refusals[] = {
+    check_refusals({
         {"unknown_key.toml", 3, "unknown key peers"},
-        {"unknown_generator_key.toml", 9, "unknown key generator.routing_limit"},
+        {"unknown_generator_key.toml", 15, "unknown key generator.routing_limit"},
         {"unknown_group_key.toml", 11, "unknown key sizing_group[0].step"},
-    };
-    for (const Refusal& expected : refusals) {
-        std::cout << "config: " << expected.file << " must be refused\n";
-        std::string message = refusal(expected.file);
-        CHECK_THAT(message, StartsWith(config_case(expected.file) + ":" + std::to_string(expected.line) + ": "));
-        CHECK_THAT(message, ContainsSubstring(expected.text));
-    }
+    });
 }
 
-TEST_CASE("bad values are refused", "[config]") {
-    struct Refusal {
-        const char* file;
-        const char* text;
-    };
-    const Refusal refusals[] = {
-        {"bad_type.toml", "generator.routing_rlimit must be an integer, found string"},
-        {"bad_boolean.toml", "generator.allow_met1 must be true or false, found integer"},
-        {"zero_time.toml", "generator.placement_deterministic_time must be positive"},
-        {"negative_rlimit.toml", "generator.routing_rlimit must be positive"},
-        {"large_rlimit.toml", "generator.routing_rlimit must be at most 4294967295"},
-        {"negative_widen.toml", "generator.max_widen_sites must be 0 or more"},
-        {"large_check_rlimit.toml", "generator.routing_check_rlimit must be at most 4294967295"},
-        {"zero_check_rlimit.toml", "generator.routing_check_rlimit must be positive"},
-        {"zero_window.toml", "generator.routing_window must be 1 to 1000000 nm"},
-        {"wide_window.toml", "generator.routing_window must be 1 to 1000000 nm"},
-        {"zero_passes.toml", "generator.routing_window_passes must be 1 to 100"},
-        {"many_passes.toml", "generator.routing_window_passes must be 1 to 100"},
-        {"empty_group.toml", "sizing_group[0].devices is empty"},
-        {"shared_device.toml", "sizing_group[1].devices names MN0, which is already sized"},
-        {"twice_placed.toml", "placement_group[1].devices names MN0, which is already placed"},
-        {"bad_direction.toml", "pins.A must be input or output, found inout"},
+TEST_CASE("removed generator keys are refused", "[config]") {
+    check_refusals({
+        {"old_widen_key.toml", 15, "unknown key generator.max_widen_sites"},
+        {"old_check_rlimit_key.toml", 15, "unknown key generator.routing_check_rlimit"},
+        {"old_window_key.toml", 15, "unknown key generator.routing_window"},
+        {"old_passes_key.toml", 15, "unknown key generator.routing_window_passes"},
+    });
+}
+
+TEST_CASE("missing generator keys are refused", "[config]") {
+    check_refusals({
+        {"missing_time.toml", 8, "generator.placement_deterministic_time is missing"},
+        {"missing_candidates.toml", 8, "generator.routing_candidates is missing"},
+        {"missing_rounds.toml", 8, "generator.routing_rounds is missing"},
+        {"missing_rlimit.toml", 8, "generator.routing_rlimit is missing"},
+        {"missing_extra_sites.toml", 8, "generator.extra_sites is missing"},
+        {"missing_met1.toml", 8, "generator.allow_met1 is missing"},
+        {"empty_generator.toml", 8, "generator.placement_deterministic_time is missing"},
+    });
+}
+
+TEST_CASE("limits just past their edges are refused", "[config]") {
+    check_refusals({
+        {"zero_time.toml", 9, "generator.placement_deterministic_time must be positive"},
+        {"negative_time.toml", 9, "generator.placement_deterministic_time must be positive"},
+        {"infinite_time.toml", 9, "generator.placement_deterministic_time must be positive"},
+        {"zero_candidates.toml", 10, "generator.routing_candidates must be 1 to 1000, found 0"},
+        {"many_candidates.toml", 10, "generator.routing_candidates must be 1 to 1000, found 1001"},
+        {"zero_rounds.toml", 11, "generator.routing_rounds must be 1 to 10000, found 0"},
+        {"many_rounds.toml", 11, "generator.routing_rounds must be 1 to 10000, found 10001"},
+        {"zero_rlimit.toml", 12, "generator.routing_rlimit must be 1 to 4294967295, found 0"},
+        {"negative_rlimit.toml", 12, "generator.routing_rlimit must be 1 to 4294967295, found -1"},
+        {"large_rlimit.toml", 12, "generator.routing_rlimit must be 1 to 4294967295, found 4294967296"},
+        {"negative_extra_sites.toml", 13, "generator.extra_sites must be 0 to 100, found -1"},
+        {"many_extra_sites.toml", 13, "generator.extra_sites must be 0 to 100, found 101"},
+    });
+}
+
+TEST_CASE("values of the wrong type are refused", "[config]") {
+    check_refusals({
+        {"generator_not_table.toml", 3, "generator must be a table, found integer"},
+        {"bad_time_type.toml", 9, "generator.placement_deterministic_time must be a number, found string"},
+        {"fractional_rounds.toml", 11, "generator.routing_rounds must be an integer, found floating-point"},
+        {"bad_type.toml", 12, "generator.routing_rlimit must be an integer, found string"},
+        {"bad_boolean.toml", 14, "generator.allow_met1 must be true or false, found integer"},
+    });
+}
+
+TEST_CASE("bad pins and groups are refused", "[config]") {
+    check_refusals({
+        {"empty_group.toml", 10, "sizing_group[0].devices is empty"},
+        {"shared_device.toml", 14, "sizing_group[1].devices names MN0, which is already sized"},
+        {"twice_placed.toml", 14, "placement_group[1].devices names MN0, which is already placed"},
+        {"bad_direction.toml", 5, "pins.A must be input or output, found inout"},
+    });
+}
+
+TEST_CASE("missing cell and pins are refused", "[config]") {
+    const std::pair<const char*, const char*> refusals[] = {
         {"missing_cell.toml", "cell is missing"},
         {"missing_pins.toml", "pins is missing"},
     };
-    for (const Refusal& expected : refusals) {
-        std::cout << "config: " << expected.file << " must be refused\n";
-        std::string message = refusal(expected.file);
-        CHECK_THAT(message, StartsWith(config_case(expected.file) + ":"));
-        CHECK_THAT(message, ContainsSubstring(expected.text));
+    for (const auto& [file, text] : refusals) {
+        std::cout << "config: " << file << " must be refused\n";
+        CHECK(refusal(file) == config_case(file) + ": " + text);
     }
 }

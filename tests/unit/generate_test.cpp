@@ -10,7 +10,6 @@
 
 #include "core/error.h"
 #include "layout/generate.h"
-#include "route/router.h"
 
 using Catch::Matchers::ContainsSubstring;
 
@@ -42,39 +41,52 @@ TEST_CASE("an inverter routes in li1 at its own width", "[generate]") {
     std::cout << "generate: route_inv" << std::endl;
     fs::path out = scratch("inv");
     tavel::GenerateReport report = tavel::generate_cell(kCases, "route_inv", out.string());
-    REQUIRE(report.attempts.size() == 1);
-    CHECK_THAT(report.attempts[0], ContainsSubstring("+0 sites, li1 only"));
-    CHECK_THAT(report.attempts[0], ContainsSubstring("routed"));
+    CHECK_THAT(report.attempt, ContainsSubstring("+0 sites, li1 only"));
+    CHECK_THAT(report.attempt, ContainsSubstring("routed"));
     CHECK_FALSE(report.met1_used);
+    CHECK(report.sites == report.placement.objective.sites);
     CHECK(fs::exists(out / "mag" / "route_inv.mag"));
 }
 
-TEST_CASE("the carry stage widens, then routes with met1", "[generate]") {
+TEST_CASE("the carry stage routes with met1 in its one attempt", "[generate]") {
     std::cout << "generate: route_carry" << std::endl;
     fs::path out = scratch("carry");
     tavel::GenerateReport report = tavel::generate_cell(kCases, "route_carry", out.string());
-    REQUIRE(report.attempts.size() == 3);
-    CHECK_THAT(report.attempts[0], ContainsSubstring("+0 sites, li1 only"));
-    CHECK_THAT(report.attempts[0], ContainsSubstring("unsat"));
-    CHECK_THAT(report.attempts[1], ContainsSubstring("+1 sites, li1 only"));
-    CHECK_THAT(report.attempts[1], ContainsSubstring("unsat"));
-    CHECK_THAT(report.attempts[2], ContainsSubstring("+0 sites, li1 and met1"));
-    CHECK_THAT(report.attempts[2], ContainsSubstring("routed"));
+    CHECK_THAT(report.attempt, ContainsSubstring("+0 sites, li1 and met1"));
     CHECK(report.met1_used);
     CHECK(report.sites == report.placement.objective.sites);
+    CHECK(report.routing.rounds >= 1);
+    CHECK(report.routing.selection_calls >= 1);
 }
 
-TEST_CASE("the carry stage without met1 is unsat after widening", "[generate]") {
+TEST_CASE("the carry stage in li1 alone fails at its round count", "[generate]") {
     std::cout << "generate: route_carry_li" << std::endl;
     fs::path out = scratch("carry_li");
     try {
         tavel::generate_cell(kCases, "route_carry_li", out.string());
         FAIL("route_carry_li routed without met1");
-    } catch (const tavel::route::Unsat& unsat) {
-        std::cout << "  " << unsat.what() << std::endl;
-        CHECK_THAT(std::string(unsat.what()), ContainsSubstring("no routing exists"));
+    } catch (const tavel::Error& error) {
+        std::string text = error.what();
+        std::cout << "  " << text << std::endl;
+        CHECK_THAT(text, ContainsSubstring("route route_carry_li"));
+        CHECK_THAT(text, ContainsSubstring("round count of 30"));
+        CHECK_THAT(text, ContainsSubstring("+1 sites, li1 only"));
     }
     CHECK_FALSE(fs::exists(out / "mag" / "route_carry_li.mag"));
+}
+
+TEST_CASE("two same-gate columns at the narrow pitch route", "[generate]") {
+    std::cout << "generate: route_fingers" << std::endl;
+    fs::path out = scratch("fingers");
+    tavel::GenerateReport report = tavel::generate_cell(kCases, "route_fingers", out.string());
+
+    // Expect both A columns 0.43 um apart across the supply contact
+    REQUIRE(report.placement.columns.size() == 2);
+    CHECK(report.placement.columns[0].gate == "A");
+    CHECK(report.placement.columns[1].gate == "A");
+    REQUIRE(report.placement.narrow.size() == 1);
+    CHECK(report.placement.narrow[0]);
+    CHECK(fs::exists(out / "mag" / "route_fingers.mag"));
 }
 
 TEST_CASE("two generations give byte-identical layout", "[generate]") {

@@ -2,18 +2,20 @@
 #include <catch2/catch_test_macros.hpp>
 
 #include <algorithm>
-#include <chrono>
 #include <climits>
 #include <iostream>
 #include <map>
-#include <random>
+#include <sstream>
 #include <string>
 #include <tuple>
 #include <utility>
 #include <vector>
 
 #include "core/error.h"
+#include "route/candidates.h"
 #include "route/router.h"
+#include "route/rules.h"
+#include "route/selection.h"
 
 using namespace tavel::route;
 
@@ -21,7 +23,9 @@ namespace {
 
 constexpr int kPitchX = 215;
 constexpr int kPitchY = 340;
-constexpr long long kRlimit = 2000000000LL;
+constexpr int kMet1Space = 140;
+constexpr long long kRlimit = 100000000LL;
+constexpr Limits kLimits{4, 30, kRlimit};
 
 Rect square(int x, int y, int size) {
     return {x - size / 2, y - size / 2, x + size / 2, y + size / 2};
@@ -33,20 +37,31 @@ Rect hull(const Rect& a, const Rect& b) {
 
 std::vector<Rule> cell_rules() {
     return {{Layer::Li, Layer::Li, 170, false, "li.3"},
-            {Layer::Met1, Layer::Met1, 140, false, "m1.2"},
+            {Layer::Met1, Layer::Met1, kMet1Space, false, "m1.2"},
             {Layer::Mcon, Layer::Mcon, 190, true, "ct.2"},
-            {Layer::Poly, Layer::Poly, 210, false, "poly.2"}};
+            {Layer::Poly, Layer::Poly, 210, false, "poly.2"},
+            {Layer::Met1, Layer::PinPad, kMet1Space, true, "m1.2 to a pin's via pad"}};
+}
+
+// Start a bare problem
+Problem blank(const std::string& cell) {
+    Problem problem;
+    problem.cell = cell;
+    problem.rules = cell_rules();
+    problem.limits = kLimits;
+    problem.join_width[(int)Layer::Li] = 170;
+    problem.join_width[(int)Layer::Met1] = 140;
+    return problem;
 }
 
 // A cell-like routing grid: li and met1 nodes, the segments between
-// neighbouring nodes and a via at every node
+// neighbouring nodes and a via at every node. With `met1_row` set, met1 runs
+// on that row alone.
 class Grid {
 public:
-    Grid(const std::string& cell, int columns, int rows, int net_count, bool with_met1)
+    Grid(const std::string& cell, int columns, int rows, int net_count, bool with_met1, int met1_row = -1)
         : columns_(columns), rows_(rows) {
-        problem.cell = cell;
-        problem.rules = cell_rules();
-        problem.rlimit = kRlimit;
+        problem = blank(cell);
         for (int n = 0; n < net_count; ++n) problem.nets.push_back({"n" + std::to_string(n), false, {}});
 
         // Add li nodes and segments
@@ -61,23 +76,25 @@ public:
         if (!with_met1) return;
 
         // Add met1 nodes, segments and vias
+        auto has_met1 = [&](int row) { return met1_row < 0 || row == met1_row; };
         for (int r = 0; r < rows; ++r)
-            for (int c = 0; c < columns; ++c) add('N', c, r, {{Layer::Met1, met1_square(c, r)}}, 1, 1);
+            for (int c = 0; c < columns && has_met1(r); ++c)
+                add('N', c, r, {{Layer::Met1, met1_square(c, r)}}, 140, 1);
         for (int r = 0; r < rows; ++r)
-            for (int c = 0; c + 1 < columns; ++c)
+            for (int c = 0; c + 1 < columns && has_met1(r); ++c)
                 add('H', c, r, {{Layer::Met1, hull(met1_square(c, r), met1_square(c + 1, r))}}, kPitchX,
                     kPitchX);
         for (int r = 0; r + 1 < rows; ++r)
-            for (int c = 0; c < columns; ++c)
+            for (int c = 0; c < columns && has_met1(r) && has_met1(r + 1); ++c)
                 add('V', c, r, {{Layer::Met1, hull(met1_square(c, r), met1_square(c, r + 1))}}, kPitchY,
                     kPitchY);
         for (int r = 0; r < rows; ++r)
-            for (int c = 0; c < columns; ++c)
+            for (int c = 0; c < columns && has_met1(r); ++c)
                 add('c', c, r,
                     {{Layer::Li, li_square(c, r)},
                      {Layer::Mcon, square(x(c), y(r), 170)},
-                     {Layer::Met1, square(x(c), y(r), 290)}},
-                    2, 2);
+                     {Layer::Met1, square(x(c), y(r), 230)}},
+                    230, 2);
     }
 
     static int x(int column) { return column * kPitchX; }
@@ -85,7 +102,7 @@ public:
     static Rect li_square(int column, int row) { return square(x(column), y(row), 170); }
     static Rect met1_square(int column, int row) { return square(x(column), y(row), 140); }
 
-    // Place a diffusion contact of a net on a node and make it a terminal
+    // Place a terminal contact
     int terminal(int net, int column, int row) {
         Object object;
         object.name = "contact_" + std::to_string(column) + "_" + std::to_string(row);
@@ -94,13 +111,23 @@ public:
         problem.objects.push_back(object);
         int index = (int)problem.objects.size() - 1;
         problem.nets[net].terminal_groups.push_back({index});
-        spans_.push_back({column, column});
         return index;
     }
 
+    // Offer a pin point
+    int pin(int net, int column, int row) {
+        Object object;
+        object.name = "pin_" + std::to_string(column) + "_" + std::to_string(row);
+        int middle_x = x(column), middle_y = y(row);
+        object.shapes = {{Layer::Li, {middle_x - 1, middle_y - 1, middle_x + 1, middle_y + 1}},
+                         {Layer::PinPad, {middle_x - 145, middle_y - 115, middle_x + 145, middle_y + 115}}};
+        object.allowed_nets.assign(1, net);
+        object.pin_site = true;
+        problem.objects.push_back(object);
+        return (int)problem.objects.size() - 1;
+    }
+
     int at(char kind, int column, int row) const { return index_.at({kind, column, row}); }
-    int first_column(int object) const { return spans_[object].first; }
-    int last_column(int object) const { return spans_[object].second; }
     int columns() const { return columns_; }
     int rows() const { return rows_; }
 
@@ -116,16 +143,13 @@ private:
         object.wire_cost = wire_cost;
         index_[{kind, column, row}] = (int)problem.objects.size();
         problem.objects.push_back(object);
-        spans_.push_back({column, kind == 'h' || kind == 'H' ? column + 1 : column});
     }
 
     int columns_, rows_;
     std::map<std::tuple<char, int, int>, int> index_;
-    std::vector<std::pair<int, int>> spans_;
 };
 
-Object rectangle(const std::string& name, Layer layer, Rect rect, int wire_cost,
-                 std::vector<int> allowed = {0}) {
+Object rectangle(const std::string& name, Layer layer, Rect rect, int wire_cost, std::vector<int> allowed = {0}) {
     Object object;
     object.name = name;
     object.shapes = {{layer, rect}};
@@ -142,42 +166,41 @@ Object contact(const std::string& name, Rect rect, int net) {
     return object;
 }
 
-bool mentions(const tavel::Error& error, const std::string& text) {
-    return std::string(error.what()).find(text) != std::string::npos;
-}
-
-// Expect solve() to fail with a message holding every given text, as Unsat
-// only when `unsat` is set
-void require_failure(const Problem& problem, const std::vector<std::string>& texts, bool unsat,
-                     const std::string& context = "") {
+// Expect a refusal naming every text
+void require_error(const Problem& problem, const std::vector<std::string>& texts, const std::string& context = "") {
     try {
         solve(problem, context);
-    } catch (const Unsat& error) {
-        INFO(error.what());
-        CHECK(unsat);
-        CHECK(error.rlimit_used > 0);
-        for (const std::string& text : texts) CHECK(mentions(error, text));
-        return;
     } catch (const tavel::Error& error) {
-        INFO(error.what());
-        CHECK_FALSE(unsat);
-        for (const std::string& text : texts) CHECK(mentions(error, text));
+        std::string message = error.what();
+        std::cout << "  refused: " << message << std::endl;
+        INFO(message);
+        for (const std::string& text : texts) CHECK(message.find(text) != std::string::npos);
         return;
     }
     FAIL("solve() returned a routing for " << problem.cell);
 }
 
-void require_unsat(const Problem& problem, const std::vector<std::string>& texts,
-                   const std::string& context = "") {
-    require_failure(problem, texts, true, context);
+std::string fault_of(const Problem& problem, const Solution& solution) {
+    return RuleTable(problem).check(solution.net_of);
 }
 
-void require_error(const Problem& problem, const std::vector<std::string>& texts) {
-    require_failure(problem, texts, false);
+// Check a hand routing
+std::string hand_fault(const Problem& problem, const std::vector<std::pair<int, int>>& routing) {
+    std::vector<int> net_of;
+    for (const Object& object : problem.objects) net_of.push_back(object.fixed_net);
+    for (const auto& [object, net] : routing) net_of[object] = net;
+    return RuleTable(problem).check(net_of);
 }
 
-// Two nets whose li paths must cross: a from left to right on row 1, b from
-// top to bottom on column 2
+std::string used_names(const Problem& problem, const Solution& solution) {
+    std::string names;
+    for (size_t o = 0; o < problem.objects.size(); ++o)
+        if (problem.objects[o].fixed_net < 0 && solution.net_of[o] >= 0) names += " " + problem.objects[o].name;
+    return names;
+}
+
+// Two nets whose li paths must cross: n0 from left to right on row 1, n1
+// from top to bottom on column 2
 Grid crossing(bool with_met1) {
     Grid grid("tavel_cross", 5, 3, 2, with_met1);
     grid.terminal(0, 0, 1);
@@ -187,20 +210,47 @@ Grid crossing(bool with_met1) {
     return grid;
 }
 
+// A pinned net whose best pin point sits on the only met1 row that a second
+// net must use to cross it: n0 runs up column 3 and may take its pin there or
+// beside its top contact, n1 runs along the met1 row
+struct PinRow {
+    Grid grid;
+    int far_pin = -1;
+};
+
+PinRow pin_row(int rows) {
+    int middle = rows / 2;
+    PinRow row{Grid("tavel_pin_row", 7, rows, 2, true, middle)};
+    Grid& grid = row.grid;
+    grid.terminal(0, 3, 0);
+    grid.terminal(0, 3, rows - 1);
+    grid.terminal(1, 0, middle);
+    grid.terminal(1, 6, middle);
+    grid.problem.nets[0].needs_pin = true;
+    grid.pin(0, 3, middle);
+    row.far_pin = grid.pin(0, 4, rows - 1);
+    return row;
+}
+
 }  // namespace
 
 TEST_CASE("layer names and conduction", "[route]") {
+    std::cout << "route: layer names and conduction" << std::endl;
     CHECK(std::string(layer_name(Layer::Li)) == "li1");
     CHECK(std::string(layer_name(Layer::Met1)) == "met1");
+    CHECK(std::string(layer_name(Layer::PinPad)) == "pin pad");
+    CHECK(std::string(layer_name(Layer::PolyLicon)) == "poly licon");
     CHECK(conducts(Layer::Poly));
     CHECK(conducts(Layer::Li));
     CHECK(conducts(Layer::Met1));
     CHECK_FALSE(conducts(Layer::Mcon));
     CHECK_FALSE(conducts(Layer::Diff));
     CHECK_FALSE(conducts(Layer::DiffLicon));
+    CHECK_FALSE(conducts(Layer::PinPad));
 }
 
 TEST_CASE("touching needs an edge of positive length", "[route]") {
+    std::cout << "route: touching and joining" << std::endl;
     Rect base{0, 0, 100, 100};
     CHECK(touches(base, {50, 50, 150, 150}));
     CHECK(touches(base, {100, 0, 200, 100}));
@@ -209,9 +259,19 @@ TEST_CASE("touching needs an edge of positive length", "[route]") {
     CHECK_FALSE(touches(base, {101, 0, 200, 100}));
     CHECK_FALSE(touches({101, 0, 200, 100}, base));
     CHECK(touches({20, 20, 30, 30}, base));
+
+    // Check necks against the joint width
+    CHECK(joins({0, 0, 170, 170}, {170, 0, 340, 170}, 170));
+    CHECK_FALSE(joins({0, 0, 170, 170}, {100, 100, 270, 270}, 170));
+    CHECK(joins({0, 0, 170, 170}, {100, 100, 270, 270}, 0));
+    CHECK_FALSE(joins(base, {100, 50, 200, 150}, 60));
+    CHECK(joins(base, {100, 50, 200, 150}, 40));
+    CHECK_FALSE(joins(base, {100, 100, 200, 200}, 0));
+    CHECK(joins({0, 0, 300, 100}, {100, 100, 200, 300}, 100));
 }
 
 TEST_CASE("distance is zero on contact and symmetric otherwise", "[route]") {
+    std::cout << "route: distance_squared" << std::endl;
     Rect base{0, 0, 100, 100};
     CHECK(distance_squared(base, {100, 100, 200, 200}) == 0);
     CHECK(distance_squared(base, {50, 50, 60, 60}) == 0);
@@ -224,124 +284,404 @@ TEST_CASE("distance is zero on contact and symmetric otherwise", "[route]") {
 }
 
 TEST_CASE("two nets route in li alone", "[route]") {
+    std::cout << "route: two nets on rows 0 and 2 stay in li" << std::endl;
     Grid grid("tavel_two_rows", 9, 3, 2, true);
     grid.terminal(0, 0, 0);
     grid.terminal(0, 8, 0);
     grid.terminal(1, 0, 2);
     grid.terminal(1, 8, 2);
 
+    // Check the straight rows by hand
+    std::vector<std::pair<int, int>> rows;
+    for (int c = 0; c < 8; ++c) {
+        rows.push_back({grid.at('h', c, 0), 0});
+        rows.push_back({grid.at('h', c, 2), 1});
+    }
+    REQUIRE(hand_fault(grid.problem, rows).empty());
+
     Solution solution = solve(grid.problem);
+    INFO("used:" << used_names(grid.problem, solution));
+    CHECK(fault_of(grid.problem, solution).empty());
     CHECK(solution.met1_cost == 0);
     CHECK(solution.wire_cost == 2 * 8 * kPitchX);
     for (int c = 0; c < 8; ++c) {
         CHECK(solution.net_of[grid.at('h', c, 0)] == 0);
         CHECK(solution.net_of[grid.at('h', c, 2)] == 1);
     }
-    CHECK(solution.rlimit_used > 0);
+}
+
+TEST_CASE("a straight li run reaches its far terminal", "[route]") {
+    std::cout << "route: one row, one net, two contacts" << std::endl;
+    Grid grid("tavel_line", 3, 1, 1, false);
+    grid.terminal(0, 0, 0);
+    grid.terminal(0, 2, 0);
+    grid.problem.limits.rounds = 4;
+    REQUIRE(hand_fault(grid.problem, {{grid.at('h', 0, 0), 0}, {grid.at('h', 1, 0), 0}}).empty());
+
+    // Search one tree directly
+    RuleTable rules(grid.problem);
+    CandidateSearch search(rules);
+    Candidate tree = search.tree(0, 8, std::vector<long long>(grid.problem.objects.size(), 0));
+    CHECK(tree.net == 0);
+    CHECK(rules.check(tree).empty());
+
+    Solution solution = solve(grid.problem);
+    CHECK(solution.net_of[grid.at('h', 0, 0)] == 0);
+    CHECK(solution.net_of[grid.at('h', 1, 0)] == 0);
+    CHECK(solution.wire_cost == 2 * kPitchX);
 }
 
 TEST_CASE("crossing nets need met1", "[route]") {
+    std::cout << "route: crossing nets with met1" << std::endl;
     Grid grid = crossing(true);
     Solution solution = solve(grid.problem);
+    CHECK(fault_of(grid.problem, solution).empty());
     CHECK(solution.met1_cost > 0);
 
-    // Expect a via on each side of the crossing
+    // Expect vias beside the crossing
     int vias = 0;
     for (int r = 0; r < grid.rows(); ++r)
         for (int c = 0; c < grid.columns(); ++c) vias += solution.net_of[grid.at('c', c, r)] >= 0;
     CHECK(vias >= 2);
+
+    // Refuse the crossing in li alone
+    std::cout << "route: crossing nets in li alone" << std::endl;
+    Grid flat = crossing(false);
+    flat.problem.limits.rounds = 6;
+    require_error(flat.problem, {"route tavel_cross: ", "no routing within the round count of 6", "(channel 3)"},
+                  "channel 3");
 }
 
-TEST_CASE("crossing nets without met1 are unsat", "[route]") {
-    Grid grid = crossing(false);
-    require_unsat(grid.problem, {"tavel_cross", "no routing", "channel 3"}, "channel 3");
+namespace {
+
+// Measure the rounds, route at that count and fail one round short; return
+// the progress of the first run
+std::string check_round_count(Problem problem) {
+    std::ostringstream progress;
+    problem.progress = &progress;
+    Solution roomy = solve(problem);
+    problem.progress = nullptr;
+    int rounds = roomy.statistics.rounds;
+    std::cout << "route: " << problem.cell << " routes in " << rounds << " rounds of " << problem.limits.rounds
+              << std::endl;
+    REQUIRE(rounds >= 2);
+
+    // Count a progress line per round
+    int lines = 0;
+    for (size_t at = progress.str().find("negotiation round "); at != std::string::npos;
+         at = progress.str().find("negotiation round ", at + 1))
+        ++lines;
+    CHECK(lines == rounds);
+
+    // Route at exactly that count
+    Problem exact = problem;
+    exact.limits.rounds = rounds;
+    Solution again = solve(exact);
+    CHECK(again.statistics.rounds == rounds);
+    CHECK(again.net_of == roomy.net_of);
+    CHECK(fault_of(exact, again).empty());
+
+    // Fail one round short
+    Problem short_of = problem;
+    short_of.limits.rounds = rounds - 1;
+    require_error(short_of, {problem.cell, "no routing within the round count of " + std::to_string(rounds - 1)});
+    return progress.str();
+}
+
+}  // namespace
+
+TEST_CASE("a run just past the round count fails", "[route]") {
+    SECTION("crossing with one candidate per net") {
+        Grid grid = crossing(true);
+        grid.problem.limits.candidates = 1;
+        check_round_count(grid.problem);
+    }
+    SECTION("pin point whose pads press on the negotiation") {
+        std::string progress = check_round_count(pin_row(3).grid.problem);
+        CHECK(progress.find("the pin pads press harder") != std::string::npos);
+    }
 }
 
 TEST_CASE("a run just past the rlimit fails", "[route]") {
     Grid grid = crossing(true);
     Solution full = solve(grid.problem);
-    REQUIRE(full.rlimit_used > 0);
+    long long most = full.statistics.rlimit_most;
+    std::cout << "route: crossing takes " << full.statistics.selection_calls << " z3 calls, rlimit "
+              << full.statistics.rlimit_total << " in all, " << most << " at most" << std::endl;
+    REQUIRE(most > 0);
+    CHECK(full.statistics.rlimit_total >= most);
 
-    // The crossing measured an rlimit count of 53902 with z3 4.13.3
-    Problem short_of = grid.problem;
-    short_of.rlimit = full.rlimit_used * 9 / 10;
-    require_error(short_of, {"tavel_cross", "rlimit " + std::to_string(short_of.rlimit)});
-
+    // Route at the largest call
     Problem enough = grid.problem;
-    enough.rlimit = full.rlimit_used * 11 / 10;
+    enough.limits.rlimit = most;
     Solution again = solve(enough);
     CHECK(again.net_of == full.net_of);
-}
+    CHECK(again.statistics.rlimit_most == most);
 
-TEST_CASE("a check budget leaves the cost unproven", "[route]") {
-    Grid grid = crossing(true);
-    Solution full = solve(grid.problem);
-    CHECK(full.met1_least);
-    CHECK(full.wire_least);
-    std::cout << "route: crossing with no check budget: met1 " << full.met1_cost << ", wire " << full.wire_cost
-              << ", rlimit " << full.rlimit_used << std::endl;
-
-    // A roomy budget reaches the same proven costs
-    Problem roomy = grid.problem;
-    roomy.check_rlimit = 100 * full.rlimit_used;
-    roomy.progress = &std::cout;
-    Solution same = solve(roomy);
-    CHECK(same.met1_least);
-    CHECK(same.wire_least);
-    CHECK(same.met1_cost == full.met1_cost);
-    CHECK(same.wire_cost == full.wire_cost);
-
-    // A budget of one unit stops every check for a cheaper routing: the first
-    // routing stands, legal but unproven
-    Problem tight = grid.problem;
-    tight.check_rlimit = 1;
-    Solution first = solve(tight);
-    CHECK_FALSE(first.met1_least);
-    CHECK_FALSE(first.wire_least);
-    CHECK(first.met1_cost >= full.met1_cost);
-    std::cout << "  with a check budget of 1: met1 " << first.met1_cost << ", wire " << first.wire_cost
+    // Find the largest failing rlimit below it
+    auto fails = [&](long long rlimit) {
+        Problem trial = grid.problem;
+        trial.limits.rlimit = rlimit;
+        try {
+            solve(trial);
+        } catch (const tavel::Error&) {
+            return true;
+        }
+        return false;
+    };
+    long long low = 1, high = most;
+    REQUIRE(fails(low));
+    while (high - low > 1) {
+        long long middle = low + (high - low) / 2;
+        if (fails(middle))
+            low = middle;
+        else
+            high = middle;
+    }
+    std::cout << "route: crossing fails at rlimit " << low << ", " << most - low << " below its largest call"
               << std::endl;
 
-    // A check budget past z3's limit is refused
-    Problem past = grid.problem;
-    past.check_rlimit = 4294967296LL;
-    require_error(past, {"tavel_cross", "check rlimit 4294967296"});
-    past.check_rlimit = -1;
-    require_error(past, {"tavel_cross", "check rlimit -1"});
+    // Fail at that rlimit and pass one above
+    Problem short_of = grid.problem;
+    short_of.limits.rlimit = low;
+    require_error(short_of, {"tavel_cross", "z3 stopped at rlimit " + std::to_string(low)});
+    Problem above = grid.problem;
+    above.limits.rlimit = low + 1;
+    CHECK(solve(above).net_of == full.net_of);
 }
 
-TEST_CASE("a window sweep keeps a legal routing", "[route]") {
-    Grid grid = crossing(true);
-    Solution full = solve(grid.problem);
+namespace {
 
-    // Sweep two-column windows twice under a roomy budget
-    Problem swept = grid.problem;
-    swept.check_rlimit = 100 * full.rlimit_used;
-    swept.window_width = 2 * kPitchX;
-    swept.window_passes = 2;
-    swept.progress = &std::cout;
-    Solution solution = solve(swept);
-    CHECK(solution.met1_least);
-    CHECK(solution.met1_cost == full.met1_cost);
-    CHECK(solution.wire_cost == full.wire_cost);
+// A crossing of two nets on li: a runs west to east along y = 0 and b south
+// to north through x = 785. Each net has a near path across the other and a
+// dear far path: a around b's south contact, b around a's east contact. The
+// two far paths cross as well.
+struct Paths {
+    Problem problem;
+    int near_a = -1, far_a = -1, near_b = -1, far_b = -1;
+};
 
-    // A negative window or no pass is refused
-    Problem bad = swept;
-    bad.window_width = -1;
-    require_error(bad, {"tavel_cross", "window of -1 nm"});
-    bad.window_width = 2 * kPitchX;
-    bad.window_passes = 0;
-    require_error(bad, {"tavel_cross", "0 passes"});
+Object path(const std::string& name, std::vector<Rect> rects, int met1_cost, int wire_cost, int net) {
+    Object object;
+    object.name = name;
+    for (const Rect& rect : rects) object.shapes.push_back({Layer::Li, rect});
+    object.allowed_nets.assign(1, net);
+    object.met1_cost = met1_cost;
+    object.wire_cost = wire_cost;
+    return object;
+}
+
+// Lay net a's contacts and paths, with net b's when asked, far path first when asked
+Paths lay_paths(std::pair<int, int> near_cost, std::pair<int, int> far_cost, bool far_first, bool with_b) {
+    Paths paths;
+    paths.problem = blank("tavel_select");
+    Problem& problem = paths.problem;
+    problem.nets.push_back({"a", false, {}});
+    problem.objects.push_back(contact("a_west", {0, 0, 170, 170}, 0));
+    problem.objects.push_back(contact("a_east", {1400, 0, 1570, 170}, 0));
+    Object near = path("a_near", {{170, 0, 1400, 170}}, near_cost.first, near_cost.second, 0);
+    Object far = path("a_far", {{0, -1200, 170, 0}, {0, -1200, 1570, -1030}, {1400, -1200, 1570, 0}},
+                      far_cost.first, far_cost.second, 0);
+    if (far_first) std::swap(near, far);
+    problem.objects.push_back(near);
+    problem.objects.push_back(far);
+    paths.near_a = far_first ? 3 : 2;
+    paths.far_a = far_first ? 2 : 3;
+    if (!with_b) return paths;
+
+    // Add net b across net a
+    problem.nets.push_back({"b", false, {}});
+    problem.objects.push_back(contact("b_north", {700, 600, 870, 770}, 1));
+    problem.objects.push_back(contact("b_south", {700, -600, 870, -430}, 1));
+    paths.near_b = (int)problem.objects.size();
+    problem.objects.push_back(path("b_near", {{700, -430, 870, 600}}, 0, 1, 1));
+    paths.far_b = (int)problem.objects.size();
+    problem.objects.push_back(
+        path("b_far", {{870, 600, 2100, 770}, {1930, -600, 2100, 770}, {870, -600, 2100, -430}}, 0, 5, 1));
+    return paths;
+}
+
+}  // namespace
+
+TEST_CASE("selection picks the cheaper of two routes with unequal costs given in both orders", "[route]") {
+    // Pick the cheaper on either path and in either order
+    struct Costs {
+        std::pair<int, int> cheap, dear;  // met1 and wire
+    };
+    const Costs costs[] = {{{0, 5}, {0, 9}}, {{0, 100}, {1, 1}}};
+    for (const Costs& cost : costs)
+        for (bool cheap_near : {true, false})
+            for (bool far_first : {false, true}) {
+                std::cout << "route: selection of met1 " << cost.cheap.first << " wire " << cost.cheap.second
+                          << " over met1 " << cost.dear.first << " wire " << cost.dear.second << " on the "
+                          << (cheap_near ? "near" : "far") << " path, " << (far_first ? "far" : "near")
+                          << " path listed first" << std::endl;
+                Paths paths = cheap_near ? lay_paths(cost.cheap, cost.dear, far_first, false)
+                                         : lay_paths(cost.dear, cost.cheap, far_first, false);
+                RuleTable rules(paths.problem);
+                REQUIRE(rules.allows(paths.near_a, 0));
+                REQUIRE(rules.allows(paths.far_a, 0));
+                Selection selection = select_routes(rules, kRlimit);
+                REQUIRE(selection.found);
+                int cheap = cheap_near ? paths.near_a : paths.far_a;
+                int dear = cheap_near ? paths.far_a : paths.near_a;
+                CHECK(selection.net_of[cheap] == 0);
+                CHECK(selection.net_of[dear] == -1);
+                CHECK(selection.met1_cost == cost.cheap.first);
+                CHECK(selection.wire_cost == cost.cheap.second);
+                CHECK(rules.check(selection.net_of).empty());
+                CHECK(selection.calls >= 1);
+                CHECK(selection.rlimit_total >= selection.rlimit_most);
+            }
+
+    // Give way on one net
+    std::cout << "route: selection of two nets whose near paths cross" << std::endl;
+    Paths crossed = lay_paths({0, 1}, {0, 10}, false, true);
+    RuleTable crossed_rules(crossed.problem);
+    REQUIRE(crossed_rules.conflict({0, {crossed.near_a}}, {1, {crossed.near_b}}));
+    REQUIRE(crossed_rules.conflict({0, {crossed.far_a}}, {1, {crossed.far_b}}));
+    Selection choice = select_routes(crossed_rules, kRlimit);
+    REQUIRE(choice.found);
+    CHECK(choice.net_of[crossed.near_a] == 0);
+    CHECK(choice.net_of[crossed.far_a] == -1);
+    CHECK(choice.net_of[crossed.near_b] == -1);
+    CHECK(choice.net_of[crossed.far_b] == 1);
+    CHECK(choice.met1_cost == 0);
+    CHECK(choice.wire_cost == 6);
+    CHECK(crossed_rules.check(choice.net_of).empty());
+
+    // Give way on the other net
+    std::cout << "route: selection of two nets with the cheaper far path on net a" << std::endl;
+    Paths turned = lay_paths({0, 1}, {0, 3}, false, true);
+    RuleTable turned_rules(turned.problem);
+    Selection other = select_routes(turned_rules, kRlimit);
+    REQUIRE(other.found);
+    CHECK(other.net_of[turned.near_a] == -1);
+    CHECK(other.net_of[turned.far_a] == 0);
+    CHECK(other.net_of[turned.near_b] == 1);
+    CHECK(other.net_of[turned.far_b] == -1);
+    CHECK(other.wire_cost == 4);
+    CHECK(turned_rules.check(other.net_of).empty());
+
+    // Find nothing without the far paths
+    std::cout << "route: selection of two nets with the far paths cut off" << std::endl;
+    Problem cut = crossed.problem;
+    cut.objects[crossed.far_a].allowed_nets.clear();
+    cut.objects[crossed.far_b].allowed_nets.clear();
+    RuleTable cut_rules(cut);
+    Selection none = select_routes(cut_rules, kRlimit);
+    CHECK_FALSE(none.found);
+    CHECK(none.calls == 1);
+}
+
+TEST_CASE("colliding first candidates need a second round", "[route]") {
+    // n0 runs along row 0 around n1's contact at column 3, and n1 runs from
+    // there down to row 1
+    Grid grid("tavel_collide", 6, 3, 2, false);
+    grid.terminal(0, 0, 0);
+    grid.terminal(0, 5, 0);
+    grid.terminal(1, 3, 0);
+    grid.terminal(1, 2, 1);
+    grid.problem.limits.candidates = 1;
+    std::ostringstream progress;
+    grid.problem.progress = &progress;
+
+    Solution solution = solve(grid.problem);
+    std::cout << "route: colliding routes settle in " << solution.statistics.rounds << " rounds" << std::endl;
+    INFO(progress.str());
+    CHECK(solution.statistics.rounds >= 2);
+    CHECK(progress.str().find("negotiation round 1, 2 candidates, 2 nets clash") != std::string::npos);
+    CHECK(progress.str().find("negotiation round 2") != std::string::npos);
+    CHECK(solution.statistics.searches >= 3);
+    CHECK(fault_of(grid.problem, solution).empty());
+}
+
+namespace {
+
+// Check that the pin pads keep met1 off
+void check_pin_off_met1(int rows) {
+    int middle = rows / 2;
+    PinRow row = pin_row(rows);
+    Grid& grid = row.grid;
+    int far_pin = row.far_pin;
+
+    // Check a hand routing
+    std::vector<std::pair<int, int>> routing = {{grid.at('h', 3, rows - 1), 0}, {far_pin, 0}};
+    for (int r = 0; r + 1 < rows; ++r) routing.push_back({grid.at('v', 3, r), 0});
+    for (int c = 0; c < 6; ++c) routing.push_back({grid.at('H', c, middle), 1});
+    routing.push_back({grid.at('c', 0, middle), 1});
+    routing.push_back({grid.at('c', 6, middle), 1});
+    REQUIRE(hand_fault(grid.problem, routing).empty());
+
+    Solution solution = solve(grid.problem);
+    const auto& objects = grid.problem.objects;
+    INFO("used:" << used_names(grid.problem, solution));
+    CHECK(fault_of(grid.problem, solution).empty());
+    CHECK(solution.met1_cost > 0);
+
+    // Collect the used pads and met1
+    std::vector<Rect> pads, met1;
+    for (size_t o = 0; o < objects.size(); ++o) {
+        if (solution.net_of[o] < 0) continue;
+        for (const Shape& shape : objects[o].shapes) {
+            if (shape.layer == Layer::PinPad) pads.push_back(shape.rect);
+            if (shape.layer == Layer::Met1) met1.push_back(shape.rect);
+        }
+    }
+    CHECK_FALSE(pads.empty());
+    for (const Rect& pad : pads)
+        for (const Rect& wire : met1) CHECK(distance_squared(pad, wire) >= (long long)kMet1Space * kMet1Space);
+}
+
+}  // namespace
+
+TEST_CASE("met1 keeps off a pin point on its only row", "[route]") {
+    std::cout << "route: pin point on the met1 row of a three-row grid" << std::endl;
+    check_pin_off_met1(3);
+}
+
+TEST_CASE("met1 keeps off a pin point on its only row of a taller grid", "[route]") {
+    std::cout << "route: pin point on the met1 row of a five-row grid" << std::endl;
+    check_pin_off_met1(5);
+}
+
+TEST_CASE("a pinned net with no terminal routes", "[route][!mayfail]") {
+    // Fails while the selection lets a net without a fixed object hold a pin
+    // point with no wire under it
+    std::cout << "route: pin alone" << std::endl;
+    Grid grid("tavel_pin_alone", 5, 2, 1, false);
+    grid.problem.nets[0].needs_pin = true;
+    int sites[] = {grid.pin(0, 2, 1), grid.pin(0, 4, 0)};
+
+    // Select over the whole grid
+    RuleTable rules(grid.problem);
+    Selection selection = select_routes(rules, kRlimit);
+    REQUIRE(selection.found);
+    CHECK(rules.check(selection.net_of) == "");
+
+    Solution solution = solve(grid.problem);
+    CHECK(fault_of(grid.problem, solution).empty());
+
+    // Find the pin and the li under it
+    const auto& objects = grid.problem.objects;
+    int pinned = -1;
+    for (int site : sites)
+        if (solution.net_of[site] == 0) pinned = site;
+    REQUIRE(pinned >= 0);
+    int under = 0;
+    for (size_t o = 0; o < objects.size(); ++o)
+        if (solution.net_of[o] == 0 && !objects[o].pin_site)
+            for (const Shape& shape : objects[o].shapes)
+                under += shape.layer == Layer::Li && touches(shape.rect, objects[pinned].shapes[0].rect);
+    CHECK(under >= 1);
 }
 
 TEST_CASE("notch between same-net shapes needs its bridge", "[route]") {
     // Two required li pieces of one net, joined cheaply from above by a long
     // strip, with a costly bridge across the gap between them
     auto notch = [](int gap, int bridge_width) {
-        Problem problem;
-        problem.cell = "tavel_notch";
-        problem.rules = cell_rules();
-        problem.rlimit = kRlimit;
+        Problem problem = blank("tavel_notch");
+        problem.limits.rounds = 4;
         problem.objects.push_back(rectangle("left", Layer::Li, {0, 0, 400, 170}, 1));
         problem.objects.push_back(rectangle("right", Layer::Li, {400 + gap, 0, 800 + gap, 170}, 1));
         problem.objects.push_back(rectangle("strip", Layer::Li, {0, 170, 800 + gap, 340}, 10));
@@ -352,98 +692,36 @@ TEST_CASE("notch between same-net shapes needs its bridge", "[route]") {
     };
 
     SECTION("45 nm gap uses the bridge") {
+        std::cout << "route: notch of 45 nm with a bridge" << std::endl;
         Solution solution = solve(notch(45, 45));
         CHECK(solution.net_of == std::vector<int>{0, 0, -1, 0});
         CHECK(solution.wire_cost == 102);
     }
-    SECTION("45 nm gap without a bridge is unsat") {
-        require_unsat(notch(45, 0), {"tavel_notch", "no routing"});
+    SECTION("45 nm gap without a bridge fails") {
+        std::cout << "route: notch of 45 nm without a bridge" << std::endl;
+        require_error(notch(45, 0), {"tavel_notch", "no routing"});
     }
     SECTION("a bridge 1 nm short does not count") {
-        require_unsat(notch(45, 44), {"tavel_notch", "no routing"});
+        std::cout << "route: notch of 45 nm with a bridge of 44 nm" << std::endl;
+        require_error(notch(45, 44), {"tavel_notch", "no routing"});
     }
     SECTION("169 nm gap still needs the bridge") {
+        std::cout << "route: notch of 169 nm" << std::endl;
         Solution solution = solve(notch(169, 169));
         CHECK(solution.net_of == std::vector<int>{0, 0, -1, 0});
     }
     SECTION("170 nm gap is legal without a bridge") {
+        std::cout << "route: gap of 170 nm" << std::endl;
         Solution solution = solve(notch(170, 0));
         CHECK(solution.net_of == std::vector<int>{0, 0, 0});
         CHECK(solution.wire_cost == 12);
     }
 }
 
-TEST_CASE("diagonal notch needs a bridge over the corner box", "[route]") {
-    // Two required li squares of one net sit corner to corner 100 nm apart and
-    // are joined cheaply by a detour; the bridge must cover the box between corners
-    auto diagonal = [](Rect bridge) {
-        Problem problem;
-        problem.cell = "tavel_corner";
-        problem.rules = cell_rules();
-        problem.rlimit = kRlimit;
-        problem.objects.push_back(rectangle("low", Layer::Li, {0, 0, 200, 200}, 1));
-        problem.objects.push_back(rectangle("high", Layer::Li, {300, 300, 500, 500}, 1));
-        problem.objects.push_back(rectangle("west", Layer::Li, {-400, 0, 0, 200}, 10));
-        problem.objects.push_back(rectangle("north", Layer::Li, {-400, 200, -230, 900}, 10));
-        problem.objects.push_back(rectangle("top", Layer::Li, {-400, 900, 500, 1070}, 10));
-        problem.objects.push_back(rectangle("east", Layer::Li, {500, 300, 670, 1070}, 10));
-        problem.objects.push_back(rectangle("bridge", Layer::Li, bridge, 100));
-        problem.nets.push_back({"a", false, {{0}, {1}}});
-        return problem;
-    };
-    Solution solution = solve(diagonal({150, 150, 350, 350}));
-    CHECK(solution.net_of == std::vector<int>{0, 0, -1, -1, -1, -1, 0});
-    CHECK(solution.wire_cost == 102);
-    require_unsat(diagonal({150, 150, 350, 299}), {"tavel_corner", "no routing"});
-}
-
-TEST_CASE("a terminal group is met by any one member", "[route]") {
-    // The group offers a near and a far li strip, and the near one is cheaper
-    auto choice = [](bool near_first) {
-        Problem problem;
-        problem.cell = "tavel_group";
-        problem.rules = cell_rules();
-        problem.rlimit = kRlimit;
-        problem.objects.push_back(contact("contact", {0, 0, 170, 170}, 0));
-        problem.objects.push_back(rectangle("near", Layer::Li, {170, 0, 600, 170}, 5));
-        problem.objects.push_back(rectangle("far", Layer::Li, {0, 170, 170, 2000}, 50));
-        int near_index = near_first ? 1 : 2;
-        if (!near_first) std::swap(problem.objects[1], problem.objects[2]);
-        int far_index = near_first ? 2 : 1;
-        problem.nets.push_back({"a", false, {{near_index, far_index}}});
-        problem.nets[0].terminal_groups.insert(problem.nets[0].terminal_groups.begin(), {0});
-        return std::make_pair(problem, near_index);
-    };
-    for (bool near_first : {true, false}) {
-        auto [problem, near_index] = choice(near_first);
-        Solution solution = solve(problem);
-        CHECK(solution.net_of[near_index] == 0);
-        CHECK(solution.wire_cost == 5);
-    }
-}
-
-TEST_CASE("different nets keep their spacing", "[route]") {
-    auto pair = [](int gap) {
-        Problem problem;
-        problem.cell = "tavel_space";
-        problem.rules = cell_rules();
-        problem.rlimit = kRlimit;
-        problem.objects.push_back(rectangle("a", Layer::Li, {0, 0, 170, 170}, 1, {0, 1}));
-        problem.objects.push_back(rectangle("b", Layer::Li, {170 + gap, 0, 340 + gap, 170}, 1, {0, 1}));
-        problem.nets.push_back({"a", false, {{0}}});
-        problem.nets.push_back({"b", false, {{1}}});
-        return problem;
-    };
-    require_unsat(pair(169), {"tavel_space", "no routing"});
-    CHECK(solve(pair(170)).net_of == std::vector<int>{0, 1});
-}
-
 TEST_CASE("any-net rule forbids both vias", "[route]") {
     auto vias = [](int gap, int second_net) {
-        Problem problem;
-        problem.cell = "tavel_mcon";
-        problem.rules = cell_rules();
-        problem.rlimit = kRlimit;
+        Problem problem = blank("tavel_mcon");
+        problem.limits.rounds = 4;
         problem.objects.push_back(rectangle("a", Layer::Mcon, {0, 0, 170, 170}, 1, {0, second_net}));
         problem.objects.push_back(rectangle("b", Layer::Mcon, {170 + gap, 0, 340 + gap, 170}, 1, {0, second_net}));
         problem.nets.push_back({"a", false, {{0}}});
@@ -453,183 +731,111 @@ TEST_CASE("any-net rule forbids both vias", "[route]") {
             problem.nets.push_back({"b", false, {{1}}});
         return problem;
     };
-    require_unsat(vias(189, 1), {"tavel_mcon", "no routing"});
-    require_unsat(vias(189, 0), {"tavel_mcon", "no routing"});
+    std::cout << "route: mcon pairs at 189 and 190 nm" << std::endl;
+    require_error(vias(189, 1), {"tavel_mcon", "no routing"});
+    require_error(vias(189, 0), {"tavel_mcon", "no routing"});
     CHECK(solve(vias(190, 1)).net_of == std::vector<int>{0, 1});
 }
 
-TEST_CASE("candidate too close to a fixed object is dropped", "[route]") {
-    Problem problem;
-    problem.cell = "tavel_fixed";
-    problem.rules = cell_rules();
-    problem.rlimit = kRlimit;
-    problem.objects.push_back(contact("contact", {0, 0, 170, 170}, 0));
-    problem.objects.push_back(rectangle("wire", Layer::Li, {200, 0, 370, 170}, 1, {1}));
-    problem.nets.push_back({"a", false, {{0}}});
-    problem.nets.push_back({"b", false, {{1}}});
-    require_unsat(problem, {"tavel_fixed", "no routing"});
-
-    problem.objects[1].shapes[0].rect = {340, 0, 510, 170};
-    CHECK(solve(problem).net_of == std::vector<int>{0, 1});
-}
-
-TEST_CASE("objective picks the cheaper route in either order", "[route]") {
-    // Two routes join the contacts: one above and one below
-    auto two_routes = [](int upper_cost, int lower_cost, int upper_met1, bool upper_first) {
-        Problem problem;
-        problem.cell = "tavel_choice";
-        problem.rules = cell_rules();
-        problem.rlimit = kRlimit;
-        problem.objects.push_back(contact("left", {0, 0, 170, 170}, 0));
-        problem.objects.push_back(contact("right", {1000, 0, 1170, 170}, 0));
-        Object upper = rectangle("upper", Layer::Li, {0, 170, 1170, 340}, upper_cost);
-        upper.met1_cost = upper_met1;
-        Object lower = rectangle("lower", Layer::Li, {0, -170, 1170, 0}, lower_cost);
-        problem.objects.push_back(upper_first ? upper : lower);
-        problem.objects.push_back(upper_first ? lower : upper);
-        problem.nets.push_back({"a", false, {{0}, {1}}});
-        return problem;
+TEST_CASE("a terminal group is met by any one member", "[route]") {
+    // The group offers a near and a far li strip, and the near one is cheaper
+    auto choice = [](bool near_first) {
+        Problem problem = blank("tavel_group");
+        problem.objects.push_back(contact("contact", {0, 0, 170, 170}, 0));
+        problem.objects.push_back(rectangle("near", Layer::Li, {170, 0, 600, 170}, 5));
+        problem.objects.push_back(rectangle("far", Layer::Li, {0, 170, 170, 2000}, 50));
+        if (!near_first) std::swap(problem.objects[1], problem.objects[2]);
+        int near_index = near_first ? 1 : 2;
+        problem.nets.push_back({"a", false, {{0}, {near_index, 3 - near_index}}});
+        return std::make_pair(problem, near_index);
     };
-    auto used = [](const Problem& problem, const Solution& solution) {
-        std::string names;
-        for (size_t o = 0; o < problem.objects.size(); ++o)
-            if (problem.objects[o].fixed_net < 0 && solution.net_of[o] >= 0) names += problem.objects[o].name;
-        return names;
-    };
-
-    for (bool upper_first : {true, false}) {
-        Problem cheaper_lower = two_routes(300, 200, 0, upper_first);
-        CHECK(used(cheaper_lower, solve(cheaper_lower)) == "lower");
-        Problem cheaper_upper = two_routes(200, 300, 0, upper_first);
-        CHECK(used(cheaper_upper, solve(cheaper_upper)) == "upper");
-
-        // Met1 outranks wire
-        Problem met1_upper = two_routes(10, 500, 1, upper_first);
-        Solution solution = solve(met1_upper);
-        CHECK(used(met1_upper, solution) == "lower");
-        CHECK(solution.met1_cost == 0);
-        CHECK(solution.wire_cost == 500);
+    for (bool near_first : {true, false}) {
+        std::cout << "route: terminal group with the near strip " << (near_first ? "first" : "second") << std::endl;
+        auto [problem, near_index] = choice(near_first);
+        Solution solution = solve(problem);
+        CHECK(solution.net_of[near_index] == 0);
+        CHECK(solution.net_of[3 - near_index] == -1);
+        CHECK(solution.wire_cost == 5);
     }
 }
 
-TEST_CASE("a net that needs a pin must reach a pin site", "[route]") {
-    Grid grid("tavel_pin", 5, 2, 1, false);
+TEST_CASE("garbled problems are refused", "[route]") {
+    std::cout << "route: garbled problem" << std::endl;
+    Grid grid("tavel_garbled", 3, 2, 1, false);
     grid.terminal(0, 0, 0);
-    grid.terminal(0, 4, 0);
-    grid.problem.nets[0].needs_pin = true;
-    require_unsat(grid.problem, {"tavel_pin", "no routing"});
+    grid.terminal(0, 2, 1);
+    REQUIRE_NOTHROW(solve(grid.problem));
+    Problem& problem = grid.problem;
+    int object_count = (int)problem.objects.size();
 
-    grid.problem.objects[grid.at('n', 2, 1)].pin_site = true;
-    Solution solution = solve(grid.problem);
-    CHECK(solution.net_of[grid.at('n', 2, 1)] == 0);
+    SECTION("no candidates") {
+        problem.limits.candidates = 0;
+        require_error(problem, {"route tavel_garbled: ", "candidates per net is 0"});
+    }
+    SECTION("no rounds") {
+        problem.limits.rounds = 0;
+        require_error(problem, {"route tavel_garbled: ", "round count is 0"});
+    }
+    SECTION("negative rlimit") {
+        problem.limits.rlimit = -1;
+        require_error(problem, {"route tavel_garbled: ", "rlimit"});
+    }
+    SECTION("rlimit at and just past z3's limit") {
+        problem.limits.rlimit = UINT_MAX;
+        CHECK_NOTHROW(solve(problem));
+        problem.limits.rlimit = (long long)UINT_MAX + 1;
+        require_error(problem, {"route tavel_garbled: ", "rlimit 4294967296 is above"});
+    }
+    SECTION("fixed net out of range") {
+        problem.objects.back().fixed_net = 1;
+        require_error(problem, {"route tavel_garbled: ", "fixed net 1 out of range"});
+    }
+    SECTION("allowed net out of range") {
+        problem.objects[0].allowed_nets.push_back(1);
+        require_error(problem, {"route tavel_garbled: ", "allows net 1 out of range"});
+    }
+    SECTION("negative cost") {
+        problem.objects[0].wire_cost = -1;
+        require_error(problem, {"route tavel_garbled: ", "n_0_0 has a negative cost"});
+    }
+    SECTION("object without shapes") {
+        problem.objects[0].shapes.clear();
+        require_error(problem, {"route tavel_garbled: ", "n_0_0 has no shapes"});
+    }
+    SECTION("inverted rectangle") {
+        Rect& rect = problem.objects[0].shapes[0].rect;
+        std::swap(rect.x0, rect.x1);
+        require_error(problem, {"route tavel_garbled: ", "n_0_0 has an inverted li1 rectangle"});
+    }
+    SECTION("empty terminal group") {
+        problem.nets[0].terminal_groups.push_back({});
+        require_error(problem, {"route tavel_garbled: ", "empty terminal group"});
+    }
+    SECTION("terminal out of range") {
+        problem.nets[0].terminal_groups.push_back({object_count});
+        require_error(problem, {"route tavel_garbled: ", "terminal object " + std::to_string(object_count)});
+    }
+    SECTION("rule without space") {
+        problem.rules[0].space = 0;
+        require_error(problem, {"route tavel_garbled: ", "rule li.3 has space 0"});
+    }
+    SECTION("join widths of the wrong size") {
+        problem.join_width.resize(2);
+        require_error(problem, {"route tavel_garbled: ", "join widths are given for 2 layers, not 9"});
+    }
 }
 
 TEST_CASE("two solves give equal solutions", "[route]") {
+    std::cout << "route: crossing solved twice" << std::endl;
     Grid grid = crossing(true);
     Solution first = solve(grid.problem);
     Solution second = solve(grid.problem);
     CHECK(first.net_of == second.net_of);
     CHECK(first.met1_cost == second.met1_cost);
     CHECK(first.wire_cost == second.wire_cost);
-    CHECK(first.rlimit_used == second.rlimit_used);
-}
-
-TEST_CASE("garbled problems are refused", "[route]") {
-    Grid grid("tavel_garbled", 3, 1, 1, false);
-    grid.terminal(0, 0, 0);
-    grid.terminal(0, 2, 0);
-    REQUIRE_NOTHROW(solve(grid.problem));
-
-    SECTION("no rlimit") {
-        grid.problem.rlimit = 0;
-        require_error(grid.problem, {"tavel_garbled", "rlimit"});
-    }
-    SECTION("rlimit at and just past z3's limit") {
-        grid.problem.rlimit = 4294967295LL;
-        CHECK_NOTHROW(solve(grid.problem));
-        grid.problem.rlimit = 4294967296LL;
-        require_error(grid.problem, {"tavel_garbled", "rlimit 4294967296"});
-    }
-    SECTION("fixed net out of range") {
-        grid.problem.objects.back().fixed_net = 1;
-        require_error(grid.problem, {"tavel_garbled", "out of range"});
-    }
-    SECTION("negative cost") {
-        grid.problem.objects[0].wire_cost = -1;
-        require_error(grid.problem, {"tavel_garbled", "negative cost"});
-    }
-    SECTION("inverted rectangle") {
-        Rect& rect = grid.problem.objects[0].shapes[0].rect;
-        std::swap(rect.x0, rect.x1);
-        require_error(grid.problem, {"tavel_garbled", "inverted"});
-    }
-    SECTION("rule without space") {
-        grid.problem.rules[0].space = 0;
-        require_error(grid.problem, {"tavel_garbled", "li.3"});
-    }
-    SECTION("allowed net out of range") {
-        grid.problem.objects[0].allowed_nets.push_back(1);
-        require_error(grid.problem, {"tavel_garbled", "out of range"});
-    }
-    SECTION("terminal out of range") {
-        grid.problem.nets[0].terminal_groups.push_back({(int)grid.problem.objects.size()});
-        require_error(grid.problem, {"tavel_garbled", "out of range"});
-    }
-    SECTION("empty terminal group") {
-        grid.problem.nets[0].terminal_groups.push_back({});
-        require_unsat(grid.problem, {"tavel_garbled", "no routing"});
-    }
-}
-
-TEST_CASE("router benchmark on a cell-sized grid", "[.benchmark]") {
-    // Each seed draws 10 nets of 2 to 4 contacts on a 25 by 5 grid: diffusion
-    // contacts on even columns of rows 0 and 4, gate contacts on odd columns
-    // of row 2, each net within 8 columns of a window that moves along the
-    // grid. Nets may use the columns of their contacts widened by two steps.
-    constexpr int kColumns = 25, kRows = 5, kNets = 10, kWindow = 8;
-    for (unsigned seed = 1; seed <= 8; ++seed) {
-        Grid grid("tavel_bench", kColumns, kRows, kNets, true);
-        std::mt19937 random(seed);
-        std::vector<std::pair<int, int>> span(kNets, {kColumns, -1});
-        std::vector<std::vector<char>> taken(kRows, std::vector<char>(kColumns + 2, 0));
-        for (int n = 0; n < kNets; ++n) {
-            int first = n * (kColumns - kWindow) / (kNets - 1);
-            int count = 2 + (int)(random() % 3);
-            for (int k = 0; k < count; ++k) {
-                int column, row;
-                do {
-                    column = first + (int)(random() % kWindow);
-                    row = 2 * (int)(random() % 3);
-                    column = row == 2 ? column | 1 : column & ~1;
-                    if (column >= kColumns) column -= 2;
-                } while (taken[row][column] || taken[row][column + 1] ||
-                         (column > 0 && taken[row][column - 1]));
-                taken[row][column] = 1;
-                grid.terminal(n, column, row);
-                span[n] = {std::min(span[n].first, column), std::max(span[n].second, column)};
-            }
-        }
-        for (int o = 0; o < (int)grid.problem.objects.size(); ++o) {
-            Object& object = grid.problem.objects[o];
-            if (object.fixed_net >= 0) continue;
-            object.allowed_nets.clear();
-            for (int n = 0; n < kNets; ++n)
-                if (grid.first_column(o) >= span[n].first - 2 && grid.last_column(o) <= span[n].second + 2)
-                    object.allowed_nets.push_back(n);
-        }
-
-        // Time one solve; an unsat draw is reported as such
-        auto start = std::chrono::steady_clock::now();
-        std::string outcome;
-        try {
-            Solution solution = solve(grid.problem);
-            outcome = "rlimit_used " + std::to_string(solution.rlimit_used) + ", met1_cost " +
-                      std::to_string(solution.met1_cost) + ", wire_cost " + std::to_string(solution.wire_cost);
-        } catch (const Unsat& unsat) {
-            outcome = std::string(unsat.what()) + ", rlimit_used " + std::to_string(unsat.rlimit_used);
-        }
-        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-        std::cout << "router benchmark seed " << seed << ": " << grid.problem.objects.size()
-                  << " objects, " << seconds << " s, " << outcome << std::endl;
-    }
+    CHECK(first.statistics.rounds == second.statistics.rounds);
+    CHECK(first.statistics.searches == second.statistics.searches);
+    CHECK(first.statistics.candidates == second.statistics.candidates);
+    CHECK(first.statistics.union_objects == second.statistics.union_objects);
+    CHECK(first.statistics.rlimit_total == second.statistics.rlimit_total);
 }

@@ -1,4 +1,4 @@
-# Integer placement time, no widening, the largest routing limits and windows
+# Integer placement time and every count at its upper edge
 cell = "tavel_test_inv"
 
 [pins]
@@ -7,8 +7,8 @@ Y = "output"
 
 [generator]
 placement_deterministic_time = 30
+routing_candidates = 1000
+routing_rounds = 10000
 routing_rlimit = 4294967295
-max_widen_sites = 0
-routing_check_rlimit = 4294967295
-routing_window = 1000000
-routing_window_passes = 100
+extra_sites = 100
+allow_met1 = true

@@ -8,3 +8,11 @@ Y = "output"
 [[sizing_group]]
 name = "inverter_n"
 devices = []
+
+[generator]
+placement_deterministic_time = 30.0
+routing_candidates = 8
+routing_rounds = 600
+routing_rlimit = 100000000
+extra_sites = 0
+allow_met1 = true

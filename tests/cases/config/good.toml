@@ -1,4 +1,4 @@
-# Complete configuration with every optional table
+# Complete configuration with every key and table
 cell = "tavel_ama1_1"
 peer = "sky130_fd_sc_hd__fa_1"
 
@@ -11,8 +11,10 @@ SUM = "output"
 
 [generator]
 placement_deterministic_time = 12.5
+routing_candidates = 12
+routing_rounds = 450
 routing_rlimit = 250000000
-max_widen_sites = 2
+extra_sites = 2
 allow_met1 = false
 
 [[sizing_group]]

@@ -1,4 +1,4 @@
-# Routing limit one past the largest unsigned int
+# Routing resource limit one past the largest unsigned int
 cell = "tavel_test_inv"
 
 [pins]
@@ -6,4 +6,9 @@ A = "input"
 Y = "output"
 
 [generator]
+placement_deterministic_time = 30.0
+routing_candidates = 8
+routing_rounds = 600
 routing_rlimit = 4294967296
+extra_sites = 0
+allow_met1 = true

@@ -1,4 +1,4 @@
-# Only the required keys, the rest take defaults
+# No generator table
 cell = "tavel_test_inv"
 
 [pins]

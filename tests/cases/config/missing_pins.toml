@@ -1,2 +1,10 @@
 # No pins table
 cell = "tavel_test_inv"
+
+[generator]
+placement_deterministic_time = 30.0
+routing_candidates = 8
+routing_rounds = 600
+routing_rlimit = 100000000
+extra_sites = 0
+allow_met1 = true

@@ -17,3 +17,11 @@ devices = ["MP1", "MN1"]
 [[sizing_group]]
 name = "all"
 devices = ["MP0", "MN0", "MP1", "MN1"]
+
+[generator]
+placement_deterministic_time = 30.0
+routing_candidates = 8
+routing_rounds = 600
+routing_rlimit = 100000000
+extra_sites = 0
+allow_met1 = true

@@ -12,3 +12,11 @@ devices = ["MN0"]
 [[sizing_group]]
 name = "second"
 devices = ["MN0"]
+
+[generator]
+placement_deterministic_time = 30.0
+routing_candidates = 8
+routing_rounds = 600
+routing_rlimit = 100000000
+extra_sites = 0
+allow_met1 = true

@@ -12,3 +12,11 @@ devices = ["MP0", "MN0"]
 [[placement_group]]
 name = "b"
 devices = ["MP1", "MN0"]
+
+[generator]
+placement_deterministic_time = 30.0
+routing_candidates = 8
+routing_rounds = 600
+routing_rlimit = 100000000
+extra_sites = 0
+allow_met1 = true

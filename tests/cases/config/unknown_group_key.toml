@@ -9,3 +9,11 @@ Y = "output"
 name = "inverter_n"
 devices = ["MN0"]
 step = 0.01
+
+[generator]
+placement_deterministic_time = 30.0
+routing_candidates = 8
+routing_rounds = 600
+routing_rlimit = 100000000
+extra_sites = 0
+allow_met1 = true

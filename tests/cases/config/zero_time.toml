@@ -7,3 +7,8 @@ Y = "output"
 
 [generator]
 placement_deterministic_time = 0.0
+routing_candidates = 8
+routing_rounds = 600
+routing_rlimit = 100000000
+extra_sites = 0
+allow_met1 = true

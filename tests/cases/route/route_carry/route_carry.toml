@@ -7,5 +7,9 @@ CIN = "input"
 CB = "output"
 
 [generator]
-routing_rlimit = 400000000
-routing_check_rlimit = 2000000
+placement_deterministic_time = 30.0
+routing_candidates = 8
+routing_rounds = 100
+routing_rlimit = 100000000
+extra_sites = 0
+allow_met1 = true

@@ -1,4 +1,4 @@
-# Window passes of zero
+# Generator table with no keys
 cell = "tavel_test_inv"
 
 [pins]
@@ -6,4 +6,3 @@ A = "input"
 Y = "output"
 
 [generator]
-routing_window_passes = 0

@@ -1,9 +1,7 @@
-# Window of zero width
+# Generator given as a number
 cell = "tavel_test_inv"
+generator = 1
 
 [pins]
 A = "input"
 Y = "output"
-
-[generator]
-routing_window = 0

@@ -1,0 +1,14 @@
+# Rounds one past 10000
+cell = "tavel_test_inv"
+
+[pins]
+A = "input"
+Y = "output"
+
+[generator]
+placement_deterministic_time = 30.0
+routing_candidates = 8
+routing_rounds = 10001
+routing_rlimit = 100000000
+extra_sites = 0
+allow_met1 = true

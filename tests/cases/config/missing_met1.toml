@@ -1,0 +1,13 @@
+# Generator without the met1 switch
+cell = "tavel_test_inv"
+
+[pins]
+A = "input"
+Y = "output"
+
+[generator]
+placement_deterministic_time = 30.0
+routing_candidates = 8
+routing_rounds = 600
+routing_rlimit = 100000000
+extra_sites = 0

@@ -1,0 +1,15 @@
+# Removed key routing_window_passes beside the complete generator
+cell = "tavel_test_inv"
+
+[pins]
+A = "input"
+Y = "output"
+
+[generator]
+placement_deterministic_time = 30.0
+routing_candidates = 8
+routing_rounds = 600
+routing_rlimit = 100000000
+extra_sites = 0
+allow_met1 = true
+routing_window_passes = 2

@@ -1,0 +1,14 @@
+# Two same-gate columns at the narrow pitch
+cell = "route_fingers"
+
+[pins]
+A = "input"
+Y = "output"
+
+[generator]
+placement_deterministic_time = 30.0
+routing_candidates = 8
+routing_rounds = 100
+routing_rlimit = 100000000
+extra_sites = 0
+allow_met1 = true

@@ -26,7 +26,7 @@ The specification allows nfets down to 0.36 um, but the kit's models have no nfe
 | tavel_ama1_1 | approximate mirror adder AMA1 | A, B, CIN | SUM, COUT | 18 | sky130_fd_sc_hd__fa_1 |
 | tavel_cma_1 | exact mirror adder, sources only | A, B, CIN | SUM, COUT | 28 | sky130_fd_sc_hd__fa_1 |
 
-Every cell also has VPWR, VGND, VPB and VNB. tavel_ama1_1 is the only cell drawn so far. As `make` generates it, it is 15 sites wide (6.90 um, 18.77 um2), against 16 sites (20.02 um2) for sky130_fd_sc_hd__fa_1. Its gates sit 0.68 um apart where a shared contact must reach the channel and 0.43 um apart where it carries a supply or a stack node (Design review, row R28). The sources of tavel_cma_1 are in `cells/`, but the cell is not generated yet. The other cells of the plan are listed in `signoff/pending` until they are drawn.
+Every cell also has VPWR, VGND, VPB and VNB. tavel_ama1_1 is the only cell drawn so far. As `make` generates it, it is 15 sites wide (6.90 um, 18.77 um2), against 16 sites (20.02 um2) for sky130_fd_sc_hd__fa_1. reports/generator.md gives its routing figures. Its gates sit 0.68 um apart where a shared contact must reach the channel and 0.43 um apart where it carries a supply or a stack node (Design review, row R28). The sources of tavel_cma_1 are in `cells/`, but the cell is not generated yet. The other cells of the plan are listed in `signoff/pending` until they are drawn.
 
 AMA1 gives the following outputs, with A as the high bit of the input.
 
@@ -39,19 +39,20 @@ It differs from an exact full adder in SUM at 010 and 100 and in COUT at 010.
 
 ## Generator settings
 
-Each cell's toml may set these keys under `[generator]`. Every limit is a count rather than a time, so with the same z3 and OR-Tools a run gives the same layout each time.
+Each cell's toml must set every key under `[generator]`. Every limit is a count rather than a time, so with the same z3 and OR-Tools a run gives the same layout each time.
 
-| key | meaning | default |
-|---|---|---|
-| placement_deterministic_time | CP-SAT work limit; any status but OPTIMAL fails | 30 |
-| routing_rlimit | z3 resource limit of one routing run; reaching it fails | 400000000 |
-| routing_check_rlimit | z3 budget of one check for a cheaper routing; 0 gives none | 0 |
-| routing_window | width in nm of the windows swept for cheaper routings; 0 sweeps none | 0 |
-| routing_window_passes | sweeps over the nets and windows | 1 |
-| max_widen_sites | sites added when li1 alone does not route | 1 |
-| allow_met1 | whether met1 may be used after widening | true |
+| key | meaning |
+|---|---|
+| placement_deterministic_time | CP-SAT work limit; any status but OPTIMAL fails |
+| routing_candidates | routes searched for each net before the negotiation (1 to 1000) |
+| routing_rounds | negotiation rounds; reaching the count fails (1 to 10000) |
+| routing_rlimit | z3 resource limit of each selection call; reaching it fails (up to 4294967295) |
+| extra_sites | sites added to the placed width (0 to 100) |
+| allow_met1 | whether in-cell routes may use met1 |
 
-A routing is tried in li1 at the placed width, then one site wider, then with met1 at each width. The generator prints the met1 and wire cost of the routing it keeps and whether z3 proved each least. `[[placement_group]]` tables split a large cell into groups that are placed apart and then joined, and `[[sizing_group]]` tables name the widths that the sizing loop will set.
+The last two keys are the cell's one routing attempt. There is no automatic widening and no met1 fall-back, so a cell whose attempt fails needs a new attempt in its toml. The router works in three parts. A maze search gives each net its first candidate routes. A negotiation then reroutes every net whose route clashes with another's until all routes fit, with the pin pads left out. Finally z3 picks, for every net, a connected set of objects from the union of its candidates with every rule in force, and lowers met1 and then wire until it proves both least over that union. The generator prints each round and each z3 call, and the met1 and wire cost of the routing it keeps.
+
+The router keeps in-cell met1 at 0.14 um or more from the met1 pad of the kit's L1M1_PR via on each chosen pin point, so the block router can always drop a via there. The LEF carries the true met1 shapes as obstructions. `[[placement_group]]` tables split a large cell into groups that are placed apart and then joined, and `[[sizing_group]]` tables name the widths that the sizing loop will set.
 
 ## Building and testing
 
@@ -61,6 +62,7 @@ On a fresh machine with the tools below, run these from the repository root:
 make          # build tavel and every library view into build/
 make test     # build and run the unit tests (ctest)
 make signoff  # judge the library with signoff
+make bench    # generate the benchmark cells once and write reports/generator.md
 ```
 
 `make` writes the layout to `build/mag`, the GDS to `build/gds` and the LEF to `build/lef`. `make signoff` runs `signoff run signoff/tavel.toml` and leaves its report in `build/signoff/tavel`. Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` or `SIGNOFF ERROR` means that the library is broken.
