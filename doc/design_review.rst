@@ -417,3 +417,65 @@ architecture, Order of work) that covers it. Until then the part keeps its
        point is priced like a via pair.
      - tests/unit/router_test.cpp, the pin point cases on the three-row and
        five-row grids.
+   * - R39
+     - After an unsat selection the pads press harder and every net is
+       rerouted. If no pin point can ever clear the met1 (six nets each
+       crossing one column on the six met1 rows, with a pinned net's only li1
+       in that column), the loop has no stated end, and a doubling pad weight
+       passes the largest 64-bit integer after 63 selections.
+     - high
+     - One round count covers the whole attempt, and every unsat selection
+       uses at least two rounds, so the count ends the loop and names the cell
+       and the count. The pad weight and the present factor stop at 1e9, and
+       an object's negotiated cost at 2^40. A net that finds no candidate
+       clashes until the count runs out.
+     - tests/unit/router_test.cpp, "a run just past the round count fails", whose
+       three-row pin grid needs two unsat selections and 17 rounds and fails
+       at 16. The six-crossing case is not written yet (``brief:test:route_pad_loop``).
+   * - R40
+     - Two inputs jog to one column, and both chosen pin points sit on
+       adjacent rows. Their L1M1_PR pads are 0.11 um apart against m1.2, so
+       the block router cannot drop both vias. A pin point on row y = 0.17 um
+       or 2.55 um puts its pad over a rail.
+     - high
+     - Already in the builder when the case was raised: a pin pad keeps m1.2
+       from every other pin pad, which also keeps the mcons apart, and pin
+       points lie only on rows y = 0.51 um to 2.21 um.
+     - tests/unit/router_test.cpp, "two pins in one column keep their pads
+       apart".
+   * - R41
+     - The plan's words make a shared object cost half its base in the first
+       round, cheaper than a free one, which would pull routes together.
+     - medium
+     - The router's price of an object is its base plus history, times one
+       plus the present factor per other route that uses or touches it, as in
+       PathFinder, so a shared object always costs more than a free one of the
+       same base. The plan's Routing section is to be worded so.
+     - Read in src/route/router.cpp. No test yet holds the first round to the
+       free detour (``brief:test:route_present_cost``).
+   * - R42
+     - The routing bounds do not fit the CI stage budgets. The generate stage
+       allows 48 core-seconds a cell, but the tavel_cma_1 bound is 60 s, and
+       rlimit does not count the propagator's callbacks, so no limit bounds
+       the seconds. Lowering a cost one step per call needs as many calls as
+       the cost falls.
+     - medium
+     - Not fixed. Each call of the lowering has the rlimit, and the number of
+       calls is bounded by the cost it starts from. Bisection was tried on
+       tavel_cma_1 and was slower, because its unsat answers well below the
+       least cost are hard to prove. The benchmark prints the seconds of each
+       part, and CI prints each stage's wall time. A counted limit on the
+       propagator's work is not built.
+     - reports/generator.md and the CI stage times. The cma bound is open in
+       ``signoff/pending`` while its figures miss it.
+   * - R43
+     - Two routings of equal met1 and wire are both least, so the model that
+       z3 returns picks the layout, and another z3 release can pick the other
+       one and count rlimit differently. CI installs libz3-dev from Debian,
+       so the committed LEF would fail ``[[rebuilt]]`` with no change to the
+       cell.
+     - medium
+     - The router states the z3 release its layouts are made with (4.13.3)
+       and refuses any other linked release with an error naming both.
+     - tests/unit/router_test.cpp, "a z3 release other than the stated one is
+       refused", and the byte-identical rebuild test.

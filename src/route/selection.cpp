@@ -397,6 +397,19 @@ void Router::add_terminals() {
         }
     }
 
+    // Put every pin point on a wire of its net, also where the net has no
+    // terminal and the connectivity theory would take the point alone
+    for (int o = 0; o < object_count; ++o) {
+        if (!problem_.objects[o].pin_site) continue;
+        for (int n : domain_[o]) {
+            z3::expr_vector wires(*ctx_);
+            for (int next : neighbours_[o])
+                if (!problem_.objects[next].pin_site)
+                    if (Literal held = holds(next, n)) wires.push_back(*held);
+            solver_->add(z3::implies(*holds(o, n), z3::mk_or(wires)));
+        }
+    }
+
     // The connectivity theory implies these, but stating them saves z3 many conflicts.
     // A net without a fixed root may consist of one object, so it is left out.
     for (int o = 0; o < object_count; ++o)
@@ -599,9 +612,9 @@ z3::check_result Router::check(z3::expr_vector& assumptions, const std::string& 
     return result;
 }
 
-// Ask for a cheaper choice by bisection between the least bound not yet
-// refuted and the best cost found, until z3 answers unsat just below the
-// best, then hold the cost
+// Ask for a cheaper choice until z3 answers unsat, then hold the cost.
+// Bisection was tried and spent far more on the unsat answers well below the
+// least cost of tavel_cma_1 than the single steps down did.
 void Router::minimise(int phase) {
     const auto& objects = problem_.objects;
     z3::expr_vector terms(*ctx_);
@@ -614,17 +627,13 @@ void Router::minimise(int phase) {
     if (terms.empty()) return;
     const std::string part = phase == 0 ? "lowering met1" : "lowering wire";
     auto cost = [&]() { return phase == 0 ? selection_.met1_cost : selection_.wire_cost; };
-    int low = 0;
-    for (int step = 0; low < cost(); ++step) {
-        int bound = low + (cost() - 1 - low) / 2;
+    for (int step = 0; cost() > 0; ++step) {
+        int bound = cost() - 1;
         z3::expr guard = named(part + std::to_string(step));
         solver_->add(z3::implies(guard, z3::pble(terms, weights.data(), bound)));
         z3::expr_vector assumptions(*ctx_);
         assumptions.push_back(guard);
-        if (check(assumptions, part + " to " + std::to_string(bound)) == z3::unsat) {
-            low = bound + 1;
-            continue;
-        }
+        if (check(assumptions, part + " to " + std::to_string(bound)) == z3::unsat) break;
         read_model();
         if (cost() > bound) rules_.refuse("z3 broke the bound of " + std::to_string(bound) + " in " + part);
     }
@@ -664,6 +673,7 @@ Selection Router::run(const std::vector<int>* start) {
     add_terminals();
     add_line_cuts();
     Connectivity connectivity(*solver_, net_graphs());
+    counted_ = spent();
 
     // Take the start routing, else find any choice; then lower met1 and then wire
     if (start && start->size() == objects.size() && rules_.check(*start).empty()) {

@@ -2,6 +2,7 @@
 #include <catch2/catch_test_macros.hpp>
 
 #include <algorithm>
+#include <cstdlib>
 #include <climits>
 #include <iostream>
 #include <map>
@@ -645,9 +646,7 @@ TEST_CASE("met1 keeps off a pin point on its only row of a taller grid", "[route
     check_pin_off_met1(5);
 }
 
-TEST_CASE("a pinned net with no terminal routes", "[route][!mayfail]") {
-    // Fails while the selection lets a net without a fixed object hold a pin
-    // point with no wire under it
+TEST_CASE("a pinned net with no terminal routes", "[route]") {
     std::cout << "route: pin alone" << std::endl;
     Grid grid("tavel_pin_alone", 5, 2, 1, false);
     grid.problem.nets[0].needs_pin = true;
@@ -838,4 +837,38 @@ TEST_CASE("two solves give equal solutions", "[route]") {
     CHECK(first.statistics.candidates == second.statistics.candidates);
     CHECK(first.statistics.union_objects == second.statistics.union_objects);
     CHECK(first.statistics.rlimit_total == second.statistics.rlimit_total);
+}
+
+TEST_CASE("two pins in one column keep their pads apart", "[route]") {
+    std::cout << "route: two pinned nets whose pin points share a column" << std::endl;
+    Grid grid("tavel_pin_pair", 3, 4, 2, false);
+    grid.problem.rules.push_back({Layer::PinPad, Layer::PinPad, kMet1Space, true, "m1.2 between pins' via pads"});
+    grid.terminal(0, 0, 1);
+    grid.terminal(1, 0, 2);
+    for (int net : {0, 1}) grid.problem.nets[net].needs_pin = true;
+
+    // Offer each net every row of column 1
+    std::vector<std::pair<int, int>> sites;
+    for (int row = 0; row < 4; ++row)
+        for (int net : {0, 1}) sites.push_back({grid.pin(net, 1, row), row});
+    Solution solution = solve(grid.problem);
+    CHECK(fault_of(grid.problem, solution).empty());
+
+    // Expect rows two or more apart
+    std::vector<int> rows(2, -1);
+    for (const auto& [site, row] : sites)
+        if (solution.net_of[site] >= 0) rows[solution.net_of[site]] = row;
+    std::cout << "  pins on rows " << rows[0] << " and " << rows[1] << std::endl;
+    REQUIRE(rows[0] >= 0);
+    REQUIRE(rows[1] >= 0);
+    CHECK(std::abs(rows[0] - rows[1]) >= 2);
+}
+
+TEST_CASE("a z3 release other than the stated one is refused", "[route]") {
+    std::cout << "route: z3 " << z3_version() << " linked, " << kZ3Version << " stated" << std::endl;
+    CHECK_NOTHROW(require_z3_version(kZ3Version));
+    CHECK_THROWS_AS(require_z3_version("4.13.2"), tavel::Error);
+    CHECK_THROWS_AS(require_z3_version("4.14.3"), tavel::Error);
+    CHECK_THROWS_AS(require_z3_version(""), tavel::Error);
+    CHECK(z3_version() == kZ3Version);
 }
