@@ -63,6 +63,24 @@ bool CandidateSearch::legal(int object, int net) const {
     return true;
 }
 
+// Offer each neighbour of `u` that the net may use and that breaks no rule
+// against the path to `u`
+void CandidateSearch::relax(int u, long long d, int net, int met1_weight, const std::vector<long long>& extra_cost,
+                            std::vector<long long>& distance, std::vector<int>& parent, Queue& queue) {
+    ++stamp_;
+    for (int at = u; at >= 0; at = parent[at]) chain_stamp_[at] = stamp_;
+    for (int v : rules_.neighbours(u)) {
+        if (in_tree_[v] || chain_stamp_[v] == stamp_) continue;
+        if (!fixed_here_[v] && (rules_.fixed(v) || !rules_.allows(v, net) || extra_cost[v] >= kBlocked)) continue;
+        long long next = d + cost(v, met1_weight, extra_cost);
+        if (next >= distance[v]) continue;
+        if (!legal(v, net)) continue;
+        distance[v] = next;
+        parent[v] = u;
+        queue.push({next, v});
+    }
+}
+
 Candidate CandidateSearch::tree(int net, int met1_weight, const std::vector<long long>& extra_cost) {
     const Problem& problem = rules_.problem();
     const auto& objects = problem.objects;
@@ -134,7 +152,6 @@ Candidate CandidateSearch::tree(int net, int met1_weight, const std::vector<long
     // Seed the tree with the first fixed piece, else grow it from the first item
     std::vector<long long> distance(object_count, LLONG_MAX);
     std::vector<int> parent(object_count, -1);
-    using Entry = std::pair<long long, int>;
     int seed_item = -1;
     if (pieces > 0) {
         join_piece(items[0].front());
@@ -174,7 +191,7 @@ Candidate CandidateSearch::tree(int net, int met1_weight, const std::vector<long
         // Grow a least-cost path from the tree to any item not reached
         std::fill(distance.begin(), distance.end(), LLONG_MAX);
         std::fill(parent.begin(), parent.end(), -1);
-        std::priority_queue<Entry, std::vector<Entry>, std::greater<Entry>> queue;
+        Queue queue;
         if (tree_objects.empty()) {
             for (int o : items[seed_item]) {
                 if (extra_cost[o] >= kBlocked) continue;
@@ -207,19 +224,7 @@ Candidate CandidateSearch::tree(int net, int met1_weight, const std::vector<long
             // A pin point ends a path; nothing is reached through it
             if (objects[u].pin_site && !(tree_objects.empty() && parent[u] < 0)) continue;
 
-            ++stamp_;
-            for (int at = u; at >= 0; at = parent[at]) chain_stamp_[at] = stamp_;
-            for (int v : rules_.neighbours(u)) {
-                if (in_tree_[v] || chain_stamp_[v] == stamp_) continue;
-                if (!fixed_here_[v] && (rules_.fixed(v) || !rules_.allows(v, net) || extra_cost[v] >= kBlocked))
-                    continue;
-                long long next = d + cost(v, met1_weight, extra_cost);
-                if (next >= distance[v]) continue;
-                if (!legal(v, net)) continue;
-                distance[v] = next;
-                parent[v] = u;
-                queue.push({next, v});
-            }
+            relax(u, d, net, met1_weight, extra_cost, distance, parent, queue);
         }
         if (found < 0) {
             // A lone pin point still needs a wire under it
@@ -281,8 +286,7 @@ std::vector<Candidate> CandidateSearch::pin_variants(const Candidate& route, int
     for (int o : route.objects) in_tree_[o] = 1;
     std::vector<long long> distance(object_count, LLONG_MAX);
     std::vector<int> parent(object_count, -1);
-    using Entry = std::pair<long long, int>;
-    std::priority_queue<Entry, std::vector<Entry>, std::greater<Entry>> queue;
+    Queue queue;
     for (int o = 0; o < object_count; ++o)
         if (in_tree_[o]) {
             distance[o] = 0;
@@ -306,18 +310,7 @@ std::vector<Candidate> CandidateSearch::pin_variants(const Candidate& route, int
             continue;
         }
         if (objects[u].pin_site) continue;
-        ++stamp_;
-        for (int at = u; at >= 0; at = parent[at]) chain_stamp_[at] = stamp_;
-        for (int v : rules_.neighbours(u)) {
-            if (in_tree_[v] || chain_stamp_[v] == stamp_ || rules_.fixed(v) || !rules_.allows(v, net)) continue;
-            if (extra_cost[v] >= kBlocked) continue;
-            long long next = d + cost(v, met1_weight, extra_cost);
-            if (next >= distance[v]) continue;
-            if (!legal(v, net)) continue;
-            distance[v] = next;
-            parent[v] = u;
-            queue.push({next, v});
-        }
+        relax(u, d, net, met1_weight, extra_cost, distance, parent, queue);
     }
     return variants;
 }

@@ -1,6 +1,9 @@
 // Candidate routes by maze search
 #pragma once
 
+#include <functional>
+#include <queue>
+#include <utility>
 #include <vector>
 
 #include "route/rules.h"
@@ -29,6 +32,11 @@ public:
                                         const std::vector<long long>& extra_cost);
 
 private:
+    using Queue = std::priority_queue<std::pair<long long, int>, std::vector<std::pair<long long, int>>,
+                                      std::greater<std::pair<long long, int>>>;
+
+    void relax(int u, long long d, int net, int met1_weight, const std::vector<long long>& extra_cost,
+               std::vector<long long>& distance, std::vector<int>& parent, Queue& queue);
     long long cost(int object, int met1_weight, const std::vector<long long>& extra_cost) const;
     bool legal(int object, int net) const;
 

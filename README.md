@@ -84,7 +84,7 @@ CI runs `.ci/run`, which installs the Debian packages that are missing, runs `ma
 | sky130A PDK | | `$PDK_ROOT/sky130A` (default `/opt/pdk`) |
 | OR-Tools | | `/opt/or-tools`, found by CMake |
 | cmake, g++, make | | Debian |
-| z3 | | Debian (libz3-dev) |
+| z3 | 4.13.3, checked by `tavel` | Debian (libz3-dev) |
 | toml++ | | Debian (libtomlplusplus-dev) |
 | Catch2 v3 | | Debian (catch2) |
 
