@@ -34,8 +34,17 @@ std::string peer_sites(const std::string& cell) {
 int bench(const std::vector<std::string>& cells, const std::string& cells_dir, const std::string& out_dir,
           const std::string& report_path, const std::string& command, const std::string& commit) {
     std::vector<std::string> rows;
+    int failed = 0;
     for (const auto& cell : cells) {
-        tavel::GenerateReport report = tavel::generate_cell(cells_dir, cell, out_dir);
+        tavel::GenerateReport report;
+        try {
+            report = tavel::generate_cell(cells_dir, cell, out_dir);
+        } catch (const tavel::Error& error) {
+            std::cout << "bench " << cell << ": failed: " << error.what() << std::endl;
+            rows.push_back("| " + cell + " | not generated: " + error.what() + " |");
+            ++failed;
+            continue;
+        }
         const auto& routing = report.routing;
         double total = report.placement_seconds + report.build_seconds + report.routing_seconds + report.write_seconds;
         std::cout << "bench " << cell << ": placement " << fixed(report.placement_seconds, 2) << " s (deterministic time "
@@ -55,7 +64,7 @@ int bench(const std::vector<std::string>& cells, const std::string& cells_dir, c
             << " of " << report.limits.rlimit << " |";
         rows.push_back(row.str());
     }
-    if (report_path.empty()) return 0;
+    if (report_path.empty()) return failed ? 1 : 0;
 
     // Write the report
     std::ofstream out(report_path);
@@ -70,7 +79,7 @@ int bench(const std::vector<std::string>& cells, const std::string& cells_dir, c
         << "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& row : rows) out << row << "\n";
     if (!out) throw tavel::Error(report_path + ": write failed");
-    return 0;
+    return failed ? 1 : 0;
 }
 
 }  // namespace

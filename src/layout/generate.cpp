@@ -86,8 +86,8 @@ GenerateReport generate_cell(const std::string& cells_dir, const std::string& ce
     report.wire_cost = solution.wire_cost;
     report.met1_used = solution.met1_cost > 0;
     attempt << ": routed in " << solution.statistics.rounds << " rounds, met1 cost " << solution.met1_cost
-            << ", wire cost " << solution.wire_cost << ", least over " << solution.statistics.candidates
-            << " candidates";
+            << ", wire cost " << solution.wire_cost << ", both least over the union of "
+            << solution.statistics.candidates << " candidates";
     report.attempt = attempt.str();
     std::cout << cell << ": " << report.attempt << std::endl;
     std::cout << cell << ": routing took " << solution.statistics.generation_seconds << " s in "

@@ -103,4 +103,5 @@ The build uses `-O2` and never `-march=native`, because gcc 12 miscompiles the c
 | `signoff/` | the signoff configuration, the locked limits (`tavel.limits.toml`, never edited) and the pending list |
 | `lef/` | committed LEF, copied from `build/` by `make views` |
 | `doc/` | the design review table |
+| `reports/` | generated reports, each naming the command and commit that made it |
 | `build/` | everything that is built, never committed |
