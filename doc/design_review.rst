@@ -390,9 +390,10 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - The negotiation runs without the pads and ends when no route clashes.
        The selection then solves the first router's exact model (a Boolean
        per object and net with the connectivity propagator) over each net's
-       union of candidate objects with every rule, the pads included. On
-       tavel_ama1_1 the union held 634 of 1243 objects, and z3 found a routing
-       in 1.5e6 rlimit and proved met1 60 and wire 180 least over it. When the
+       union of candidate objects with every rule, the pads included. In the
+       run of ``make bench`` in reports/generator.md the union of
+       tavel_ama1_1 held 430 of its 1243 objects, and z3 proved met1 60 and
+       wire 180 least over it in 10 calls. When the
        selection is unsat, the pads press on the negotiation as a soft cost
        that doubles each time, and every net is rerouted once more.
      - The generation of tavel_ama1_1 in every CI run, and reports/generator.md.
@@ -431,7 +432,8 @@ architecture, Order of work) that covers it. Until then the part keeps its
        clashes until the count runs out.
      - tests/unit/router_test.cpp, "a run just past the round count fails", whose
        three-row pin grid needs two unsat selections and 17 rounds and fails
-       at 16. The six-crossing case is not written yet (``brief:test:route_pad_loop``).
+       at 16, and "a pin pad that no route can clear ends at the round count",
+       where the only pin point sits on the only met1 crossing.
    * - R40
      - Two inputs jog to one column, and both chosen pin points sit on
        adjacent rows. Their L1M1_PR pads are 0.11 um apart against m1.2, so

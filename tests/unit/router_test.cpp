@@ -872,3 +872,24 @@ TEST_CASE("a z3 release other than the stated one is refused", "[route]") {
     CHECK_THROWS_AS(require_z3_version(""), tavel::Error);
     CHECK(z3_version() == kZ3Version);
 }
+
+TEST_CASE("a pin pad that no route can clear ends at the round count", "[route]") {
+    std::cout << "route: the only pin point sits where the only met1 crossing must run" << std::endl;
+    Grid grid("tavel_pad_loop", 5, 3, 2, true, 1);
+    grid.terminal(0, 0, 1);
+    grid.terminal(0, 4, 1);
+    grid.terminal(1, 2, 0);
+    grid.terminal(1, 2, 2);
+    grid.problem.nets[1].needs_pin = true;
+    grid.pin(1, 2, 1);
+    grid.problem.limits.rounds = 40;
+
+    // Expect the count, not an endless loop of selections
+    try {
+        solve(grid.problem);
+        FAIL("tavel_pad_loop routed although the pad blocks the only crossing");
+    } catch (const tavel::Error& error) {
+        std::cout << "  " << error.what() << std::endl;
+        CHECK(std::string(error.what()).find("round count of 40") != std::string::npos);
+    }
+}
