@@ -53,7 +53,7 @@ struct Rule {
 struct Net {
     std::string name;
     bool needs_pin = false;
-    // Groups of alternatives: exactly one route uses at least one object of each.
+    // Groups of alternatives: the net uses at least one object of each.
     std::vector<std::vector<int>> terminal_groups;
 };
 
