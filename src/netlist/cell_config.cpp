@@ -34,14 +34,17 @@ public:
 
     [[noreturn]] void fail(const std::string& message) const { throw Error(file_ + ": " + message); }
 
-    // Refuse any key outside the allowed set
+    // Refuse any key outside the allowed set. toml++ keeps keys sorted, so
+    // the first unknown key in the file is found by its line.
     void check_keys(const toml::table& table, std::initializer_list<const char*> allowed,
                     const std::string& prefix) const {
+        const toml::key* first = nullptr;
         for (auto&& [key, node] : table) {
             bool known = false;
             for (const char* name : allowed) known = known || key.str() == name;
-            if (!known) fail(key.source(), "unknown key " + prefix + std::string(key.str()));
+            if (!known && (!first || key.source().begin.line < first->source().begin.line)) first = &key;
         }
+        if (first) fail(first->source(), "unknown key " + prefix + std::string(first->str()));
     }
 
     std::string string(const toml::node& node, const std::string& key) const {
@@ -98,6 +101,10 @@ void read_pins(const Reader& reader, const toml::node& node, CellConfig& config)
     }
 }
 
+// CP-SAT work far past any cell of the library, which keeps a typo from
+// turning a placement into an hours-long run
+constexpr double kMostDeterministicTime = 10000.0;
+
 void read_generator(const Reader& reader, const toml::node& node, GeneratorLimits& limits) {
     const toml::table& generator = reader.table(node, "generator");
     reader.check_keys(generator,
@@ -113,8 +120,9 @@ void read_generator(const Reader& reader, const toml::node& node, GeneratorLimit
     // Read the placement limit
     const toml::node& time_node = required("placement_deterministic_time");
     double time = reader.number(time_node, "generator.placement_deterministic_time");
-    if (!std::isfinite(time) || time <= 0.0)
-        reader.fail(time_node.source(), "generator.placement_deterministic_time must be positive");
+    if (!std::isfinite(time) || time <= 0.0 || time > kMostDeterministicTime)
+        reader.fail(time_node.source(), "generator.placement_deterministic_time must be above 0 and at most " +
+                                             std::to_string((int)kMostDeterministicTime));
     limits.placement_deterministic_time = time;
 
     // Read the routing counts

@@ -93,6 +93,9 @@ TEST_CASE("generator with only its required keys", "[config]") {
 }
 
 TEST_CASE("limits at their upper edges are accepted", "[config]") {
+    std::cout << "config: time_at_limit.toml takes the largest placement time\n";
+    CHECK(tavel::read_cell_config(config_case("time_at_limit.toml")).limits.placement_deterministic_time == 10000.0);
+
     std::cout << "config: edge_values.toml takes an integer time and the largest counts\n";
     tavel::CellConfig config = tavel::read_cell_config(config_case("edge_values.toml"));
     CHECK(config.limits.placement_deterministic_time == 30.0);
@@ -149,6 +152,7 @@ TEST_CASE("removed generator keys are refused", "[config]") {
         {"old_check_rlimit_key.toml", 15, "unknown key generator.routing_check_rlimit"},
         {"old_window_key.toml", 15, "unknown key generator.routing_window"},
         {"old_passes_key.toml", 15, "unknown key generator.routing_window_passes"},
+        {"two_old_keys.toml", 14, "unknown key generator.routing_window"},
     });
 }
 
@@ -166,9 +170,10 @@ TEST_CASE("missing generator keys are refused", "[config]") {
 
 TEST_CASE("limits just past their edges are refused", "[config]") {
     check_refusals({
-        {"zero_time.toml", 9, "generator.placement_deterministic_time must be positive"},
-        {"negative_time.toml", 9, "generator.placement_deterministic_time must be positive"},
-        {"infinite_time.toml", 9, "generator.placement_deterministic_time must be positive"},
+        {"zero_time.toml", 9, "generator.placement_deterministic_time must be above 0 and at most 10000"},
+        {"negative_time.toml", 9, "generator.placement_deterministic_time must be above 0 and at most 10000"},
+        {"infinite_time.toml", 9, "generator.placement_deterministic_time must be above 0 and at most 10000"},
+        {"time_past_limit.toml", 9, "generator.placement_deterministic_time must be above 0 and at most 10000"},
         {"zero_candidates.toml", 10, "generator.routing_candidates must be 1 to 1000, found 0"},
         {"many_candidates.toml", 10, "generator.routing_candidates must be 1 to 1000, found 1001"},
         {"zero_rounds.toml", 11, "generator.routing_rounds must be 1 to 10000, found 0"},

@@ -1,0 +1,14 @@
+# Placement time at its upper limit
+cell = "tavel_test_inv"
+
+[pins]
+A = "input"
+Y = "output"
+
+[generator]
+placement_deterministic_time = 10000
+routing_candidates = 8
+routing_rounds = 600
+routing_rlimit = 100000000
+extra_sites = 0
+allow_met1 = true

@@ -1,0 +1,15 @@
+# Two removed keys, the later one in the alphabet first in the file
+cell = "tavel_test_inv"
+
+[pins]
+A = "input"
+Y = "output"
+
+[generator]
+placement_deterministic_time = 30.0
+routing_candidates = 8
+routing_rounds = 600
+routing_rlimit = 100000000
+extra_sites = 0
+routing_window = 3400
+max_widen_sites = 1
