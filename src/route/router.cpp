@@ -6,7 +6,6 @@
 #include <chrono>
 #include <climits>
 #include <functional>
-#include <memory>
 #include <sstream>
 #include <utility>
 
@@ -18,10 +17,12 @@ namespace tavel::route {
 
 namespace {
 
-// Negotiation prices. An object that other nets' current routes use or touch
-// costs its base times the present factor for each of them; the factor starts
-// at kPresentStart and grows by kPresentGrowth each round. A net adds its base
-// to its own history of every object where its current route clashes.
+// Negotiation prices, as in PathFinder. On top of its route cost, an object
+// costs its history plus its base and history times the present factor for
+// each other current route that uses or touches it, so a shared object always
+// costs more than a free one of the same base. The factor starts at
+// kPresentStart and grows by kPresentGrowth each round, and a net adds the
+// base to its own history of every object where its current route clashes.
 constexpr double kPresentStart = 0.5;
 constexpr double kPresentGrowth = 1.3;
 constexpr double kPresentMost = 1e9;
