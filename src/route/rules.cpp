@@ -477,6 +477,12 @@ std::string RuleTable::check(const std::vector<int>& net_of) const {
     for (const Candidate& route : routes) {
         std::string fault = check(route);
         if (!fault.empty()) return fault;
+
+        // Require the pin point itself, not only a place for one
+        if (!problem_.nets[route.net].needs_pin) continue;
+        bool pinned = false;
+        for (int o : route.objects) pinned |= objects[o].pin_site;
+        if (!pinned) return "net " + problem_.nets[route.net].name + " holds no pin point";
     }
 
     // Keep different nets apart
@@ -486,16 +492,6 @@ std::string RuleTable::check(const std::vector<int>& net_of) const {
         return objects[contact.first].name + " and " + objects[contact.second].name + " hold different nets";
     }
     return "";
-}
-
-bool RuleTable::conflict(const Candidate& a, const Candidate& b) const {
-    if (a.net == b.net) return false;
-    for (int o : a.objects) {
-        if (std::binary_search(b.objects.begin(), b.objects.end(), o)) return true;
-        for (int index : contacts_of_[o])
-            if (std::binary_search(b.objects.begin(), b.objects.end(), other(contacts_[index], o))) return true;
-    }
-    return false;
 }
 
 }  // namespace tavel::route

@@ -61,10 +61,6 @@ public:
     // The rule check of a whole routing
     std::string check(const std::vector<int>& net_of) const;
 
-    // Two routes of different nets conflict when they share an object or any
-    // pair of their objects is in contact
-    bool conflict(const Candidate& a, const Candidate& b) const;
-
     // A fault message headed by the cell
     std::string headed(const std::string& message) const;
     [[noreturn]] void refuse(const std::string& message) const;

@@ -1,5 +1,6 @@
 // Router tests
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <algorithm>
 #include <cstdlib>
@@ -185,8 +186,8 @@ std::string fault_of(const Problem& problem, const Solution& solution) {
     return RuleTable(problem).check(solution.net_of);
 }
 
-// Check a hand routing
-std::string hand_fault(const Problem& problem, const std::vector<std::pair<int, int>>& routing) {
+// Check a routing given as a list of objects and nets
+std::string listed_fault(const Problem& problem, const std::vector<std::pair<int, int>>& routing) {
     std::vector<int> net_of;
     for (const Object& object : problem.objects) net_of.push_back(object.fixed_net);
     for (const auto& [object, net] : routing) net_of[object] = net;
@@ -292,13 +293,13 @@ TEST_CASE("two nets route in li alone", "[route]") {
     grid.terminal(1, 0, 2);
     grid.terminal(1, 8, 2);
 
-    // Check the straight rows by hand
+    // Check the straight rows as a listed routing
     std::vector<std::pair<int, int>> rows;
     for (int c = 0; c < 8; ++c) {
         rows.push_back({grid.at('h', c, 0), 0});
         rows.push_back({grid.at('h', c, 2), 1});
     }
-    REQUIRE(hand_fault(grid.problem, rows).empty());
+    REQUIRE(listed_fault(grid.problem, rows).empty());
 
     Solution solution = solve(grid.problem);
     INFO("used:" << used_names(grid.problem, solution));
@@ -317,7 +318,7 @@ TEST_CASE("a straight li run reaches its far terminal", "[route]") {
     grid.terminal(0, 0, 0);
     grid.terminal(0, 2, 0);
     grid.problem.limits.rounds = 4;
-    REQUIRE(hand_fault(grid.problem, {{grid.at('h', 0, 0), 0}, {grid.at('h', 1, 0), 0}}).empty());
+    REQUIRE(listed_fault(grid.problem, {{grid.at('h', 0, 0), 0}, {grid.at('h', 1, 0), 0}}).empty());
 
     // Search one tree directly
     RuleTable rules(grid.problem);
@@ -539,8 +540,10 @@ TEST_CASE("selection picks the cheaper of two routes with unequal costs given in
     std::cout << "route: selection of two nets whose near paths cross" << std::endl;
     Paths crossed = lay_paths({0, 1}, {0, 10}, false, true);
     RuleTable crossed_rules(crossed.problem);
-    REQUIRE(crossed_rules.conflict({0, {crossed.near_a}}, {1, {crossed.near_b}}));
-    REQUIRE(crossed_rules.conflict({0, {crossed.far_a}}, {1, {crossed.far_b}}));
+    REQUIRE_THAT(listed_fault(crossed.problem, {{crossed.near_a, 0}, {crossed.near_b, 1}}),
+                 Catch::Matchers::ContainsSubstring("hold different nets"));
+    REQUIRE_THAT(listed_fault(crossed.problem, {{crossed.far_a, 0}, {crossed.far_b, 1}}),
+                 Catch::Matchers::ContainsSubstring("hold different nets"));
     Selection choice = select_routes(crossed_rules, kRlimit);
     REQUIRE(choice.found);
     CHECK(choice.net_of[crossed.near_a] == 0);
@@ -612,7 +615,7 @@ void check_pin_off_met1(int rows) {
     for (int c = 0; c < 6; ++c) routing.push_back({grid.at('H', c, middle), 1});
     routing.push_back({grid.at('c', 0, middle), 1});
     routing.push_back({grid.at('c', 6, middle), 1});
-    REQUIRE(hand_fault(grid.problem, routing).empty());
+    REQUIRE(listed_fault(grid.problem, routing).empty());
 
     Solution solution = solve(grid.problem);
     const auto& objects = grid.problem.objects;
@@ -667,6 +670,12 @@ TEST_CASE("a pinned net with no terminal routes", "[route]") {
     for (int site : sites)
         if (solution.net_of[site] == 0) pinned = site;
     REQUIRE(pinned >= 0);
+
+    // Refuse the same routing without its pin point
+    std::vector<int> unpinned = solution.net_of;
+    unpinned[pinned] = -1;
+    CHECK_THAT(RuleTable(grid.problem).check(unpinned), Catch::Matchers::ContainsSubstring("holds no pin point"));
+
     int under = 0;
     for (size_t o = 0; o < objects.size(); ++o)
         if (solution.net_of[o] == 0 && !objects[o].pin_site)

@@ -26,7 +26,7 @@ The specification allows nfets down to 0.36 um, but the kit's models have no nfe
 | tavel_ama1_1 | approximate mirror adder AMA1 | A, B, CIN | SUM, COUT | 18 | sky130_fd_sc_hd__fa_1 |
 | tavel_cma_1 | exact mirror adder, sources only | A, B, CIN | SUM, COUT | 28 | sky130_fd_sc_hd__fa_1 |
 
-Every cell also has VPWR, VGND, VPB and VNB. tavel_ama1_1 is the only cell drawn so far. As `make` generates it, it is 15 sites wide (6.90 um, 18.77 um2), against 16 sites (20.02 um2) for sky130_fd_sc_hd__fa_1. reports/generator.md gives its routing figures. Its gates sit 0.68 um apart where a shared contact must reach the channel and 0.43 um apart where it carries a supply or a stack node (Design review, row R28). The sources of tavel_cma_1 are in `cells/`, but the cell is not generated yet. The other cells of the plan are listed in `signoff/pending` until they are drawn.
+Every cell also has VPWR, VGND, VPB and VNB. tavel_ama1_1 is the only cell drawn so far. As `make` generates it, it is 15 sites wide (6.90 um, and 18.77 um2 in the area figure of signoff's report in CI), against 16 sites (20.02 um2) for sky130_fd_sc_hd__fa_1. reports/generator.md gives its routing figures. Its gates sit 0.68 um apart where a shared contact must reach the channel and 0.43 um apart where it carries a supply or a stack node (Design review, row R28). The sources of tavel_cma_1 are in `cells/`, but the cell is not generated yet. The other cells of the plan are listed in `signoff/pending` until they are drawn.
 
 AMA1 gives the following outputs, with A as the high bit of the input.
 
