@@ -1,6 +1,6 @@
 # TAVEL build
 
-CELLS    := tavel_ama1_1
+CELLS    := tavel_ama1_1 tavel_cma_1
 JOBS     ?= $(shell nproc)
 CMAKE_BUILD := build/cmake
 TAVEL    := $(CMAKE_BUILD)/tavel
@@ -9,7 +9,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 BENCH_CELLS := tavel_ama1_1 tavel_cma_1
 
-.PHONY: all tavel cells test signoff views bench clean FORCE
+.PHONY: all tavel cells test signoff views bench again clean FORCE
 
 all: tavel cells
 
@@ -32,6 +32,15 @@ build/mag/%.mag: cells/$$*/$$*.cdl cells/$$*/$$*.toml $(TAVEL)
 build/lef/%.lef build/gds/%.gds: build/mag/%.mag scripts/magic/gds_lef.tcl
 	mkdir -p build/lef build/gds build/log
 	CELL=$* $(MAGIC) scripts/magic/gds_lef.tcl > build/log/magic_$*.log 2>&1 || { tail -20 build/log/magic_$*.log; exit 1; }
+
+# Generate every cell a second time and require byte-identical layout
+again: $(foreach c,$(CELLS),again-$(c))
+
+again-%: build/mag/%.mag FORCE
+	mkdir -p build/again
+	$(TAVEL) gen $* --out build/again > build/again/$*.txt 2>&1 || { tail -5 build/again/$*.txt; exit 1; }
+	cmp build/mag/$*.mag build/again/mag/$*.mag || { echo "$*: second generation differs"; exit 1; }
+	@echo "$*: second generation is byte-identical"
 
 # Run the unit tests
 test: tavel

@@ -14,7 +14,10 @@ while the template was set. That driver is not kept in the repository.
 R31 to R35 came from a review of the change to candidate routes and z3
 selection, made by a reviewer given only the specification and the plan. R36
 to R38 were found while that change was built, and R39 onwards came from a
-second such review of the selection over the union of the candidates.
+second such review of the selection over the union of the candidates. R44 to
+R48 came from a review of per-cell lowering step counts, which were never
+built, because R44 replaced them with cost targets. R49 to R54 came from a
+review of the cost targets, and R55 was found while they were built.
 
 A row whose part is built later names the step of the order of work (TAVEL
 architecture, Order of work) that covers it. Until then the part keeps its
@@ -391,12 +394,13 @@ architecture, Order of work) that covers it. Until then the part keeps its
        The selection then solves the first router's exact model (a Boolean
        per object and net with the connectivity propagator) over each net's
        union of candidate objects with every rule, the pads included. In the
-       run of ``make bench`` in reports/generator.md the union of
+       run of ``make bench`` at commit 51a29e0 the union of
        tavel_ama1_1 held 430 of its 1243 objects, and z3 proved met1 60 and
-       wire 180 least over it in 10 calls. When the
+       wire 180 least over it in 10 calls. The lowering to the least was
+       later replaced by cost targets (R44). When the
        selection is unsat, the pads press on the negotiation as a soft cost
        that doubles each time, and every net is rerouted once more.
-     - The generation of tavel_ama1_1 in every CI run, and reports/generator.md.
+     - The generation of both adders in every CI run, and reports/generator.md.
    * - R37
      - The maze search counted every fixed object of the net as present from
        the start. On a straight li1 run whose last segment ends 45 nm from the
@@ -481,3 +485,124 @@ architecture, Order of work) that covers it. Until then the part keeps its
        and refuses any other linked release with an error naming both.
      - tests/unit/router_test.cpp, "a z3 release other than the stated one is
        refused", and the byte-identical rebuild test.
+   * - R44
+     - A count of lowering steps stops met1 of tavel_cma_1 at 119 and marks it
+       unproven, and CI passes. That is an undecided search counted as a pass,
+       while placement fails on any status but OPTIMAL.
+     - high
+     - No step counts. Each cell's toml states a met1 and a wire target, and
+       z3 is asked once for a routing within each target where the first
+       routing is above it. Every call is decided: sat is taken, and unsat
+       fails the run with the cost, the target and the first routing's cost.
+       Neither cost is claimed least.
+     - tests/unit/router_test.cpp, "a cost target at the least is met and one
+       below it fails", with the costs in both orders and a start within both
+       targets that makes no call.
+   * - R45
+     - Where a step count is hit depends on the cost the negotiated routing
+       starts from, so a width change in the sizing loop moves the slow calls
+       and the met1 cost left behind.
+     - high
+     - Superseded by R44. The hardness of one call at a target does not
+       depend on the start. R49 covers the sizing loop.
+     - As R44.
+   * - R46
+     - The patched cell of ama1_cin_a keeps the clean toml, but its union of
+       candidates differs, so a selection call can end unknown or unsat and
+       no layout is written. report.json would then fail lvs and logic on a
+       missing extraction.
+     - medium
+     - Not fixed yet. The fault is built in step 9, and its check must
+       require that the patched cell was generated and extracted before it
+       reads lvs and logic.
+     - Step 9, with ``brief:fault:ama1_cin_a`` in ``signoff/pending``.
+   * - R47
+     - No count bounds the seconds of a z3 call, because the rlimit does not
+       count the propagator's callbacks. One slow call per adder can push the
+       generate stage past its budget, and CI's own time-out would name no
+       cell.
+     - medium
+     - Not fixed, as R42. A count of the propagator's callbacks that stops z3
+       as unknown is not built. The targets make each adder's selection a
+       few calls (tavel_cma_1: 3 calls, 39 s in the run of ``make bench`` in
+       reports/generator.md), and CI prints each stage's wall time.
+     - reports/generator.md and the CI stage times.
+   * - R48
+     - The negotiation prices are floating point. A compiler that fuses
+       multiply-adds on another host can break a tie the other way and change
+       the routing, so the committed LEF fails ``[[rebuilt]]``.
+     - medium
+     - The build passes ``-ffp-contract=off``. The z3 release stays pinned by
+       R43.
+     - The byte-identical second generation of every cell in CI
+       (``make again``).
+   * - R49
+     - tavel_ama1_1's targets are its least costs at the committed widths. A
+       sizing step that turns an nfet into two fingers adds objects, and if
+       the least met1 becomes 61 the target call is unsat and the whole
+       sizing run fails, also in the sizing_sign fault's clean run.
+     - high
+     - Not built until step 8. Sizing evaluations must take the first legal
+       routing after pruning, with no target calls, and report its costs.
+       The targets apply to the committed widths only, and the sizing fault
+       must end on its D comparison.
+     - Step 8, with ``brief:sizing`` in ``signoff/pending``.
+   * - R50
+     - A target near the least makes the one call slow. On tavel_cma_1 met1
+       within 115 took 113 s against the 60 s bound.
+     - medium
+     - tavel_cma_1's targets are set at met1 123, the plan's bound, and wire
+       290, whose calls took 28 s and under 1 s. tavel_ama1_1's are 60 and
+       180, met in three calls. A tighter target needs a new benchmark run.
+     - reports/generator.md.
+   * - R51
+     - A met1 target above a cell's quality bound (92 for tavel_ama1_1, 124
+       for tavel_cma_1) lets a routing above the bound through with no call.
+     - low
+     - Not enforced in code, because the bounds are the plan's figures for
+       two cells and not a generator setting. reports/generator.md gives each
+       cost beside its target, and a cell past its bound keeps a ``route:``
+       row in ``signoff/pending``.
+     - reports/generator.md, read at each change of a target.
+   * - R52
+     - The met1 call can raise wire above its target, and a wire check that
+       read the first routing would let it through.
+     - low
+     - Both costs are counted again from each model, and the wire target is
+       checked on the routing that the met1 call returned.
+     - tests/unit/router_test.cpp, "a cost target at the least is met and one
+       below it fails": the met1 call from met1 1 and wire 1 returns wire 5,
+       and the wire target of 4 then fails.
+   * - R53
+     - The cost targets need the tests of a limit: a missing or garbled
+       target, and the edges of its range.
+     - medium
+     - The config reader requires both keys, each 0 to 100000.
+     - tests/cases/config: missing_met1_target, missing_wire_target,
+       negative_met1_target, many_met1_target, negative_wire_target,
+       many_wire_target, edge_values and low_edge_values.
+   * - R54
+     - The CI stage budgets add up to 58 of 60 minutes with no stage for the
+       install, and every cell is now generated twice.
+     - medium
+     - The second generation is a stage of its own and runs the cells in
+       parallel. The budgets are measured again as stages are built, and
+       CI prints each stage's seconds. No budget is changed yet.
+     - The CI stage times in the closing note of each step.
+   * - R55
+     - A routing within its targets may carry objects that its net does not
+       need. The first tavel_cma_1 layout made with targets bridged a 75 nm
+       gap between two met1 segments with the met1 pad of an mcon at (6.565,
+       0.51) um, whose li1 then stood alone at 0.0289 um2, and signoff's drc
+       and abutment failed on li.6. Least wire had ruled such choices out
+       before.
+     - high
+     - A plain via must touch li1 and met1 of its own net, in the rule check
+       of a route and as a z3 clause, so neither pad stands alone below li.6
+       or m1.6. After the selection every object whose net passes the rule
+       check without it, and without whatever it alone joined to the net, is
+       dropped in object order until none goes.
+     - tests/unit/router_test.cpp, "objects that no net needs are dropped and
+       needed ones kept" (an li1 stub, a via with a met1 stub, a met1 loop
+       over two vias, and a via on li1 alone refused), and signoff's drc of
+       both adders in CI.

@@ -1,4 +1,5 @@
 // tavel command line
+#include <algorithm>
 #include <cstring>
 #include <fstream>
 #include <iomanip>
@@ -9,6 +10,7 @@
 
 #include "core/error.h"
 #include "layout/generate.h"
+#include "layout/kit_lef.h"
 
 namespace {
 
@@ -24,60 +26,101 @@ std::string fixed(double value, int digits) {
     return text.str();
 }
 
-// Peer widths from the kit's LEF, for the report
-std::string peer_sites(const std::string& cell) {
-    if (cell == "tavel_ama1_1" || cell == "tavel_cma_1") return "16 (sky130_fd_sc_hd__fa_1)";
-    return "";
-}
+constexpr double kSiteUm = 0.46;
+constexpr double kHeightUm = 2.72;
 
-// Generate each cell once and print its figures, as a Markdown table when asked
+// Generate each cell once and print its figures, as Markdown tables when asked
 int bench(const std::vector<std::string>& cells, const std::string& cells_dir, const std::string& out_dir,
           const std::string& report_path, const std::string& command, const std::string& commit) {
-    std::vector<std::string> rows;
+    std::vector<std::string> size_rows, placement_rows, routing_rows, time_rows, failures;
     int failed = 0;
     for (const auto& cell : cells) {
         tavel::GenerateReport report;
+        tavel::MacroSize peer;
         try {
             report = tavel::generate_cell(cells_dir, cell, out_dir);
+            if (report.peer.empty()) throw tavel::Error(cell + ": its toml names no kit peer");
+            peer = tavel::macro_size(tavel::kit_lef_path(), report.peer);
         } catch (const tavel::Error& error) {
             std::cout << "bench " << cell << ": failed: " << error.what() << std::endl;
-            rows.push_back("| " + cell + " | not generated: " + error.what() + " |");
+            failures.push_back("- " + cell + " was not generated: " + error.what());
             ++failed;
             continue;
         }
         const auto& routing = report.routing;
+        const auto& objective = report.placement.objective;
         double total = report.placement_seconds + report.build_seconds + report.routing_seconds + report.write_seconds;
+        double candidate_seconds = routing.generation_seconds;
         std::cout << "bench " << cell << ": placement " << fixed(report.placement_seconds, 2) << " s (deterministic time "
-                  << fixed(report.placement.deterministic_time, 2) << "), candidates " << fixed(routing.generation_seconds, 2)
-                  << " s in " << routing.searches << " searches, negotiation " << fixed(routing.negotiation_seconds, 2)
-                  << " s, selection " << fixed(routing.selection_seconds, 2) << " s in " << routing.selection_calls
-                  << " z3 calls, " << routing.rounds << " rounds, " << routing.candidates << " candidates, "
-                  << routing.union_objects << " objects in the union, " << report.sites << " sites, met1 cost "
-                  << report.met1_cost << ", wire cost " << report.wire_cost << ", total " << fixed(total, 2) << " s"
-                  << std::endl;
-        std::ostringstream row;
-        row << "| " << cell << " | " << report.sites << " | " << peer_sites(cell) << " | " << report.met1_cost << " | "
-            << report.wire_cost << " | " << fixed(report.placement_seconds, 2) << " | " << fixed(routing.generation_seconds, 2)
-            << " | " << fixed(routing.negotiation_seconds, 2) << " | " << fixed(routing.selection_seconds, 2) << " | "
-            << fixed(total, 2) << " | " << routing.rounds << " | " << routing.searches << " | " << routing.candidates
-            << " | " << routing.union_objects << " | " << routing.selection_calls << " | " << routing.rlimit_most
-            << " of " << report.limits.rlimit << " |";
-        rows.push_back(row.str());
+                  << fixed(report.placement.deterministic_time, 2) << "), candidates " << fixed(candidate_seconds, 2)
+                  << " s in " << routing.searches << " searches, selection " << fixed(routing.selection_seconds, 2)
+                  << " s in " << routing.selection_calls << " z3 calls, " << routing.rounds << " rounds, "
+                  << report.sites << " sites, met1 cost " << report.met1_cost << ", wire cost " << report.wire_cost
+                  << ", total " << fixed(total, 2) << " s" << std::endl;
+
+        // Size beside the peer
+        int peer_sites = peer.width_nm / 460;
+        std::ostringstream size;
+        size << "| " << cell << " | " << report.sites << " | " << fixed(report.sites * kSiteUm * kHeightUm, 2) << " | "
+             << report.peer << " | " << peer_sites << " | "
+             << fixed(peer.width_nm / 1000.0 * peer.height_nm / 1000.0, 2) << " |";
+        size_rows.push_back(size.str());
+
+        // Placement objective and its work
+        std::ostringstream placement;
+        placement << "| " << cell << " | " << report.placement.method << " | " << objective.sites << " | "
+                  << objective.density << " | " << objective.span << " | "
+                  << fixed(report.placement.deterministic_time, 2) << " of " << fixed(report.deterministic_time_limit, 0)
+                  << " |";
+        placement_rows.push_back(placement.str());
+
+        // Routing figures against the toml
+        std::ostringstream route;
+        route << "| " << cell << " | " << report.met1_cost << " of " << report.limits.met1_target << " | "
+              << fixed(report.met1_length_nm / 1000.0, 2) << " | " << report.wire_cost << " of "
+              << report.limits.wire_target << " | " << routing.rounds << " of " << report.limits.rounds << " | "
+              << routing.candidates << " | " << routing.union_objects << " | " << routing.selection_calls << " | "
+              << routing.rlimit_most << " of " << report.limits.rlimit << " |";
+        routing_rows.push_back(route.str());
+
+        // Seconds on one core
+        std::ostringstream time;
+        time << "| " << cell << " | " << fixed(report.placement_seconds, 2) << " | " << fixed(candidate_seconds, 2)
+             << " | " << fixed(routing.selection_seconds, 2) << " | " << fixed(total, 2) << " |";
+        time_rows.push_back(time.str());
     }
     if (report_path.empty()) return failed ? 1 : 0;
 
     // Write the report
     std::ofstream out(report_path);
     if (!out) throw tavel::Error(report_path + ": cannot write");
+    auto table = [&](const std::string& heading, const std::string& text, const std::string& header,
+                     const std::vector<std::string>& rows) {
+        out << "## " << heading << "\n\n" << text << "\n\n" << header << "\n|";
+        for (size_t k = 1; k < std::count(header.begin(), header.end(), '|'); ++k) out << "---|";
+        out << "\n";
+        for (const auto& row : rows) out << row << "\n";
+        out << "\n";
+    };
     out << "# Generator benchmark\n\n"
         << "This file is generated by `" << command << "` at commit " << commit
-        << ". Each cell was generated once, on one core, and the seconds are wall time on the machine that ran it.\n\n"
-        << "Met1 and wire costs are least over the union of each net's negotiated candidates, not over every "
-           "routing. Candidate time includes the negotiation, which is also given on its own.\n\n"
-        << "| cell | sites | kit peer sites | met1 cost | wire cost | placement s | candidates s | negotiation s "
-           "| selection s | total s | rounds | searches | candidates | union objects | z3 calls | largest rlimit |\n"
-        << "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
-    for (const auto& row : rows) out << row << "\n";
+        << ". Each cell was generated once, on one core, and the seconds are wall time on the machine that ran it.\n\n";
+    for (const auto& failure : failures) out << failure << "\n";
+    if (!failures.empty()) out << "\n";
+    table("Size", "Area is the cell's width times the 2.72 um row height. The kit peer's size is read from the kit's LEF.",
+          "| cell | sites | area (um2) | kit peer | peer sites | peer area (um2) |", size_rows);
+    table("Placement", "The objective is lexicographic: sites, then channel density (most nets across one column "
+                       "boundary), then total net span in half columns. The deterministic time is CP-SAT's, summed over "
+                       "the placement groups, against the toml's limit.",
+          "| cell | method | sites | channel density | net span | deterministic time |", placement_rows);
+    table("Routing", "Met1 and wire costs are the generator's units, each within the target in the cell's toml and not "
+                     "least. Met1 length sums the centre lines of the chosen met1 segments. Rounds and rlimit are given "
+                     "against their limits.",
+          "| cell | met1 cost | met1 length (um) | wire cost | rounds | candidates | union objects | z3 calls | "
+          "largest rlimit |",
+          routing_rows);
+    table("Time on one core", "Candidates covers the first searches and the negotiation.",
+          "| cell | placement (s) | candidates (s) | selection (s) | total (s) |", time_rows);
     if (!out) throw tavel::Error(report_path + ": write failed");
     return failed ? 1 : 0;
 }

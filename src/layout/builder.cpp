@@ -49,6 +49,8 @@ public:
         layout_.route.limits.candidates = config.limits.routing_candidates;
         layout_.route.limits.rounds = config.limits.routing_rounds;
         layout_.route.limits.rlimit = config.limits.routing_rlimit;
+        layout_.route.limits.met1_target = config.limits.routing_met1_target;
+        layout_.route.limits.wire_target = config.limits.routing_wire_target;
         allow_met1_ = allow_met1;
     }
 

@@ -2,6 +2,7 @@
 #include "layout/generate.h"
 
 #include <chrono>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -85,9 +86,20 @@ GenerateReport generate_cell(const std::string& cells_dir, const std::string& ce
     report.met1_cost = solution.met1_cost;
     report.wire_cost = solution.wire_cost;
     report.met1_used = solution.met1_cost > 0;
+    report.peer = config.peer;
+
+    // Sum the met1 segments; a segment spans two met1 nodes as wide as its width
+    for (size_t o = 0; o < solution.net_of.size(); ++o) {
+        if (solution.net_of[o] < 0) continue;
+        const auto& shapes = layout.route.objects[o].shapes;
+        if (shapes.size() != 1 || shapes[0].layer != route::Layer::Met1) continue;
+        const route::Rect& r = shapes[0].rect;
+        report.met1_length_nm += std::abs((r.x1 - r.x0) - (r.y1 - r.y0));
+    }
     attempt << ": routed in " << solution.statistics.rounds << " rounds, met1 cost " << solution.met1_cost
-            << ", wire cost " << solution.wire_cost << ", both least over the union of "
-            << solution.statistics.candidates << " candidates";
+            << " within " << layout.route.limits.met1_target << ", wire cost " << solution.wire_cost << " within "
+            << layout.route.limits.wire_target << ", over the union of " << solution.statistics.candidates
+            << " candidates";
     report.attempt = attempt.str();
     std::cout << cell << ": " << report.attempt << std::endl;
     std::cout << cell << ": routing took " << solution.statistics.generation_seconds << " s in "

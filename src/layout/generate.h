@@ -22,6 +22,8 @@ struct GenerateReport {
     bool met1_used = false;
     int met1_cost = 0;
     int wire_cost = 0;
+    int met1_length_nm = 0;  // centre lines of the chosen met1 segments
+    std::string peer;
     route::Statistics routing;
     route::Limits limits;
     double deterministic_time_limit = 0;

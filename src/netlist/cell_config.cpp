@@ -109,7 +109,7 @@ void read_generator(const Reader& reader, const toml::node& node, GeneratorLimit
     const toml::table& generator = reader.table(node, "generator");
     reader.check_keys(generator,
                       {"placement_deterministic_time", "routing_candidates", "routing_rounds", "routing_rlimit",
-                       "extra_sites", "allow_met1"},
+                       "routing_met1_target", "routing_wire_target", "extra_sites", "allow_met1"},
                       "generator.");
     auto required = [&](const char* key) -> const toml::node& {
         const toml::node* value = generator.get(key);
@@ -139,6 +139,8 @@ void read_generator(const Reader& reader, const toml::node& node, GeneratorLimit
 
     // z3 takes the resource limit as an unsigned int
     limits.routing_rlimit = count("routing_rlimit", 1, UINT_MAX);
+    limits.routing_met1_target = static_cast<int>(count("routing_met1_target", 0, 100000));
+    limits.routing_wire_target = static_cast<int>(count("routing_wire_target", 0, 100000));
 
     // Read the attempt
     limits.extra_sites = static_cast<int>(count("extra_sites", 0, 100));

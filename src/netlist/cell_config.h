@@ -18,6 +18,8 @@ struct GeneratorLimits {
     int routing_candidates = 0;               // routes searched per net in a round
     int routing_rounds = 0;                   // selection rounds
     long long routing_rlimit = 0;             // z3 resource limit of each selection call
+    int routing_met1_target = 0;              // most met1 cost of the routing
+    int routing_wire_target = 0;              // most wire cost
     int extra_sites = 0;                      // sites added to the placed width
     bool allow_met1 = false;
 };

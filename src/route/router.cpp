@@ -264,6 +264,72 @@ private:
 
 }  // namespace
 
+// Drop every used object that its net can do without, with whatever it alone
+// joined to the net, in object order until nothing more goes. A routing within
+// its targets may carry a stub or a loop that joins nothing.
+int prune(const RuleTable& rules, std::vector<int>& net_of) {
+    const Problem& problem = rules.problem();
+    const auto& objects = problem.objects;
+    int net_count = (int)problem.nets.size();
+    std::vector<Candidate> routes(net_count);
+    for (int n = 0; n < net_count; ++n) routes[n].net = n;
+    for (int o = 0; o < (int)objects.size(); ++o)
+        if (objects[o].fixed_net < 0 && net_of[o] >= 0) routes[net_of[o]].objects.push_back(o);
+
+    // Keep what the net's fixed objects, else its terminals and pin points, still reach
+    std::vector<char> present(objects.size(), 0), reached(objects.size(), 0);
+    auto reachable = [&](const Candidate& route) {
+        for (int o : route.objects) present[o] = 1;
+        std::vector<int> queue = rules.fixed_objects(route.net);
+        if (queue.empty()) {
+            for (const auto& group : problem.nets[route.net].terminal_groups)
+                for (int o : group)
+                    if (present[o]) queue.push_back(o);
+            for (int o : route.objects)
+                if (objects[o].pin_site) queue.push_back(o);
+        }
+        for (int o : queue) reached[o] = 1;
+        for (size_t head = 0; head < queue.size(); ++head)
+            for (int next : rules.neighbours(queue[head]))
+                if ((present[next] || rules.fixed(next)) && !reached[next]) {
+                    if (rules.fixed(next) && objects[next].fixed_net != route.net) continue;
+                    reached[next] = 1;
+                    queue.push_back(next);
+                }
+        Candidate kept{route.net, {}, 0, 0};
+        for (int o : route.objects)
+            if (reached[o]) kept.objects.push_back(o);
+        for (int o : route.objects) present[o] = 0;
+        for (int o : queue) reached[o] = 0;
+        return kept;
+    };
+
+    int dropped = 0;
+    for (bool changed = true; changed;) {
+        changed = false;
+        for (Candidate& route : routes)
+            for (size_t k = 0; k < route.objects.size();) {
+                Candidate without = route;
+                without.objects.erase(without.objects.begin() + k);
+                without = reachable(without);
+                bool pinned = !problem.nets[route.net].needs_pin;
+                for (int o : without.objects) pinned |= objects[o].pin_site;
+                if (!pinned || !rules.check(without).empty()) {
+                    ++k;
+                    continue;
+                }
+                for (int o : route.objects)
+                    if (std::find(without.objects.begin(), without.objects.end(), o) == without.objects.end()) {
+                        net_of[o] = -1;
+                        ++dropped;
+                    }
+                route = std::move(without);
+                changed = true;
+            }
+    }
+    return dropped;
+}
+
 Solution solve(const Problem& problem, const std::string& context) {
     require_z3_version(z3_version());
     RuleTable rules(problem);
@@ -322,7 +388,9 @@ Solution solve(const Problem& problem, const std::string& context) {
             statistics.union_objects += !merged.objects[o].pin_site && merged.objects[o].fixed_net < 0 &&
                                         !merged_rules.domain(o).empty();
         std::vector<int> negotiated = negotiation.routing();
-        Selection selection = select_routes(merged_rules, problem.limits.rlimit, problem.progress, &negotiated);
+        Selection selection = select_routes(merged_rules, problem.limits.rlimit,
+                                            {problem.limits.met1_target, problem.limits.wire_target}, problem.progress,
+                                            &negotiated);
         statistics.selection_seconds += seconds_since(start);
         statistics.selection_calls += selection.calls;
         statistics.rlimit_total += selection.rlimit_total;
@@ -337,8 +405,17 @@ Solution solve(const Problem& problem, const std::string& context) {
             negotiation.press_pads();
             continue;
         }
-        line << ", met1 cost " << selection.met1_cost << ", wire cost " << selection.wire_cost
-             << ", both least over those objects";
+        // Drop what no net needs and count the costs again
+        int dropped = prune(rules, selection.net_of);
+        selection.met1_cost = selection.wire_cost = 0;
+        for (int o = 0; o < object_count; ++o)
+            if (problem.objects[o].fixed_net < 0 && selection.net_of[o] >= 0) {
+                selection.met1_cost += problem.objects[o].met1_cost;
+                selection.wire_cost += problem.objects[o].wire_cost;
+            }
+        line << ", " << dropped << " objects dropped, met1 cost " << selection.met1_cost << " within "
+             << problem.limits.met1_target << ", wire cost " << selection.wire_cost << " within "
+             << problem.limits.wire_target;
         say(line.str());
 
         // Check the chosen routing as a whole once more, under the full rules

@@ -62,6 +62,8 @@ struct Limits {
     int candidates = 0;       // routes searched for each net in the first round
     int rounds = 0;           // negotiation rounds
     long long rlimit = 0;     // z3 resource limit of each selection call
+    int met1_target = 0;      // most met1 cost of the chosen routing
+    int wire_target = 0;      // most wire cost, with met1 within its target
 };
 
 struct Problem {
@@ -93,17 +95,24 @@ struct Statistics {
 
 struct Solution {
     std::vector<int> net_of;   // per object: net index or -1
-    int met1_cost = 0;         // least over the union of the candidates, not over every routing
-    int wire_cost = 0;         // least over that union with that met1 cost
+    int met1_cost = 0;         // within the met1 target, not least
+    int wire_cost = 0;         // within the wire target
     Statistics statistics;
 };
 
 // Route every net: candidate routes per net from a negotiation without the pin
 // pads, then z3 selection over the union of each net's candidates with every
-// rule, at the least met1 and then the least wire over that union. Reaching
-// the round count, an unknown z3 answer or a chosen routing that fails the
-// rule check throws Error naming the cell, the part and the count.
+// rule, within the met1 and then the wire target. Reaching
+// the round count, an unknown z3 answer, an unsat answer at a target or a
+// chosen routing that fails the rule check throws Error naming the cell, the
+// part and the count.
 Solution solve(const Problem& problem, const std::string& context = "");
+
+class RuleTable;
+
+// Drop, in object order, every used object whose net still passes the rule
+// check without it, and return how many went
+int prune(const RuleTable& rules, std::vector<int>& net_of);
 
 // Geometry helpers shared with the builder and the tests
 long long distance_squared(const Rect& a, const Rect& b);  // 0 when touching

@@ -91,6 +91,37 @@ RuleTable::RuleTable(const Problem& problem) : problem_(problem) {
     collect_contacts();
     find_bridges();
     prune_domains();
+    find_landings();
+}
+
+// List what each via's li1 and met1 can land on
+void RuleTable::find_landings() {
+    const auto& objects = problem_.objects;
+    landings_.assign(objects.size(), {});
+    for (int o = 0; o < (int)objects.size(); ++o) {
+        // Take only a plain via: li1, mcon and met1 and nothing else
+        int layers = 0;
+        bool other = false;
+        for (const Shape& shape : objects[o].shapes) {
+            if (shape.layer == Layer::Li) layers |= 1;
+            else if (shape.layer == Layer::Mcon) layers |= 2;
+            else if (shape.layer == Layer::Met1) layers |= 4;
+            else other = true;
+        }
+        if (layers != 7 || other || fixed(o)) continue;
+        for (Layer layer : {Layer::Li, Layer::Met1}) {
+            std::vector<int> side;
+            for (int next : neighbours_[o]) {
+                if (objects[next].pin_site) continue;
+                bool touching = false;
+                for (const Shape& mine : objects[o].shapes)
+                    for (const Shape& theirs : objects[next].shapes)
+                        touching |= mine.layer == layer && theirs.layer == layer && touches(mine.rect, theirs.rect);
+                if (touching) side.push_back(next);
+            }
+            landings_[o].push_back(side);
+        }
+    }
 }
 
 std::string RuleTable::headed(const std::string& message) const {
@@ -142,6 +173,9 @@ void RuleTable::validate() const {
         refuse("candidates per net is " + std::to_string(problem.limits.candidates) + ", below 1");
     if (problem.limits.rounds < 1) refuse("round count is " + std::to_string(problem.limits.rounds) + ", below 1");
     if (problem.limits.rlimit <= 0) refuse("no rlimit given");
+    if (problem.limits.met1_target < 0 || problem.limits.wire_target < 0)
+        refuse("cost targets of met1 " + std::to_string(problem.limits.met1_target) + " and wire " +
+               std::to_string(problem.limits.wire_target) + ", below 0");
     if (problem.limits.rlimit > (long long)UINT_MAX)
         refuse("rlimit " + std::to_string(problem.limits.rlimit) + " is above z3's limit of " +
                std::to_string(UINT_MAX));
@@ -426,6 +460,19 @@ std::string RuleTable::check(const Candidate& candidate) const {
                 if (!bridged) return pair + " leave a " + std::string(layer_name(contact.gaps[g].layer)) + " notch";
             }
         }
+
+    // Land every via on li1 and on met1 of the net. A via alone on either
+    // layer is a pad below li.6 or m1.6, which the emitter does not fill.
+    for (int o : candidate.objects) {
+        const auto& sides = landings_[o];
+        for (size_t side = 0; side < sides.size(); ++side) {
+            bool landed = false;
+            for (int next : sides[side]) landed |= present[next] != 0;
+            if (!landed)
+                return objects[o].name + " has no " + (side == 0 ? "li1" : "met1") + " of net " + net.name +
+                       " beside it";
+        }
+    }
 
     // Require the terminals and the pin
     for (const auto& group : net.terminal_groups) {

@@ -50,6 +50,11 @@ public:
     }
     const std::vector<int>& pin_sites(int net) const { return pins_of_[net]; }
 
+    // For a plain via (li1, mcon and met1 only), the objects that touch its li1
+    // and those that touch its met1, pin points left out; empty for any other
+    // object
+    const std::vector<std::vector<int>>& landings(int object) const { return landings_[object]; }
+
     // The pin points that a route of a pinned net can carry: on its li1, and
     // clear of every rule against the route and the net's fixed objects
     std::vector<int> fitting_pins(const Candidate& candidate) const;
@@ -70,6 +75,7 @@ private:
     void collect_contacts();
     void find_bridges();
     void prune_domains();
+    void find_landings();
 
     const Problem& problem_;
     std::vector<Contact> contacts_;
@@ -78,6 +84,7 @@ private:
     std::vector<std::vector<int>> neighbours_;   // objects touching on a conducting layer
     std::vector<std::vector<int>> fixed_of_;     // per net
     std::vector<std::vector<int>> pins_of_;      // per net, the pin points it may use
+    std::vector<std::vector<std::vector<int>>> landings_;
 };
 
 }  // namespace tavel::route

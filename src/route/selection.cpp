@@ -248,8 +248,8 @@ bool Connectivity::check(int net) {
 
 class Router {
 public:
-    Router(const RuleTable& rules, long long rlimit, std::ostream* progress)
-        : rules_(rules), problem_(rules.problem()), rlimit_(rlimit), progress_(progress) {}
+    Router(const RuleTable& rules, long long rlimit, CostTargets targets, std::ostream* progress)
+        : rules_(rules), problem_(rules.problem()), rlimit_(rlimit), targets_(targets), progress_(progress) {}
 
     Selection run(const std::vector<int>* start);
 
@@ -260,10 +260,11 @@ private:
     void add_spacing();
     void add_terminals();
     void add_line_cuts();
+    void add_landings();
     std::vector<NetGraph> net_graphs() const;
 
     z3::check_result check(z3::expr_vector& assumptions, const std::string& part);
-    void minimise(int phase);
+    void meet_target(int phase);
     void read_model();
     long long spent() const;
 
@@ -280,6 +281,7 @@ private:
     const RuleTable& rules_;
     const Problem& problem_;
     long long rlimit_;
+    CostTargets targets_;
     std::ostream* progress_;
     Selection selection_;
     long long counted_ = 0;
@@ -420,6 +422,18 @@ void Router::add_terminals() {
                 if (Literal held = holds(next, n)) support.push_back(*held);
             solver_->add(z3::implies(*holds(o, n), z3::mk_or(support)));
         }
+}
+
+// Land every used via on li1 and on met1 of its net
+void Router::add_landings() {
+    for (int o = 0; o < (int)problem_.objects.size(); ++o)
+        for (const auto& side : rules_.landings(o))
+            for (int n : domain_[o]) {
+                z3::expr_vector any(*ctx_);
+                for (int next : side)
+                    if (Literal held = holds(next, n)) any.push_back(*held);
+                solver_->add(z3::implies(*holds(o, n), z3::mk_or(any)));
+            }
 }
 
 // Every line that separates two required items of a net must be crossed by a
@@ -612,10 +626,11 @@ z3::check_result Router::check(z3::expr_vector& assumptions, const std::string& 
     return result;
 }
 
-// Ask for a cheaper choice until z3 answers unsat, then hold the cost.
-// Bisection was tried and spent far more on the unsat answers well below the
-// least cost of tavel_cma_1 than the single steps down did.
-void Router::minimise(int phase) {
+// Ask for a choice within the cost's target when the current one is above it,
+// then hold the cost within the target. A single call at the target replaces
+// the step-by-step lowering to the least cost, whose calls near the least took
+// minutes each on tavel_cma_1.
+void Router::meet_target(int phase) {
     const auto& objects = problem_.objects;
     z3::expr_vector terms(*ctx_);
     std::vector<int> weights;
@@ -625,19 +640,22 @@ void Router::minimise(int phase) {
             weights.push_back(cost_of(o, phase));
         }
     if (terms.empty()) return;
-    const std::string part = phase == 0 ? "lowering met1" : "lowering wire";
+    const int target = phase == 0 ? targets_.met1 : targets_.wire;
+    const std::string part = std::string(phase == 0 ? "met1" : "wire") + " within " + std::to_string(target);
     auto cost = [&]() { return phase == 0 ? selection_.met1_cost : selection_.wire_cost; };
-    for (int step = 0; cost() > 0; ++step) {
-        int bound = cost() - 1;
-        z3::expr guard = named(part + std::to_string(step));
-        solver_->add(z3::implies(guard, z3::pble(terms, weights.data(), bound)));
+    z3::expr within = z3::pble(terms, weights.data(), target);
+    if (cost() > target) {
+        z3::expr guard = named(part);
+        solver_->add(z3::implies(guard, within));
         z3::expr_vector assumptions(*ctx_);
         assumptions.push_back(guard);
-        if (check(assumptions, part + " to " + std::to_string(bound)) == z3::unsat) break;
+        if (check(assumptions, part) == z3::unsat)
+            rules_.refuse("no routing over the union has " + part + ", the first choice has " +
+                          std::to_string(cost()));
         read_model();
-        if (cost() > bound) rules_.refuse("z3 broke the bound of " + std::to_string(bound) + " in " + part);
+        if (cost() > target) rules_.refuse("z3 broke the bound of " + part);
     }
-    solver_->add(z3::pble(terms, weights.data(), cost()));
+    solver_->add(within);
 }
 
 Selection Router::run(const std::vector<int>* start) {
@@ -672,10 +690,11 @@ Selection Router::run(const std::vector<int>* start) {
     add_spacing();
     add_terminals();
     add_line_cuts();
+    add_landings();
     Connectivity connectivity(*solver_, net_graphs());
     counted_ = spent();
 
-    // Take the start routing, else find any choice; then lower met1 and then wire
+    // Take the start routing, else find any choice; then meet the met1 and the wire target
     if (start && start->size() == objects.size() && rules_.check(*start).empty()) {
         selection_.net_of = *start;
         for (int o = 0; o < object_count; ++o)
@@ -692,8 +711,8 @@ Selection Router::run(const std::vector<int>* start) {
         if (check(none, "the selection") == z3::unsat) return selection_;
         read_model();
     }
-    minimise(0);
-    minimise(1);
+    meet_target(0);
+    meet_target(1);
     selection_.found = true;
     return selection_;
 }
@@ -712,9 +731,10 @@ void require_z3_version(const std::string& found) {
                     ", whose choice among equally cheap routings and rlimit counts they depend on");
 }
 
-Selection select_routes(const RuleTable& rules, long long rlimit, std::ostream* progress,
+Selection select_routes(const RuleTable& rules, long long rlimit, CostTargets targets, std::ostream* progress,
                         const std::vector<int>* start) {
-    Router router(rules, rlimit, progress);
+    if (targets.met1 < 0 || targets.wire < 0) rules.refuse("cost targets must be 0 or more");
+    Router router(rules, rlimit, targets, progress);
     return router.run(start);
 }
 

@@ -30,15 +30,21 @@ struct Selection {
     long long rlimit_most = 0;
 };
 
+struct CostTargets {
+    int met1 = 0;
+    int wire = 0;
+};
+
 // Choose for every net a connected set of the objects that its domain in
 // `rules` allows (the union of its candidate routes), with one pin point where
-// it needs a pin and every rule met, then lower met1 and then wire by asking
-// z3 for a cheaper choice until it answers unsat. An unsat first answer
-// returns with `found` false. A call that ends unknown at `rlimit` throws
-// Error through `rules`, and its model is never read.
-// A legal `start` routing, when given, is the first choice, so the lowering
-// starts from its costs.
-Selection select_routes(const RuleTable& rules, long long rlimit, std::ostream* progress = nullptr,
-                        const std::vector<int>* start = nullptr);
+// it needs a pin and every rule met. A legal `start` routing, when given, is
+// the first choice. Where the first choice costs more met1 than its target,
+// z3 is asked for a choice within the target, and then, with met1 held within
+// it, the same is done for wire. An unsat first answer returns with `found`
+// false, an unsat answer at a target throws Error naming the cost and the
+// target, and a call that ends unknown at `rlimit` throws Error. A model of an
+// unknown answer is never read.
+Selection select_routes(const RuleTable& rules, long long rlimit, CostTargets targets,
+                        std::ostream* progress = nullptr, const std::vector<int>* start = nullptr);
 
 }  // namespace tavel::route

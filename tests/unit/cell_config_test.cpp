@@ -102,6 +102,8 @@ TEST_CASE("limits at their upper edges are accepted", "[config]") {
     CHECK(config.limits.routing_candidates == 1000);
     CHECK(config.limits.routing_rounds == 10000);
     CHECK(config.limits.routing_rlimit == 4294967295LL);
+    CHECK(config.limits.routing_met1_target == 100000);
+    CHECK(config.limits.routing_wire_target == 100000);
     CHECK(config.limits.extra_sites == 100);
     CHECK(config.limits.allow_met1);
 }
@@ -113,6 +115,8 @@ TEST_CASE("limits at their lower edges are accepted", "[config]") {
     CHECK(config.limits.routing_candidates == 1);
     CHECK(config.limits.routing_rounds == 1);
     CHECK(config.limits.routing_rlimit == 1);
+    CHECK(config.limits.routing_met1_target == 0);
+    CHECK(config.limits.routing_wire_target == 0);
     CHECK(config.limits.extra_sites == 0);
     CHECK_FALSE(config.limits.allow_met1);
 }
@@ -141,18 +145,18 @@ TEST_CASE("garbled configuration is refused", "[config]") {
 TEST_CASE("unknown keys are refused at every level", "[config]") {
     check_refusals({
         {"unknown_key.toml", 3, "unknown key peers"},
-        {"unknown_generator_key.toml", 15, "unknown key generator.routing_limit"},
+        {"unknown_generator_key.toml", 17, "unknown key generator.routing_limit"},
         {"unknown_group_key.toml", 11, "unknown key sizing_group[0].step"},
     });
 }
 
 TEST_CASE("removed generator keys are refused", "[config]") {
     check_refusals({
-        {"old_widen_key.toml", 15, "unknown key generator.max_widen_sites"},
-        {"old_check_rlimit_key.toml", 15, "unknown key generator.routing_check_rlimit"},
-        {"old_window_key.toml", 15, "unknown key generator.routing_window"},
-        {"old_passes_key.toml", 15, "unknown key generator.routing_window_passes"},
-        {"two_old_keys.toml", 14, "unknown key generator.routing_window"},
+        {"old_widen_key.toml", 17, "unknown key generator.max_widen_sites"},
+        {"old_check_rlimit_key.toml", 17, "unknown key generator.routing_check_rlimit"},
+        {"old_window_key.toml", 17, "unknown key generator.routing_window"},
+        {"old_passes_key.toml", 17, "unknown key generator.routing_window_passes"},
+        {"two_old_keys.toml", 16, "unknown key generator.routing_window"},
     });
 }
 
@@ -162,6 +166,8 @@ TEST_CASE("missing generator keys are refused", "[config]") {
         {"missing_candidates.toml", 8, "generator.routing_candidates is missing"},
         {"missing_rounds.toml", 8, "generator.routing_rounds is missing"},
         {"missing_rlimit.toml", 8, "generator.routing_rlimit is missing"},
+        {"missing_met1_target.toml", 8, "generator.routing_met1_target is missing"},
+        {"missing_wire_target.toml", 8, "generator.routing_wire_target is missing"},
         {"missing_extra_sites.toml", 8, "generator.extra_sites is missing"},
         {"missing_met1.toml", 8, "generator.allow_met1 is missing"},
         {"empty_generator.toml", 8, "generator.placement_deterministic_time is missing"},
@@ -181,8 +187,12 @@ TEST_CASE("limits just past their edges are refused", "[config]") {
         {"zero_rlimit.toml", 12, "generator.routing_rlimit must be 1 to 4294967295, found 0"},
         {"negative_rlimit.toml", 12, "generator.routing_rlimit must be 1 to 4294967295, found -1"},
         {"large_rlimit.toml", 12, "generator.routing_rlimit must be 1 to 4294967295, found 4294967296"},
-        {"negative_extra_sites.toml", 13, "generator.extra_sites must be 0 to 100, found -1"},
-        {"many_extra_sites.toml", 13, "generator.extra_sites must be 0 to 100, found 101"},
+        {"negative_met1_target.toml", 13, "generator.routing_met1_target must be 0 to 100000, found -1"},
+        {"many_met1_target.toml", 13, "generator.routing_met1_target must be 0 to 100000, found 100001"},
+        {"negative_wire_target.toml", 14, "generator.routing_wire_target must be 0 to 100000, found -1"},
+        {"many_wire_target.toml", 14, "generator.routing_wire_target must be 0 to 100000, found 100001"},
+        {"negative_extra_sites.toml", 15, "generator.extra_sites must be 0 to 100, found -1"},
+        {"many_extra_sites.toml", 15, "generator.extra_sites must be 0 to 100, found 101"},
     });
 }
 
@@ -192,7 +202,7 @@ TEST_CASE("values of the wrong type are refused", "[config]") {
         {"bad_time_type.toml", 9, "generator.placement_deterministic_time must be a number, found string"},
         {"fractional_rounds.toml", 11, "generator.routing_rounds must be an integer, found floating-point"},
         {"bad_type.toml", 12, "generator.routing_rlimit must be an integer, found string"},
-        {"bad_boolean.toml", 14, "generator.allow_met1 must be true or false, found integer"},
+        {"bad_boolean.toml", 16, "generator.allow_met1 must be true or false, found integer"},
     });
 }
 

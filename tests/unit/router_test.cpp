@@ -27,7 +27,8 @@ constexpr int kPitchX = 215;
 constexpr int kPitchY = 340;
 constexpr int kMet1Space = 140;
 constexpr long long kRlimit = 100000000LL;
-constexpr Limits kLimits{4, 30, kRlimit};
+constexpr Limits kLimits{4, 30, kRlimit, 100000, 100000};
+constexpr CostTargets kAnyCost{100000, 100000};
 
 Rect square(int x, int y, int size) {
     return {x - size / 2, y - size / 2, x + size / 2, y + size / 2};
@@ -405,27 +406,26 @@ TEST_CASE("a run just past the round count fails", "[route]") {
 }
 
 TEST_CASE("a run just past the rlimit fails", "[route]") {
+    // Select with no start, so that z3 makes the first choice
     Grid grid = crossing(true);
-    Solution full = solve(grid.problem);
-    long long most = full.statistics.rlimit_most;
-    std::cout << "route: crossing takes " << full.statistics.selection_calls << " z3 calls, rlimit "
-              << full.statistics.rlimit_total << " in all, " << most << " at most" << std::endl;
+    RuleTable rules(grid.problem);
+    Selection full = select_routes(rules, kRlimit, kAnyCost);
+    REQUIRE(full.found);
+    long long most = full.rlimit_most;
+    std::cout << "route: crossing takes " << full.calls << " z3 calls, rlimit " << full.rlimit_total << " in all, "
+              << most << " at most" << std::endl;
     REQUIRE(most > 0);
-    CHECK(full.statistics.rlimit_total >= most);
+    CHECK(full.rlimit_total >= most);
 
     // Route at the largest call
-    Problem enough = grid.problem;
-    enough.limits.rlimit = most;
-    Solution again = solve(enough);
+    Selection again = select_routes(rules, most, kAnyCost);
     CHECK(again.net_of == full.net_of);
-    CHECK(again.statistics.rlimit_most == most);
+    CHECK(again.rlimit_most == most);
 
     // Find the largest failing rlimit below it
     auto fails = [&](long long rlimit) {
-        Problem trial = grid.problem;
-        trial.limits.rlimit = rlimit;
         try {
-            solve(trial);
+            select_routes(rules, rlimit, kAnyCost);
         } catch (const tavel::Error&) {
             return true;
         }
@@ -444,12 +444,10 @@ TEST_CASE("a run just past the rlimit fails", "[route]") {
               << std::endl;
 
     // Fail at that rlimit and pass one above
-    Problem short_of = grid.problem;
-    short_of.limits.rlimit = low;
-    require_error(short_of, {"tavel_cross", "z3 stopped at rlimit " + std::to_string(low)});
-    Problem above = grid.problem;
-    above.limits.rlimit = low + 1;
-    CHECK(solve(above).net_of == full.net_of);
+    CHECK_THROWS_WITH(select_routes(rules, low, kAnyCost),
+                      Catch::Matchers::ContainsSubstring("tavel_cross") &&
+                          Catch::Matchers::ContainsSubstring("z3 stopped at rlimit " + std::to_string(low)));
+    CHECK(select_routes(rules, low + 1, kAnyCost).net_of == full.net_of);
 }
 
 namespace {
@@ -523,7 +521,8 @@ TEST_CASE("selection picks the cheaper of two routes with unequal costs given in
                 RuleTable rules(paths.problem);
                 REQUIRE(rules.allows(paths.near_a, 0));
                 REQUIRE(rules.allows(paths.far_a, 0));
-                Selection selection = select_routes(rules, kRlimit);
+                Selection selection =
+                    select_routes(rules, kRlimit, CostTargets{cost.cheap.first, cost.cheap.second});
                 REQUIRE(selection.found);
                 int cheap = cheap_near ? paths.near_a : paths.far_a;
                 int dear = cheap_near ? paths.far_a : paths.near_a;
@@ -544,7 +543,7 @@ TEST_CASE("selection picks the cheaper of two routes with unequal costs given in
                  Catch::Matchers::ContainsSubstring("hold different nets"));
     REQUIRE_THAT(listed_fault(crossed.problem, {{crossed.far_a, 0}, {crossed.far_b, 1}}),
                  Catch::Matchers::ContainsSubstring("hold different nets"));
-    Selection choice = select_routes(crossed_rules, kRlimit);
+    Selection choice = select_routes(crossed_rules, kRlimit, CostTargets{0, 6});
     REQUIRE(choice.found);
     CHECK(choice.net_of[crossed.near_a] == 0);
     CHECK(choice.net_of[crossed.far_a] == -1);
@@ -558,7 +557,7 @@ TEST_CASE("selection picks the cheaper of two routes with unequal costs given in
     std::cout << "route: selection of two nets with the cheaper far path on net a" << std::endl;
     Paths turned = lay_paths({0, 1}, {0, 3}, false, true);
     RuleTable turned_rules(turned.problem);
-    Selection other = select_routes(turned_rules, kRlimit);
+    Selection other = select_routes(turned_rules, kRlimit, CostTargets{0, 4});
     REQUIRE(other.found);
     CHECK(other.net_of[turned.near_a] == -1);
     CHECK(other.net_of[turned.far_a] == 0);
@@ -573,9 +572,66 @@ TEST_CASE("selection picks the cheaper of two routes with unequal costs given in
     cut.objects[crossed.far_a].allowed_nets.clear();
     cut.objects[crossed.far_b].allowed_nets.clear();
     RuleTable cut_rules(cut);
-    Selection none = select_routes(cut_rules, kRlimit);
+    Selection none = select_routes(cut_rules, kRlimit, kAnyCost);
     CHECK_FALSE(none.found);
     CHECK(none.calls == 1);
+}
+
+TEST_CASE("a cost target at the least is met and one below it fails", "[route]") {
+    // Start on the dear path, above the cheap one, listed in both orders
+    struct Case {
+        std::pair<int, int> cheap, dear;
+        bool met1;  // which cost the target holds
+    };
+    const Case cases[] = {{{0, 5}, {1, 1}, true}, {{0, 5}, {0, 9}, false}};
+    for (const Case& item : cases)
+        for (bool far_first : {false, true}) {
+            Paths paths = lay_paths(item.cheap, item.dear, far_first, false);
+            RuleTable rules(paths.problem);
+            std::vector<int> start(paths.problem.objects.size(), -1);
+            for (size_t o = 0; o < start.size(); ++o) start[o] = paths.problem.objects[o].fixed_net;
+            start[paths.far_a] = 0;
+            REQUIRE(rules.check(start).empty());
+            const char* cost = item.met1 ? "met1" : "wire";
+            int least = item.met1 ? item.cheap.first : item.cheap.second;
+
+            // Meet a target at the cheap cost
+            std::cout << "route: " << cost << " target " << least << ", " << (far_first ? "far" : "near")
+                      << " path listed first" << std::endl;
+            CostTargets at = item.met1 ? CostTargets{least, 100000} : CostTargets{100000, least};
+            Selection met = select_routes(rules, kRlimit, at, nullptr, &start);
+            REQUIRE(met.found);
+            CHECK(met.net_of[paths.near_a] == 0);
+            CHECK(met.net_of[paths.far_a] == -1);
+            CHECK(met.met1_cost == item.cheap.first);
+            CHECK(met.wire_cost == item.cheap.second);
+            CHECK(met.calls == 1);
+
+            // Keep the start when it is within both targets
+            Selection kept = select_routes(rules, kRlimit, kAnyCost, nullptr, &start);
+            CHECK(kept.net_of[paths.far_a] == 0);
+            CHECK(kept.met1_cost == item.dear.first);
+            CHECK(kept.calls == 0);
+
+            // Fail one below the cheap cost; met1 0 can go no lower, so there wire fails at 4
+            std::cout << "route: " << cost << " target " << least - 1 << " must fail" << std::endl;
+            if (least == 0) {
+                CostTargets low = item.met1 ? CostTargets{0, 4} : CostTargets{100000, 4};
+                CHECK_THROWS_WITH(select_routes(rules, kRlimit, low, nullptr, &start),
+                                  Catch::Matchers::ContainsSubstring("no routing over the union has wire within 4"));
+            } else {
+                CostTargets low = item.met1 ? CostTargets{least - 1, 100000} : CostTargets{100000, least - 1};
+                CHECK_THROWS_WITH(select_routes(rules, kRlimit, low, nullptr, &start),
+                                  Catch::Matchers::ContainsSubstring(std::string("no routing over the union has ") +
+                                                                     cost + " within " + std::to_string(least - 1)));
+            }
+        }
+
+    // Refuse a negative target
+    Paths paths = lay_paths({0, 5}, {0, 9}, false, false);
+    RuleTable rules(paths.problem);
+    CHECK_THROWS_WITH(select_routes(rules, kRlimit, CostTargets{-1, 0}),
+                      Catch::Matchers::ContainsSubstring("cost targets must be 0 or more"));
 }
 
 TEST_CASE("colliding first candidates need a second round", "[route]") {
@@ -657,7 +713,7 @@ TEST_CASE("a pinned net with no terminal routes", "[route]") {
 
     // Select over the whole grid
     RuleTable rules(grid.problem);
-    Selection selection = select_routes(rules, kRlimit);
+    Selection selection = select_routes(rules, kRlimit, kAnyCost);
     REQUIRE(selection.found);
     CHECK(rules.check(selection.net_of) == "");
 
@@ -788,6 +844,10 @@ TEST_CASE("garbled problems are refused", "[route]") {
         problem.limits.rlimit = -1;
         require_error(problem, {"route tavel_garbled: ", "rlimit"});
     }
+    SECTION("negative cost target") {
+        problem.limits.wire_target = -1;
+        require_error(problem, {"route tavel_garbled: ", "cost targets of met1 100000 and wire -1, below 0"});
+    }
     SECTION("rlimit at and just past z3's limit") {
         problem.limits.rlimit = UINT_MAX;
         CHECK_NOTHROW(solve(problem));
@@ -900,5 +960,50 @@ TEST_CASE("a pin pad that no route can clear ends at the round count", "[route]"
     } catch (const tavel::Error& error) {
         std::cout << "  " << error.what() << std::endl;
         CHECK(std::string(error.what()).find("round count of 40") != std::string::npos);
+    }
+}
+
+TEST_CASE("objects that no net needs are dropped and needed ones kept", "[route]") {
+    // Route one net along row 0 between columns 0 and 3
+    Grid grid("tavel_prune", 5, 2, 1, true);
+    grid.terminal(0, 0, 0);
+    grid.terminal(0, 3, 0);
+    Solution solution = solve(grid.problem);
+    RuleTable rules(grid.problem);
+    REQUIRE(rules.check(solution.net_of).empty());
+
+    // Keep the routing that the router returns
+    std::cout << "route: prune keeps a routing that needs every object" << std::endl;
+    std::vector<int> kept = solution.net_of;
+    CHECK(prune(rules, kept) == 0);
+    CHECK(kept == solution.net_of);
+
+    // Require the straight route along row 0
+    for (int c = 0; c < 3; ++c) REQUIRE(solution.net_of[grid.at('h', c, 0)] == 0);
+    const int column = 1;
+
+    // Hang an li1 stub up to row 1, then a via with a met1 stub, then a met1
+    // loop over the route between two vias
+    const std::vector<std::vector<int>> extras = {
+        {grid.at('v', column, 0), grid.at('n', column, 1)},
+        {grid.at('c', column, 0), grid.at('H', column, 0)},
+        {grid.at('c', column, 0), grid.at('H', column, 0), grid.at('H', column + 1, 0), grid.at('c', column + 2, 0)},
+    };
+
+    // Refuse a via that lands on li1 alone
+    std::vector<int> lone = solution.net_of;
+    lone[grid.at('c', column, 0)] = 0;
+    std::cout << "route: a via with no met1 beside it is refused" << std::endl;
+    CHECK_THAT(rules.check(lone), Catch::Matchers::ContainsSubstring("has no met1 of net n0 beside it"));
+
+    for (const auto& extra : extras) {
+        std::vector<int> loaded = solution.net_of;
+        for (int object : extra) loaded[object] = 0;
+        INFO(rules.check(loaded));
+        REQUIRE(rules.check(loaded).empty());
+        std::cout << "route: prune drops " << extra.size() << " hanging objects" << std::endl;
+        CHECK(prune(rules, loaded) == (int)extra.size());
+        CHECK(rules.check(loaded).empty());
+        CHECK(loaded == solution.net_of);
     }
 }

@@ -14,6 +14,8 @@ placement_deterministic_time = 12.5
 routing_candidates = 12
 routing_rounds = 450
 routing_rlimit = 250000000
+routing_met1_target = 1000
+routing_wire_target = 1000
 extra_sites = 2
 allow_met1 = false
 

@@ -24,9 +24,9 @@ The specification allows nfets down to 0.36 um, but the kit's models have no nfe
 | cell | function | inputs | outputs | devices | kit peer |
 |---|---|---|---|---|---|
 | tavel_ama1_1 | approximate mirror adder AMA1 | A, B, CIN | SUM, COUT | 18 | sky130_fd_sc_hd__fa_1 |
-| tavel_cma_1 | exact mirror adder, sources only | A, B, CIN | SUM, COUT | 28 | sky130_fd_sc_hd__fa_1 |
+| tavel_cma_1 | exact mirror adder | A, B, CIN | SUM, COUT | 28 | sky130_fd_sc_hd__fa_1 |
 
-Every cell also has VPWR, VGND, VPB and VNB. tavel_ama1_1 is the only cell drawn so far. As `make` generates it, it is 15 sites wide (6.90 um, and 18.77 um2 in the area figure of signoff's report in CI), against 16 sites (20.02 um2) for sky130_fd_sc_hd__fa_1. reports/generator.md gives its routing figures. Its gates sit 0.68 um apart where a shared contact must reach the channel and 0.43 um apart where it carries a supply or a stack node (Design review, row R28). The sources of tavel_cma_1 are in `cells/`, but the cell is not generated yet. The other cells of the plan are listed in `signoff/pending` until they are drawn.
+Every cell also has VPWR, VGND, VPB and VNB. As `make` generates them, tavel_ama1_1 is 15 sites wide (6.90 um by 2.72 um, 18.77 um2) and tavel_cma_1 is 20 sites wide (9.20 um, 25.02 um2), against 16 sites (20.02 um2) for sky130_fd_sc_hd__fa_1. reports/generator.md gives their placement and routing figures. Gates sit 0.68 um apart where a shared contact must reach the channel and 0.43 um apart where it carries a supply or a stack node (Design review, row R28). tavel_cma_1 is placed as two groups, its carry stage and its sum stage, because CP-SAT proves no order of all its 28 devices within its limit (row R30), and gate columns shared between the groups are given up. The other cells of the plan are listed in `signoff/pending` until they are drawn.
 
 AMA1 gives the following outputs, with A as the high bit of the input.
 
@@ -47,10 +47,12 @@ Each cell's toml must set every key under `[generator]`. Every limit is a count 
 | routing_candidates | routes searched for each net before the negotiation (1 to 1000) |
 | routing_rounds | negotiation rounds; reaching the count fails (1 to 10000) |
 | routing_rlimit | z3 resource limit of each selection call; reaching it fails (up to 4294967295) |
+| routing_met1_target | most met1 cost of the routing; a target that no routing over the candidates meets fails (0 to 100000) |
+| routing_wire_target | most wire cost, with met1 within its target (0 to 100000) |
 | extra_sites | sites added to the placed width (0 to 100) |
 | allow_met1 | whether in-cell routes may use met1 |
 
-The last two keys are the cell's one routing attempt. There is no automatic widening and no met1 fall-back, so a cell whose attempt fails needs a new attempt in its toml. The router works in three parts. A maze search gives each net its first candidate routes. A negotiation then reroutes every net whose route clashes with another's until all routes fit, with the pin pads left out. Finally z3 picks, for every net, a connected set of objects from the union of its candidates with every rule in force, and lowers met1 and then wire until it proves both least over that union. The generator prints each round and each z3 call, and the met1 and wire cost of the routing it keeps.
+The last two keys are the cell's one routing attempt. There is no automatic widening and no met1 fall-back, so a cell whose attempt fails needs a new attempt in its toml. The router works in three parts. A maze search gives each net its first candidate routes. A negotiation then reroutes every net whose route clashes with another's until all routes fit, with the pin pads left out. Finally z3 picks, for every net, a connected set of objects from the union of its candidates with every rule in force. Where that routing costs more met1 than the cell's target, z3 is asked once for a routing within the target, and then the same is done for wire. Neither cost is proven least, because proving it took tens of minutes on tavel_cma_1. The generator prints each round and each z3 call, and the met1 and wire cost of the routing it keeps beside its targets.
 
 The router keeps in-cell met1 at 0.14 um or more from the met1 pad of the kit's L1M1_PR via on each chosen pin point, so the block router can always drop a via there. The LEF carries the true met1 shapes as obstructions. `[[placement_group]]` tables split a large cell into groups that are placed apart and then joined, and `[[sizing_group]]` tables name the widths that the sizing loop will set.
 
@@ -62,6 +64,7 @@ On a fresh machine with the tools below, run these from the repository root:
 make          # build tavel and every library view into build/
 make test     # build and run the unit tests (ctest)
 make signoff  # judge the library with signoff
+make again    # generate every cell a second time and compare the layouts byte for byte
 make bench    # generate the benchmark cells once and write reports/generator.md
 ```
 
@@ -69,7 +72,7 @@ make bench    # generate the benchmark cells once and write reports/generator.md
 
 After a change that alters a cell, run `make views` to copy the built LEF into `lef/` and commit it. signoff's rebuilt check fails when a committed view differs from the one just built. CI never copies views.
 
-CI runs `.ci/run`, which installs the Debian packages that are missing, runs `make test` and `make`, runs signoff and prints `signoff/pending` with the wall time of each stage. You can run it locally with `bash .ci/run`.
+CI runs `.ci/run`, which installs the Debian packages that are missing, runs `make test`, `make` and `make again`, runs signoff and prints `signoff/pending` with the wall time of each stage. You can run it locally with `bash .ci/run`.
 
 ## Requirements
 
