@@ -9,9 +9,12 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 BENCH_CELLS := tavel_ama1_1 tavel_cma_1
 
-.PHONY: all tavel cells test signoff views bench again clean FORCE
+# Most transients of one cell at one corner; characterisation fails past it
+CHAR_TRANSIENTS ?= 2000
 
-all: tavel cells
+.PHONY: all tavel cells lib test signoff views bench again clean FORCE
+
+all: tavel cells lib
 
 # Build the generator. CMake relinks it only when a source changed, and the
 # cells below are generated again only then.
@@ -33,6 +36,14 @@ build/lef/%.lef build/gds/%.gds: build/mag/%.mag scripts/magic/gds_lef.tcl
 	mkdir -p build/lef build/gds build/log
 	CELL=$* $(MAGIC) scripts/magic/gds_lef.tcl > build/log/magic_$*.log 2>&1 || { tail -20 build/log/magic_$*.log; exit 1; }
 
+# Extract every cell with signoff and characterise it at every corner into
+# build/lib and build/verilog
+lib: build/lib/tavel_tt.lib
+
+build/lib/tavel_tt.lib: $(foreach c,$(CELLS),build/lef/$(c).lef build/gds/$(c).gds) signoff/tavel.toml signoff/tavel.limits.toml $(TAVEL)
+	signoff extract signoff/tavel.toml $(CELLS)
+	$(TAVEL) char $(CELLS) --transients $(CHAR_TRANSIENTS) --jobs $(JOBS)
+
 # Generate every cell a second time and require byte-identical layout
 again: $(foreach c,$(CELLS),again-$(c))
 
@@ -51,9 +62,11 @@ signoff: cells
 	signoff run signoff/tavel.toml
 
 # Copy built views into the committed tree (never run in CI)
-views: cells
-	mkdir -p lef
+views: cells lib
+	mkdir -p lef lib verilog
 	cp $(foreach c,$(CELLS),build/lef/$(c).lef) lef/
+	cp build/lib/tavel_tt.lib build/lib/tavel_ss.lib lib/
+	cp $(foreach c,$(CELLS),build/verilog/$(c).v) verilog/
 
 # Generate the benchmark cells once on one core and write reports/generator.md
 bench: tavel

@@ -135,9 +135,15 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - One session per cell and corner with ``alterparam``, ``reset`` and
        ``destroy all``, both edges in each transient, a 5 ps maximum step, side
        states screened at three points and a transient limit by count.
-     - Step 3: the stage's wall time and transient count, printed in every CI
-       run against 15 minutes on 2 cores, and the 5 ps against 1 ps comparison
-       recorded in this row.
+     - The stage's wall time and transient count, printed by ``tavel char``
+       in every CI run. ``tavel stepcheck tavel_cma_1`` (A to COUT at tt,
+       slew 0.1225 ns, load 8.85 fF, see the closing runs of step 3) gave
+       cell_rise 311.65 ps, cell_fall 549.88 ps, rise_transition 211.48 ps and
+       fall_transition 143.49 ps at a 5 ps maximum step, and 311.63, 549.93,
+       211.45 and 143.43 ps at 1 ps, 0.06 ps apart at most. The sources and
+       loads are changed with ``alter`` rather than ``alterparam`` and
+       ``reset``, which parsed the models again at every point (about 0.3 s
+       each).
    * - R12
      - The sizing fault ran 40 evaluations of 35 s to 100 s each on a clean and
        a patched copy, which is 47 to 133 minutes of CI.

@@ -1,5 +1,7 @@
 // tavel command line
 #include <algorithm>
+#include <cstdlib>
+#include <thread>
 #include <cstring>
 #include <fstream>
 #include <iomanip>
@@ -11,12 +13,15 @@
 #include "core/error.h"
 #include "layout/generate.h"
 #include "layout/kit_lef.h"
+#include "char/library.h"
 
 namespace {
 
 int usage() {
     std::cerr << "usage: tavel gen CELL [--cells DIR] [--out DIR]\n"
-                 "       tavel bench CELL... [--cells DIR] [--out DIR] [--report FILE --command TEXT --commit ID]\n";
+                 "       tavel bench CELL... [--cells DIR] [--out DIR] [--report FILE --command TEXT --commit ID]\n"
+                 "       tavel char CELL... --transients N [--cells DIR] [--out DIR] [--limits FILE] [--jobs N]\n"
+                 "       tavel stepcheck CELL [--cells DIR] [--out DIR] [--limits FILE]\n";
     return 2;
 }
 
@@ -24,6 +29,20 @@ std::string fixed(double value, int digits) {
     std::ostringstream text;
     text << std::fixed << std::setprecision(digits) << value;
     return text.str();
+}
+
+// A positive count given on the command line
+int count_argument(const std::string& option, const std::string& text) {
+    size_t used = 0;
+    int value = 0;
+    try {
+        value = std::stoi(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (text.empty() || used != text.size() || value < 1)
+        throw tavel::Error(option + " needs a count of 1 or more, found '" + text + "'");
+    return value;
 }
 
 constexpr double kSiteUm = 0.46;
@@ -132,6 +151,7 @@ int main(int argc, char** argv) {
     std::string command = argv[1];
     std::vector<std::string> cells;
     std::string cells_dir = "cells", out_dir = "build", report, command_text, commit;
+    std::string limits = "signoff/tavel.limits.toml", transients, jobs;
     for (int i = 2; i < argc; ++i) {
         auto value = [&](std::string& target) {
             if (i + 1 >= argc) return false;
@@ -144,6 +164,9 @@ int main(int argc, char** argv) {
         else if (!std::strcmp(argv[i], "--report")) ok = value(report);
         else if (!std::strcmp(argv[i], "--command")) ok = value(command_text);
         else if (!std::strcmp(argv[i], "--commit")) ok = value(commit);
+        else if (!std::strcmp(argv[i], "--limits")) ok = value(limits);
+        else if (!std::strcmp(argv[i], "--transients")) ok = value(transients);
+        else if (!std::strcmp(argv[i], "--jobs")) ok = value(jobs);
         else if (argv[i][0] == '-') return usage();
         else cells.push_back(argv[i]);
         if (!ok) return usage();
@@ -157,6 +180,30 @@ int main(int argc, char** argv) {
             return 0;
         }
         if (command == "bench") return bench(cells, cells_dir, out_dir, report, command_text, commit);
+        if (command == "stepcheck" && cells.size() == 1) {
+            tavel::lib::LibrarySetup setup;
+            setup.cells_dir = cells_dir;
+            setup.build_dir = out_dir;
+            setup.limits = limits;
+            const char* root = std::getenv("PDK_ROOT");
+            if (root && *root) setup.pdk_root = root;
+            tavel::lib::step_check(setup, cells[0], std::cout);
+            return 0;
+        }
+        if (command == "char") {
+            tavel::lib::LibrarySetup setup;
+            setup.cells = cells;
+            setup.cells_dir = cells_dir;
+            setup.build_dir = out_dir;
+            setup.limits = limits;
+            const char* root = std::getenv("PDK_ROOT");
+            if (root && *root) setup.pdk_root = root;
+            setup.transient_limit = count_argument("--transients", transients);
+            setup.cores = jobs.empty() ? (int)std::max(1u, std::thread::hardware_concurrency())
+                                       : count_argument("--jobs", jobs);
+            tavel::lib::build_library(setup, std::cout);
+            return 0;
+        }
         return usage();
     } catch (const tavel::Error& error) {
         std::cerr << "tavel: " << error.what() << "\n";

@@ -1,0 +1,3 @@
+# An unterminated table header
+[[corner
+name = "tt"

@@ -1,0 +1,5 @@
+# A corner without vdd
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 25

@@ -1,0 +1,157 @@
+// Characterisation set-up
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <filesystem>
+#include <iostream>
+#include <string>
+
+#include "char/characterise.h"
+#include "char/library.h"
+#include "core/error.h"
+#include "netlist/truth_table.h"
+
+using Catch::Matchers::ContainsSubstring;
+using namespace tavel::lib;
+
+namespace {
+
+const std::string kSource = TAVEL_SOURCE_DIR;
+const std::string kCases = kSource + "/tests/cases/char/";
+
+CellSpec adder(const std::string& sum, const std::string& cout) {
+    CellSpec cell;
+    cell.name = "tavel_test_adder";
+    cell.peer = "sky130_fd_sc_hd__fa_1";
+    cell.inputs = {"A", "B", "CIN"};
+    cell.outputs = {{"COUT", cout}, {"SUM", sum}};
+    cell.netlist = kCases + "tavel_test_adder.spice";
+    cell.area = 20.0;
+    return cell;
+}
+
+const ArcSense* find(const std::vector<ArcSense>& arcs, const std::string& output, const std::string& input,
+                     bool positive) {
+    for (const ArcSense& arc : arcs)
+        if (arc.output == output && arc.input == input && arc.positive == positive) return &arc;
+    return nullptr;
+}
+
+}  // namespace
+
+TEST_CASE("arcs and side states of the exact adder", "[char]") {
+    std::cout << "char: arcs of the exact adder" << std::endl;
+    auto arcs = find_arcs(adder(tavel::kExactAdder.sum, tavel::kExactAdder.cout));
+    CHECK(arcs.size() == 9);
+    const ArcSense* carry = find(arcs, "COUT", "A", true);
+    REQUIRE(carry);
+    CHECK(carry->states == std::vector<int>{1, 2});  // B CIN = 01 and 10
+    CHECK_FALSE(find(arcs, "COUT", "A", false));
+    const ArcSense* rising = find(arcs, "SUM", "CIN", true);
+    const ArcSense* falling = find(arcs, "SUM", "CIN", false);
+    REQUIRE(rising);
+    REQUIRE(falling);
+    CHECK(rising->states == std::vector<int>{0, 6});   // A B = 00 and 11
+    CHECK(falling->states == std::vector<int>{2, 4});  // A B = 01 and 10
+}
+
+TEST_CASE("arcs and side states of AMA1", "[char]") {
+    std::cout << "char: arcs of AMA1, whose SUM is CIN & (A xnor B) and COUT is B | A & CIN" << std::endl;
+    auto arcs = find_arcs(adder("01000001", "00110111"));
+    const ArcSense* b_carry = find(arcs, "COUT", "B", true);
+    REQUIRE(b_carry);
+    CHECK(b_carry->states == std::vector<int>{0, 1, 4});
+    const ArcSense* a_carry = find(arcs, "COUT", "A", true);
+    REQUIRE(a_carry);
+    CHECK(a_carry->states == std::vector<int>{1});
+    const ArcSense* a_sum_up = find(arcs, "SUM", "A", true);
+    const ArcSense* a_sum_down = find(arcs, "SUM", "A", false);
+    REQUIRE(a_sum_up);
+    REQUIRE(a_sum_down);
+    CHECK(a_sum_up->states == std::vector<int>{3});
+    CHECK(a_sum_down->states == std::vector<int>{1});
+    const ArcSense* cin_sum = find(arcs, "SUM", "CIN", true);
+    REQUIRE(cin_sum);
+    CHECK(cin_sum->states == std::vector<int>{0, 6});
+    CHECK_FALSE(find(arcs, "SUM", "CIN", false));
+}
+
+TEST_CASE("garbled truth tables are refused", "[char]") {
+    std::cout << "char: a short table and a row that is not 0 or 1" << std::endl;
+    CHECK_THROWS_WITH(find_arcs(adder("0110100", "00010111")), ContainsSubstring("7 truth table rows, not 8"));
+    CHECK_THROWS_WITH(find_arcs(adder("0110x001", "00010111")), ContainsSubstring("is not 0 or 1"));
+}
+
+TEST_CASE("Liberty functions are the rows where an output is 1", "[char]") {
+    std::cout << "char: functions of the exact carry and of a constant" << std::endl;
+    CHECK(function_of({"A", "B", "CIN"}, tavel::kExactAdder.cout) ==
+          "(!A&B&CIN) | (A&!B&CIN) | (A&B&!CIN) | (A&B&CIN)");
+    CHECK(function_of({"A", "B"}, "0110") == "(!A&B) | (A&!B)");
+    CHECK_THROWS_AS(function_of({"A"}, "00"), tavel::Error);
+}
+
+TEST_CASE("corners come from the locked limits", "[char]") {
+    std::cout << "char: corners of signoff/tavel.limits.toml" << std::endl;
+    auto corners = read_corners(kSource + "/signoff/tavel.limits.toml");
+    REQUIRE(corners.size() == 2);
+    CHECK(corners[0].name == "tt");
+    CHECK(corners[0].vdd == 1.8);
+    CHECK(corners[0].res == "nom");
+    CHECK(corners[1].name == "ss");
+    CHECK(corners[1].vdd == 1.6);
+    CHECK(corners[1].temp == 100);
+    CHECK(corners[1].cap == "high");
+
+    std::string typical = model_header(corners[0], "/opt/pdk");
+    CHECK_THAT(typical, ContainsSubstring("continuous/parameters_fet_tt.spice"));
+    CHECK_THAT(typical, ContainsSubstring("continuous/parameters_res_nom.spice"));
+    CHECK_THAT(typical, ContainsSubstring("rescap/res_typical__cap_typical__lin.spice"));
+    std::string slow = model_header(corners[1], "/opt/pdk");
+    CHECK_THAT(slow, ContainsSubstring("corners/ss/specialized_cells.spice"));
+    CHECK_THAT(slow, ContainsSubstring("rescap/res_high__cap_high.spice"));
+}
+
+TEST_CASE("bad corner files are refused", "[char]") {
+    std::cout << "char: missing, garbled and incomplete corner files" << std::endl;
+    CHECK_THROWS_WITH(read_corners(kCases + "absent.toml"), ContainsSubstring("absent.toml"));
+    CHECK_THROWS_AS(read_corners(kCases + "garbled.toml"), tavel::Error);
+    CHECK_THROWS_WITH(read_corners(kCases + "no_corner.toml"), ContainsSubstring("no [[corner]]"));
+    CHECK_THROWS_WITH(read_corners(kCases + "no_vdd.toml"), ContainsSubstring("has no vdd"));
+    CHECK_THROWS_WITH(read_corners(kCases + "nokit_process.toml"), ContainsSubstring("unknown process"));
+}
+
+TEST_CASE("the kit's Liberty file of a corner", "[char]") {
+    std::cout << "char: kit library names" << std::endl;
+    CHECK(kit_liberty_path("/p", "tt", 25, 1.8) == "/p/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+    CHECK(kit_liberty_path("/p", "ss", 100, 1.6) == "/p/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib");
+    CHECK(kit_liberty_path("/p", "ss", -40, 1.44) == "/p/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v44.lib");
+}
+
+TEST_CASE("a cell just past the transient limit fails before it runs", "[char]") {
+    // Count the screening transients: one per input for its capacitance and
+    // three grid points for each side state of every arc with more than one
+    CellSpec cell = adder(tavel::kExactAdder.sum, tavel::kExactAdder.cout);
+    int needed = (int)cell.inputs.size();
+    for (const ArcSense& arc : find_arcs(cell))
+        if (arc.states.size() > 1) needed += 3 * (int)arc.states.size();
+    std::cout << "char: the exact adder screens with " << needed << " transients, limit " << needed - 1 << std::endl;
+
+    std::string kit_path = kit_liberty_path("/opt/pdk", "tt", 25, 1.8);
+    REQUIRE(std::filesystem::exists(kit_path));
+    Group kit = read_liberty(kit_path);
+    CornerSetup corner{"tt", "tt", 1.8, 25, "nom", "nom"};
+    Options options;
+    options.run_root = (std::filesystem::temp_directory_path() / "tavel_char_limit_test").string();
+    options.transient_limit = needed - 1;
+    Counts counts;
+    CHECK_THROWS_WITH(characterise({cell}, {corner}, {&kit}, options, counts),
+                      ContainsSubstring("needs " + std::to_string(needed) + " transients to screen, above the limit of " +
+                                        std::to_string(needed - 1)));
+
+    // Refuse a missing netlist and a missing limit
+    options.transient_limit = 0;
+    CHECK_THROWS_WITH(characterise({cell}, {corner}, {&kit}, options, counts), ContainsSubstring("no transient limit"));
+    options.transient_limit = 1000;
+    cell.netlist = kCases + "absent.spice";
+    CHECK_THROWS_WITH(characterise({cell}, {corner}, {&kit}, options, counts), ContainsSubstring("cannot open"));
+}

@@ -1,0 +1,52 @@
+// tavel_ama1_1 functional model
+`timescale 1ns / 1ps
+
+// SUM of AMA1, rows A B CIN = 000 to 111: 0 1 0 0 0 0 0 1
+primitive tavel_ama1_1_sum (SUM, A, B, CIN);
+    output SUM;
+    input A, B, CIN;
+    table
+    // A B CIN : SUM
+       0 0 0 : 0;
+       0 0 1 : 1;
+       0 1 0 : 0;
+       0 1 1 : 0;
+       1 0 0 : 0;
+       1 0 1 : 0;
+       1 1 0 : 0;
+       1 1 1 : 1;
+    endtable
+endprimitive
+
+// COUT of AMA1, rows A B CIN = 000 to 111: 0 0 1 1 0 1 1 1
+primitive tavel_ama1_1_cout (COUT, A, B, CIN);
+    output COUT;
+    input A, B, CIN;
+    table
+    // A B CIN : COUT
+       0 0 0 : 0;
+       0 0 1 : 0;
+       0 1 0 : 1;
+       0 1 1 : 1;
+       1 0 0 : 0;
+       1 0 1 : 1;
+       1 1 0 : 1;
+       1 1 1 : 1;
+    endtable
+endprimitive
+
+module tavel_ama1_1 (A, B, CIN, COUT, SUM);
+    input A, B, CIN;
+    output COUT, SUM;
+
+    tavel_ama1_1_sum sum_table (SUM, A, B, CIN);
+    tavel_ama1_1_cout cout_table (COUT, A, B, CIN);
+    specify
+        (A => COUT) = (0.1750644, 0.319974);
+        (B => COUT) = (0.1527209, 0.3870967);
+        (CIN => COUT) = (0.1801003, 0.3627301);
+        (A => SUM) = (0.4598686, 0.4480882);
+        (B => SUM) = (0.4932619, 0.4257157);
+        (CIN => SUM) = (0.2025183, 0.1738856);
+    endspecify
+endmodule

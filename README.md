@@ -56,23 +56,46 @@ The last two keys are the cell's one routing attempt. There is no automatic wide
 
 The router keeps in-cell met1 at 0.14 um or more from the met1 pad of the kit's L1M1_PR via on each chosen pin point, so the block router can always drop a via there. The LEF carries the true met1 shapes as obstructions. `[[placement_group]]` tables split a large cell into groups that are placed apart and then joined, and `[[sizing_group]]` tables name the widths that the sizing loop will set.
 
+## Characterisation
+
+`make lib` extracts every cell with `signoff extract` and runs `tavel char`, which writes `build/lib/tavel_tt.lib`, `build/lib/tavel_ss.lib` and `build/verilog/NAME.v`. The corners are those of the locked limits file: tt at 1.8 V and 25 C, and ss at 1.60 V and 100 C with high R and C. Every figure comes from ngspice on the netlist that `signoff extract` writes, with the kit's combined models of that corner.
+
+| item | value |
+|---|---|
+| index grids | the kit peer's own index_1 and index_2 for each output, read from the kit's Liberty of the same corner |
+| input driver | a straight ramp whose 20 % to 80 % time is the table's slew |
+| thresholds | 50 % for delay, 20 % and 80 % for transitions |
+| load | the table's load on the measured output, nothing on the others |
+| maximum time step | 5 ps |
+| side states | every state is screened at three grid points (both corners of the grid and its middle), and the slowest, with any within 2 %, is swept over the whole grid; each table entry is the largest over the swept states |
+| pin capacitance | charge drawn through the pin's source over one rising and one falling edge, divided by VDD, with the other inputs low |
+| leakage | VDD times the current drawn from VPWR and VPB at an operating point, for each of the 8 input states |
+| internal energy | charge drawn from VPWR over each output edge times VDD, less the load's CV2 on the rising edge |
+
+The screening and the sweep of a cell at one corner are two ngspice sessions, each of which runs every point with `alterparam`, `reset` and `destroy all`, and catches both output edges in one transient. A run fails when a measure is missing or not finite, or when an output ends more than 10 % away from its rail at the end of an edge. The number of transients of one cell at one corner is limited by a count (`CHAR_TRANSIENTS` in the Makefile, 2000 by default), and `tavel char` prints its count against the limit and its wall time.
+
+Each `build/verilog/NAME.v` is the functional model of `cells/NAME/NAME.v` with a specify block. Each path delay is the largest cell_rise or cell_fall entry of that pin pair in `build/lib/tavel_tt.lib` at index_1[2] and index_2[2] (0.0531 ns and 3.4 fF on the fa_1 grid).
+
+`tavel stepcheck NAME` runs one transient of the cell's first arc at grid point (3, 3) with a 5 ps and a 1 ps maximum step and prints both sets of figures.
+
 ## Building and testing
 
 On a fresh machine with the tools below, run these from the repository root:
 
 ```
 make          # build tavel and every library view into build/
+make lib      # extract the cells and write the Liberty and Verilog views
 make test     # build and run the unit tests (ctest)
 make signoff  # judge the library with signoff
 make again    # generate every cell a second time and compare the layouts byte for byte
 make bench    # generate the benchmark cells once and write reports/generator.md
 ```
 
-`make` writes the layout to `build/mag`, the GDS to `build/gds` and the LEF to `build/lef`. `make signoff` runs `signoff run signoff/tavel.toml` and leaves its report in `build/signoff/tavel`. Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` or `SIGNOFF ERROR` means that the library is broken.
+`make` writes the layout to `build/mag`, the GDS to `build/gds`, the LEF to `build/lef`, the Liberty to `build/lib` and the Verilog to `build/verilog`. `make signoff` runs `signoff run signoff/tavel.toml` and leaves its report in `build/signoff/tavel`. Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` or `SIGNOFF ERROR` means that the library is broken.
 
-After a change that alters a cell, run `make views` to copy the built LEF into `lef/` and commit it. signoff's rebuilt check fails when a committed view differs from the one just built. CI never copies views.
+After a change that alters a cell, run `make views` to copy the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/` and commit them. signoff's rebuilt check fails when a committed view differs from the one just built. CI never copies views.
 
-CI runs `.ci/run`, which installs the Debian packages that are missing, runs `make test`, `make` and `make again`, runs signoff and prints `signoff/pending` with the wall time of each stage. You can run it locally with `bash .ci/run`.
+CI runs `.ci/run`, which installs the Debian packages that are missing, runs `make test`, `make cells`, `make again` and `make lib`, runs signoff and prints `signoff/pending` with the wall time of each stage. You can run it locally with `bash .ci/run`.
 
 ## Requirements
 
@@ -104,7 +127,7 @@ The build uses `-O2` and never `-march=native`, because gcc 12 miscompiles the c
 | `tests/cases/` | test inputs written by the project |
 | `tests/fixtures/` | test inputs taken from elsewhere |
 | `signoff/` | the signoff configuration, the locked limits (`tavel.limits.toml`, never edited) and the pending list |
-| `lef/` | committed LEF, copied from `build/` by `make views` |
+| `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog, copied from `build/` by `make views` |
 | `doc/` | the design review table |
 | `reports/` | generated reports, each naming the command and commit that made it |
 | `build/` | everything that is built, never committed |
