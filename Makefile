@@ -74,5 +74,30 @@ bench: tavel
 	$(TAVEL) bench $(BENCH_CELLS) --out build/bench --report reports/generator.md \
 		--command "make bench" --commit $$(git rev-parse --short HEAD)
 
+# Place and route the tavel_le4 slice with OpenROAD-flow-scripts in build/slice
+# The views are named by absolute path so that no rule here matches them. The
+# slice then uses them as they are and never starts tavel or characterisation,
+# even when build/cmake/tavel is newer than the layout.
+SLICE_CORES ?= 4
+FLOW_HOME ?= /opt/orfs/flow
+
+.PHONY: slice
+slice: $(foreach c,$(CELLS),$(CURDIR)/build/lef/$(c).lef $(CURDIR)/build/gds/$(c).gds) \
+        $(CURDIR)/build/lib/tavel_tt.lib slice/tavel_le4.v slice/tavel_le4.sdc slice/config.mk
+	@test -d "$(FLOW_HOME)" || { echo "slice: FLOW_HOME ($(FLOW_HOME)) is not the flow directory of OpenROAD-flow-scripts"; exit 1; }
+	rm -rf build/slice
+	mkdir -p build/slice
+	@start=$$(date +%s); \
+	for stage in synth floorplan place cts route finish; do \
+		begin=$$(date +%s); \
+		$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/slice/config.mk \
+			NUM_CORES=$(SLICE_CORES) $$stage > build/slice/$$stage.log 2>&1 \
+			|| { tail -30 build/slice/$$stage.log; echo "slice: $$stage failed, see build/slice/$$stage.log"; exit 1; }; \
+		echo "slice: $$stage done in $$(( $$(date +%s) - begin )) s"; \
+	done; \
+	echo "slice: flow took $$(( $$(date +%s) - start )) s on $(SLICE_CORES) cores"
+	@echo "slice: build/slice/results/sky130hd/tavel_le4/base/6_final.odb and 6_final.gds"
+	sta -no_init -exit slice/carry_delay.tcl
+
 clean:
 	rm -rf build

@@ -17,7 +17,9 @@ to R38 were found while that change was built, and R39 onwards came from a
 second such review of the selection over the union of the candidates. R44 to
 R48 came from a review of per-cell lowering step counts, which were never
 built, because R44 replaced them with cost targets. R49 to R54 came from a
-review of the cost targets, and R55 was found while they were built.
+review of the cost targets, and R55 was found while they were built. R56
+onwards were found while the characteriser and the tavel_le4 slice were
+built.
 
 A row whose part is built later names the step of the order of work (TAVEL
 architecture, Order of work) that covers it. Until then the part keeps its
@@ -41,9 +43,9 @@ architecture, Order of work) that covers it. Until then the part keeps its
        ``[[rebuilt]]`` pairs ``lef/``, ``lib/`` and ``verilog/`` with
        ``build/``, and only ``make views`` copies into the committed folders. CI
        never runs it.
-     - ``[[rebuilt]]`` on ``lef/`` in every signoff run. Step 3: the ``lib/``
-       and ``verilog/`` pairs, and one run with an altered committed LEF that
-       must fail rebuilt.
+     - ``[[rebuilt]]`` on ``lef/``, ``lib/`` and ``verilog/`` in every signoff
+       run. No run with an altered committed view was made, because it would
+       test signoff's own check.
    * - R2
      - The ama1_cin_a patch rewired the CDL, which is both the generator's input
        and the LVS schematic. Layout and schematic changed together and netgen
@@ -80,8 +82,9 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - The specify block of ``build/verilog`` is written from
        ``build/lib/tavel_tt.lib`` at one stated grid point, and the committed
        ``verilog/`` is held by ``[[rebuilt]]``.
-     - Step 3: an own test of which table entry each delay is, which must fail
-       on a changed entry and on a garbled Liberty file, and ``[[rebuilt]]``.
+     - tests/unit/specify_test.cpp, "every specify delay is its table entry"
+       and "the delay check fails on a changed entry and a garbled library",
+       and ``[[rebuilt]]`` on ``verilog/``.
    * - R6
      - The netlist draws the first Monte Carlo sample while it is parsed, before
        ``setseed`` runs, so sample 1 differed between identical runs.
@@ -203,15 +206,17 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - medium
      - The reader requires every expected measure and fails on a missing or
        non-finite value.
-     - Step 3: a runner case with a measure that never triggers.
+     - tests/unit/ngspice_test.cpp, "ngspice fails a measure that never
+       triggers" and "ngspice fails a measure printed as nan, inf or twice".
    * - R20
      - A 64-sample fa_1 session took 39 s of user time in 24 s of wall time,
        because ngspice used a second thread.
      - medium
      - ``set num_threads=1`` and ``OMP_NUM_THREADS=1`` in every run, so the job
        count matches the cores.
-     - Step 3: the runner's deck header, and a benchmark that prints user and
-       wall time.
+     - The runner sets OMP_NUM_THREADS=1 and every deck sets
+       ``num_threads=1``. ``tavel char`` prints its wall time and ngspice's
+       user time in every CI run.
    * - R21
      - A test inverter with scnmos and scpmoshvt devices and no drawn implants
        failed drc on nsdm.1 and psdm.1 and abutment on hvtp.2, nsdm.1 and
@@ -612,3 +617,54 @@ architecture, Order of work) that covers it. Until then the part keeps its
        needed ones kept" (an li1 stub, a via with a met1 stub, a met1 loop
        over two vias, and a via on li1 alone refused), and signoff's drc of
        both adders in CI.
+   * - R56
+     - The first Liberty declared its templates with two-point indices while
+       every table carried seven of its own. OpenSTA and signoff accepted it,
+       but Yosys's ABC stopped in the slice's synthesis with an assertion in
+       ``Scl_LibertyScanTable``.
+     - high
+     - The writer declares one template for each table size it writes
+       (``delay_template_7x7``), with as many index points as the tables.
+     - tests/unit/liberty_writer_test.cpp, "a written library reads back with
+       its figures", and the synthesis of tavel_le4 in every CI run.
+   * - R57
+     - An output edge whose window is too short leaves the output short of its
+       rail, and a delay or an energy would be read from a run that never
+       settled. The first windows were too short for SUM of tavel_cma_1 at ss,
+       which ended at 1.40 V of 1.60 V.
+     - high
+     - Each edge gets the ramp plus 0.3 ns plus three times the kit peer's
+       largest delay plus transition at that grid point, and a run fails
+       when the output ends more than 10 % from its rail. tavel_cma_1
+       screened at up to 1.95 times fa_1's delay plus transition.
+     - Every characterisation run; the check is in ``Session::outcome`` of
+       src/char/characterise.cpp.
+   * - R58
+     - The characterisation of the two adders took 2065 s on 2 cores in CI,
+       against 15 minutes for ten cells in the plan's budget, because each
+       simulated nanosecond costs 200 steps at the 5 ps maximum step and
+       tavel_cma_1 at ss needs 939 transients. With the sessions taken in list
+       order, that one session ran last.
+     - medium
+     - The longest sessions (most transients, then lowest supply) start
+       first. The budget itself is not met, and the row
+       ``ci:characterise:budget`` stays in ``signoff/pending``.
+     - The CI stage times.
+   * - R59
+     - With the flow's port buffering, the inputs of tavel_le4 were buffered by
+       sky130_fd_sc_hd__clkdlybuf4s50_1, 0.48 ns on CIN alone, which would
+       hide the carry chain's delay.
+     - medium
+     - ``DONT_BUFFER_PORTS = 1`` in slice/config.mk.
+     - reports/slice.md, the cell count of the routed block.
+   * - R60
+     - The resizer upsized the kit's mux2_1 stand-ins to mux2_4 and one
+       mux4_1 to mux4_2 to meet the slice's 5 ns virtual clock, so the carry
+       delays of reports/slice.md run through mux2_4 selects. Holding the
+       sizes with ``set_dont_touch`` made OpenROAD skip those instances in
+       global_connect (ODB-0383), and DONT_USE_CELLS does not reach the
+       floorplan stage's timing repair.
+     - low
+     - Not fixed. The stand-ins go when the project's own cells replace them,
+       and the report names the sizes that the delays run through.
+     - reports/slice.md.

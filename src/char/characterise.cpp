@@ -541,7 +541,19 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
     workers = std::min((int)runs.size(), sim::job_count(options.cores, peak, available));
     say("sweeping on " + std::to_string(workers) + " workers (" + std::to_string(peak / 1024) +
         " MB measured peak per session)");
-    std::vector<sim::Result> swept = sim::run_all(runs, options.run_root + "/sweep", workers, options.progress);
+
+    // Start the longest sessions first: most transients, then the lowest supply
+    std::vector<size_t> order(runs.size());
+    for (size_t j = 0; j < order.size(); ++j) order[j] = j;
+    std::stable_sort(order.begin(), order.end(), [&](size_t x, size_t y) {
+        if (jobs[x].sweep.size() != jobs[y].sweep.size()) return jobs[x].sweep.size() > jobs[y].sweep.size();
+        return corners[jobs[x].corner].vdd < corners[jobs[y].corner].vdd;
+    });
+    std::vector<sim::Run> ordered;
+    for (size_t j : order) ordered.push_back(runs[j]);
+    std::vector<sim::Result> finished = sim::run_all(ordered, options.run_root + "/sweep", workers, options.progress);
+    std::vector<sim::Result> swept(runs.size());
+    for (size_t k = 0; k < order.size(); ++k) swept[order[k]] = finished[k];
     counts.sessions += (int)runs.size();
 
     // Fill the tables with the largest figure over the swept states

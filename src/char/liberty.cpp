@@ -3,6 +3,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <set>
 #include <sstream>
 
 #include "core/error.h"
@@ -24,11 +25,17 @@ std::string list(const std::vector<double>& values, const std::string& what) {
     return text;
 }
 
-void table(std::ostringstream& out, const std::string& indent, const std::string& type,
-           const std::string& template_name, const Table& data, const std::string& what) {
+// Name a template by its size, so that readers which hold a table to its
+// template's size (ABC among them) accept every table
+std::string sized(const std::string& kind, const Table& data) {
+    return kind + "_" + std::to_string(data.index_1.size()) + "x" + std::to_string(data.index_2.size());
+}
+
+void table(std::ostringstream& out, const std::string& indent, const std::string& type, const std::string& kind,
+           const Table& data, const std::string& what) {
     if (data.index_1.empty() || data.index_2.empty() || data.values.size() != data.index_1.size())
         throw Error("liberty: " + what + " " + type + " does not fill its indices");
-    out << indent << type << " (\"" << template_name << "\") {\n";
+    out << indent << type << " (\"" << sized(kind, data) << "\") {\n";
     out << indent << "    index_1(\"" << list(data.index_1, what) << "\");\n";
     out << indent << "    index_2(\"" << list(data.index_2, what) << "\");\n";
     out << indent << "    values(";
@@ -84,19 +91,39 @@ std::string write_liberty(const Corner& corner, const std::vector<Cell>& cells) 
     out << "    voltage_map (\"VGND\", 0.0000000000);\n";
     out << "    voltage_map (\"VNB\", 0.0000000000);\n";
 
-    // Declare the templates by their variables; each table carries its own indices
-    out << "    lu_table_template (\"delay_template\") {\n"
-           "        variable_1 : \"input_net_transition\";\n"
-           "        variable_2 : \"total_output_net_capacitance\";\n"
-           "        index_1(\"1, 2\");\n"
-           "        index_2(\"1, 2\");\n"
-           "    }\n";
-    out << "    power_lut_template (\"power_template\") {\n"
-           "        variable_1 : \"input_transition_time\";\n"
-           "        variable_2 : \"total_output_net_capacitance\";\n"
-           "        index_1(\"1, 2\");\n"
-           "        index_2(\"1, 2\");\n"
-           "    }\n";
+    // Declare a template of each table size; each table carries its own indices
+    std::set<std::pair<size_t, size_t>> sizes;
+    for (const Cell& cell : cells)
+        for (const OutputPin& pin : cell.outputs) {
+            for (const TimingArc& arc : pin.timing)
+                for (const Table* data : {&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition})
+                    sizes.insert({data->index_1.size(), data->index_2.size()});
+            for (const PowerArc& arc : pin.power)
+                for (const Table* data : {&arc.rise_power, &arc.fall_power})
+                    sizes.insert({data->index_1.size(), data->index_2.size()});
+        }
+    auto counting = [](size_t count) {
+        std::string text;
+        for (size_t k = 1; k <= count; ++k) text += (k > 1 ? ", " : "") + std::to_string(k);
+        return text;
+    };
+    for (auto [first, second] : sizes) {
+        Table shape;
+        shape.index_1.resize(first);
+        shape.index_2.resize(second);
+        out << "    lu_table_template (\"" << sized("delay_template", shape) << "\") {\n"
+            << "        variable_1 : \"input_net_transition\";\n"
+            << "        variable_2 : \"total_output_net_capacitance\";\n"
+            << "        index_1(\"" << counting(first) << "\");\n"
+            << "        index_2(\"" << counting(second) << "\");\n"
+            << "    }\n";
+        out << "    power_lut_template (\"" << sized("power_template", shape) << "\") {\n"
+            << "        variable_1 : \"input_transition_time\";\n"
+            << "        variable_2 : \"total_output_net_capacitance\";\n"
+            << "        index_1(\"" << counting(first) << "\");\n"
+            << "        index_2(\"" << counting(second) << "\");\n"
+            << "    }\n";
+    }
 
     for (const Cell& cell : cells) {
         if (cell.inputs.empty() || cell.outputs.empty()) throw Error("liberty: cell " + cell.name + " has no pins");

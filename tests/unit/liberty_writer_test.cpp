@@ -62,6 +62,14 @@ TEST_CASE("a written library reads back with its figures", "[liberty]") {
     Table energy = read_table(*output->children("internal_power").front()->children("fall_power").front());
     CHECK(energy.values[0][0] == -0.001);
     CHECK(library.child("operating_conditions", "tt"));
+
+    // Hold every table to a template of its own size, as ABC requires
+    const Group* shape = library.child("lu_table_template", "delay_template_2x3");
+    REQUIRE(shape);
+    REQUIRE(shape->attribute("index_2"));
+    CHECK(shape->attribute("index_2")->front() == "1, 2, 3");
+    CHECK(timing[0]->children("cell_rise").front()->names.front() == "delay_template_2x3");
+    CHECK(library.child("power_lut_template", "power_template_2x3"));
 }
 
 TEST_CASE("a table that does not fill its indices or a non-finite figure is refused", "[liberty]") {

@@ -78,6 +78,23 @@ Each `build/verilog/NAME.v` is the functional model of `cells/NAME/NAME.v` with 
 
 `tavel stepcheck NAME` runs one transient of the cell's first arc at grid point (3, 3) with a 5 ps and a 1 ps maximum step and prints both sets of figures.
 
+## The tavel_le4 slice
+
+slice/ holds tavel_le4, a 4-bit slice of an eFPGA logic element that proves the cells route in a real block. For each bit a LUT stage makes B from X0 and X1, tavel_cma_1 and tavel_ama1_1 both add A, B and the carry, and a select latch chooses which SUM and COUT go on. The kit's sky130_fd_sc_hd__dlxtp_1, mux4_1 and mux2_1 stand in for the configuration latches, the LUT stage and the selects until the project's own cells replace them.
+
+| port | direction | width | use |
+|---|---|---|---|
+| A | in | 4 | adder input |
+| X0, X1 | in | 4 each | LUT select inputs |
+| CIN | in | 1 | carry into bit 0 |
+| CFG_D | in | 1 | configuration data |
+| CFG_ADDR | in | 5 | configuration latch, 5 i to 5 i + 4 for bit i; 5 i + 4 selects the adder (0 for tavel_cma_1) |
+| CFG_WE | in | 1 | configuration write enable, active high |
+| SUM | out | 4 | selected sum of each bit |
+| COUT | out | 1 | selected carry out of bit 3 |
+
+`make slice` runs OpenROAD-flow-scripts (`FLOW_HOME`, default `/opt/orfs/flow`) on sky130hd with `slice/config.mk`, with the LEF, GDS and tt Liberty of `build/` and the kit's taps, and leaves its work in `build/slice`. It prints each stage's wall time and then the carry delay from CIN to COUT through all four bits with every bit set to each adder (`slice/carry_delay.tcl` in OpenSTA). The flow's own DRC and LVS are not used, because signoff's routed check runs DRC and LVS on the block. reports/slice.md gives the area, the cells and the delays of one run.
+
 ## Building and testing
 
 On a fresh machine with the tools below, run these from the repository root:
@@ -85,6 +102,7 @@ On a fresh machine with the tools below, run these from the repository root:
 ```
 make          # build tavel and every library view into build/
 make lib      # extract the cells and write the Liberty and Verilog views
+make slice    # place and route tavel_le4 with OpenROAD-flow-scripts
 make test     # build and run the unit tests (ctest)
 make signoff  # judge the library with signoff
 make again    # generate every cell a second time and compare the layouts byte for byte
@@ -95,7 +113,7 @@ make bench    # generate the benchmark cells once and write reports/generator.md
 
 After a change that alters a cell, run `make views` to copy the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/` and commit them. signoff's rebuilt check fails when a committed view differs from the one just built. CI never copies views.
 
-CI runs `.ci/run`, which installs the Debian packages that are missing, runs `make test`, `make cells`, `make again` and `make lib`, runs signoff and prints `signoff/pending` with the wall time of each stage. You can run it locally with `bash .ci/run`.
+CI runs `.ci/run`, which installs the Debian packages that are missing, runs `make test`, `make cells`, `make again`, `make lib` and `make slice`, runs signoff and prints `signoff/pending` with the wall time of each stage. You can run it locally with `bash .ci/run`.
 
 ## Requirements
 
@@ -128,6 +146,7 @@ The build uses `-O2` and never `-march=native`, because gcc 12 miscompiles the c
 | `tests/fixtures/` | test inputs taken from elsewhere |
 | `signoff/` | the signoff configuration, the locked limits (`tavel.limits.toml`, never edited) and the pending list |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog, copied from `build/` by `make views` |
+| `slice/` | the tavel_le4 block: RTL, SDC, flow configuration and the carry-delay script |
 | `doc/` | the design review table |
 | `reports/` | generated reports, each naming the command and commit that made it |
 | `build/` | everything that is built, never committed |
