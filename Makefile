@@ -78,7 +78,8 @@ bench: tavel
 # The views are named by absolute path so that no rule here matches them. The
 # slice then uses them as they are and never starts tavel or characterisation,
 # even when build/cmake/tavel is newer than the layout.
-SLICE_CORES ?= 4
+# One worker, so that the route with OR_SEED is the same run after run
+SLICE_CORES ?= 1
 FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: slice
