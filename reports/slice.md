@@ -1,6 +1,6 @@
 # tavel_le4 slice
 
-tavel_le4 is the 4-bit slice of README.md, placed and routed by OpenROAD-flow-scripts on sky130hd. The figures below come from one run of `make SLICE_CORES=6 slice` at commit c0a3ea0 on this project's development machine, with OpenROAD 26Q2, Yosys 0.69 and OpenSTA 3.1.0. Each table names the file or command that gave it.
+tavel_le4 is the 4-bit slice of README.md, placed and routed by OpenROAD-flow-scripts on sky130hd. The figures below come from one run of `make slice` (one worker) at commit c5eea29 on this project's development machine, with OpenROAD 26Q2, Yosys 0.69 and OpenSTA 3.1.0. Each table names the file or command that gave it.
 
 ## Area
 
@@ -30,11 +30,11 @@ The resizer replaced five mux2_1 selects with mux2_4 and one mux4_1 LUT stage wi
 
 ## Flow time
 
-As `make slice` printed it, on 6 cores.
+As `make slice` printed it, with one worker. A run on 6 workers at commit c0a3ea0 took 116 s and gave a byte-identical 6_final.odb and 6_final.def.
 
 | stage | synth | floorplan | place | cts | route | finish | total |
 |---|---|---|---|---|---|---|---|
-| wall time (s) | 9 | 13 | 16 | 10 | 49 | 19 | 116 |
+| wall time (s) | 8 | 12 | 15 | 9 | 110 | 15 | 169 |
 
 ## Carry delay
 
