@@ -647,8 +647,9 @@ architecture, Order of work) that covers it. Until then the part keeps its
        order, that one session ran last.
      - medium
      - The longest sessions (most transients, then lowest supply) start
-       first. The budget itself is not met, and the row
-       ``ci:characterise:budget`` stays in ``signoff/pending``.
+       first, which brought the stage to 1464 s in CI at commit 8930f22. The
+       budget itself is not met, and the row ``ci:characterise:budget`` stays
+       in ``signoff/pending``.
      - The CI stage times.
    * - R59
      - With the flow's port buffering, the inputs of tavel_le4 were buffered by

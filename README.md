@@ -125,6 +125,7 @@ CI runs `.ci/run`, which installs the Debian packages that are missing, runs `ma
 | netgen | 1.5 | installed on the machine |
 | KLayout | 0.30 | installed on the machine |
 | Yosys, OpenROAD and OpenSTA | | installed on the machine |
+| OpenROAD-flow-scripts | | `$FLOW_HOME` (default `/opt/orfs/flow`), for `make slice` |
 | sky130A PDK | | `$PDK_ROOT/sky130A` (default `/opt/pdk`) |
 | OR-Tools | | `/opt/or-tools`, found by CMake |
 | cmake, g++, make | | Debian |
