@@ -145,8 +145,9 @@ architecture, Order of work) that covers it. Until then the part keeps its
        fall_transition 143.49 ps at a 5 ps maximum step, and 311.63, 549.93,
        211.45 and 143.43 ps at 1 ps, 0.06 ps apart at most. The sources and
        loads are changed with ``alter`` rather than ``alterparam`` and
-       ``reset``, which parsed the models again at every point (about 0.3 s
-       each).
+       ``reset``, which parsed the models again at every point. In a probe
+       deck of ten tavel_cma_1 transients at tt (not kept), alterparam with
+       reset took 8.67 s and alter 5.72 s.
    * - R12
      - The sizing fault ran 40 evaluations of 35 s to 100 s each on a clean and
        a patched copy, which is 47 to 133 minutes of CI.
@@ -535,8 +536,8 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - medium
      - Not fixed, as R42. A count of the propagator's callbacks that stops z3
        as unknown is not built. The targets make each adder's selection a
-       few calls (tavel_cma_1: 3 calls, 39 s in the run of ``make bench`` in
-       reports/generator.md), and CI prints each stage's wall time.
+       few calls (tavel_cma_1: 2 calls, 39 s in the run of ``make bench`` at
+       a169087 in reports/generator.md), and CI prints each stage's wall time.
      - reports/generator.md and the CI stage times.
    * - R48
      - The negotiation prices are floating point. A compiler that fuses
@@ -559,12 +560,15 @@ architecture, Order of work) that covers it. Until then the part keeps its
        must end on its D comparison.
      - Step 8, with ``brief:sizing`` in ``signoff/pending``.
    * - R50
-     - A target near the least makes the one call slow. On tavel_cma_1 met1
-       within 115 took 113 s against the 60 s bound.
+     - A target near the least makes the one call slow. In runs of a scratch
+       build made before the via landing rule of R55 (not kept), met1 within
+       123, 119 and 115 took 28 s, 85 s and 113 s on tavel_cma_1, against the
+       60 s bound.
      - medium
      - tavel_cma_1's targets are set at met1 123, the plan's bound, and wire
-       290, whose calls took 28 s and under 1 s. tavel_ama1_1's are 60 and
-       180, met in three calls. A tighter target needs a new benchmark run.
+       290. In the run of ``make bench`` at a169087 it needed the first choice
+       and one call for met1, 39.3 s in all, and tavel_ama1_1 (60 and 180)
+       needed three calls. A tighter target needs a new benchmark run.
      - reports/generator.md.
    * - R51
      - A met1 target above a cell's quality bound (92 for tavel_ama1_1, 124
@@ -635,12 +639,14 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - high
      - Each edge gets the ramp plus 0.3 ns plus three times the kit peer's
        largest delay plus transition at that grid point, and a run fails
-       when the output ends more than 10 % from its rail. tavel_cma_1
+       when the output ends more than 10 % from its rail. In a development
+       run of ``tavel char`` with a ratio print that was not kept, tavel_cma_1
        screened at up to 1.95 times fa_1's delay plus transition.
      - Every characterisation run; the check is in ``Session::outcome`` of
        src/char/characterise.cpp.
    * - R58
-     - The characterisation of the two adders took 2065 s on 2 cores in CI,
+     - The characterisation of the two adders took 2065 s on 2 cores in CI
+       at commit 8045ef6,
        against 15 minutes for ten cells in the plan's budget, because each
        simulated nanosecond costs 200 steps at the 5 ps maximum step and
        tavel_cma_1 at ss needs 939 transients. With the sessions taken in list

@@ -387,6 +387,30 @@ std::vector<ArcSense> find_arcs(const CellSpec& cell) {
     return arcs;
 }
 
+std::set<int> slowest_states(const std::vector<Screened>& screened, double near) {
+    std::map<int, std::pair<double, double>> slowest;  // per point: rise and fall
+    for (const Screened& item : screened) {
+        if (!std::isfinite(item.rise) || !std::isfinite(item.fall))
+            throw Error("a screened delay of side state " + std::to_string(item.state) + " is not finite");
+        auto found = slowest.find(item.point);
+        if (found == slowest.end()) {
+            slowest[item.point] = {item.rise, item.fall};
+            continue;
+        }
+        found->second.first = std::max(found->second.first, item.rise);
+        found->second.second = std::max(found->second.second, item.fall);
+    }
+
+    // Measure nearness from the slowest's size, so that a negative delay works too
+    std::set<int> chosen;
+    for (const Screened& item : screened) {
+        const auto& [rise, fall] = slowest[item.point];
+        if (item.rise >= rise - near * std::fabs(rise) || item.fall >= fall - near * std::fabs(fall))
+            chosen.insert(item.state);
+    }
+    return chosen;
+}
+
 std::string function_of(const std::vector<std::string>& inputs, const std::string& rows) {
     int count = (int)inputs.size();
     std::string text;
@@ -423,8 +447,8 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
         std::map<std::string, Table> settle;
         std::vector<Transient> screen, sweep, caps;
         std::vector<std::string> screen_prefix, sweep_prefix, cap_prefix, leak_names;
-        std::vector<Outcome> screen_outcome, sweep_outcome, cap_outcome;
-        sim::Result first, second;
+        std::vector<Outcome> screen_outcome, sweep_outcome;
+        sim::Result first;
     };
     std::vector<Job> jobs;
     for (const CellSpec& cell : cells)
@@ -501,21 +525,14 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
         for (int a = 0; a < (int)job.arcs.size(); ++a) {
             const ArcSense& arc = job.arcs[a];
             const Table& grid = job.grids[arc.output];
-            std::set<int> chosen;
+            std::vector<Screened> screened_arc;
+            for (size_t k = 0; k < job.screen.size(); ++k)
+                if (job.screen[k].arc == a)
+                    screened_arc.push_back({job.screen[k].state,
+                                            job.screen[k].slew * (int)grid.index_2.size() + job.screen[k].load,
+                                            job.screen_outcome[k].rise.delay, job.screen_outcome[k].fall.delay});
+            std::set<int> chosen = slowest_states(screened_arc, kNearSlowest);
             if (arc.states.size() == 1) chosen.insert(arc.states[0]);
-            for (auto [slew, load] : screen_points(grid)) {
-                double rise = 0, fall = 0;
-                for (size_t k = 0; k < job.screen.size(); ++k)
-                    if (job.screen[k].arc == a && job.screen[k].slew == slew && job.screen[k].load == load) {
-                        rise = std::max(rise, job.screen_outcome[k].rise.delay);
-                        fall = std::max(fall, job.screen_outcome[k].fall.delay);
-                    }
-                for (size_t k = 0; k < job.screen.size(); ++k)
-                    if (job.screen[k].arc == a && job.screen[k].slew == slew && job.screen[k].load == load &&
-                        (job.screen_outcome[k].rise.delay >= (1 - kNearSlowest) * rise ||
-                         job.screen_outcome[k].fall.delay >= (1 - kNearSlowest) * fall))
-                        chosen.insert(job.screen[k].state);
-            }
             int input = (int)(std::find(job.cell->inputs.begin(), job.cell->inputs.end(), arc.input) -
                               job.cell->inputs.begin());
             for (int state : chosen)

@@ -3,6 +3,7 @@
 
 #include <map>
 #include <ostream>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -47,6 +48,18 @@ struct ArcSense {
     std::vector<int> states;  // truth table rows with the input at 0
 };
 std::vector<ArcSense> find_arcs(const CellSpec& cell);
+
+// One screened transient of an arc: its side state, its grid point and its
+// delays for the output's rise and fall
+struct Screened {
+    int state = 0;
+    int point = 0;
+    double rise = 0, fall = 0;
+};
+
+// The side states to sweep: at each point, for each edge, the slowest state
+// and every state within `near` (a share) of it
+std::set<int> slowest_states(const std::vector<Screened>& screened, double near);
 
 // A Liberty function as a sum of the rows where the output is 1
 std::string function_of(const std::vector<std::string>& inputs, const std::string& rows);

@@ -2,8 +2,10 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <cmath>
 #include <filesystem>
 #include <iostream>
+#include <set>
 #include <string>
 
 #include "char/characterise.h"
@@ -154,4 +156,28 @@ TEST_CASE("a cell just past the transient limit fails before it runs", "[char]")
     options.transient_limit = 1000;
     cell.netlist = kCases + "absent.spice";
     CHECK_THROWS_WITH(characterise({cell}, {corner}, {&kit}, options, counts), ContainsSubstring("cannot open"));
+}
+
+TEST_CASE("the slowest side state is swept, with any within 2 %", "[char]") {
+    std::cout << "char: side states with unequal delays in both orders" << std::endl;
+
+    // Pick the slower state whichever is listed first
+    CHECK(slowest_states({{0, 0, 0.30, 0.20}, {6, 0, 0.40, 0.25}}, 0.02) == std::set<int>{6});
+    CHECK(slowest_states({{6, 0, 0.40, 0.25}, {0, 0, 0.30, 0.20}}, 0.02) == std::set<int>{6});
+
+    // Keep a state just within 2 % and drop one just past it
+    CHECK(slowest_states({{0, 0, 0.400, 0.2}, {6, 0, 0.393, 0.1}}, 0.02) == std::set<int>{0, 6});
+    CHECK(slowest_states({{0, 0, 0.400, 0.2}, {6, 0, 0.391, 0.1}}, 0.02) == std::set<int>{0});
+
+    // Take each edge's slowest and each point's slowest
+    CHECK(slowest_states({{0, 0, 0.40, 0.10}, {6, 0, 0.20, 0.30}}, 0.02) == std::set<int>{0, 6});
+    CHECK(slowest_states({{0, 0, 0.40, 0.30}, {6, 0, 0.20, 0.10}, {0, 1, 0.50, 0.30}, {6, 1, 0.60, 0.40}}, 0.02) ==
+          std::set<int>{0, 6});
+
+    // Take the slower of two negative delays, as a slow input ramp can give
+    CHECK(slowest_states({{0, 0, -0.050, -0.20}, {6, 0, -0.020, -0.10}}, 0.02) == std::set<int>{6});
+
+    // Refuse a delay that is not finite
+    CHECK_THROWS_AS(slowest_states({{0, 0, std::nan(""), 0.1}}, 0.02), tavel::Error);
+    CHECK_THROWS_AS(slowest_states({{0, 0, 0.1, INFINITY}}, 0.02), tavel::Error);
 }

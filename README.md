@@ -72,7 +72,7 @@ The router keeps in-cell met1 at 0.14 um or more from the met1 pad of the kit's 
 | leakage | VDD times the current drawn from VPWR and VPB at an operating point, for each of the 8 input states |
 | internal energy | charge drawn from VPWR over each output edge times VDD, less the load's CV2 on the rising edge |
 
-The screening and the sweep of a cell at one corner are two ngspice sessions, each of which runs every point with `alterparam`, `reset` and `destroy all`, and catches both output edges in one transient. A run fails when a measure is missing or not finite, or when an output ends more than 10 % away from its rail at the end of an edge. The number of transients of one cell at one corner is limited by a count (`CHAR_TRANSIENTS` in the Makefile, 2000 by default), and `tavel char` prints its count against the limit and its wall time.
+The screening and the sweep of a cell at one corner are two ngspice sessions. Each loads the models once, sets the sources and the load of every point with `alter`, runs it and frees it with `destroy all`, and catches both output edges in one transient. Each edge gets the ramp plus 0.3 ns plus three times the kit peer's delay plus transition at that point, and the longest sessions start first. A run fails when a measure is missing or not finite, or when an output ends more than 10 % away from its rail at the end of an edge. The number of transients of one cell at one corner is limited by a count (`CHAR_TRANSIENTS` in the Makefile, 2000 by default), and `tavel char` prints its count against the limit and its wall time.
 
 Each `build/verilog/NAME.v` is the functional model of `cells/NAME/NAME.v` with a specify block. Each path delay is the largest cell_rise or cell_fall entry of that pin pair in `build/lib/tavel_tt.lib` at index_1[2] and index_2[2] (0.0531 ns and 3.4 fF on the fa_1 grid).
 
