@@ -9,18 +9,26 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 BENCH_CELLS := tavel_ama1_1 tavel_cma_1
 
-# Most transients of one cell at one corner; characterisation fails past it
+# Most transients of one cell at one corner, and of one ngspice process;
+# characterisation fails past either
 CHAR_TRANSIENTS ?= 2000
+CHAR_JOB_TRANSIENTS ?= 80
 
-.PHONY: all tavel cells lib test signoff views bench again clean FORCE
+.PHONY: all packages tavel cells lib leakcheck charref test signoff views bench again clean FORCE
 
 all: tavel cells lib
+
+# Install the Debian packages of scripts/packages.txt that are missing; the
+# build of tavel waits for it, so `make` and `make test` both set up a fresh
+# machine
+packages:
+	bash scripts/install_packages.sh
 
 # Build the generator. CMake relinks it only when a source changed, and the
 # cells below are generated again only then.
 tavel: $(TAVEL)
 
-$(TAVEL): FORCE
+$(TAVEL): FORCE | packages
 	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(CMAKE_BUILD) -j $(JOBS)
 
@@ -42,7 +50,25 @@ lib: build/lib/tavel_tt.lib
 
 build/lib/tavel_tt.lib: $(foreach c,$(CELLS),build/lef/$(c).lef build/gds/$(c).gds) signoff/tavel.toml signoff/tavel.limits.toml $(TAVEL)
 	signoff extract signoff/tavel.toml $(CELLS)
-	$(TAVEL) char $(CELLS) --transients $(CHAR_TRANSIENTS) --jobs $(JOBS)
+	$(TAVEL) char $(CELLS) --transients $(CHAR_TRANSIENTS) --job-transients $(CHAR_JOB_TRANSIENTS) --jobs $(JOBS)
+
+# Hold the Liberty's least leakage of each cell at tt to an operating point
+# at a gmin a thousand times lower, in a deck written apart from tavel char
+leakcheck: build/lib/tavel_tt.lib
+	@for cell in $(CELLS); do \
+		bash scripts/leakage_check.sh $$cell build/lib/tavel_tt.lib build/extracted/$$cell.spice || exit 1; \
+	done
+
+# Characterise tavel_cma_1 at tt by a 1 ps, every-state reference and by the
+# CI method with each of its means added in turn, characterise the library
+# as CI does, and write reports/characterisation.md (outside CI)
+CHARREF_CELL ?= tavel_cma_1
+charref: $(foreach c,$(CELLS),build/lef/$(c).lef build/gds/$(c).gds) signoff/tavel.toml $(TAVEL)
+	signoff extract signoff/tavel.toml $(CELLS)
+	mkdir -p reports
+	$(TAVEL) charref $(CHARREF_CELL) $(foreach c,$(CELLS),--library $(c)) --corner tt \
+		--transients $(CHAR_TRANSIENTS) --job-transients $(CHAR_JOB_TRANSIENTS) --jobs $(JOBS) \
+		--report reports/characterisation.md --command "make charref" --commit $$(git rev-parse --short HEAD)
 
 # Generate every cell a second time and require byte-identical layout
 again: $(foreach c,$(CELLS),again-$(c))

@@ -18,8 +18,17 @@ second such review of the selection over the union of the candidates. R44 to
 R48 came from a review of per-cell lowering step counts, which were never
 built, because R44 replaced them with cost targets. R49 to R54 came from a
 review of the cost targets, and R55 was found while they were built. R56
-onwards were found while the characteriser and the tavel_le4 slice were
-built.
+to R60 were found while the characteriser and the tavel_le4 slice were
+built. R61 and R65 restate, in this project's terms, two findings of the
+review of the plan's characterisation cost and leakage design (the plan's
+own R62 to R64 and R66 belong to later steps and join this table with them).
+R67 to R74 came from a review of the changed characterisation design by a
+reviewer given only the specification and the plan's Characterisation
+section with the change written in, who ran ngspice probes of its own on
+the kit's fa_1 netlist and two resized copies of it. R75 and R76 were found
+while the change was built, by scratch runs of candidate methods against the
+1 ps reference on tavel_cma_1 at tt. Those runs are not kept, and the
+figures of the chosen method are in reports/characterisation.md.
 
 A row whose part is built later names the step of the order of work (TAVEL
 architecture, Order of work) that covers it. Until then the part keeps its
@@ -675,3 +684,155 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - Not fixed. The stand-ins go when the project's own cells replace them,
        and the report names the sizes that the delays run through.
      - reports/slice.md.
+   * - R61
+     - Pruning side states cannot by itself cut the characterisation of the
+       two adders by five. At 01e219c every arc keeps at least one state, so a
+       perfect screen saves about 1.6 times, and the latch's setup, hold and
+       pulse-width searches add to every later cell. The eight states of each
+       data input of tavel_lutmx4_1 differ only behind off transmission gates,
+       so a screen with no tie margin keeps a different one at each point.
+     - high
+     - Each transient was made cheaper as well as fewer: a maximum step that
+       follows the kit peer's output transition, truncation error tolerances
+       tight enough that ngspice's own step control sets the accuracy
+       (R75, R76), windows scaled by the arc's own speed, a tie margin of
+       0.25 ps in the screen, and jobs of at most 80 transients started
+       longest first. One transient for every output that it switches is not
+       used, because loading the unmeasured output moves figures of
+       tavel_cma_1 past the bound. The stage's target of 360 core-seconds is
+       not met, and ``ci:characterise:budget`` stays open with its figure.
+     - reports/characterisation.md (``make charref``) and the core-seconds
+       that ``tavel char`` prints in the CI stage.
+   * - R65
+     - ngspice's default gmin of 1e-12 S across every source and drain
+       junction draws 1.8 pA, or 3.24 pW, per junction at 1.8 V. The Liberty
+       of 01e219c gave tavel_ama1_1 a leakage of 31.3 pW at tt, most of it
+       gmin current, and the default abstol of 1 pA is a quarter of that
+       cell's mean leakage current.
+     - medium
+     - signoff/tavel.toml sets ``[spice] options = "gmin=1e-15 abstol=1e-15"``,
+       which signoff uses in every simulation, and ``tavel char`` reads the
+       same words into every deck and refuses a file without gmin or abstol.
+       At 1e-15 the gmin share of tavel_ama1_1's least-leaking state is
+       0.3 % against an operating point at 1e-19 (probe of this step).
+     - ``make leakcheck`` in CI: each cell's least leakage at tt against an
+       operating point at gmin 1e-18 in a deck written apart, within 10 %
+       (tavel_ama1_1 0.77 %, tavel_cma_1 0.55 % in the run of this step);
+       unit test of the ``[spice]`` reader; tests/sim/leakage_check_test.sh.
+   * - R67
+     - Loading the kit's whole tt section of sky130.lib.spice took 9.5 s of
+       user time per process, so 48 jobs would spend 480 core-seconds on
+       model loads alone.
+     - high
+     - No change was needed. The characteriser's decks include only the
+       continuous parameter and model files, the corner's own file, its
+       specialized cells and the R and C files, and such a deck loaded and
+       solved one operating point in 0.53 s of user time (probe of this
+       step). Only the leakage check loads the whole section, once a cell.
+     - The core-seconds of reports/characterisation.md include every model
+       load.
+   * - R68
+     - A copy of fa_1 with 0.42 um output inverters, slower than its peer,
+       ended COUT 6.9 % short of the rail at tt (1.5 ns, 0.157 pF) inside a
+       window taken from the peer, which passed the 10 % settling check, and
+       its cell_fall came out 2.6 % low because the falling edge started
+       short. tavel_cma_1 showed the same: with windows of 0.1 ns plus twice
+       the peer's delay plus transition, CIN to COUT cell_fall at (0.01 ns,
+       0.157 pF) was 1.203 ns against 1.296 ns in the reference.
+     - high
+     - Every arc is screened at five points with long windows (0.3 ns plus
+       three times the peer's delay plus transition), and the swept windows
+       are scaled by the arc's own delay plus transition over the peer's at
+       those points. An output must end each edge within 2 % of the supply
+       from its rail, not 10 %, or the run fails.
+     - reports/characterisation.md (cell_fall of the CI method); unit test
+       ``an output must end each edge within 2 % of its rail``.
+   * - R69
+     - An nfet_01v8 of 0.36 um, which the specification allows, has no model
+       bin at L = 0.15 um, so ngspice stops with "could not find a valid
+       modelname".
+     - high
+     - Already in place before this review: the template's least nfet finger
+       is 0.42 um and the CDL reader refuses a narrower one.
+     - The CDL reader's test (nfet at 0.36 um refused).
+   * - R70
+     - A copy of fa_1 with 3.0 um and 1.95 um output inverters, faster than
+       its peer, got a 71.7 ps step from the peer's 717 ps fall transition
+       and a fall_transition 2.6 % high at (0.01 ns, 0.157 pF).
+     - medium
+     - The swept step is also scaled by the arc's own least transition over
+       the peer's at the screen points where that is below 1, and a screened
+       point is taken again in the sweep when the sweep's step would be
+       finer or its window longer.
+     - No run yet. Both adders are slower than fa_1, so ``make charref`` on
+       tavel_cma_1 does not exercise the scaling; the row
+       ``char:test:faster_than_peer`` in signoff/pending holds it open.
+   * - R71
+     - The internal energy of the rising edge is about 10 fJ beside a CV2 of
+       507 fJ at 0.157 pF, so an output that stops 3.2 mV short of the rail
+       moved fa_1's figure by 6 %. Only VPWR was integrated, while VPB
+       carried 0.5 to 1.0 fJ an edge.
+     - medium
+     - Energy is integrated from VPWR and VPB, and the rising edge subtracts
+       the charge that the load took, measured through a zero-volt source,
+       instead of CV2, so a slow tail drops out of both. Each table entry is
+       the largest over the swept states.
+     - reports/characterisation.md (energy of every run).
+   * - R72
+     - The latch's GATE to Q arc has one Q edge for a GATE rise and fall,
+       and its setup, hold and pulse-width tables (3 by 3, no load index)
+       give the step and window rules no peer figure. A bisection cannot be
+       counted before it runs unless its steps are fixed.
+     - medium
+     - Step 5: each search has a stated bracket and a fixed count of steps,
+       counted in the transient limits before any run, and takes its step
+       and window from the cell's own D to Q arc.
+     - The tests of step 5 (a search just past its step count fails); the
+       row ``brief:liberty`` until then.
+   * - R73
+     - Side states were ranked on delay alone, so a state that ties in delay
+       but has a larger transition could be dropped. A change of gmin alone
+       moved a delay at ss (5 ns, 0.5 fF) by 1.45 ps, which is above the
+       tie margin of 0.25 ps.
+     - low
+     - The screen ranks each state on its two delays and two transitions.
+       The margin stays at 0.25 ps because it bounds how far a table entry
+       at a screen point may fall below the slowest state. Noise above it
+       only keeps more states, which costs transients and never accuracy
+       (56 of 58 states were kept in the run of this step).
+     - Unit test ``side states are kept by the tie margin`` (a state that
+       ties in delay and has the larger transition, in both orders).
+   * - R74
+     - gmin and abstol of 1e-15 in every transient could slow it or stop it
+       converging.
+     - low
+     - No change. abstol 1e-15 raised Newton iterations by 4.5 %, and a node
+       between two off transmission gates converged at gmin 1e-15 (the
+       reviewer's probes).
+     - ``make leakcheck`` in CI; the isolated-node state of tavel_lutmx4_1
+       joins it in step 6.
+   * - R75
+     - With the maximum step a tenth of the peer's transition and ngspice's
+       default tolerances, the rising internal energy of tavel_cma_1's A to
+       COUT at (0.01 ns, 0.157 pF) moved from 10.37 fJ at 1 ps to 11.06 fJ
+       at 100 ps, 0.13 % of the supply charge but 6.7 % of the internal
+       energy. In ``make charref`` the energy of that method used its 2 %
+       bound 4.2 times over.
+     - high
+     - The CI method adds ``chgtol=1e-17 trtol=1 reltol=1e-4``. In the same
+       spot probe, ``chgtol=1e-17 trtol=1`` gave 10.369 fJ at a 100 ps
+       maximum step.
+     - reports/characterisation.md (energy of the CI method).
+   * - R76
+     - With ngspice's step control setting the accuracy, transitions at the
+       largest input slew were the figures to fail. In runs of tavel_cma_1 at
+       tt against the reference, the largest rise or fall transition
+       difference used its bound 15.9 times with chgtol=1e-18 alone, 2.6
+       times with chgtol=1e-17 and trtol=1, 1.96 times with chgtol=1e-17 and
+       reltol=1e-4, and 0.42 times with all three, at 251 core-seconds; a
+       maximum step of half the transition gave 0.51 times at 311
+       core-seconds.
+     - medium
+     - The CI method takes all three tolerances and a maximum step equal to
+       the peer's least output transition (5 ps to 100 ps).
+     - reports/characterisation.md.

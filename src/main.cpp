@@ -20,8 +20,11 @@ namespace {
 int usage() {
     std::cerr << "usage: tavel gen CELL [--cells DIR] [--out DIR]\n"
                  "       tavel bench CELL... [--cells DIR] [--out DIR] [--report FILE --command TEXT --commit ID]\n"
-                 "       tavel char CELL... --transients N [--cells DIR] [--out DIR] [--limits FILE] [--jobs N]\n"
-                 "       tavel stepcheck CELL [--cells DIR] [--out DIR] [--limits FILE]\n";
+                 "       tavel char CELL... --transients N --job-transients N [--cells DIR] [--out DIR] [--limits FILE]\n"
+                 "                  [--config FILE] [--jobs N] [--method ci|first|reference]\n"
+                 "       tavel charref CELL --library CELL [--library CELL...] --corner NAME --transients N\n"
+                 "                  --job-transients N --report FILE --command TEXT --commit REV [--jobs N]\n"
+                 "       tavel stepcheck CELL [--cells DIR] [--out DIR] [--limits FILE] [--config FILE]\n";
     return 2;
 }
 
@@ -151,7 +154,9 @@ int main(int argc, char** argv) {
     std::string command = argv[1];
     std::vector<std::string> cells;
     std::string cells_dir = "cells", out_dir = "build", report, command_text, commit;
-    std::string limits = "signoff/tavel.limits.toml", transients, jobs;
+    std::string limits = "signoff/tavel.limits.toml", config = "signoff/tavel.toml", transients, job_transients, jobs,
+                corner = "tt", method = "ci";
+    std::vector<std::string> library_cells;
     for (int i = 2; i < argc; ++i) {
         auto value = [&](std::string& target) {
             if (i + 1 >= argc) return false;
@@ -166,6 +171,15 @@ int main(int argc, char** argv) {
         else if (!std::strcmp(argv[i], "--commit")) ok = value(commit);
         else if (!std::strcmp(argv[i], "--limits")) ok = value(limits);
         else if (!std::strcmp(argv[i], "--transients")) ok = value(transients);
+        else if (!std::strcmp(argv[i], "--job-transients")) ok = value(job_transients);
+        else if (!std::strcmp(argv[i], "--config")) ok = value(config);
+        else if (!std::strcmp(argv[i], "--corner")) ok = value(corner);
+        else if (!std::strcmp(argv[i], "--method")) ok = value(method);
+        else if (!std::strcmp(argv[i], "--library")) {
+            std::string name;
+            ok = value(name);
+            library_cells.push_back(name);
+        }
         else if (!std::strcmp(argv[i], "--jobs")) ok = value(jobs);
         else if (argv[i][0] == '-') return usage();
         else cells.push_back(argv[i]);
@@ -185,9 +199,27 @@ int main(int argc, char** argv) {
             setup.cells_dir = cells_dir;
             setup.build_dir = out_dir;
             setup.limits = limits;
+            setup.signoff_config = config;
             const char* root = std::getenv("PDK_ROOT");
             if (root && *root) setup.pdk_root = root;
             tavel::lib::step_check(setup, cells[0], std::cout);
+            return 0;
+        }
+        if (command == "charref" && cells.size() == 1) {
+            if (report.empty()) return usage();
+            tavel::lib::LibrarySetup setup;
+            setup.cells = library_cells;
+            setup.cells_dir = cells_dir;
+            setup.build_dir = out_dir;
+            setup.limits = limits;
+            setup.signoff_config = config;
+            const char* root = std::getenv("PDK_ROOT");
+            if (root && *root) setup.pdk_root = root;
+            setup.transient_limit = count_argument("--transients", transients);
+            setup.job_transients = count_argument("--job-transients", job_transients);
+            setup.cores = jobs.empty() ? (int)std::max(1u, std::thread::hardware_concurrency())
+                                       : count_argument("--jobs", jobs);
+            tavel::lib::reference_report(setup, cells[0], corner, report, command_text, commit, std::cout);
             return 0;
         }
         if (command == "char") {
@@ -198,9 +230,17 @@ int main(int argc, char** argv) {
             setup.limits = limits;
             const char* root = std::getenv("PDK_ROOT");
             if (root && *root) setup.pdk_root = root;
+            setup.signoff_config = config;
             setup.transient_limit = count_argument("--transients", transients);
+            setup.job_transients = count_argument("--job-transients", job_transients);
             setup.cores = jobs.empty() ? (int)std::max(1u, std::thread::hardware_concurrency())
                                        : count_argument("--jobs", jobs);
+            if (method == "reference")
+                setup.method = tavel::lib::reference_method();
+            else if (method == "first")
+                setup.method = tavel::lib::first_method();
+            else if (method != "ci")
+                return usage();
             tavel::lib::build_library(setup, std::cout);
             return 0;
         }

@@ -42,11 +42,11 @@ module tavel_ama1_1 (A, B, CIN, COUT, SUM);
     tavel_ama1_1_sum sum_table (SUM, A, B, CIN);
     tavel_ama1_1_cout cout_table (COUT, A, B, CIN);
     specify
-        (A => COUT) = (0.1750644, 0.319974);
-        (B => COUT) = (0.1527209, 0.3870967);
-        (CIN => COUT) = (0.1801003, 0.3627301);
-        (A => SUM) = (0.4598686, 0.4480882);
-        (B => SUM) = (0.4932619, 0.4257157);
-        (CIN => SUM) = (0.2025183, 0.1738856);
+        (A => COUT) = (0.175087, 0.3200624);
+        (B => COUT) = (0.153019, 0.3873585);
+        (CIN => COUT) = (0.1804372, 0.3627876);
+        (A => SUM) = (0.4599539, 0.4481283);
+        (B => SUM) = (0.4935542, 0.4258098);
+        (CIN => SUM) = (0.2025694, 0.1739371);
     endspecify
 endmodule

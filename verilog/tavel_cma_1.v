@@ -42,11 +42,11 @@ module tavel_cma_1 (A, B, CIN, COUT, SUM);
     tavel_cma_1_sum sum_table (SUM, A, B, CIN);
     tavel_cma_1_cout cout_table (COUT, A, B, CIN);
     specify
-        (A => COUT) = (0.2114362, 0.4657988);
-        (B => COUT) = (0.2168075, 0.4800536);
-        (CIN => COUT) = (0.2071277, 0.4247651);
-        (A => SUM) = (0.6110837, 0.5149164);
-        (B => SUM) = (0.6246917, 0.5146698);
-        (CIN => SUM) = (0.5747759, 0.5107559);
+        (A => COUT) = (0.2128617, 0.4658194);
+        (B => COUT) = (0.2178406, 0.4801915);
+        (CIN => COUT) = (0.2076829, 0.4248475);
+        (A => SUM) = (0.6111699, 0.5150417);
+        (B => SUM) = (0.6248215, 0.5146974);
+        (CIN => SUM) = (0.574551, 0.5107904);
     endspecify
 endmodule

@@ -4,12 +4,15 @@
 #include <toml++/toml.hpp>
 
 #include <algorithm>
+#include <array>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <map>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 #include "core/error.h"
 
@@ -18,16 +21,14 @@ namespace tavel::lib {
 namespace {
 
 // Bench timing. The input ramp is the table's 20-80 % slew stretched to the
-// full swing. Each edge then gets three times the kit peer's delay plus
-// transition at that point to settle, because the 5 ps step makes every
-// simulated nanosecond cost 200 steps; an output that has not settled by the
-// end of its edge fails the run.
+// full swing, and it starts kStartNs into the transient. Each edge's window
+// is the ramp and then the method's settling time; an output that has not
+// settled by the end of its edge fails the run.
 constexpr double kStartNs = 0.1;
-constexpr double kSettleNs = 0.3;
-constexpr double kSettleFactor = 3.0;
 
-constexpr double kSettledShare = 0.1;  // an output must end within 10 % of its rail
-constexpr double kNearSlowest = 0.02;  // side states this close to the slowest are swept too
+// Estimated cost of starting one ngspice process, loading the models, in
+// time points of a transient; only the order of the jobs depends on it
+constexpr double kLoadPoints = 2000;
 
 std::string format(double value) {
     char text[40];
@@ -67,6 +68,10 @@ struct Transient {
     std::string output;
     bool positive = true;
     double settle_ns = 0;  // time after the ramp before the next edge
+    double step_ps = 5;    // maximum time step
+
+    // Time points at the maximum step over both edges
+    double points() const { return 2 * (slew_ns / 0.6 + settle_ns) * 1000 / step_ps; }
 };
 
 struct Edge {
@@ -79,10 +84,11 @@ struct Outcome {
     double charge_rise = 0, charge_fall = 0;  // coulombs into the input pin
 };
 
+// One ngspice deck of a cell at a corner
 class Session {
 public:
     Session(const CellSpec& cell, const CornerSetup& corner, const Options& options)
-        : cell_(cell), corner_(corner), options_(options) {
+        : cell_(&cell), corner_(&corner), options_(&options) {
         ports_ = subckt_ports(cell.netlist, cell.name);
         for (const auto& input : cell.inputs)
             if (std::find(ports_.begin(), ports_.end(), input) == ports_.end())
@@ -100,23 +106,28 @@ public:
         measures_.clear();
         count_ = 0;
         operating_points_ = 0;
-        deck_ << "* " << cell_.name << " " << what << " at " << corner_.name << "\n";
-        deck_ << model_header(corner_, options_.pdk_root);
-        deck_ << ".temp " << format(corner_.temp) << "\n";
-        deck_ << ".include \"" << cell_.netlist << "\"\n";
+        deck_ << "* " << cell_->name << " " << what << " at " << corner_->name << "\n";
+        deck_ << model_header(*corner_, options_->pdk_root);
+        deck_ << ".temp " << format(corner_->temp) << "\n";
+        if (!options_->spice_options.empty()) deck_ << ".option " << options_->spice_options << "\n";
+        if (!options_->method.tolerances.empty()) deck_ << ".option " << options_->method.tolerances << "\n";
+        deck_ << ".include \"" << cell_->netlist << "\"\n";
         deck_ << "xdut";
         for (const auto& port : ports_) deck_ << " n_" << lower(port);
-        deck_ << " " << cell_.name << "\n";
+        deck_ << " " << cell_->name << "\n";
         for (const auto& port : ports_) {
             if (port == "VPWR" || port == "VPB")
-                deck_ << "v_" << lower(port) << " n_" << lower(port) << " 0 " << format(corner_.vdd) << "\n";
+                deck_ << "v_" << lower(port) << " n_" << lower(port) << " 0 " << format(corner_->vdd) << "\n";
             else if (port == "VGND" || port == "VNB")
                 deck_ << "v_" << lower(port) << " n_" << lower(port) << " 0 0\n";
         }
-        for (size_t i = 0; i < cell_.inputs.size(); ++i)
-            deck_ << "v_in" << i << " n_" << lower(cell_.inputs[i]) << " 0 pwl(0 0 1e-9 0)\n";
-        for (size_t o = 0; o < cell_.outputs.size(); ++o)
-            deck_ << "c_out" << o << " n_" << lower(cell_.outputs[o].first) << " 0 1e-18\n";
+        for (size_t i = 0; i < cell_->inputs.size(); ++i)
+            deck_ << "v_in" << i << " n_" << lower(cell_->inputs[i]) << " 0 pwl(0 0 1e-9 0)\n";
+        // Load each output through a source that measures the load's charge
+        for (size_t o = 0; o < cell_->outputs.size(); ++o) {
+            deck_ << "v_load" << o << " n_" << lower(cell_->outputs[o].first) << " n_load" << o << " 0\n";
+            deck_ << "c_out" << o << " n_load" << o << " 0 1e-18\n";
+        }
         deck_ << ".control\nset num_threads=1\n";
     }
 
@@ -131,20 +142,22 @@ public:
 
     // One transient; returns the prefix of its measures
     std::string transient(const Transient& run) {
-        const double vdd = corner_.vdd;
+        const double vdd = corner_->vdd;
         const std::string prefix = "k" + std::to_string(count_++) + "_";
         double ramp = run.slew_ns / 0.6;
         double window = ramp + run.settle_ns;
         double t2 = kStartNs + window, stop = t2 + window;
         set_levels(run.state, run.input, ramp, t2);
 
-        // Load the measured output alone; a capacitor of 0 is not allowed
-        for (size_t o = 0; o < cell_.outputs.size(); ++o)
-            deck_ << "alter c_out" << o << " c = "
-                  << format(cell_.outputs[o].first == run.output ? run.load_pf * 1e-12 : 1e-18) << "\n";
-        deck_ << "tran 1e-12 " << format(stop * 1e-9) << " 0 " << format(options_.max_step_ps * 1e-12) << "\n";
+        // Load the measured output, and the others only when the method says
+        // so; a capacitor of 0 is not allowed
+        for (size_t o = 0; o < cell_->outputs.size(); ++o) {
+            bool loaded = cell_->outputs[o].first == run.output || options_->method.load_every_output;
+            deck_ << "alter c_out" << o << " c = " << format(loaded ? run.load_pf * 1e-12 : 1e-18) << "\n";
+        }
+        deck_ << "tran 1e-12 " << format(stop * 1e-9) << " 0 " << format(run.step_ps * 1e-12) << "\n";
 
-        std::string in = "v(n_" + lower(cell_.inputs[run.input]) + ")";
+        std::string in = "v(n_" + lower(cell_->inputs[run.input]) + ")";
         auto meas = [&](const std::string& name, const std::string& body) {
             deck_ << "meas tran " << prefix << name << " " << body << "\n";
             measures_.push_back(prefix + name);
@@ -161,6 +174,8 @@ public:
             meas("qf", "INTEG " + current + " " + second);
         } else {
             std::string out = "v(n_" + lower(run.output) + ")";
+            size_t measured = 0;
+            while (cell_->outputs[measured].first != run.output) ++measured;
             const char* up = run.positive ? "RISE=1" : "FALL=1";
             const char* down = run.positive ? "FALL=1" : "RISE=1";
             meas("d1", "TRIG " + in + " VAL=" + half + " RISE=1 TARG " + out + " VAL=" + half + " " + up);
@@ -169,8 +184,12 @@ public:
             meas("tf", "TRIG " + out + " VAL=" + high + " FALL=1 TARG " + out + " VAL=" + low + " FALL=1");
             meas("e1", "FIND " + out + " AT=" + format(t2 * 1e-9));
             meas("e2", "FIND " + out + " AT=" + format(end * 1e-9));
-            meas("q1", "INTEG i(v_vpwr) " + first);
-            meas("q2", "INTEG i(v_vpwr) " + second);
+            deck_ << "let supply = i(v_vpwr) + i(v_vpb)\n";
+            meas("q1", "INTEG supply " + first);
+            meas("q2", "INTEG supply " + second);
+            std::string load = "i(v_load" + std::to_string(measured) + ")";
+            meas("l1", "INTEG " + load + " " + first);
+            meas("l2", "INTEG " + load + " " + second);
         }
         deck_ << "destroy all\n";
         return prefix;
@@ -188,11 +207,11 @@ public:
     Outcome outcome(const Transient& run, const std::string& prefix, const sim::Result& result) const {
         auto value = [&](const std::string& name) {
             auto found = result.values.find(prefix + name);
-            if (found == result.values.end()) throw Error(cell_.name + ": measure " + prefix + name + " missing");
+            if (found == result.values.end()) throw Error(cell_->name + ": measure " + prefix + name + " missing");
             return found->second;
         };
         Outcome outcome;
-        const double vdd = corner_.vdd;
+        const double vdd = corner_->vdd;
         if (run.arc < 0) {
             outcome.charge_rise = -value("qr");
             outcome.charge_fall = value("qf");
@@ -201,23 +220,21 @@ public:
 
         // Hold the output to its rail at the end of each edge
         double end_first = value("e1"), end_second = value("e2");
-        double want_first = run.positive ? vdd : 0, want_second = run.positive ? 0 : vdd;
-        if (std::fabs(end_first - want_first) > kSettledShare * vdd ||
-            std::fabs(end_second - want_second) > kSettledShare * vdd)
-            throw Error(cell_.name + ": " + run.output + " did not settle for " + cell_.inputs[run.input] + " at " +
-                        corner_.name + ", slew " + format(run.slew_ns) + " ns, load " + format(run.load_pf) +
+        if (!settled(end_first, run.positive ? vdd : 0, vdd) || !settled(end_second, run.positive ? 0 : vdd, vdd))
+            throw Error(cell_->name + ": " + run.output + " did not settle for " + cell_->inputs[run.input] + " at " +
+                        corner_->name + ", slew " + format(run.slew_ns) + " ns, load " + format(run.load_pf) +
                         " pF (ended at " + format(end_first) + " and " + format(end_second) + " V)");
 
-        // Energy from VPWR over each edge; the rising edge less the load's CV2
-        double load = run.load_pf * 1e-12;
+        // Energy from VPWR and VPB over each edge, less on the rising edge the
+        // charge that the load took, which is its CV2 once the output settles
         double energy_first = -value("q1") * vdd, energy_second = -value("q2") * vdd;
+        double load_first = value("l1") * vdd, load_second = value("l2") * vdd;
         Edge& first = run.positive ? outcome.rise : outcome.fall;
         Edge& second = run.positive ? outcome.fall : outcome.rise;
         first.delay = value("d1") * 1e9;
         second.delay = value("d2") * 1e9;
-        first.energy = energy_first;
-        second.energy = energy_second;
-        outcome.rise.energy -= load * vdd * vdd;
+        first.energy = energy_first - (run.positive ? load_first : 0);
+        second.energy = energy_second - (run.positive ? 0 : load_second);
         outcome.rise.transition = value("tr") * 1e9;
         outcome.fall.transition = value("tf") * 1e9;
         outcome.rise.energy *= 1e12;
@@ -229,25 +246,25 @@ private:
     // Set every input's waveform; the moving input goes from 0 to vdd at
     // kStartNs and back at t2, each ramp taking `ramp` ns
     void set_levels(int row, int moving, double ramp, double t2) {
-        int count = (int)cell_.inputs.size();
+        int count = (int)cell_->inputs.size();
         for (int i = 0; i < count; ++i) {
             bool high = (row >> (count - 1 - i)) & 1;
-            double level = high ? corner_.vdd : 0;
+            double level = high ? corner_->vdd : 0;
             double start = kStartNs * 1e-9, rise = (kStartNs + ramp) * 1e-9, back = t2 * 1e-9;
             double fall = (t2 + ramp) * 1e-9;
             deck_ << "alter @v_in" << i << "[pwl] = [ ";
             if (i == moving)
-                deck_ << "0 0 " << format(start) << " 0 " << format(rise) << " " << format(corner_.vdd) << " "
-                      << format(back) << " " << format(corner_.vdd) << " " << format(fall) << " 0";
+                deck_ << "0 0 " << format(start) << " 0 " << format(rise) << " " << format(corner_->vdd) << " "
+                      << format(back) << " " << format(corner_->vdd) << " " << format(fall) << " 0";
             else
                 deck_ << "0 " << format(level) << " " << format(fall) << " " << format(level);
             deck_ << " ]\n";
         }
     }
 
-    const CellSpec& cell_;
-    const CornerSetup& corner_;
-    const Options& options_;
+    const CellSpec* cell_;
+    const CornerSetup* corner_;
+    const Options* options_;
     std::vector<std::string> ports_;
     std::ostringstream deck_;
     std::vector<std::string> measures_;
@@ -255,34 +272,40 @@ private:
     int operating_points_ = 0;
 };
 
-// Settling time at each grid point: kSettleNs plus kSettleFactor times the
-// kit peer's largest delay plus transition of that output
-Table settle_table(const Group& kit, const std::string& cell, const std::string& pin) {
-    Table settle = kit_grid(kit, cell, pin);
-    for (auto& row : settle.values) std::fill(row.begin(), row.end(), 0.0);
+// The kit peer's scale of an output at each grid point: the largest delay
+// plus transition, which sets the window, and the least transition, which
+// sets the step
+struct KitScale {
+    Table settle_base, transition;
+};
+
+KitScale kit_scale(const Group& kit, const std::string& cell, const std::string& pin) {
+    KitScale scale{kit_grid(kit, cell, pin), kit_grid(kit, cell, pin)};
+    for (auto& row : scale.settle_base.values) std::fill(row.begin(), row.end(), 0.0);
+    for (auto& row : scale.transition.values) std::fill(row.begin(), row.end(), 1e300);
     const Group* pin_group = kit.child("cell", cell)->child("pin", pin);
+    bool found = false;
     for (const Group* timing : pin_group->children("timing"))
         for (auto [delay_type, slew_type] : {std::pair<const char*, const char*>{"cell_rise", "rise_transition"},
                                              {"cell_fall", "fall_transition"}}) {
             std::vector<const Group*> delays = timing->children(delay_type), slews = timing->children(slew_type);
             if (delays.empty() || slews.empty()) continue;
             Table delay = read_table(*delays.front()), slew = read_table(*slews.front());
-            if (delay.index_1 != settle.index_1 || delay.index_2 != settle.index_2 ||
-                slew.index_1 != settle.index_1 || slew.index_2 != settle.index_2)
+            const Table& grid = scale.settle_base;
+            if (delay.index_1 != grid.index_1 || delay.index_2 != grid.index_2 || slew.index_1 != grid.index_1 ||
+                slew.index_2 != grid.index_2)
                 throw Error(cell + " pin " + pin + ": a kit table has other indices than the first cell_rise");
-            for (size_t i = 0; i < settle.index_1.size(); ++i)
-                for (size_t j = 0; j < settle.index_2.size(); ++j)
-                    settle.values[i][j] = std::max(settle.values[i][j], delay.values[i][j] + slew.values[i][j]);
+            found = true;
+            for (size_t i = 0; i < grid.index_1.size(); ++i)
+                for (size_t j = 0; j < grid.index_2.size(); ++j) {
+                    double& base = scale.settle_base.values[i][j];
+                    double& least = scale.transition.values[i][j];
+                    base = std::max(base, delay.values[i][j] + slew.values[i][j]);
+                    least = std::min(least, slew.values[i][j]);
+                }
         }
-    for (auto& row : settle.values)
-        for (double& value : row) value = kSettleNs + kSettleFactor * value;
-    return settle;
-}
-
-// The three screening points: the corners and the middle of the grid
-std::vector<std::pair<int, int>> screen_points(const Table& grid) {
-    int last_slew = (int)grid.index_1.size() - 1, last_load = (int)grid.index_2.size() - 1;
-    return {{0, 0}, {last_slew / 2, last_load / 2}, {last_slew, last_load}};
+    if (!found) throw Error(cell + " pin " + pin + ": the kit has no delay and transition tables");
+    return scale;
 }
 
 // Mark entries that no transient has filled yet
@@ -294,12 +317,134 @@ Table empty_like(const Table& grid) {
     return table;
 }
 
-void take_larger(Table& table, int slew, int load, double value) {
+// Keep the larger figure and the state that gave it
+void take_larger(Table& table, std::vector<std::vector<int>>& states, int slew, int load, double value, int state) {
     double& entry = table.values[slew][load];
-    entry = std::max(entry, value);
+    if (value > entry) {
+        entry = value;
+        states[slew][load] = state;
+    }
+}
+
+// Everything of one cell at one corner
+struct Plan {
+    const CellSpec* cell = nullptr;
+    int corner = 0;
+    std::vector<ArcSense> arcs;
+    std::vector<int> arc_input;          // index of each arc's input
+    std::map<std::string, Table> grids;  // per output
+    std::map<std::string, KitScale> scale;
+    std::vector<Transient> runs;
+    std::vector<Outcome> outcomes;
+    std::vector<bool> done;
+    std::map<std::tuple<int, int, int, int>, int> index;  // arc, state, slew, load to run
+    std::vector<int> caps;               // runs of each input's capacitance
+    std::vector<double> leakage;         // amperes per truth table row
+    int screened_states = 0, kept_states = 0;
+};
+
+// Set a transient's window and step from the kit's scale at its point. The
+// window is the settling time plus `factor` times the kit's delay plus
+// transition, which the caller has already scaled by the cell's own.
+void set_scale(Transient& run, const KitScale& scale, const Method& method, double settle_ns, double factor,
+               double quicker = 1) {
+    run.settle_ns = settle_ns + factor * scale.settle_base.values[run.slew][run.load];
+    if (method.fixed_step_ps > 0)
+        run.step_ps = method.fixed_step_ps;
+    else
+        run.step_ps = std::clamp(method.step_share * quicker * scale.transition.values[run.slew][run.load] * 1000,
+                                 method.least_step_ps, method.most_step_ps);
+}
+
+// A transient of an arc's state at a grid point, with its window
+Transient arc_run(const Plan& plan, const Method& method, int arc, int state, int slew, int load, double settle_ns,
+                  double factor, double quicker = 1) {
+    const ArcSense& sense = plan.arcs[arc];
+    const Table& grid = plan.grids.at(sense.output);
+    Transient run{arc, state, plan.arc_input[arc], slew, load, grid.index_1[slew], grid.index_2[load],
+                  sense.output, sense.positive, 0, 0};
+    set_scale(run, plan.scale.at(sense.output), method, settle_ns, factor, quicker);
+    return run;
+}
+
+int add_run(Plan& plan, const Transient& run) {
+    plan.runs.push_back(run);
+    plan.outcomes.emplace_back();
+    plan.done.push_back(false);
+    int k = (int)plan.runs.size() - 1;
+    if (run.arc >= 0) plan.index[{run.arc, run.state, run.slew, run.load}] = k;
+    return k;
+}
+
+// One ngspice process: some runs of one plan, and its leakage points
+struct Job {
+    int plan = 0;
+    std::vector<int> runs;
+    bool leakage = false;
+    double cost = 0;
+};
+
+// Cut runs of a plan into jobs of at most the stated count
+void cut_jobs(const std::vector<int>& runs, int plan, int limit, std::vector<Job>& jobs) {
+    size_t next = 0;
+    for (int size : job_sizes((int)runs.size(), limit)) {
+        Job job;
+        job.plan = plan;
+        job.runs.assign(runs.begin() + (long)next, runs.begin() + (long)next + size);
+        next += (size_t)size;
+        jobs.push_back(std::move(job));
+    }
 }
 
 }  // namespace
+
+bool settled(double level, double rail, double vdd) {
+    if (!std::isfinite(level)) return false;
+    return std::fabs(level - rail) <= kSettledShare * vdd;
+}
+
+void check_job(const std::string& cell, const std::string& corner, int transients, int limit) {
+    if (limit < 1) throw Error("characterise: no transient limit per job given");
+    if (transients > limit)
+        throw Error(cell + " at " + corner + ": a job of " + std::to_string(transients) +
+                    " transients, above the limit of " + std::to_string(limit) + " per job");
+}
+
+std::vector<int> job_sizes(int count, int limit) {
+    if (limit < 1) throw Error("characterise: no transient limit per job given");
+    if (count <= 0) return {};
+    int jobs = (count + limit - 1) / limit;
+    std::vector<int> sizes;
+    for (int k = 0; k < jobs; ++k) sizes.push_back(count / jobs + (k < count % jobs ? 1 : 0));
+    return sizes;
+}
+
+std::vector<std::pair<int, int>> screen_points(int slews, int loads) {
+    if (slews < 1 || loads < 1) throw Error("characterise: an empty grid has no screen points");
+    std::vector<std::pair<int, int>> points;
+    for (auto point : std::vector<std::pair<int, int>>{
+             {0, 0}, {0, loads - 1}, {slews - 1, 0}, {slews - 1, loads - 1}, {(slews - 1) / 2, (loads - 1) / 2}})
+        if (std::find(points.begin(), points.end(), point) == points.end()) points.push_back(point);
+    return points;
+}
+
+Method first_method() {
+    Method method;
+    method.tolerances = "";
+    method.fixed_step_ps = 5;
+    method.settle_ns = method.screen_settle_ns;
+    method.settle_factor = method.screen_settle_factor;
+    method.every_state = true;
+    return method;
+}
+
+Method reference_method() {
+    Method method = first_method();
+    method.fixed_step_ps = 1;
+    method.settle_ns = 0.5;
+    method.settle_factor = 5.0;
+    return method;
+}
 
 std::vector<CornerSetup> read_corners(const std::string& path) {
     toml::table root;
@@ -387,28 +532,58 @@ std::vector<ArcSense> find_arcs(const CellSpec& cell) {
     return arcs;
 }
 
-std::set<int> slowest_states(const std::vector<Screened>& screened, double near) {
-    std::map<int, std::pair<double, double>> slowest;  // per point: rise and fall
+std::set<int> keep_states(const std::vector<Screened>& screened, double margin) {
+    using Figures = std::array<double, 4>;
+    if (!(margin >= 0) || !std::isfinite(margin)) throw Error("side states: the tie margin must be 0 or more");
+    std::map<int, std::map<int, Figures>> figures;  // state, point
+    std::set<int> points;
     for (const Screened& item : screened) {
-        if (!std::isfinite(item.rise) || !std::isfinite(item.fall))
-            throw Error("a screened delay of side state " + std::to_string(item.state) + " is not finite");
-        auto found = slowest.find(item.point);
-        if (found == slowest.end()) {
-            slowest[item.point] = {item.rise, item.fall};
-            continue;
-        }
-        found->second.first = std::max(found->second.first, item.rise);
-        found->second.second = std::max(found->second.second, item.fall);
+        Figures four{item.rise, item.fall, item.rise_transition, item.fall_transition};
+        for (double value : four)
+            if (!std::isfinite(value))
+                throw Error("side states: a screened figure of state " + std::to_string(item.state) + " at point " +
+                            std::to_string(item.point) + " is not finite");
+        if (!figures[item.state].emplace(item.point, four).second)
+            throw Error("side states: state " + std::to_string(item.state) + " is screened twice at point " +
+                        std::to_string(item.point));
+        points.insert(item.point);
     }
+    for (const auto& [state, at] : figures)
+        for (int point : points)
+            if (!at.count(point))
+                throw Error("side states: state " + std::to_string(state) + " has no screened figures at point " +
+                            std::to_string(point));
 
-    // Measure nearness from the slowest's size, so that a negative delay works too
-    std::set<int> chosen;
-    for (const Screened& item : screened) {
-        const auto& [rise, fall] = slowest[item.point];
-        if (item.rise >= rise - near * std::fabs(rise) || item.fall >= fall - near * std::fabs(fall))
-            chosen.insert(item.state);
+    // Start from the least of each figure at each point
+    std::map<int, Figures> best;
+    for (const auto& [state, at] : figures)
+        for (const auto& [point, four] : at) {
+            auto [found, added] = best.emplace(point, four);
+            if (added) continue;
+            for (int k = 0; k < 4; ++k) found->second[k] = std::min(found->second[k], four[k]);
+        }
+
+    // Keep the state that exceeds the kept ones most until none does by more than the margin
+    std::set<int> kept;
+    while (kept.size() < figures.size()) {
+        int pick = 0;
+        double largest = -INFINITY;
+        for (const auto& [state, at] : figures) {
+            if (kept.count(state)) continue;
+            double excess = -INFINITY;
+            for (const auto& [point, four] : at)
+                for (int k = 0; k < 4; ++k) excess = std::max(excess, four[k] - best[point][k]);
+            if (excess > largest) {
+                largest = excess;
+                pick = state;
+            }
+        }
+        if (!kept.empty() && largest <= margin) break;
+        kept.insert(pick);
+        for (const auto& [point, four] : figures[pick])
+            for (int k = 0; k < 4; ++k) best[point][k] = std::max(best[point][k], four[k]);
     }
-    return chosen;
+    return kept;
 }
 
 std::string function_of(const std::vector<std::string>& inputs, const std::string& rows) {
@@ -427,159 +602,219 @@ std::string function_of(const std::vector<std::string>& inputs, const std::strin
     return text;
 }
 
+
 std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
                                             const std::vector<CornerSetup>& corners,
                                             const std::vector<const Group*>& kits, const Options& options,
-                                            Counts& counts) {
+                                            Counts& counts, std::vector<EntrySource>* sources) {
     if (kits.size() != corners.size()) throw Error("characterise: a kit library is needed for every corner");
     if (options.transient_limit < 1) throw Error("characterise: no transient limit given");
+    if (options.job_transients < 1) throw Error("characterise: no transient limit per job given");
+    const Method& method = options.method;
     auto start = std::chrono::steady_clock::now();
     auto say = [&](const std::string& line) {
         if (options.progress) *options.progress << "char: " << line << std::endl;
     };
 
-    // Lay out the jobs: every cell at every corner
-    struct Job {
-        const CellSpec* cell = nullptr;
-        int corner = 0;
-        std::vector<ArcSense> arcs;
-        std::map<std::string, Table> grids;  // per output
-        std::map<std::string, Table> settle;
-        std::vector<Transient> screen, sweep, caps;
-        std::vector<std::string> screen_prefix, sweep_prefix, cap_prefix, leak_names;
-        std::vector<Outcome> screen_outcome, sweep_outcome;
-        sim::Result first;
-    };
-    std::vector<Job> jobs;
+    // Lay out every cell at every corner
+    std::vector<Plan> plans;
     for (const CellSpec& cell : cells)
         for (size_t c = 0; c < corners.size(); ++c) {
-            Job job;
-            job.cell = &cell;
-            job.corner = (int)c;
-            job.arcs = find_arcs(cell);
+            Plan plan;
+            plan.cell = &cell;
+            plan.corner = (int)c;
+            plan.arcs = find_arcs(cell);
+            for (const ArcSense& arc : plan.arcs)
+                plan.arc_input.push_back((int)(std::find(cell.inputs.begin(), cell.inputs.end(), arc.input) -
+                                               cell.inputs.begin()));
             for (const auto& [output, rows] : cell.outputs) {
-                job.grids[output] = kit_grid(*kits[c], cell.peer, output);
-                job.settle[output] = settle_table(*kits[c], cell.peer, output);
+                plan.grids[output] = kit_grid(*kits[c], cell.peer, output);
+                plan.scale[output] = kit_scale(*kits[c], cell.peer, output);
             }
-            jobs.push_back(std::move(job));
+            plans.push_back(std::move(plan));
+        }
+    long peak = 0;
+
+    // Write, order, run and read the jobs of one phase
+    auto run_phase = [&](std::vector<Job>& jobs, const std::string& phase) {
+        std::vector<sim::Run> runs;
+        std::vector<Session> sessions;
+        std::vector<std::vector<std::string>> prefixes(jobs.size()), leak_names(jobs.size());
+        sessions.reserve(jobs.size());
+        std::map<int, int> part;  // per plan, the number of its jobs so far
+        for (size_t j = 0; j < jobs.size(); ++j) {
+            Job& job = jobs[j];
+            Plan& plan = plans[job.plan];
+            const CornerSetup& corner = corners[plan.corner];
+            sessions.emplace_back(*plan.cell, corner, options);
+            Session& session = sessions.back();
+            session.begin(phase);
+            if (job.leakage)
+                for (int row = 0; row < (1 << plan.cell->inputs.size()); ++row)
+                    leak_names[j].push_back(session.leakage(row));
+            job.cost = kLoadPoints;
+            for (int k : job.runs) {
+                prefixes[j].push_back(session.transient(plan.runs[k]));
+                job.cost += plan.runs[k].points();
+            }
+            check_job(plan.cell->name, corner.name, session.transients(), options.job_transients);
+            runs.push_back(session.finish(plan.cell->name + "_" + corner.name + "_" + phase + "_" +
+                                          std::to_string(part[job.plan]++)));
         }
 
-    // Screen side states at three points, with leakage and pin charge in the same session
-    std::vector<sim::Run> runs;
-    std::vector<Session> sessions;
-    sessions.reserve(jobs.size());
-    for (Job& job : jobs) {
-        const CornerSetup& corner = corners[job.corner];
-        sessions.emplace_back(*job.cell, corner, options);
-        Session& session = sessions.back();
-        session.begin("screen");
-        int rows = 1 << job.cell->inputs.size();
-        for (int row = 0; row < rows; ++row) job.leak_names.push_back(session.leakage(row));
-        for (int i = 0; i < (int)job.cell->inputs.size(); ++i) {
-            const Table& grid = job.grids.begin()->second;
-            Transient cap{-1, 0, i, 0, 0, grid.index_1[0], grid.index_2[0], job.grids.begin()->first, true,
-                          job.settle.begin()->second.values[0][0]};
-            job.caps.push_back(cap);
-            job.cap_prefix.push_back(session.transient(cap));
+        // The longest first, so that no core waits on one at the end
+        std::vector<size_t> order(jobs.size());
+        for (size_t j = 0; j < order.size(); ++j) order[j] = j;
+        std::stable_sort(order.begin(), order.end(), [&](size_t x, size_t y) { return jobs[x].cost > jobs[y].cost; });
+        std::vector<sim::Run> ordered;
+        for (size_t j : order) ordered.push_back(runs[j]);
+        int workers = options.cores;
+        if (peak > 0) workers = sim::job_count(options.cores, peak, sim::available_memory_kb());
+        workers = std::max(1, std::min(workers, (int)ordered.size()));
+        say(phase + ": " + std::to_string(ordered.size()) + " jobs on " + std::to_string(workers) + " workers");
+        std::vector<sim::Result> finished =
+            sim::run_all(ordered, options.run_root + "/" + phase, workers, options.progress);
+
+        for (size_t o = 0; o < order.size(); ++o) {
+            size_t j = order[o];
+            const sim::Result& result = finished[o];
+            Job& job = jobs[j];
+            Plan& plan = plans[job.plan];
+            peak = std::max(peak, result.peak_kb);
+            counts.jobs += 1;
+            counts.ngspice_seconds += result.cpu_seconds;
+            counts.plan_seconds[plan.cell->name + " " + corners[plan.corner].name] += result.cpu_seconds;
+            counts.transients += (int)job.runs.size();
+            if (result.cpu_seconds > counts.longest_job_seconds) {
+                counts.longest_job_seconds = result.cpu_seconds;
+                counts.longest_job = ordered[o].name;
+            }
+            for (size_t n = 0; n < job.runs.size(); ++n) {
+                int k = job.runs[n];
+                plan.outcomes[k] = sessions[j].outcome(plan.runs[k], prefixes[j][n], result);
+                plan.done[k] = true;
+            }
+            for (size_t row = 0; row < leak_names[j].size(); ++row) {
+                auto found = result.values.find(leak_names[j][row]);
+                if (found == result.values.end())
+                    throw Error(plan.cell->name + ": leakage of row " + std::to_string(row) + " missing");
+                plan.leakage[row] = found->second;
+                counts.operating_points += 1;
+            }
         }
-        for (int a = 0; a < (int)job.arcs.size(); ++a) {
-            const ArcSense& arc = job.arcs[a];
-            if (arc.states.size() < 2) continue;
-            const Table& grid = job.grids[arc.output];
-            int input = (int)(std::find(job.cell->inputs.begin(), job.cell->inputs.end(), arc.input) -
-                              job.cell->inputs.begin());
-            for (int state : arc.states)
-                for (auto [slew, load] : screen_points(grid)) {
-                    Transient run{a, state, input, slew, load, grid.index_1[slew], grid.index_2[load], arc.output,
-                                  arc.positive, job.settle[arc.output].values[slew][load]};
-                    job.screen.push_back(run);
-                    job.screen_prefix.push_back(session.transient(run));
-                }
+    };
+
+    // Screen: each input's capacitance and the leakage of every state in a
+    // job of their own, and every side state of an arc with more than one at
+    // the screen points
+    std::vector<Job> jobs;
+    for (size_t p = 0; p < plans.size(); ++p) {
+        Plan& plan = plans[p];
+        const CornerSetup& corner = corners[plan.corner];
+        const CellSpec& cell = *plan.cell;
+        plan.leakage.assign((size_t)1 << cell.inputs.size(), 0.0);
+        Job statics;
+        statics.plan = (int)p;
+        statics.leakage = true;
+        const std::string& first_output = cell.outputs.front().first;
+        const Table& first_grid = plan.grids[first_output];
+        for (int i = 0; i < (int)cell.inputs.size(); ++i) {
+            Transient cap{-1, 0, i, 0, 0, first_grid.index_1[0], first_grid.index_2[0], first_output, true, 0, 0};
+            set_scale(cap, plan.scale[first_output], method, method.screen_settle_ns, method.screen_settle_factor);
+            int k = add_run(plan, cap);
+            plan.caps.push_back(k);
+            statics.runs.push_back(k);
         }
-        if (session.transients() > options.transient_limit)
-            throw Error(job.cell->name + " at " + corner.name + " needs " + std::to_string(session.transients()) +
+        jobs.push_back(statics);
+
+        std::vector<int> screen;
+        if (!method.every_state)
+            for (int a = 0; a < (int)plan.arcs.size(); ++a) {
+                const ArcSense& arc = plan.arcs[a];
+                const Table& grid = plan.grids[arc.output];
+                for (int state : arc.states)
+                    for (auto [slew, load] : screen_points((int)grid.index_1.size(), (int)grid.index_2.size()))
+                        screen.push_back(add_run(plan, arc_run(plan, method, a, state, slew, load,
+                                                               method.screen_settle_ns,
+                                                               method.screen_settle_factor)));
+            }
+        int needed = (int)plan.runs.size();
+        if (needed > options.transient_limit)
+            throw Error(cell.name + " at " + corner.name + " needs " + std::to_string(needed) +
                         " transients to screen, above the limit of " + std::to_string(options.transient_limit));
-        counts.transients += session.transients();
-        counts.operating_points += session.operating_points();
-        runs.push_back(session.finish(job.cell->name + "_" + corner.name + "_screen"));
-        say(job.cell->name + " at " + corner.name + ": " + std::to_string(session.transients()) +
-            " transients and " + std::to_string(session.operating_points()) + " operating points to screen");
+        cut_jobs(screen, (int)p, options.job_transients, jobs);
+        say(cell.name + " at " + corner.name + ": " + std::to_string(needed) + " transients and " +
+            std::to_string(plan.leakage.size()) + " operating points to screen");
     }
-    int workers = std::max(1, std::min(options.cores, (int)runs.size()));
-    std::vector<sim::Result> screened = sim::run_all(runs, options.run_root + "/screen", workers, options.progress);
-    counts.sessions += (int)runs.size();
-    long peak = 1;
-    for (const auto& result : screened) peak = std::max(peak, result.peak_kb);
+    run_phase(jobs, "screen");
 
-    // Pick the slowest side states, and any within 2 %, for the full grid
-    runs.clear();
-    for (size_t j = 0; j < jobs.size(); ++j) {
-        Job& job = jobs[j];
-        const CornerSetup& corner = corners[job.corner];
-        job.first = screened[j];
-        Session& session = sessions[j];
-        for (size_t k = 0; k < job.screen.size(); ++k)
-            job.screen_outcome.push_back(session.outcome(job.screen[k], job.screen_prefix[k], job.first));
+    // Sweep the kept states over the whole grid, less the points screened
+    jobs.clear();
+    for (size_t p = 0; p < plans.size(); ++p) {
+        Plan& plan = plans[p];
+        const CornerSetup& corner = corners[plan.corner];
+        std::vector<int> sweep;
+        for (int a = 0; a < (int)plan.arcs.size(); ++a) {
+            const ArcSense& arc = plan.arcs[a];
+            const Table& grid = plan.grids[arc.output];
+            std::set<int> kept(arc.states.begin(), arc.states.end());
 
-        session.begin("sweep");
-        for (int a = 0; a < (int)job.arcs.size(); ++a) {
-            const ArcSense& arc = job.arcs[a];
-            const Table& grid = job.grids[arc.output];
-            std::vector<Screened> screened_arc;
-            for (size_t k = 0; k < job.screen.size(); ++k)
-                if (job.screen[k].arc == a)
-                    screened_arc.push_back({job.screen[k].state,
-                                            job.screen[k].slew * (int)grid.index_2.size() + job.screen[k].load,
-                                            job.screen_outcome[k].rise.delay, job.screen_outcome[k].fall.delay});
-            std::set<int> chosen = slowest_states(screened_arc, kNearSlowest);
-            if (arc.states.size() == 1) chosen.insert(arc.states[0]);
-            int input = (int)(std::find(job.cell->inputs.begin(), job.cell->inputs.end(), arc.input) -
-                              job.cell->inputs.begin());
-            for (int state : chosen)
+            // Scale the sweep's windows by how much slower than its kit peer
+            // the arc is, and its steps by how much faster its edges are
+            double ratio = 1, quicker = 1;
+            if (!method.every_state) {
+                std::vector<Screened> screened;
+                const KitScale& scale = plan.scale[arc.output];
+                for (const auto& [key, k] : plan.index) {
+                    if (std::get<0>(key) != a) continue;
+                    const Outcome& got = plan.outcomes[k];
+                    int slew = std::get<2>(key), load = std::get<3>(key);
+                    screened.push_back({std::get<1>(key), slew * (int)grid.index_2.size() + load, got.rise.delay,
+                                        got.fall.delay, got.rise.transition, got.fall.transition});
+                    double own = std::max(got.rise.delay + got.rise.transition, got.fall.delay + got.fall.transition);
+                    double edge = std::min(got.rise.transition, got.fall.transition);
+                    if (method.own_scale) {
+                        ratio = std::max(ratio, own / scale.settle_base.values[slew][load]);
+                        quicker = std::min(quicker, edge / scale.transition.values[slew][load]);
+                    }
+                }
+                if (arc.states.size() > 1) kept = keep_states(screened, method.tie_margin_ps / 1000);
+            }
+            plan.screened_states += (int)arc.states.size();
+            plan.kept_states += (int)kept.size();
+            for (int state : kept)
                 for (int slew = 0; slew < (int)grid.index_1.size(); ++slew)
                     for (int load = 0; load < (int)grid.index_2.size(); ++load) {
-                        Transient run{a, state, input, slew, load, grid.index_1[slew], grid.index_2[load],
-                                      arc.output, arc.positive, job.settle[arc.output].values[slew][load]};
-                        job.sweep.push_back(run);
-                        job.sweep_prefix.push_back(session.transient(run));
+                        // Keep a screened point unless the sweep would take a finer step or a longer window
+                        Transient run = arc_run(plan, method, a, state, slew, load, method.settle_ns,
+                                                method.settle_factor * ratio, quicker);
+                        auto found = plan.index.find({a, state, slew, load});
+                        if (found != plan.index.end()) {
+                            const Transient& screened = plan.runs[found->second];
+                            if (screened.step_ps <= run.step_ps && screened.settle_ns >= run.settle_ns) continue;
+                        }
+                        sweep.push_back(add_run(plan, run));
                     }
         }
-        int total = (int)(job.screen.size() + job.caps.size()) + session.transients();
+        int total = (int)plan.runs.size();
         if (total > options.transient_limit)
-            throw Error(job.cell->name + " at " + corner.name + " needs " + std::to_string(total) +
+            throw Error(plan.cell->name + " at " + corner.name + " needs " + std::to_string(total) +
                         " transients, above the limit of " + std::to_string(options.transient_limit));
-        counts.transients += session.transients();
-        runs.push_back(session.finish(job.cell->name + "_" + corner.name + "_sweep"));
-        say(job.cell->name + " at " + corner.name + ": " + std::to_string(session.transients()) +
+        counts.screened_states += plan.screened_states;
+        counts.kept_states += plan.kept_states;
+        cut_jobs(sweep, (int)p, options.job_transients, jobs);
+        say(plan.cell->name + " at " + corner.name + ": " + std::to_string(plan.kept_states) + " of " +
+            std::to_string(plan.screened_states) + " side states kept, " + std::to_string(sweep.size()) +
             " transients to sweep, " + std::to_string(total) + " in all against the limit of " +
             std::to_string(options.transient_limit));
     }
-    long available = sim::available_memory_kb();
-    workers = std::min((int)runs.size(), sim::job_count(options.cores, peak, available));
-    say("sweeping on " + std::to_string(workers) + " workers (" + std::to_string(peak / 1024) +
-        " MB measured peak per session)");
-
-    // Start the longest sessions first: most transients, then the lowest supply
-    std::vector<size_t> order(runs.size());
-    for (size_t j = 0; j < order.size(); ++j) order[j] = j;
-    std::stable_sort(order.begin(), order.end(), [&](size_t x, size_t y) {
-        if (jobs[x].sweep.size() != jobs[y].sweep.size()) return jobs[x].sweep.size() > jobs[y].sweep.size();
-        return corners[jobs[x].corner].vdd < corners[jobs[y].corner].vdd;
-    });
-    std::vector<sim::Run> ordered;
-    for (size_t j : order) ordered.push_back(runs[j]);
-    std::vector<sim::Result> finished = sim::run_all(ordered, options.run_root + "/sweep", workers, options.progress);
-    std::vector<sim::Result> swept(runs.size());
-    for (size_t k = 0; k < order.size(); ++k) swept[order[k]] = finished[k];
-    counts.sessions += (int)runs.size();
+    run_phase(jobs, "sweep");
 
     // Fill the tables with the largest figure over the swept states
     std::vector<std::vector<Cell>> result(corners.size());
-    for (size_t j = 0; j < jobs.size(); ++j) {
-        Job& job = jobs[j];
-        const CornerSetup& corner = corners[job.corner];
-        Session& session = sessions[j];
-        const CellSpec& spec = *job.cell;
+    for (Plan& plan : plans) {
+        const CornerSetup& corner = corners[plan.corner];
+        const CellSpec& spec = *plan.cell;
         Cell cell;
         cell.name = spec.name;
         cell.area = spec.area;
@@ -587,62 +822,74 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
         // Leakage per state
         int count = (int)spec.inputs.size();
         for (int row = 0; row < (1 << count); ++row) {
-            auto found = job.first.values.find(job.leak_names[row]);
-            if (found == job.first.values.end()) throw Error(spec.name + ": leakage of row " + std::to_string(row) + " missing");
             std::string when;
             for (int i = 0; i < count; ++i)
                 when += (i ? "&" : "") + std::string(((row >> (count - 1 - i)) & 1) ? "" : "!") + spec.inputs[i];
-            cell.leakage.push_back({when, found->second * corner.vdd * 1e9});
+            cell.leakage.push_back({when, plan.leakage[row] * corner.vdd * 1e9});
         }
 
         // Pin capacitance as charge over swing
-        for (size_t i = 0; i < job.caps.size(); ++i) {
-            Outcome pin = session.outcome(job.caps[i], job.cap_prefix[i], job.first);
+        for (int i = 0; i < count; ++i) {
+            const Outcome& pin = plan.outcomes[plan.caps[i]];
             cell.inputs.push_back({spec.inputs[i], pin.charge_rise / corner.vdd * 1e12,
                                    pin.charge_fall / corner.vdd * 1e12});
         }
 
-        for (size_t k = 0; k < job.sweep.size(); ++k)
-            job.sweep_outcome.push_back(session.outcome(job.sweep[k], job.sweep_prefix[k], swept[j]));
         for (const auto& [output, rows] : spec.outputs) {
             OutputPin pin;
             pin.name = output;
             pin.function = function_of(spec.inputs, rows);
-            const Table& grid = job.grids[output];
+            const Table& grid = plan.grids[output];
             pin.max_capacitance = grid.index_2.back();
             std::map<std::string, PowerArc> power;
-            for (int a = 0; a < (int)job.arcs.size(); ++a) {
-                const ArcSense& arc = job.arcs[a];
+            for (int a = 0; a < (int)plan.arcs.size(); ++a) {
+                const ArcSense& arc = plan.arcs[a];
                 if (arc.output != output) continue;
                 TimingArc timing{arc.input, arc.positive ? "positive_unate" : "negative_unate", empty_like(grid),
                                  empty_like(grid), empty_like(grid), empty_like(grid)};
+                std::vector<std::vector<int>> none(grid.index_1.size(), std::vector<int>(grid.index_2.size(), -1));
+                std::vector<std::vector<int>> rise_state = none, fall_state = none, rise_slew_state = none,
+                                              fall_slew_state = none, unused = none;
                 if (!power.count(arc.input)) power[arc.input] = {arc.input, empty_like(grid), empty_like(grid)};
                 PowerArc& energy = power[arc.input];
-                for (size_t k = 0; k < job.sweep.size(); ++k) {
-                    const Transient& run = job.sweep[k];
-                    if (run.arc != a) continue;
-                    const Outcome& got = job.sweep_outcome[k];
-                    take_larger(timing.cell_rise, run.slew, run.load, got.rise.delay);
-                    take_larger(timing.cell_fall, run.slew, run.load, got.fall.delay);
-                    take_larger(timing.rise_transition, run.slew, run.load, got.rise.transition);
-                    take_larger(timing.fall_transition, run.slew, run.load, got.fall.transition);
-                    take_larger(energy.rise_power, run.slew, run.load, got.rise.energy);
-                    take_larger(energy.fall_power, run.slew, run.load, got.fall.energy);
+                for (const auto& [key, k] : plan.index) {
+                    if (std::get<0>(key) != a) continue;
+                    if (!plan.done[k]) throw Error(spec.name + ": a transient of " + arc.input + " to " + output +
+                                                   " was never run");
+                    const Transient& run = plan.runs[k];
+                    const Outcome& got = plan.outcomes[k];
+                    take_larger(timing.cell_rise, rise_state, run.slew, run.load, got.rise.delay, run.state);
+                    take_larger(timing.cell_fall, fall_state, run.slew, run.load, got.fall.delay, run.state);
+                    take_larger(timing.rise_transition, rise_slew_state, run.slew, run.load, got.rise.transition,
+                                run.state);
+                    take_larger(timing.fall_transition, fall_slew_state, run.slew, run.load, got.fall.transition,
+                                run.state);
+                    take_larger(energy.rise_power, unused, run.slew, run.load, got.rise.energy, run.state);
+                    take_larger(energy.fall_power, unused, run.slew, run.load, got.fall.energy, run.state);
                 }
-                for (const Table* table :
-                     {&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition})
-                    for (const auto& row : table->values)
-                        for (double value : row)
-                            if (value == kUnfilled)
+                std::pair<const Table*, const std::vector<std::vector<int>>*> tables[] = {
+                    {&timing.cell_rise, &rise_state},
+                    {&timing.cell_fall, &fall_state},
+                    {&timing.rise_transition, &rise_slew_state},
+                    {&timing.fall_transition, &fall_slew_state}};
+                const char* names[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+                for (int t = 0; t < 4; ++t)
+                    for (size_t i = 0; i < grid.index_1.size(); ++i)
+                        for (size_t j = 0; j < grid.index_2.size(); ++j) {
+                            if (tables[t].first->values[i][j] == kUnfilled)
                                 throw Error(spec.name + ": a table of " + arc.input + " to " + output +
                                             " has an entry no transient filled");
+                            if (sources)
+                                sources->push_back({spec.name, corner.name, output, arc.input, timing.sense, names[t],
+                                                    (int)i, (int)j, (*tables[t].second)[i][j]});
+                        }
                 pin.timing.push_back(std::move(timing));
             }
             for (const std::string& input : spec.inputs)
                 if (power.count(input)) pin.power.push_back(power[input]);
             cell.outputs.push_back(std::move(pin));
         }
-        result[job.corner].push_back(std::move(cell));
+        result[plan.corner].push_back(std::move(cell));
     }
     counts.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     return result;
@@ -650,21 +897,26 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
 
 void compare_steps(const CellSpec& cell, const CornerSetup& corner, const Group& kit, int slew, int load,
                    double first_step_ps, double second_step_ps, const Options& options, std::ostream& out) {
-    std::vector<ArcSense> arcs = find_arcs(cell);
-    if (arcs.empty()) throw Error(cell.name + ": no arc to compare");
-    const ArcSense& arc = arcs.front();
-    Table grid = kit_grid(kit, cell.peer, arc.output);
+    Plan plan;
+    plan.cell = &cell;
+    plan.arcs = find_arcs(cell);
+    if (plan.arcs.empty()) throw Error(cell.name + ": no arc to compare");
+    const ArcSense& arc = plan.arcs.front();
+    plan.arc_input.push_back((int)(std::find(cell.inputs.begin(), cell.inputs.end(), arc.input) - cell.inputs.begin()));
+    plan.grids[arc.output] = kit_grid(kit, cell.peer, arc.output);
+    plan.scale[arc.output] = kit_scale(kit, cell.peer, arc.output);
+    const Table& grid = plan.grids[arc.output];
     if (slew < 0 || load < 0 || slew >= (int)grid.index_1.size() || load >= (int)grid.index_2.size())
         throw Error(cell.name + ": grid point " + std::to_string(slew) + ", " + std::to_string(load) + " is outside");
-    int input = (int)(std::find(cell.inputs.begin(), cell.inputs.end(), arc.input) - cell.inputs.begin());
-    Transient run{0, arc.states.front(), input, slew, load, grid.index_1[slew], grid.index_2[load], arc.output,
-                  arc.positive, settle_table(kit, cell.peer, arc.output).values[slew][load]};
 
     // Run the same transient at both steps
     std::vector<Outcome> outcomes;
+    Transient run;
     for (double step : {first_step_ps, second_step_ps}) {
         Options stepped = options;
-        stepped.max_step_ps = step;
+        stepped.method.fixed_step_ps = step;
+        run = arc_run(plan, stepped.method, 0, arc.states.front(), slew, load, stepped.method.screen_settle_ns,
+                      stepped.method.screen_settle_factor);
         Session session(cell, corner, stepped);
         session.begin("step check");
         std::string prefix = session.transient(run);

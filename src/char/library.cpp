@@ -7,13 +7,18 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <sstream>
 
+#include <set>
+
 #include <sys/resource.h>
+#include <toml++/toml.hpp>
 
 #include "char/characterise.h"
 #include "char/liberty.h"
 #include "char/liberty_reader.h"
+#include "char/reference.h"
 #include "core/error.h"
 #include "layout/kit_lef.h"
 #include "netlist/cell_config.h"
@@ -71,6 +76,31 @@ CellSpec adder_spec(const LibrarySetup& setup, const std::string& name) {
 
 }  // namespace
 
+std::string read_spice_options(const std::string& path) {
+    toml::table root;
+    try {
+        root = toml::parse_file(path);
+    } catch (const toml::parse_error& error) {
+        throw Error(path + ": " + std::string(error.description()));
+    }
+    auto options = root["spice"]["options"].value<std::string>();
+    if (!options) throw Error(path + ": no [spice] options");
+    std::istringstream words(*options);
+    std::set<std::string> names;
+    for (std::string word; words >> word;) {
+        size_t equals = word.find('=');
+        std::string name = word.substr(0, equals), value = equals == std::string::npos ? "" : word.substr(equals + 1);
+        char* end = nullptr;
+        double number = value.empty() ? 0 : std::strtod(value.c_str(), &end);
+        if (name.empty() || value.empty() || *end != '\0' || !std::isfinite(number))
+            throw Error(path + ": [spice] options word \"" + word + "\" is not name=number");
+        names.insert(name);
+    }
+    for (const char* needed : {"gmin", "abstol"})
+        if (!names.count(needed)) throw Error(path + ": [spice] options set no " + std::string(needed));
+    return *options;
+}
+
 void build_library(const LibrarySetup& setup, std::ostream& progress) {
     auto start = std::chrono::steady_clock::now();
     std::vector<CornerSetup> corners = read_corners(setup.limits);
@@ -91,7 +121,10 @@ void build_library(const LibrarySetup& setup, std::ostream& progress) {
     options.pdk_root = setup.pdk_root;
     options.run_root = fs::absolute(fs::path(setup.build_dir) / "run" / "char").string();
     options.transient_limit = setup.transient_limit;
+    options.job_transients = setup.job_transients;
     options.cores = setup.cores;
+    options.method = setup.method;
+    options.spice_options = read_spice_options(setup.signoff_config);
     options.progress = &progress;
     Counts counts;
     std::vector<std::vector<Cell>> libraries = characterise(cells, corners, kit_pointers, options, counts);
@@ -123,17 +156,17 @@ void build_library(const LibrarySetup& setup, std::ostream& progress) {
         progress << "char: wrote " << path.string() << std::endl;
     }
 
-    // Report the count and the time; ngspice's user time shows whether it kept to one thread
+    // Report the counts and the times. The ngspice time is each process's
+    // user and system time, so it is the core-seconds that the stage used.
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    rusage children{};
-    getrusage(RUSAGE_CHILDREN, &children);
-    double user = children.ru_utime.tv_sec + children.ru_utime.tv_usec / 1e6;
-    char line[240];
+    char line[400];
     std::snprintf(line, sizeof line,
-                  "char: %d transients and %d operating points in %d sessions, limit %d transients per cell and "
-                  "corner, %.1f s wall, %.1f s ngspice user time on %d workers",
-                  counts.transients, counts.operating_points, counts.sessions, setup.transient_limit, seconds, user,
-                  setup.cores);
+                  "char: %d transients and %d operating points in %d jobs; limits %d transients per cell and corner "
+                  "and %d per job; %d of %d side states swept\n"
+                  "char: %.1f s wall on %d workers, %.1f s ngspice core-seconds, longest job %.1f s (%s)",
+                  counts.transients, counts.operating_points, counts.jobs, setup.transient_limit,
+                  setup.job_transients, counts.kept_states, counts.screened_states, seconds, setup.cores,
+                  counts.ngspice_seconds, counts.longest_job_seconds, counts.longest_job.c_str());
     progress << line << std::endl;
 }
 
@@ -148,7 +181,267 @@ void step_check(const LibrarySetup& setup, const std::string& cell, std::ostream
     Options options;
     options.pdk_root = setup.pdk_root;
     options.run_root = fs::absolute(fs::path(setup.build_dir) / "run" / "step").string();
+    options.spice_options = read_spice_options(setup.signoff_config);
     compare_steps(spec, *typical, kit, 3, 3, 5.0, 1.0, options, out);
+}
+
+namespace {
+
+// One way of characterising, for the reference report
+struct Variant {
+    std::string name, rule;
+    Method method;
+    std::vector<Cell> cells;
+    std::vector<EntrySource> sources;
+    Counts counts;
+};
+
+std::string fixed(double value, int digits) {
+    char text[48];
+    std::snprintf(text, sizeof text, "%.*f", digits, value);
+    return text;
+}
+
+// A cell of the plan by its inputs and output tables, for counting its arcs
+struct PlannedCell {
+    std::string name, proxy;
+    std::vector<std::string> inputs;
+    std::vector<std::pair<std::string, std::string>> outputs;
+    int bisections = 0;  // transients of constraint searches at one corner
+};
+
+std::string table_of(int inputs, const std::function<bool(int)>& output) {
+    std::string rows;
+    for (int row = 0; row < (1 << inputs); ++row) rows += output(row) ? '1' : '0';
+    return rows;
+}
+
+// The ten cells of the plan. Sequential and three-state cells are counted by
+// a combinational stand-in of their arcs, named in `proxy`, and the latch
+// adds its setup, hold and pulse-width searches.
+std::vector<PlannedCell> planned_cells() {
+    auto bit = [](int row, int inputs, int i) { return (row >> (inputs - 1 - i)) & 1; };
+    std::vector<PlannedCell> cells;
+    const std::string exact_sum = "01101001", exact_cout = "00010111";
+    cells.push_back({"tavel_ama1_1", "", {"A", "B", "CIN"}, {{"COUT", "00110111"}, {"SUM", "01000001"}}, 0});
+    cells.push_back({"tavel_cma_1", "", {"A", "B", "CIN"}, {{"COUT", exact_cout}, {"SUM", exact_sum}}, 0});
+    cells.push_back({"tavel_cma_2", "", {"A", "B", "CIN"}, {{"COUT", exact_cout}, {"SUM", exact_sum}}, 0});
+    cells.push_back({"tavel_ama3_1", "", {"A", "B", "CIN"}, {{"COUT", "00110111"}, {"SUM", "11001000"}}, 0});
+    cells.push_back({"tavel_ama4_1", "", {"A", "B", "CIN"}, {{"COUT", "00001111"}, {"SUM", "01010001"}}, 0});
+    cells.push_back({"tavel_aclasum_1", "", {"A", "B"}, {{"SUM", "0110"}}, 0});
+    cells.push_back({"tavel_lutmx4_1", "", {"A0", "A1", "A2", "A3", "S0", "S1"},
+                     {{"X", table_of(6, [&](int row) {
+                           int select = bit(row, 6, 5) * 2 + bit(row, 6, 4);
+                           return bit(row, 6, select) == 1;
+                       })}},
+                     0});
+    cells.push_back({"tavel_cymx2_1", "", {"A0", "A1", "S"},
+                     {{"X", table_of(3, [&](int row) { return bit(row, 3, bit(row, 3, 2) ? 1 : 0) == 1; })}}, 0});
+    cells.push_back({"tavel_sbpass_1", "Z = A & EN", {"A", "EN"}, {{"Z", "0001"}}, 0});
+    // Setup and hold on the kit peer's 3 by 3 grids, both data edges, and
+    // the pulse width on 3 points, each a search of 12 transients
+    cells.push_back({"tavel_cfglat_1", "Q = D & WE, with setup, hold and pulse-width searches", {"D", "WE"},
+                     {{"Q", "0001"}}, (2 * 2 * 9 + 3) * 12});
+    return cells;
+}
+
+}  // namespace
+
+void reference_report(const LibrarySetup& setup, const std::string& cell_name, const std::string& corner_name,
+                      const std::string& report, const std::string& command, const std::string& commit,
+                      std::ostream& progress) {
+    auto start = std::chrono::steady_clock::now();
+    if (setup.cells.empty()) throw Error("charref: no library cells given");
+    std::vector<CornerSetup> corners = read_corners(setup.limits);
+    int chosen = -1;
+    for (size_t c = 0; c < corners.size(); ++c)
+        if (corners[c].name == corner_name) chosen = (int)c;
+    if (chosen < 0) throw Error("charref: no corner named " + corner_name + " in " + setup.limits);
+    std::vector<Group> kits;
+    for (const CornerSetup& corner : corners)
+        kits.push_back(read_liberty(kit_liberty_path(setup.pdk_root, corner.process, corner.temp, corner.vdd)));
+    std::vector<const Group*> kit_pointers;
+    for (const Group& kit : kits) kit_pointers.push_back(&kit);
+    CellSpec spec = adder_spec(setup, cell_name);
+    std::vector<CellSpec> library;
+    for (const auto& name : setup.cells) library.push_back(adder_spec(setup, name));
+
+    Options base;
+    base.pdk_root = setup.pdk_root;
+    base.transient_limit = setup.transient_limit;
+    base.job_transients = setup.job_transients;
+    base.cores = setup.cores;
+    base.spice_options = read_spice_options(setup.signoff_config);
+    base.progress = &progress;
+    fs::path runs = fs::absolute(fs::path(setup.build_dir) / "run" / "charref");
+
+    // The reference, the method of 01e219c, each means added in turn, and the CI method with every output loaded
+    std::vector<Variant> variants;
+    Method ci, method = reference_method();
+    variants.push_back({"reference", "every side state, 1 ps step, ramp + 0.5 ns + 5 (d + t) of the kit", method, {},
+                        {}, {}});
+    method = first_method();
+    variants.push_back({"first method", "every side state, 5 ps step, ramp + 0.3 ns + 3 (d + t) of the kit", method,
+                        {}, {}, {}});
+    method.fixed_step_ps = 0;
+    variants.push_back({"+ step", "maximum step " + fixed(ci.step_share, 2) +
+                                      " times the kit's least output transition, " + fixed(ci.least_step_ps, 0) +
+                                      " ps to " + fixed(ci.most_step_ps, 0) + " ps",
+                        method, {}, {}, {}});
+    method.tolerances = ci.tolerances;
+    variants.push_back({"+ tolerances", "ngspice's step control at " + ci.tolerances, method, {}, {}, {}});
+    method.every_state = false;
+    method.own_scale = false;
+    variants.push_back({"+ states", "side states screened at 5 points, tie margin " + fixed(ci.tie_margin_ps, 2) +
+                                        " ps, the first method's windows",
+                        method, {}, {}, {}});
+    variants.push_back({"+ window (CI)", "each swept window the ramp + " + fixed(ci.settle_ns, 2) + " ns + " +
+                                             fixed(ci.settle_factor, 1) +
+                                             " (d + t) of the kit, scaled by the arc's own (d + t) over the kit's",
+                        ci, {}, {}, {}});
+    Method shared = ci;
+    shared.load_every_output = true;
+    variants.push_back({"every output loaded", "the CI method with the point's load on every output", shared, {}, {},
+                        {}});
+    for (size_t v = 0; v < variants.size(); ++v) {
+        Variant& variant = variants[v];
+        progress << "charref: " << cell_name << " at " << corner_name << ", " << variant.name << ": "
+                 << variant.rule << std::endl;
+        Options options = base;
+        options.method = variant.method;
+        options.run_root = (runs / ("variant_" + std::to_string(v))).string();
+        variant.cells = characterise({spec}, {corners[chosen]}, {kit_pointers[chosen]}, options, variant.counts,
+                                     &variant.sources)[0];
+    }
+
+    // The whole library by the CI method, as the CI stage runs it
+    progress << "charref: the library at every corner by the CI method" << std::endl;
+    Options options = base;
+    options.run_root = (runs / "library").string();
+    Counts stage;
+    characterise(library, corners, kit_pointers, options, stage);
+
+    // Write the report
+    std::ostringstream out;
+    out << "# Characterisation against a reference\n\n";
+    out << "Generated by `" << command << "` (tavel charref) at commit " << commit << " on " << setup.cores
+        << " cores; do not edit.\n\n";
+    out << "The reference runs " << cell_name << " at " << corner_name
+        << " with every sensitising side state over the whole grid at a 1 ps maximum step and ngspice's default "
+           "tolerances, with each edge's window the ramp, 0.5 ns and five times the kit peer's delay plus "
+           "transition. The other rows are runs of the same cell and corner. The first is the method of 01e219c, "
+           "each later row adds one means of the CI method, and the row marked CI is the method of `make lib`. "
+           "Every run takes energy from VPWR and VPB less the load's measured charge. The bound is 1 % or 1 ps, "
+           "whichever is larger, for cell_rise, cell_fall, rise_transition and fall_transition, and 2 % for "
+           "internal energy and pin capacitance. A use above 1.00 is past the bound.\n\n";
+    out << "## Largest difference from the reference\n\n";
+    out << "| run | rule | cell_rise | cell_fall | rise_transition | fall_transition | energy | capacitance |\n";
+    out << "|---|---|---|---|---|---|---|---|\n";
+    std::vector<std::vector<Difference>> differences;
+    for (size_t v = 1; v < variants.size(); ++v) {
+        differences.push_back(
+            compare_runs(variants[0].cells, variants[0].sources, variants[v].cells, variants[v].sources));
+        out << "| " << variants[v].name << " | " << variants[v].rule << " |";
+        for (const Difference& difference : differences.back())
+            out << " " << fixed(difference.use, 2) << (difference.within() ? "" : " (past)") << " |";
+        out << "\n";
+    }
+    out << "\nWhere the CI method's largest difference of each kind lies (run `+ window (CI)`; figures in ns, pF "
+           "and pJ; the states are the reference's and the CI method's at that entry):\n\n";
+    out << "| kind | use of bound | reference | CI | where |\n|---|---|---|---|---|\n";
+    for (const Difference& difference : differences[4])
+        out << "| " << difference.kind << " | " << fixed(difference.use, 2) << " | "
+            << fixed(difference.reference, 6) << " | " << fixed(difference.other, 6) << " | " << difference.where
+            << " |\n";
+
+    std::vector<Difference> loaded = compare_runs(variants[5].cells, variants[5].sources, variants[6].cells,
+                                                  variants[6].sources);
+    out << "\nOne transient serving every output that it switches means loading the unmeasured outputs too. Its "
+           "largest difference from the CI method, by the same bounds:\n\n";
+    out << "| kind | use of bound | CI | every output loaded | where |\n|---|---|---|---|---|\n";
+    bool shared_within = true;
+    for (const Difference& difference : loaded) {
+        shared_within = shared_within && difference.within();
+        out << "| " << difference.kind << " | " << fixed(difference.use, 2) << " | " << fixed(difference.reference, 6)
+            << " | " << fixed(difference.other, 6) << " | " << difference.where << " |\n";
+    }
+    out << "\n"
+        << (shared_within ? "Every figure stays within its bound, so the means could serve this cell.\n"
+                          : "A figure moves past its bound, so the CI method does not use this means.\n");
+
+    out << "\n## Gain of each means\n\n";
+    out << "Transients and ngspice core-seconds (user and system time of every ngspice process, model loads "
+           "included) of " << cell_name << " at " << corner_name << ".\n\n";
+    out << "| run | transients | jobs | side states swept | core-seconds | longest job (s) | gain over the row above |\n";
+    out << "|---|---|---|---|---|---|---|\n";
+    for (size_t v = 0; v < variants.size(); ++v) {
+        const Counts& counts = variants[v].counts;
+        std::string gain = v >= 2 && v <= 5 ? fixed(variants[v - 1].counts.ngspice_seconds / counts.ngspice_seconds, 2)
+                                            : "";
+        out << "| " << variants[v].name << " | " << counts.transients << " | " << counts.jobs << " | "
+            << counts.kept_states << " of " << counts.screened_states << " | " << fixed(counts.ngspice_seconds, 1)
+            << " | " << fixed(counts.longest_job_seconds, 1) << " | " << gain << " |\n";
+    }
+    double single = 0;
+    std::string single_name;
+    for (const auto& [name, seconds] : stage.plan_seconds)
+        if (seconds > single) {
+            single = seconds;
+            single_name = name;
+        }
+    out << "\nJobs: in the library run below, the longest job took " << fixed(stage.longest_job_seconds, 1)
+        << " s of ngspice time (" << stage.longest_job << "), where one session for each cell and corner, as at "
+        << "01e219c, would have run " << single_name << " alone for about " << fixed(single, 1)
+        << " s, so the stage's wall time could not fall below that on any number of cores.\n";
+
+    out << "\n## The library as the CI stage runs it\n\n";
+    out << "| cells | corners | transients | operating points | jobs | side states swept | core-seconds | "
+           "longest job (s) | wall time (s) on " << setup.cores << " cores |\n";
+    out << "|---|---|---|---|---|---|---|---|---|\n";
+    out << "| " << library.size() << " | " << corners.size() << " | " << stage.transients << " | "
+        << stage.operating_points << " | " << stage.jobs << " | " << stage.kept_states << " of "
+        << stage.screened_states << " | " << fixed(stage.ngspice_seconds, 1) << " | "
+        << fixed(stage.longest_job_seconds, 1) << " | " << fixed(stage.seconds, 1) << " |\n";
+
+    // Project ten cells on 2 cores from the counts
+    double per_transient = stage.ngspice_seconds / stage.transients;
+    double kept_share = (double)stage.kept_states / stage.screened_states;
+    out << "\n## Projection for the ten cells of the plan on 2 cores\n\n";
+    out << "Each cell's sensitising states come from its function. Every state is screened at 5 points, and where "
+           "an arc has more than one, a share of " << fixed(kept_share, 2)
+        << " of its states (the share that the library run above kept) is swept over the other 44 points of the kit "
+           "peer's grid. Each transient is taken at the library run's "
+        << fixed(per_transient, 3)
+        << " core-seconds. The latch and the pass gate are counted by a combinational stand-in of their arcs, "
+           "and the latch adds its constraint searches.\n\n";
+    out << "| cell | stand-in | sensitising states | transients at one corner |\n|---|---|---|---|\n";
+    double total = 0;
+    for (const PlannedCell& planned : planned_cells()) {
+        CellSpec stand_in;
+        stand_in.name = planned.name;
+        stand_in.inputs = planned.inputs;
+        stand_in.outputs = planned.outputs;
+        int states = 0;
+        double transients = (double)planned.inputs.size() + planned.bisections;
+        for (const ArcSense& arc : find_arcs(stand_in)) {
+            states += (int)arc.states.size();
+            double kept = arc.states.size() > 1 ? std::max(1.0, kept_share * arc.states.size()) : 1.0;
+            transients += 5.0 * arc.states.size() + kept * 44;
+        }
+        total += transients;
+        out << "| " << planned.name << " | " << (planned.proxy.empty() ? "its function" : planned.proxy) << " | "
+            << states << " | " << fixed(transients, 0) << (planned.bisections ? " (" + std::to_string(planned.bisections) + " in searches)" : "")
+            << " |\n";
+    }
+    double core_seconds = total * corners.size() * per_transient;
+    out << "\nAt " << corners.size() << " corners that is " << fixed(total * corners.size(), 0) << " transients and "
+        << fixed(core_seconds, 0) << " core-seconds, or " << fixed(core_seconds / 2 / 60, 1)
+        << " minutes on 2 cores with both busy, against the stage's 15 minutes.\n";
+
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    out << "\n`make charref` took " << fixed(seconds / 60, 1) << " minutes of wall time here.\n";
+    write_text(report, out.str());
+    progress << "charref: wrote " << report << std::endl;
 }
 
 }  // namespace tavel::lib

@@ -162,6 +162,7 @@ fs::path prepare_folder(const Run& run, const std::string& folder) {
 struct Exit {
     int status = 0;
     long peak_kb = 0;
+    double cpu_seconds = 0;
 };
 
 // Start ngspice in the folder and wait for it
@@ -209,7 +210,9 @@ Exit spawn_ngspice(const Run& run, const std::string& program, const fs::path& f
     rusage usage{};
     while (wait4(pid, &status, 0, &usage) < 0)
         if (errno != EINTR) fail(run, std::string("wait4 failed: ") + std::strerror(errno));
-    return {status, usage.ru_maxrss};
+    double cpu = usage.ru_utime.tv_sec + usage.ru_utime.tv_usec / 1e6 + usage.ru_stime.tv_sec +
+                 usage.ru_stime.tv_usec / 1e6;
+    return {status, usage.ru_maxrss, cpu};
 }
 
 bool is_error_line(const std::string& line) {
@@ -307,6 +310,7 @@ Result read_log(const Run& run, const fs::path& log, const Exit& exit) {
 
     Result result;
     result.peak_kb = exit.peak_kb;
+    result.cpu_seconds = exit.cpu_seconds;
     for (const auto& [key, measure] : expected) {
         auto found = printed.find(key);
         if (found == printed.end()) fail(run, "measure " + measure + " missing" + where);

@@ -16,7 +16,8 @@ struct Run {
 
 struct Result {
     std::map<std::string, double> values;  // exactly the expected measures
-    double seconds = 0;
+    double seconds = 0;      // wall time from fork to reap
+    double cpu_seconds = 0;  // user and system time of the ngspice process
     long peak_kb = 0;  // largest resident set of the ngspice process, never below the caller's own at fork
 };
 

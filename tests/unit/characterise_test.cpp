@@ -131,11 +131,10 @@ TEST_CASE("the kit's Liberty file of a corner", "[char]") {
 
 TEST_CASE("a cell just past the transient limit fails before it runs", "[char]") {
     // Count the screening transients: one per input for its capacitance and
-    // three grid points for each side state of every arc with more than one
+    // five grid points for each side state of every arc
     CellSpec cell = adder(tavel::kExactAdder.sum, tavel::kExactAdder.cout);
     int needed = (int)cell.inputs.size();
-    for (const ArcSense& arc : find_arcs(cell))
-        if (arc.states.size() > 1) needed += 3 * (int)arc.states.size();
+    for (const ArcSense& arc : find_arcs(cell)) needed += 5 * (int)arc.states.size();
     std::cout << "char: the exact adder screens with " << needed << " transients, limit " << needed - 1 << std::endl;
 
     std::string kit_path = kit_liberty_path("/opt/pdk", "tt", 25, 1.8);
@@ -145,6 +144,7 @@ TEST_CASE("a cell just past the transient limit fails before it runs", "[char]")
     Options options;
     options.run_root = (std::filesystem::temp_directory_path() / "tavel_char_limit_test").string();
     options.transient_limit = needed - 1;
+    options.job_transients = 40;
     Counts counts;
     CHECK_THROWS_WITH(characterise({cell}, {corner}, {&kit}, options, counts),
                       ContainsSubstring("needs " + std::to_string(needed) + " transients to screen, above the limit of " +
@@ -154,30 +154,107 @@ TEST_CASE("a cell just past the transient limit fails before it runs", "[char]")
     options.transient_limit = 0;
     CHECK_THROWS_WITH(characterise({cell}, {corner}, {&kit}, options, counts), ContainsSubstring("no transient limit"));
     options.transient_limit = 1000;
+    options.job_transients = 0;
+    CHECK_THROWS_WITH(characterise({cell}, {corner}, {&kit}, options, counts),
+                      ContainsSubstring("no transient limit per job"));
+    options.job_transients = 40;
     cell.netlist = kCases + "absent.spice";
     CHECK_THROWS_WITH(characterise({cell}, {corner}, {&kit}, options, counts), ContainsSubstring("cannot open"));
 }
 
-TEST_CASE("the slowest side state is swept, with any within 2 %", "[char]") {
-    std::cout << "char: side states with unequal delays in both orders" << std::endl;
+TEST_CASE("a job just past its transient count fails", "[char]") {
+    std::cout << "char: jobs of 40 and 41 transients against a limit of 40" << std::endl;
+    CHECK_NOTHROW(check_job("tavel_cma_1", "ss", 40, 40));
+    CHECK_THROWS_WITH(check_job("tavel_cma_1", "ss", 41, 40),
+                      ContainsSubstring("tavel_cma_1 at ss: a job of 41 transients, above the limit of 40"));
+    CHECK_THROWS_WITH(check_job("tavel_cma_1", "ss", 1, 0), ContainsSubstring("no transient limit per job"));
+}
 
-    // Pick the slower state whichever is listed first
-    CHECK(slowest_states({{0, 0, 0.30, 0.20}, {6, 0, 0.40, 0.25}}, 0.02) == std::set<int>{6});
-    CHECK(slowest_states({{6, 0, 0.40, 0.25}, {0, 0, 0.30, 0.20}}, 0.02) == std::set<int>{6});
+TEST_CASE("the sweep is cut into even jobs within the count", "[char]") {
+    std::cout << "char: 81 transients in jobs of at most 40, and the edges" << std::endl;
+    CHECK(job_sizes(81, 40) == std::vector<int>{27, 27, 27});
+    CHECK(job_sizes(80, 40) == std::vector<int>{40, 40});
+    CHECK(job_sizes(41, 40) == std::vector<int>{21, 20});
+    CHECK(job_sizes(1, 40) == std::vector<int>{1});
+    CHECK(job_sizes(0, 40).empty());
+    CHECK_THROWS_AS(job_sizes(10, 0), tavel::Error);
+}
 
-    // Keep a state just within 2 % and drop one just past it
-    CHECK(slowest_states({{0, 0, 0.400, 0.2}, {6, 0, 0.393, 0.1}}, 0.02) == std::set<int>{0, 6});
-    CHECK(slowest_states({{0, 0, 0.400, 0.2}, {6, 0, 0.391, 0.1}}, 0.02) == std::set<int>{0});
+TEST_CASE("the screen points are the grid's corners and middle", "[char]") {
+    std::cout << "char: screen points of a 7 by 7, a 1 by 3 and a 1 by 1 grid" << std::endl;
+    CHECK(screen_points(7, 7) == std::vector<std::pair<int, int>>{{0, 0}, {0, 6}, {6, 0}, {6, 6}, {3, 3}});
+    CHECK(screen_points(1, 3) == std::vector<std::pair<int, int>>{{0, 0}, {0, 2}, {0, 1}});
+    CHECK(screen_points(1, 1) == std::vector<std::pair<int, int>>{{0, 0}});
+    CHECK_THROWS_AS(screen_points(0, 7), tavel::Error);
+}
 
-    // Take each edge's slowest and each point's slowest
-    CHECK(slowest_states({{0, 0, 0.40, 0.10}, {6, 0, 0.20, 0.30}}, 0.02) == std::set<int>{0, 6});
-    CHECK(slowest_states({{0, 0, 0.40, 0.30}, {6, 0, 0.20, 0.10}, {0, 1, 0.50, 0.30}, {6, 1, 0.60, 0.40}}, 0.02) ==
+TEST_CASE("side states are kept by the tie margin", "[char]") {
+    std::cout << "char: side states with unequal delays in both orders, at a tie margin of 0.25 ps" << std::endl;
+    const double margin = 0.00025;  // ns
+
+    // Keep the slower state whichever is listed first
+    CHECK(keep_states({{0, 0, 0.30, 0.20}, {6, 0, 0.40, 0.25}}, margin) == std::set<int>{6});
+    CHECK(keep_states({{6, 0, 0.40, 0.25}, {0, 0, 0.30, 0.20}}, margin) == std::set<int>{6});
+
+    // Keep two states where each is the slowest at a different screen point
+    CHECK(keep_states({{0, 0, 0.40, 0.20}, {6, 0, 0.30, 0.20}, {0, 1, 0.50, 0.30}, {6, 1, 0.60, 0.30}}, margin) ==
+          std::set<int>{0, 6});
+    CHECK(keep_states({{6, 1, 0.60, 0.30}, {0, 1, 0.50, 0.30}, {6, 0, 0.30, 0.20}, {0, 0, 0.40, 0.20}}, margin) ==
           std::set<int>{0, 6});
 
-    // Take the slower of two negative delays, as a slow input ramp can give
-    CHECK(slowest_states({{0, 0, -0.050, -0.20}, {6, 0, -0.020, -0.10}}, 0.02) == std::set<int>{6});
+    // Each edge counts on its own: state 6 is slowest only on the fall
+    CHECK(keep_states({{0, 0, 0.40, 0.10}, {6, 0, 0.20, 0.30}}, margin) == std::set<int>{0, 6});
 
-    // Refuse a delay that is not finite
-    CHECK_THROWS_AS(slowest_states({{0, 0, std::nan(""), 0.1}}, 0.02), tavel::Error);
-    CHECK_THROWS_AS(slowest_states({{0, 0, 0.1, INFINITY}}, 0.02), tavel::Error);
+    // Drop a state slower than the kept one by less than the margin, keep it just past
+    CHECK(keep_states({{0, 0, 0.400, 0.2}, {6, 0, 0.300, 0.2}, {0, 1, 0.5000, 0.3}, {6, 1, 0.50020, 0.3}}, margin) ==
+          std::set<int>{0});
+    CHECK(keep_states({{0, 0, 0.400, 0.2}, {6, 0, 0.300, 0.2}, {0, 1, 0.5000, 0.3}, {6, 1, 0.50030, 0.3}}, margin) ==
+          std::set<int>{0, 6});
+
+    // Equal states keep the lower one
+    CHECK(keep_states({{6, 0, 0.40, 0.20}, {0, 0, 0.40, 0.20}}, margin) == std::set<int>{0});
+
+    // Take the slower of two negative delays, as a slow input ramp can give
+    CHECK(keep_states({{0, 0, -0.050, -0.20}, {6, 0, -0.020, -0.10}}, margin) == std::set<int>{6});
+
+    // Keep a state that ties in delay but has the larger transition, in both orders
+    CHECK(keep_states({{0, 0, 0.40, 0.20, 0.10, 0.10}, {6, 0, 0.40, 0.20, 0.10, 0.12}}, margin) ==
+          std::set<int>{6});
+    CHECK(keep_states({{6, 0, 0.40, 0.20, 0.10, 0.12}, {0, 0, 0.40, 0.20, 0.10, 0.10}}, margin) ==
+          std::set<int>{6});
+    CHECK(keep_states({{0, 0, 0.50, 0.20, 0.10, 0.10}, {6, 0, 0.40, 0.20, 0.10, 0.12}}, margin) ==
+          std::set<int>{0, 6});
+}
+
+TEST_CASE("a garbled screen fails the run", "[char]") {
+    std::cout << "char: a missing, repeated and non-finite screen figure" << std::endl;
+    CHECK_THROWS_WITH(keep_states({{0, 0, std::nan(""), 0.1}}, 0.00025), ContainsSubstring("is not finite"));
+    CHECK_THROWS_WITH(keep_states({{0, 0, 0.1, INFINITY}}, 0.00025), ContainsSubstring("is not finite"));
+    CHECK_THROWS_WITH(keep_states({{0, 0, 0.1, 0.1, 0.1, std::nan("")}}, 0.00025), ContainsSubstring("is not finite"));
+    CHECK_THROWS_WITH(keep_states({{0, 0, 0.1, 0.1}, {0, 1, 0.1, 0.1}, {6, 0, 0.1, 0.1}}, 0.00025),
+                      ContainsSubstring("state 6 has no screened figures at point 1"));
+    CHECK_THROWS_WITH(keep_states({{0, 0, 0.1, 0.1}, {0, 0, 0.2, 0.1}}, 0.00025),
+                      ContainsSubstring("screened twice"));
+    CHECK_THROWS_AS(keep_states({{0, 0, 0.1, 0.1}}, -1), tavel::Error);
+}
+
+TEST_CASE("the [spice] options of the signoff configuration", "[char]") {
+    std::cout << "char: the project's options and garbled ones" << std::endl;
+    std::string options = read_spice_options(kSource + "/signoff/tavel.toml");
+    CHECK_THAT(options, ContainsSubstring("gmin=1e-15"));
+    CHECK_THAT(options, ContainsSubstring("abstol=1e-15"));
+    CHECK_THROWS_WITH(read_spice_options(kCases + "absent.toml"), ContainsSubstring("absent.toml"));
+    CHECK_THROWS_WITH(read_spice_options(kCases + "no_corner.toml"), ContainsSubstring("no [spice] options"));
+    CHECK_THROWS_WITH(read_spice_options(kCases + "spice_no_gmin.toml"), ContainsSubstring("set no gmin"));
+    CHECK_THROWS_WITH(read_spice_options(kCases + "spice_garbled.toml"), ContainsSubstring("is not name=number"));
+}
+
+TEST_CASE("an output must end each edge within 2 % of its rail", "[char]") {
+    std::cout << "char: ends just within and just past 2 % of 1.8 V, at both rails" << std::endl;
+    CHECK(settled(1.765, 1.8, 1.8));
+    CHECK_FALSE(settled(1.763, 1.8, 1.8));
+    CHECK(settled(0.035, 0, 1.8));
+    CHECK_FALSE(settled(0.037, 0, 1.8));
+    CHECK_FALSE(settled(-0.037, 0, 1.8));
+    CHECK_FALSE(settled(std::nan(""), 0, 1.8));
 }

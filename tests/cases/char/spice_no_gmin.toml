@@ -1,0 +1,3 @@
+# A [spice] table without gmin
+[spice]
+options = "abstol=1e-15"

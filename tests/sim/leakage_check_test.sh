@@ -1,0 +1,30 @@
+#!/usr/bin/env bash
+# Leakage check cases
+set -uo pipefail
+cases=tests/cases/leakage
+netlist=tests/cases/char/tavel_test_adder.spice
+failures=0
+
+expect() {  # expect pass|fail TEXT COMMAND...
+    local want=$1 text=$2
+    shift 2
+    if "$@" > /dev/null 2>&1; then got=pass; else got=fail; fi
+    if [ "$got" = "$want" ]; then echo "ok: $text"; else echo "WRONG: $text ($got, not $want)"; failures=$((failures + 1)); fi
+}
+
+expect fail "a missing Liberty file" scripts/leakage_check.sh tavel_ama1_1 $cases/absent.lib $netlist
+expect fail "a missing netlist" scripts/leakage_check.sh tavel_ama1_1 $cases/other_cell.lib $cases/absent.spice
+expect fail "a Liberty file without the cell" scripts/leakage_check.sh tavel_ama1_1 $cases/other_cell.lib $netlist
+expect fail "a leakage group without its state" scripts/leakage_check.sh tavel_ama1_1 $cases/garbled.lib $netlist
+expect fail "a netlist without the cell" scripts/leakage_check.sh tavel_cma_1 $cases/other_cell.lib $netlist
+expect fail "a state with a pin the netlist lacks" scripts/leakage_check.sh tavel_test_adder $cases/unknown_pin.lib $netlist
+
+# The 10 % bound, just within and just past, above and below the reference
+expect pass "9.9 % above" scripts/within_share.sh 1.099 1.0 0.10 case
+expect fail "10.1 % above" scripts/within_share.sh 1.101 1.0 0.10 case
+expect pass "9.9 % below" scripts/within_share.sh 0.901 1.0 0.10 case
+expect fail "10.1 % below" scripts/within_share.sh 0.899 1.0 0.10 case
+expect fail "a figure that is not a number" scripts/within_share.sh 1.0x 1.0 0.10 case
+expect fail "a reference of zero" scripts/within_share.sh 1.0 0 0.10 case
+
+[ "$failures" -eq 0 ] || { echo "$failures cases wrong"; exit 1; }

@@ -58,7 +58,7 @@ The router keeps in-cell met1 at 0.14 um or more from the met1 pad of the kit's 
 
 ## Characterisation
 
-`make lib` extracts every cell with `signoff extract` and runs `tavel char`, which writes `build/lib/tavel_tt.lib`, `build/lib/tavel_ss.lib` and `build/verilog/NAME.v`. The corners are those of the locked limits file: tt at 1.8 V and 25 C, and ss at 1.60 V and 100 C with high R and C. Every figure comes from ngspice on the netlist that `signoff extract` writes, with the kit's combined models of that corner.
+`make lib` extracts every cell with `signoff extract` and runs `tavel char`, which writes `build/lib/tavel_tt.lib`, `build/lib/tavel_ss.lib` and `build/verilog/NAME.v`. The corners are those of the locked limits file: tt at 1.8 V and 25 C, and ss at 1.60 V and 100 C with high R and C. Every figure comes from ngspice on the netlist that `signoff extract` writes, with the kit's models of that corner from libs.tech/combined.
 
 | item | value |
 |---|---|
@@ -66,13 +66,21 @@ The router keeps in-cell met1 at 0.14 um or more from the met1 pad of the kit's 
 | input driver | a straight ramp whose 20 % to 80 % time is the table's slew |
 | thresholds | 50 % for delay, 20 % and 80 % for transitions |
 | load | the table's load on the measured output, nothing on the others |
-| maximum time step | 5 ps |
-| side states | every state is screened at three grid points (both corners of the grid and its middle), and the slowest, with any within 2 %, is swept over the whole grid; each table entry is the largest over the swept states |
+| simulator options | `gmin=1e-15 abstol=1e-15` from `[spice]` in signoff/tavel.toml, which signoff uses too, and `chgtol=1e-17 trtol=1 reltol=1e-4` |
+| maximum time step | the kit peer's least output transition at the point, or the cell's own where the screen found it faster, held between 5 ps and 100 ps |
+| window of each edge | the ramp, then 0.1 ns plus twice the kit peer's delay plus transition at the point, scaled up by the arc's own delay plus transition over the kit's at the screen points |
+| side states | every state of every arc is screened at the four corners and the middle of the grid; a state is swept over the other points only when it exceeds every kept state by more than 0.25 ps in a delay or a transition at some screen point; each table entry is the largest over the swept states |
 | pin capacitance | charge drawn through the pin's source over one rising and one falling edge, divided by VDD, with the other inputs low |
-| leakage | VDD times the current drawn from VPWR and VPB at an operating point, for each of the 8 input states |
-| internal energy | charge drawn from VPWR over each output edge times VDD, less the load's CV2 on the rising edge |
+| leakage | VDD times the current drawn from VPWR and VPB at an operating point, for each input state |
+| internal energy | VDD times the charge drawn from VPWR and VPB over each output edge, less on the rising edge the charge that the load took |
 
-The screening and the sweep of a cell at one corner are two ngspice sessions. Each loads the models once, sets the sources and the load of every point with `alter`, runs it and frees it with `destroy all`, and catches both output edges in one transient. Each edge gets the ramp plus 0.3 ns plus three times the kit peer's delay plus transition at that point, and the longest sessions start first. A run fails when a measure is missing or not finite, or when an output ends more than 10 % away from its rail at the end of an edge. The number of transients of one cell at one corner is limited by a count (`CHAR_TRANSIENTS` in the Makefile, 2000 by default), and `tavel char` prints its count against the limit and its wall time.
+Each transient catches both edges of an arc, the input rising and then falling. An output must end each edge within 2 % of the supply from its rail, because the next edge starts from there, and a measure that is missing or not finite fails the run. Screened windows are the ramp plus 0.3 ns plus three times the kit peer's delay plus transition, long enough for a cell slower than its peer, and a screened point is used in the table unless the sweep would take it with a finer step or a longer window.
+
+The leakage and capacitance of a cell at a corner form one job, and the screen and the sweep of each cell and corner are cut into as few jobs of at most `CHAR_JOB_TRANSIENTS` transients (80) as will hold them. Each job is one ngspice process that loads the models once and sets each point with `alter`. The longest jobs start first. A deck with more transients than the limit fails and names the cell, the corner and the count, and the transients of one cell at one corner are limited by `CHAR_TRANSIENTS` (2000), counted before any run. `tavel char` prints the transients, jobs, kept side states, wall time, the ngspice core-seconds (user and system time of every process) and its longest job.
+
+`make leakcheck` holds the least leakage of each cell in `build/lib/tavel_tt.lib` to an operating point at a gmin and abstol of 1e-18, in a deck that scripts/leakage_check.sh writes apart from `tavel char`, with the kit's whole tt section. The two must agree within 10 %. CI runs it after `make lib`.
+
+`make charref` characterises tavel_cma_1 at tt with every side state at a 1 ps maximum step and longer windows, then with the method of 01e219c and each means of the CI method added in turn, and the whole library as CI does. It writes reports/characterisation.md with the largest difference of every table kind from that reference, the gain of each means and a projection for ten cells. It runs outside CI and takes about 20 minutes on 8 cores.
 
 Each `build/verilog/NAME.v` is the functional model of `cells/NAME/NAME.v` with a specify block. Each path delay is the largest cell_rise or cell_fall entry of that pin pair in `build/lib/tavel_tt.lib` at index_1[2] and index_2[2] (0.0531 ns and 3.4 fF on the fa_1 grid).
 
@@ -97,23 +105,30 @@ slice/ holds tavel_le4, a 4-bit slice of an eFPGA logic element that proves the 
 
 ## Building and testing
 
-On a fresh machine with the tools below, run these from the repository root:
+On a fresh machine with the tools below, two commands from the repository root set everything up:
 
 ```
-make          # build tavel and every library view into build/
-make lib      # extract the cells and write the Liberty and Verilog views
-make slice    # place and route tavel_le4 with OpenROAD-flow-scripts
+make          # install the missing Debian packages, build tavel and every library view into build/
 make test     # build and run the unit tests (ctest)
-make signoff  # judge the library with signoff
-make again    # generate every cell a second time and compare the layouts byte for byte
-make bench    # generate the benchmark cells once and write reports/generator.md
+```
+
+Both install the missing packages of scripts/packages.txt first, with apt-get, which needs root; without root they print the `apt-get install` line to run and stop. .ci/run installs from the same list. Further targets:
+
+```
+make lib       # extract the cells and write the Liberty and Verilog views
+make leakcheck # hold each cell's least leakage to a second simulation
+make slice     # place and route tavel_le4 with OpenROAD-flow-scripts
+make signoff   # judge the library with signoff
+make again     # generate every cell a second time and compare the layouts byte for byte
+make bench     # generate the benchmark cells once and write reports/generator.md
+make charref   # compare the characterisation with a 1 ps reference, reports/characterisation.md
 ```
 
 `make` writes the layout to `build/mag`, the GDS to `build/gds`, the LEF to `build/lef`, the Liberty to `build/lib` and the Verilog to `build/verilog`. `make signoff` runs `signoff run signoff/tavel.toml` and leaves its report in `build/signoff/tavel`. Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` or `SIGNOFF ERROR` means that the library is broken.
 
 After a change that alters a cell, run `make views` to copy the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/` and commit them. signoff's rebuilt check fails when a committed view differs from the one just built. CI never copies views.
 
-CI runs `.ci/run`, which installs the Debian packages that are missing, runs `make test`, `make cells`, `make again`, `make lib` and `make slice`, runs signoff and prints `signoff/pending` with the wall time of each stage. You can run it locally with `bash .ci/run`.
+CI runs `.ci/run`, which installs the Debian packages that are missing, runs `make test`, `make cells`, `make again`, `make lib`, `make leakcheck` and `make slice`, runs signoff and prints `signoff/pending` with the wall time of each stage. You can run it locally with `bash .ci/run`.
 
 ## Requirements
 
