@@ -194,47 +194,35 @@ int main(int argc, char** argv) {
             return 0;
         }
         if (command == "bench") return bench(cells, cells_dir, out_dir, report, command_text, commit);
-        if (command == "stepcheck" && cells.size() == 1) {
+        // Set up characterisation from the arguments
+        auto library_setup = [&](const std::vector<std::string>& library, bool counted) {
             tavel::lib::LibrarySetup setup;
+            setup.cells = library;
             setup.cells_dir = cells_dir;
             setup.build_dir = out_dir;
             setup.limits = limits;
             setup.signoff_config = config;
             const char* root = std::getenv("PDK_ROOT");
             if (root && *root) setup.pdk_root = root;
-            tavel::lib::step_check(setup, cells[0], std::cout);
+            if (!counted) return setup;
+            setup.transient_limit = count_argument("--transients", transients);
+            setup.job_transients = count_argument("--job-transients", job_transients);
+            setup.cores = jobs.empty() ? (int)std::max(1u, std::thread::hardware_concurrency())
+                                       : count_argument("--jobs", jobs);
+            return setup;
+        };
+        if (command == "stepcheck" && cells.size() == 1) {
+            tavel::lib::step_check(library_setup({}, false), cells[0], std::cout);
             return 0;
         }
         if (command == "charref" && cells.size() == 1) {
             if (report.empty()) return usage();
-            tavel::lib::LibrarySetup setup;
-            setup.cells = library_cells;
-            setup.cells_dir = cells_dir;
-            setup.build_dir = out_dir;
-            setup.limits = limits;
-            setup.signoff_config = config;
-            const char* root = std::getenv("PDK_ROOT");
-            if (root && *root) setup.pdk_root = root;
-            setup.transient_limit = count_argument("--transients", transients);
-            setup.job_transients = count_argument("--job-transients", job_transients);
-            setup.cores = jobs.empty() ? (int)std::max(1u, std::thread::hardware_concurrency())
-                                       : count_argument("--jobs", jobs);
-            tavel::lib::reference_report(setup, cells[0], corner, report, command_text, commit, std::cout);
+            tavel::lib::reference_report(library_setup(library_cells, true), cells[0], corner, report, command_text,
+                                         commit, std::cout);
             return 0;
         }
         if (command == "char") {
-            tavel::lib::LibrarySetup setup;
-            setup.cells = cells;
-            setup.cells_dir = cells_dir;
-            setup.build_dir = out_dir;
-            setup.limits = limits;
-            const char* root = std::getenv("PDK_ROOT");
-            if (root && *root) setup.pdk_root = root;
-            setup.signoff_config = config;
-            setup.transient_limit = count_argument("--transients", transients);
-            setup.job_transients = count_argument("--job-transients", job_transients);
-            setup.cores = jobs.empty() ? (int)std::max(1u, std::thread::hardware_concurrency())
-                                       : count_argument("--jobs", jobs);
+            tavel::lib::LibrarySetup setup = library_setup(cells, true);
             if (method == "reference")
                 setup.method = tavel::lib::reference_method();
             else if (method == "first")

@@ -76,6 +76,22 @@ CellSpec adder_spec(const LibrarySetup& setup, const std::string& name) {
 
 }  // namespace
 
+namespace {
+
+Options char_options(const LibrarySetup& setup, std::ostream& progress) {
+    Options options;
+    options.pdk_root = setup.pdk_root;
+    options.transient_limit = setup.transient_limit;
+    options.job_transients = setup.job_transients;
+    options.cores = setup.cores;
+    options.method = setup.method;
+    options.spice_options = read_spice_options(setup.signoff_config);
+    options.progress = &progress;
+    return options;
+}
+
+}  // namespace
+
 std::string read_spice_options(const std::string& path) {
     toml::table root;
     try {
@@ -117,15 +133,8 @@ void build_library(const LibrarySetup& setup, std::ostream& progress) {
     std::vector<const Group*> kit_pointers;
     for (const Group& kit : kits) kit_pointers.push_back(&kit);
 
-    Options options;
-    options.pdk_root = setup.pdk_root;
+    Options options = char_options(setup, progress);
     options.run_root = fs::absolute(fs::path(setup.build_dir) / "run" / "char").string();
-    options.transient_limit = setup.transient_limit;
-    options.job_transients = setup.job_transients;
-    options.cores = setup.cores;
-    options.method = setup.method;
-    options.spice_options = read_spice_options(setup.signoff_config);
-    options.progress = &progress;
     Counts counts;
     std::vector<std::vector<Cell>> libraries = characterise(cells, corners, kit_pointers, options, counts);
 
@@ -266,13 +275,7 @@ void reference_report(const LibrarySetup& setup, const std::string& cell_name, c
     std::vector<CellSpec> library;
     for (const auto& name : setup.cells) library.push_back(adder_spec(setup, name));
 
-    Options base;
-    base.pdk_root = setup.pdk_root;
-    base.transient_limit = setup.transient_limit;
-    base.job_transients = setup.job_transients;
-    base.cores = setup.cores;
-    base.spice_options = read_spice_options(setup.signoff_config);
-    base.progress = &progress;
+    Options base = char_options(setup, progress);
     fs::path runs = fs::absolute(fs::path(setup.build_dir) / "run" / "charref");
 
     // The reference, the method of 01e219c, each means added in turn, and the CI method with every output loaded
