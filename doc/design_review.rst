@@ -764,9 +764,15 @@ architecture, Order of work) that covers it. Until then the part keeps its
        the peer's at the screen points where that is below 1, and a screened
        point is taken again in the sweep when the sweep's step would be
        finer or its window longer.
-     - No run yet. Both adders are slower than fa_1, so ``make charref`` on
-       tavel_cma_1 does not exercise the scaling; the row
-       ``char:test:faster_than_peer`` in signoff/pending holds it open.
+     - One scratch probe, not kept: the kit's fa_1 as ``signoff extract``
+       writes it, with its output inverters widened to 1.95 um and 3.0 um,
+       was characterised at tt by the 1 ps reference and by the CI method of
+       926c1c7 through a copy of tavel_cma_1's views. The sweep ran 854 of
+       the 882 points again at the arcs' finer steps, and the largest use of
+       the bounds was 0.06 (cell_rise), 0.31 (cell_fall), 0.48
+       (rise_transition), 0.37 (fall_transition), 0.76 (energy) and 0.04
+       (capacitance). Both adders are slower than fa_1, so no run in the
+       repository covers it, and ``char:test:faster_than_peer`` stays open.
    * - R71
      - The internal energy of the rising edge is about 10 fJ beside a CV2 of
        507 fJ at 0.157 pF, so an output that stops 3.2 mV short of the rail
