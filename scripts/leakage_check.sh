@@ -35,6 +35,13 @@ read -r liberty_nw when <<< "$least"
 ports=$(awk -v cell="$cell" 'tolower($1) == ".subckt" && $2 == cell { for (i = 3; i <= NF; ++i) printf "%s ", $i; exit }' "$netlist")
 [ -n "$ports" ] || { echo "leakage check: no .subckt $cell in $netlist" >&2; exit 1; }
 
+# Find the cell's input pins, each of which the state must set
+inputs=$(awk -v cell="$cell" '
+    /^[[:space:]]*cell[[:space:]]*\(/ { inside = index($0, "\"" cell "\"") > 0 }
+    inside && /^[[:space:]]*pin[[:space:]]*\(/ { pin = $0; sub(/[^"]*"/, "", pin); sub(/".*/, "", pin) }
+    inside && pin != "" && /direction[[:space:]]*:[[:space:]]*"?input/ { print pin; pin = "" }' "$liberty")
+[ -n "$inputs" ] || { echo "leakage check: no input pin of $cell in $liberty" >&2; exit 1; }
+
 # Write the deck, inputs at the state's levels
 folder=$(mktemp -d)
 trap 'rm -rf "$folder"' EXIT
@@ -58,8 +65,10 @@ deck="$folder/leakage.sp"
                     [ "$term" = "!$port" ] && level=0
                 done
                 if [ -z "$level" ]; then
-                    # An output is left to the cell; an input must have a level
-                    grep -q "\"$port\"" <<< "$when" && { echo "leakage check: garbled state $when" >&2; exit 1; }
+                    if grep -qx "$port" <<< "$inputs"; then
+                        echo "leakage check: state $when sets no level on input $port" >&2
+                        exit 1
+                    fi
                     continue
                 fi
                 echo "v_$port $port 0 $level"

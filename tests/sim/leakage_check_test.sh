@@ -18,6 +18,8 @@ expect fail "a Liberty file without the cell" scripts/leakage_check.sh tavel_ama
 expect fail "a leakage group without its state" scripts/leakage_check.sh tavel_ama1_1 $cases/garbled.lib $netlist
 expect fail "a netlist without the cell" scripts/leakage_check.sh tavel_cma_1 $cases/other_cell.lib $netlist
 expect fail "a state with a pin the netlist lacks" scripts/leakage_check.sh tavel_test_adder $cases/unknown_pin.lib $netlist
+expect fail "a state that leaves an input unset" scripts/leakage_check.sh tavel_test_adder $cases/missing_input.lib $netlist
+expect fail "a Liberty cell with no input pin" scripts/leakage_check.sh tavel_test_adder $cases/no_inputs.lib $netlist
 
 # The 10 % bound, just within and just past, above and below the reference
 expect pass "9.9 % above" scripts/within_share.sh 1.099 1.0 0.10 case

@@ -5,5 +5,14 @@ library (unknown) {
             value : 0.0029;
             when : "!A&!B&!CIN&!D";
         }
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("B") {
+            direction : "input";
+        }
+        pin ("CIN") {
+            direction : "input";
+        }
     }
 }

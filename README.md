@@ -69,12 +69,12 @@ The router keeps in-cell met1 at 0.14 um or more from the met1 pad of the kit's 
 | simulator options | `gmin=1e-15 abstol=1e-15` from `[spice]` in signoff/tavel.toml, which signoff uses too, and `chgtol=1e-17 trtol=1 reltol=1e-4` |
 | maximum time step | the kit peer's least output transition at the point, or the cell's own where the screen found it faster, held between 5 ps and 100 ps |
 | window of each edge | the ramp, then 0.1 ns plus twice the kit peer's delay plus transition at the point, scaled up by the arc's own delay plus transition over the kit's at the screen points |
-| side states | every state of every arc is screened at the four corners and the middle of the grid; a state is swept over the other points only when it exceeds every kept state by more than 0.25 ps in a delay or a transition at some screen point; each table entry is the largest over the swept states |
+| side states | every state of every arc is screened at the four corners and the middle of the grid; a state is swept over the other points only when it exceeds every kept state by more than 0.25 ps in a delay or a transition at some screen point; each table entry is the largest over the swept states, and at the five screen points over every screened state too |
 | pin capacitance | charge drawn through the pin's source over one rising and one falling edge, divided by VDD, with the other inputs low |
 | leakage | VDD times the current drawn from VPWR and VPB at an operating point, for each input state |
 | internal energy | VDD times the charge drawn from VPWR and VPB over each output edge, less on the rising edge the charge that the load took |
 
-Each transient catches both edges of an arc, the input rising and then falling. An output must end each edge within 2 % of the supply from its rail, because the next edge starts from there, and a measure that is missing or not finite fails the run. Screened windows are the ramp plus 0.3 ns plus three times the kit peer's delay plus transition, long enough for a cell slower than its peer, and a screened point is used in the table unless the sweep would take it with a finer step or a longer window.
+Each transient catches both edges of an arc, the input rising and then falling. An output must end each edge within 2 % of the supply from its rail, because the next edge starts from there, and a measure that is missing or not finite fails the run. Screened windows are the ramp plus 0.3 ns plus three times the kit peer's delay plus transition, long enough for a cell slower than its peer, and a screened point is used in the table unless the sweep would take it with a finer step or a longer window. On the two adders every screened point of a kept state is taken again, because each arc is slower than its kit peer and so gets a longer window (the sweep of tavel_cma_1 at tt reruns all 90 of them, 9 % of its transients in the run of 95fe58e).
 
 The leakage and capacitance of a cell at a corner form one job, and the screen and the sweep of each cell and corner are cut into as few jobs of at most `CHAR_JOB_TRANSIENTS` transients (80) as will hold them. Each job is one ngspice process that loads the models once and sets each point with `alter`. The longest jobs start first. A deck with more transients than the limit fails and names the cell, the corner and the count, and the transients of one cell at one corner are limited by `CHAR_TRANSIENTS` (2000), counted before any run. `tavel char` prints the transients, jobs, kept side states, wall time, the ngspice core-seconds (user and system time of every process) and its longest job.
 
