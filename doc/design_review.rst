@@ -28,7 +28,12 @@ section with the change written in, who ran ngspice probes of its own on
 the kit's fa_1 netlist and two resized copies of it. R75 and R76 were found
 while the change was built, by scratch runs of candidate methods against the
 1 ps reference on tavel_cma_1 at tt. Those runs are not kept, and the
-figures of the chosen method are in reports/characterisation.md.
+figures of the chosen method are in reports/characterisation.md. R66
+restates the plan's own finding on routing across the sizing range. R78 to
+R83 were found while that change was built, and R84 to R92 came from a
+review of the change by a reviewer given only the specification and the
+plan with the change written into its Generator section. The plan's R77
+belongs to a later cost step and joins this table with it.
 
 A row whose part is built later names the step of the order of work (TAVEL
 architecture, Order of work) that covers it. Until then the part keeps its
@@ -842,3 +847,171 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - The CI method takes all three tolerances and a maximum step equal to
        the peer's least output transition (5 ps to 100 ps).
      - reports/characterisation.md.
+   * - R66
+     - The generator laid out cells only at their least widths. With the
+       output inverters of tavel_ama1_1 or tavel_cma_1 at the kit's _1 widths
+       (nfet 0.65 um, pfet 1.00 um) no attempt routed at 01e219c. In that
+       column the channel is 0.60 um, and a poly licon fits only with its
+       centre at y = 1.160 to 1.165 um (licon.14 and licon.9), where the
+       builder had no contact row.
+     - high
+     - Every poly contact position gets one more row, halfway through the
+       gap that licon.14 and licon.9 leave between the diffusion within
+       reach. R78 to R83 are the other parts of the change. Both adders now
+       carry the kit's output widths.
+     - ``route_wide_and`` in the generator's tests (it fails at the builder
+       of 68f53c3 and routes now), every signoff check of both adders, and
+       reports/widths.md.
+   * - R78
+     - Two units of unequal width sharing a supply at the 0.43 um pitch leave
+       the taller diffusion only 0.205 um past its gate (0.28 um between the
+       gates less poly.4 to the narrower one), against poly.7's 0.25 um, so
+       either poly.7 or poly.4 breaks.
+       Widening tavel_cma_1's inverters placed each of them at this pitch
+       beside a 0.42 um carry or sum device.
+     - high
+     - The narrow pitch is taken only between units of equal width in both
+       rows, in CP-SAT and in the evaluation that the brute-force placer
+       uses. tavel_cma_1 grows from 20 to 21 sites.
+     - "narrow boundaries share only quiet nets" (the wider unit on either
+       side), and tests/cases/place/pairing_wide.cdl in "CP-SAT matches brute
+       force on the placement cases".
+   * - R79
+     - Where a wide and a narrow device shared diffusion, the taller part ran
+       to poly.4 of the narrower gate. The narrower gate's own contact then
+       saw the wide diffusion and had only the one row at 1.160 um, the row
+       its wide neighbour also needed, and in tavel_cma_1 the nets B and cb
+       clashed in all 600 rounds.
+     - high
+     - The taller part ends poly.7 (0.25 um) past its own gate, and the rest
+       of the shared diffusion keeps the narrower width.
+     - DRC and LVS of both adders in signoff, and reports/widths.md.
+   * - R80
+     - tavel_ama1_1's two output inverters share their supplies at the
+       narrow pitch with equal widths, so both gates need the one row at
+       1.160 um, and their poly pads would be 0.16 um apart against poly.2's
+       0.21 um. One gate must then be contacted beside itself, where the
+       output's li1 strap runs, and at 15 sites the cell did not route in
+       200 rounds.
+     - medium
+     - None in the generator. The cell's attempt adds one site, so it is
+       16 sites wide, as wide as sky130_fd_sc_hd__fa_1.
+     - The 15-site failure was seen in a scratch run and is named in
+       ``signoff/pending`` (widths:tavel_ama1_1:sites).
+   * - R81
+     - The group join of tavel_cma_1 placed both output inverters side by
+       side in the middle, so A, B and CIN had to cross two columns with no
+       free li1 channel row.
+     - medium
+     - After sites, the join takes the order and facing with the fewest nets
+       passing over a column wider than the cell's narrowest device of its
+       row, before density and span.
+     - "the join puts wide output inverters at the cell ends", with the
+       groups listed in both orders.
+   * - R82
+     - A 1.00 um pfet took three licon rows, so its li1 reached down to
+       1.455 um and the NPC band, which must stay licon.4 from a diffusion
+       licon, fell to 1.445 um over the whole cell. That closed the li1
+       channel rows at 1.53 and 1.87 um beside the contact and the poly
+       contact rows at 1.415 and 1.660 um everywhere.
+     - medium
+     - A pfet contact takes at most the rows at 2.300 and 1.960 um. The
+       widest pfets carry one licon fewer. Magic's extraction has no
+       diffusion resistance, so no figure of the library shows what that
+       costs.
+     - Every signoff check of both adders.
+   * - R83
+     - The negotiation leaves the pin pads out, so in a scratch build of this
+       change its routing of tavel_ama1_1 at the kit's widths broke a pad
+       rule, and z3's first selection from nothing took 77 s (4.06e7 rlimit).
+     - low
+     - The negotiated routing is given to z3 as initial values. The same
+       selection then took 37 s (2.22e7 rlimit).
+     - "a start routing that breaks a rule only hints z3".
+   * - R84
+     - The psdm band starts at y = 1.355 um across the cell, and a poly
+       licon above a centre of 1.160 um lies within 0.11 um of it or inside
+       it, which the reviewer read as a breach of licon.9.
+     - low
+     - No change. The kit's own sky130_fd_sc_hd__fa_1 draws its psdm from
+       1.355 um over the whole cell and its poly licons at y = 1.63 to
+       1.80 um, inside that band (read from the kit's GDS with KLayout), and
+       Magic's deck holds poly licons 0.235 um from pdiff (licon.9 with
+       psdm.5a), which the builder keeps.
+     - DRC of both adders in signoff.
+   * - R85
+     - The NPC band ran from 0.76 um to the lowest pfet licon less 0.09 um
+       over the whole cell. At the kit's output widths it covered 0.125 um
+       of each 0.65 um nfet gate and 0.30 um of each 1.00 um pfet gate,
+       against npc.4 (0.09 um from any gate). Neither DRC deck that signoff
+       runs checks npc.4, and the kit's cells keep it.
+     - high
+     - Over each gate that reaches into the band, the band is narrowed to
+       0.09 um from the gate's diffusion, and notches less than npc.2
+       (0.27 um) apart are merged. A poly contact is offered only where the
+       band encloses it by 0.10 um.
+     - "the NPC band keeps npc.4 from every gate and encloses every poly
+       contact" at three width sets. A KLayout probe of this step's GDS of
+       both adders found no NPC within 0.09 um of a gate.
+   * - R86
+     - At the 0.43 um pitch two on-gate poly pads need rows at least
+       0.466 um apart (poly.2). An equal-width pair wider than nfet 0.435 um
+       or pfet 0.505 um has no such pair of rows, so it routes only through
+       a beside-gate contact. tavel_ama1_1's output inverters at 15 sites are
+       this case (R80), and the reviewer names the latch's keeper and WE_N
+       inverters at 0.50 um as the next.
+     - high
+     - None yet. The cell fails to route, and no rule is broken.
+       tavel_ama1_1 takes one added site. The placement rule that keeps
+       such pairs at the 0.68 um pitch comes with the latch in step 5.
+     - ``signoff/pending`` (widths:narrow_pitch_contacts).
+   * - R87
+     - A contact at 1.160 um blocks the li1 channel rows at 0.85 and
+       1.19 um beside it, and a two-row pfet contact the row at 1.87 um, so
+       only the row at 1.53 um passes a column at the kit's widths.
+     - medium
+     - No change. Both adders allow met1, which takes the nets that cannot
+       pass in li1.
+     - reports/widths.md (the corners with every group at its largest width
+       that do not route are listed in ``signoff/pending``).
+   * - R88
+     - The join counts a column as wide when it holds a device wider than
+       the cell's narrowest of its row, so a sizing step of 0.01 um can
+       change the order, and at uniform widths the count is zero.
+     - medium
+     - None yet. The sizing loop of step 8 keeps one placement order for a
+       whole run or uses fixed width limits.
+     - Step 8. Until then ``signoff/pending`` (widths:join_threshold).
+   * - R89
+     - The corners of ``make widths`` are the one-finger range only, so a
+       two-finger group (tavel_cma_2's output stage) would get corners
+       outside its range, and points inside the range where the 0.43 um
+       pitch opens are never generated.
+     - medium
+     - None yet. Two-finger corners come with tavel_cma_2 in step 11.
+       Interior points are left to the sizing loop, which fails on them.
+     - Step 11, row ``brief:cell:tavel_cma_2``.
+   * - R90
+     - With the toml's cost targets in force, a corner whose first routing
+       costs more met1 than the committed target would make a target call
+       and could fail, though a legal routing exists.
+     - medium
+     - ``make widths`` keeps each corner's first legal routing, as a sizing
+       evaluation does (R49).
+     - "a corner keeps its first legal routing whatever the cost targets".
+   * - R91
+     - Several rule names in the builder differ from the rule manual's:
+       the 0.09 um from NPC to a diffusion licon is licon.13 there (the
+       KLayout deck names it licon.4), and the 0.43 um ban follows from
+       poly.4 once poly.7 is met.
+     - low
+     - The builder keeps the names of the KLayout deck that signoff runs,
+       and R78 names both poly.7 and poly.4.
+     - None needed.
+   * - R92
+     - z3's initial values first appear in z3 4.13.3, and nothing printed
+       shows what they save.
+     - low
+     - tavel refuses any z3 but 4.13.3 at run time (the version the
+       layouts depend on). R83 gives the one scratch measurement.
+     - The version check that every generation makes.

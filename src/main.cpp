@@ -1,5 +1,7 @@
 // tavel command line
 #include <algorithm>
+#include <chrono>
+#include <filesystem>
 #include <cstdlib>
 #include <thread>
 #include <cstring>
@@ -13,12 +15,16 @@
 #include "core/error.h"
 #include "layout/generate.h"
 #include "layout/kit_lef.h"
+#include "layout/widths.h"
+#include "netlist/cdl.h"
+#include "netlist/cell_config.h"
 #include "char/library.h"
 
 namespace {
 
 int usage() {
     std::cerr << "usage: tavel gen CELL [--cells DIR] [--out DIR]\n"
+                 "       tavel widths CELL --table FILE [--cells DIR] [--out DIR]\n"
                  "       tavel bench CELL... [--cells DIR] [--out DIR] [--report FILE --command TEXT --commit ID]\n"
                  "       tavel char CELL... --transients N --job-transients N [--cells DIR] [--out DIR] [--limits FILE]\n"
                  "                  [--config FILE] [--jobs N] [--method ci|first|reference]\n"
@@ -147,6 +153,61 @@ int bench(const std::vector<std::string>& cells, const std::string& cells_dir, c
     return failed ? 1 : 0;
 }
 
+// Generate one cell at every corner of its sizing range and write the rows
+// of a Markdown table; a corner that does not route is a row, not a failure
+int widths(const std::string& cell, const std::string& cells_dir, const std::string& out_dir,
+           const std::string& table_path) {
+    namespace fs = std::filesystem;
+    fs::path folder = fs::path(cells_dir) / cell;
+    tavel::Netlist netlist = tavel::read_cdl((folder / (cell + ".cdl")).string());
+    tavel::CellConfig config = tavel::read_cell_config((folder / (cell + ".toml")).string());
+    std::vector<tavel::WidthCorner> corners = tavel::width_corners(netlist.find(cell), config);
+    const tavel::GroupWidths& committed = corners.front().widths;
+
+    std::vector<std::string> rows;
+    std::vector<std::pair<tavel::GroupWidths, std::string>> done;
+    for (size_t k = 0; k < corners.size(); ++k) {
+        const auto& corner = corners[k];
+        std::string widths_text = tavel::describe_widths(corner.widths, committed);
+        auto earlier = std::find_if(done.begin(), done.end(), [&](const auto& d) { return d.first == corner.widths; });
+        if (earlier != done.end()) {
+            std::cout << "widths " << cell << ": " << corner.name << " has the widths of " << earlier->second
+                      << std::endl;
+            rows.push_back("| " + cell + " | " + corner.name + " | " + widths_text + " | same widths as " + earlier->second +
+                           " | | | | |");
+            continue;
+        }
+        done.push_back({corner.widths, corner.name});
+        std::cout << "widths " << cell << ": corner " << k + 1 << " of " << corners.size() << ", " << corner.name
+                  << " (" << widths_text << ")" << std::endl;
+        auto start = std::chrono::steady_clock::now();
+        std::ostringstream row;
+        row << "| " << cell << " | " << corner.name << " | " << widths_text << " | ";
+        try {
+            std::string out = (fs::path(out_dir) / cell / std::to_string(k)).string();
+            tavel::GenerateReport report = tavel::generate_cell(cells_dir, cell, out, corner.widths, true);
+            double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+            row << "routed | " << report.sites << " | " << report.met1_cost << " | " << report.wire_cost << " | "
+                << fixed(seconds, 1) << " |";
+        } catch (const tavel::Error& error) {
+            double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+            std::string reason = error.what();
+            auto cut = reason.find("; attempt");
+            if (cut != std::string::npos) reason.resize(cut);
+            std::replace(reason.begin(), reason.end(), '|', '/');
+            row << "failed: " << reason << " | | | | " << fixed(seconds, 1) << " |";
+        }
+        std::cout << "widths " << cell << ": " << row.str() << std::endl;
+        rows.push_back(row.str());
+    }
+
+    std::ofstream table(table_path);
+    if (!table) throw tavel::Error(table_path + ": cannot write");
+    for (const auto& row : rows) table << row << "\n";
+    if (!table) throw tavel::Error(table_path + ": write failed");
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -154,6 +215,7 @@ int main(int argc, char** argv) {
     std::string command = argv[1];
     std::vector<std::string> cells;
     std::string cells_dir = "cells", out_dir = "build", report, command_text, commit;
+    std::string table;
     std::string limits = "signoff/tavel.limits.toml", config = "signoff/tavel.toml", transients, job_transients, jobs,
                 corner = "tt", method = "ci";
     std::vector<std::string> library_cells;
@@ -167,6 +229,7 @@ int main(int argc, char** argv) {
         if (!std::strcmp(argv[i], "--cells")) ok = value(cells_dir);
         else if (!std::strcmp(argv[i], "--out")) ok = value(out_dir);
         else if (!std::strcmp(argv[i], "--report")) ok = value(report);
+        else if (!std::strcmp(argv[i], "--table")) ok = value(table);
         else if (!std::strcmp(argv[i], "--command")) ok = value(command_text);
         else if (!std::strcmp(argv[i], "--commit")) ok = value(commit);
         else if (!std::strcmp(argv[i], "--limits")) ok = value(limits);
@@ -192,6 +255,10 @@ int main(int argc, char** argv) {
         if (command == "gen" && cells.size() == 1) {
             tavel::generate_cell(cells_dir, cells[0], out_dir);
             return 0;
+        }
+        if (command == "widths" && cells.size() == 1) {
+            if (table.empty()) return usage();
+            return widths(cells[0], cells_dir, out_dir, table);
         }
         if (command == "bench") return bench(cells, cells_dir, out_dir, report, command_text, commit);
         // Set up characterisation from the arguments

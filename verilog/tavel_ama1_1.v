@@ -42,11 +42,11 @@ module tavel_ama1_1 (A, B, CIN, COUT, SUM);
     tavel_ama1_1_sum sum_table (SUM, A, B, CIN);
     tavel_ama1_1_cout cout_table (COUT, A, B, CIN);
     specify
-        (A => COUT) = (0.175087, 0.3200624);
-        (B => COUT) = (0.153019, 0.3873585);
-        (CIN => COUT) = (0.1804372, 0.3627876);
-        (A => SUM) = (0.4599539, 0.4481283);
-        (B => SUM) = (0.4935542, 0.4258098);
-        (CIN => SUM) = (0.2025694, 0.1739371);
+        (A => COUT) = (0.1648502, 0.3590398);
+        (B => COUT) = (0.135793, 0.4180185);
+        (CIN => COUT) = (0.1684184, 0.4148217);
+        (A => SUM) = (0.5290571, 0.5152417);
+        (B => SUM) = (0.5564245, 0.4450305);
+        (CIN => SUM) = (0.1885192, 0.1822108);
     endspecify
 endmodule

@@ -42,11 +42,11 @@ module tavel_cma_1 (A, B, CIN, COUT, SUM);
     tavel_cma_1_sum sum_table (SUM, A, B, CIN);
     tavel_cma_1_cout cout_table (COUT, A, B, CIN);
     specify
-        (A => COUT) = (0.2128617, 0.4658194);
-        (B => COUT) = (0.2178406, 0.4801915);
-        (CIN => COUT) = (0.2076829, 0.4248475);
-        (A => SUM) = (0.6111699, 0.5150417);
-        (B => SUM) = (0.6248215, 0.5146974);
-        (CIN => SUM) = (0.574551, 0.5107904);
+        (A => COUT) = (0.1919261, 0.4887584);
+        (B => COUT) = (0.1950208, 0.4889398);
+        (CIN => COUT) = (0.1824457, 0.43006);
+        (A => SUM) = (0.6497617, 0.5440811);
+        (B => SUM) = (0.6493994, 0.526732);
+        (CIN => SUM) = (0.5943289, 0.5419444);
     endspecify
 endmodule

@@ -40,8 +40,8 @@ MPS2 sb cb ps VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 MPS3 ps A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 MPS4 ps B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * output inverters
-MNO1 COUT cb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MPO1 COUT cb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.54 l=0.15
-MNO2 SUM sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MPO2 SUM sb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.54 l=0.15
+MNO1 COUT cb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MPO1 COUT cb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
+MNO2 SUM sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MPO2 SUM sb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
 .ENDS tavel_ama1_1

@@ -84,6 +84,10 @@ private:
     std::vector<int> strip_object_;       // per column
     std::vector<int> terminal_objects_;   // fixed terminals and alternatives
     int npc_top_ = 0;
+    struct NpcPiece {
+        int x0, x1, low, high;
+    };
+    std::vector<NpcPiece> npc_pieces_;    // the band between the cell ends
     std::map<int, std::pair<int, int>> net_span_;
     static constexpr int kWireMargin = 3 * kHalfPitch;
 
@@ -239,13 +243,15 @@ private:
                     island.min_width = narrow;
                     island.regions.push_back({x0, low(narrow), x1, high(narrow)});
 
-                    // Step the taller side back from the narrower gate, to keep poly.4 beside it
+                    // Carry the taller side only poly.7 past its own gate, so that the
+                    // narrower gate keeps the channel's contact rows of its own width
                     if (lu->width_nm != ru->width_nm) {
                         int tall = std::max(lu->width_nm, ru->width_nm);
+                        int reach = std::min(kDiffBeyondPoly, x1 - x0 - kPolyToDiff);
                         if (lu->width_nm > ru->width_nm)
-                            island.regions.push_back({x0, low(tall), x1 - kPolyToDiff, high(tall)});
+                            island.regions.push_back({x0, low(tall), x0 + reach, high(tall)});
                         else
-                            island.regions.push_back({x0 + kPolyToDiff, low(tall), x1, high(tall)});
+                            island.regions.push_back({x1 - reach, low(tall), x1, high(tall)});
                     }
                     island.slots = boundary_slots(b);
                     islands_.push_back(island);
@@ -401,7 +407,8 @@ private:
         }
     }
 
-    // Keep the NPC band clear of the pfet contacts that reach into the channel
+    // Keep the NPC band clear of the pfet contacts that reach into the channel,
+    // and of every gate (npc.4)
     void npc_band() {
         npc_top_ = kPolyContactRows[3] + kLicon / 2 + kNpcPolyLiconEnclosure;
         for (const auto& island : islands_) {
@@ -413,23 +420,102 @@ private:
         npc_top_ = std::max(npc_top_, kNpcEdgeTop);
         int bottom = kPolyContactRows[0] - kLicon / 2 - kNpcPolyLiconEnclosure;
         int w = layout_.width;
+
+        // Narrow the band over each gate that reaches into it, merging
+        // notches less than npc.2 apart so that no sliver is left between them
+        using Piece = NpcPiece;
+        std::vector<Piece> notches;
+        for (int c = 0; c < static_cast<int>(placement_.columns.size()); ++c) {
+            int low = bottom, high = npc_top_;
+            if (column(c).n.unit >= 0)
+                low = std::max(low, kNdiffBottom + problem_.units[column(c).n.unit].width_nm + kNpcGateSpace);
+            if (column(c).p.unit >= 0)
+                high = std::min(high, kPdiffTop - problem_.units[column(c).p.unit].width_nm - kNpcGateSpace);
+            if (low == bottom && high == npc_top_) continue;
+            int half = kGateLength / 2 + kNpcGateSpace;
+            Piece notch{gate_x_[c] - half, gate_x_[c] + half, low, high};
+            if (!notches.empty() && notch.x0 - notches.back().x1 < kNpcMin) {
+                Piece& last = notches.back();
+                last.x1 = notch.x1;
+                last.low = std::max(last.low, notch.low);
+                last.high = std::min(last.high, notch.high);
+            } else {
+                notches.push_back(notch);
+            }
+        }
+        for (Piece& notch : notches) {
+            if (notch.x0 - kNpcEdgeLength < kNpcMin) notch.x0 = kNpcEdgeLength;
+            if (w - kNpcEdgeLength - notch.x1 < kNpcMin) notch.x1 = w - kNpcEdgeLength;
+        }
+
         layout_.npc.push_back({0, kNpcEdgeBottom, kNpcEdgeLength, kNpcEdgeTop});
-        layout_.npc.push_back({kNpcEdgeLength, bottom, w - kNpcEdgeLength, npc_top_});
+        int x = kNpcEdgeLength;
+        for (const Piece& notch : notches) {
+            if (notch.x0 > x) npc_pieces_.push_back({x, notch.x0, bottom, npc_top_});
+            if (notch.high - notch.low >= kNpcMin) npc_pieces_.push_back(notch);
+            x = std::max(x, notch.x1);
+        }
+        if (x < w - kNpcEdgeLength) npc_pieces_.push_back({x, w - kNpcEdgeLength, bottom, npc_top_});
+        for (const Piece& piece : npc_pieces_) layout_.npc.push_back({piece.x0, piece.low, piece.x1, piece.high});
         layout_.npc.push_back({w - kNpcEdgeLength, kNpcEdgeBottom, w, kNpcEdgeTop});
+    }
+
+    // Whether the band encloses a poly contact's NPC over its whole width
+    bool inside_npc(int x, int y) const {
+        int half = kLicon / 2 + kNpcPolyLiconEnclosure;
+        int covered = x - half;
+        for (const auto& piece : npc_pieces_) {
+            if (piece.x1 <= x - half || piece.x0 >= x + half) continue;
+            if (y - half < piece.low || y + half > piece.high) return false;
+            if (piece.x0 > covered) return false;
+            covered = std::max(covered, piece.x1);
+        }
+        return covered >= x + half;
+    }
+
+    // Poly contact rows for a contact centred at x. Besides the fixed rows, one
+    // row lies halfway through the gap that licon.14 and licon.9 leave between
+    // the diffusion within reach, so that a contact fits beside wide devices.
+    std::vector<int> poly_contact_rows(int x) const {
+        std::vector<int> rows(std::begin(kPolyContactRows), std::end(kPolyContactRows));
+        int ndiff_top = INT_MIN, pdiff_bottom = INT_MAX;
+        auto take = [&](const Rect& r, bool p) {
+            int rule = p ? kPolyLiconToPdiff : kPolyLiconToDiff;
+            if (r.x1 <= x - kLicon / 2 - rule || r.x0 >= x + kLicon / 2 + rule) return;
+            if (p) pdiff_bottom = std::min(pdiff_bottom, r.y0);
+            else ndiff_top = std::max(ndiff_top, r.y1);
+        };
+        for (int k = 0; k < static_cast<int>(placement_.columns.size()); ++k) {
+            int g = gate_x_[k];
+            if (column(k).n.unit >= 0)
+                take({g - kGateLength / 2, kNdiffBottom, g + kGateLength / 2,
+                      kNdiffBottom + problem_.units[column(k).n.unit].width_nm}, false);
+            if (column(k).p.unit >= 0)
+                take({g - kGateLength / 2, kPdiffTop - problem_.units[column(k).p.unit].width_nm,
+                      g + kGateLength / 2, kPdiffTop}, true);
+        }
+        for (const auto& island : islands_)
+            for (const auto& r : island.regions) take(r, island.p);
+        if (ndiff_top == INT_MIN) ndiff_top = kNdiffBottom;
+        if (pdiff_bottom == INT_MAX) pdiff_bottom = kPdiffTop;
+
+        int low = ndiff_top + kPolyLiconToDiff + kLicon / 2;
+        int high = pdiff_bottom - kPolyLiconToPdiff - kLicon / 2;
+        int middle = (low + high) / 2 / 5 * 5;
+        if (middle >= low && std::find(rows.begin(), rows.end(), middle) == rows.end()) rows.push_back(middle);
+        return rows;
     }
 
     // Offer a poly contact at every contact row of every column, on the gate or
     // beside it where the neighbouring poly leaves room (cell ends, wide boundaries)
     void poly_contacts() {
-        int bottom = kPolyContactRows[0] - kLicon / 2 - kNpcPolyLiconEnclosure;
         for (int c = 0; c < static_cast<int>(placement_.columns.size()); ++c) {
             int g = gate_x_[c];
             int gate_net = net(column(c).gate);
-            for (int y : kPolyContactRows) {
-                if (y - kLicon / 2 - kNpcPolyLiconEnclosure < bottom) continue;
-                if (y + kLicon / 2 + kNpcPolyLiconEnclosure > npc_top_) continue;
-                for (int dx : {0, -kHalfPitch, kHalfPitch}) {
-                    int x = g + dx;
+            for (int dx : {0, -kHalfPitch, kHalfPitch}) {
+                int x = g + dx;
+                for (int y : poly_contact_rows(x)) {
+                    if (!inside_npc(x, y)) continue;
                     int half = kLicon / 2 + kPolyLiconEnclosure;
                     Rect pad{std::min(x - half, g - kGateLength / 2), y - kLicon / 2 - kPolyLiconEnd,
                              std::max(x + half, g + kGateLength / 2), y + kLicon / 2 + kPolyLiconEnd};

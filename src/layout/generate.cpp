@@ -1,6 +1,7 @@
 // Cell generation
 #include "layout/generate.h"
 
+#include <algorithm>
 #include <chrono>
 #include <cstdlib>
 #include <filesystem>
@@ -17,19 +18,45 @@ namespace tavel {
 
 namespace {
 
+// Above any cost a cell can reach, so that no target call is made
+constexpr int kNoCostTarget = 1000000;
+
 double seconds_since(std::chrono::steady_clock::time_point start) {
     return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 }
 
 }  // namespace
 
-GenerateReport generate_cell(const std::string& cells_dir, const std::string& cell, const std::string& out_dir) {
+void apply_group_widths(Subckt& subckt, const CellConfig& config, const GroupWidths& widths) {
+    for (const auto& [name, width] : widths) {
+        auto group = std::find_if(config.sizing_groups.begin(), config.sizing_groups.end(),
+                                  [&](const SizingGroup& g) { return g.name == name; });
+        if (group == config.sizing_groups.end())
+            throw Error(config.file + ": " + subckt.name + " has no sizing group " + name);
+        for (const auto& device_name : group->devices) {
+            auto device = std::find_if(subckt.devices.begin(), subckt.devices.end(),
+                                       [&](const Device& d) { return d.name == device_name; });
+            if (device == subckt.devices.end())
+                throw Error(config.file + ": sizing group " + name + " names " + device_name + ", which " +
+                            subckt.name + " does not hold");
+            if (width % 10 != 0)
+                throw Error(config.file + ": " + subckt.name + " " + device_name + ": width " +
+                            std::to_string(width) + " nm is off the 10 nm grid");
+            device->fingers = finger_count(device->polarity, width, subckt.name + " " + device_name);
+            device->width_nm = width;
+        }
+    }
+}
+
+GenerateReport generate_cell(const std::string& cells_dir, const std::string& cell, const std::string& out_dir,
+                             const GroupWidths& widths, bool first_routing) {
     namespace fs = std::filesystem;
     fs::path folder = fs::path(cells_dir) / cell;
     Netlist netlist = read_cdl((folder / (cell + ".cdl")).string());
-    const Subckt& subckt = netlist.find(cell);
+    Subckt subckt = netlist.find(cell);
     CellConfig config = read_cell_config((folder / (cell + ".toml")).string());
     if (config.cell != cell) throw Error(config.file + ": cell = \"" + config.cell + "\" in the folder of " + cell);
+    apply_group_widths(subckt, config, widths);
 
     GenerateReport report;
     report.cell = cell;
@@ -60,6 +87,7 @@ GenerateReport generate_cell(const std::string& cells_dir, const std::string& ce
     start = std::chrono::steady_clock::now();
     CellLayout layout = build_layout(subckt, config, problem, report.placement, config.limits.extra_sites,
                                      config.limits.allow_met1);
+    if (first_routing) layout.route.limits.met1_target = layout.route.limits.wire_target = kNoCostTarget;
     report.build_seconds = seconds_since(start);
     report.objects = static_cast<int>(layout.route.objects.size());
     report.limits = layout.route.limits;

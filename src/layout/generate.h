@@ -1,6 +1,7 @@
 // Cell generation
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -34,8 +35,18 @@ struct GenerateReport {
     std::string attempt;    // the toml's one attempt and its result
 };
 
-// Place, route and write OUT/mag/CELL.mag. Throws Error on any failure.
+// Device widths of each named sizing group in nm, in place of the CDL's
+using GroupWidths = std::map<std::string, int>;
+
+// Set every device of each named group to its width. A group the toml does not
+// name, or a width outside the template's finger ranges, throws Error.
+void apply_group_widths(Subckt& subckt, const CellConfig& config, const GroupWidths& widths);
+
+// Place, route and write OUT/mag/CELL.mag. Throws Error on any failure. With
+// first_routing, the toml's cost targets are not asked for, as in a sizing
+// evaluation, and the first legal routing is kept.
 GenerateReport generate_cell(const std::string& cells_dir, const std::string& cell,
-                             const std::string& out_dir);
+                             const std::string& out_dir, const GroupWidths& widths = {},
+                             bool first_routing = false);
 
 }  // namespace tavel

@@ -23,10 +23,6 @@ struct Statement {
     std::string text;
 };
 
-struct FingerRanges {
-    int one_low, one_high, two_low, two_high;
-};
-
 constexpr FingerRanges kNfetRanges{420, 650, 840, 1300};
 constexpr FingerRanges kPfetRanges{420, 1000, 1010, 2000};
 
@@ -214,6 +210,8 @@ const Subckt& Netlist::find(const std::string& name) const {
     std::string where = subckts.empty() ? "" : " in " + subckts.front().file;
     throw Error("subckt " + name + " not found" + where);
 }
+
+const FingerRanges& finger_ranges(Polarity polarity) { return polarity == Polarity::N ? kNfetRanges : kPfetRanges; }
 
 int finger_count(Polarity polarity, int width_nm, const std::string& device_name) {
     const FingerRanges& ranges = polarity == Polarity::N ? kNfetRanges : kPfetRanges;

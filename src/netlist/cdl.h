@@ -19,4 +19,9 @@ Netlist parse_cdl(const std::string& text, const std::string& file_name);
 //   pfet 420..1000 nm on one finger, 1010..2000 nm on two
 int finger_count(Polarity polarity, int width_nm, const std::string& device_name);
 
+struct FingerRanges {
+    int one_low, one_high, two_low, two_high;
+};
+const FingerRanges& finger_ranges(Polarity polarity);
+
 }  // namespace tavel

@@ -178,6 +178,15 @@ Placement place_cpsat(const PlaceProblem& problem, const PlaceLimits& limits) {
             // Narrow only over two empty slots or a shared quiet net
             model.AddLessOrEqual(narrow[b], matched_quiet + 1 - occupied[r][b]);
             model.AddLessOrEqual(narrow[b], matched_quiet + 1 - occupied[r][b + 1]);
+
+            // Narrow only between equal widths, so that a taller diffusion gets poly.7 past its gate
+            sat::LinearExpr left_width, right_width;
+            for (int u = 0; u < unit_count; ++u) {
+                if (row_of(problem.units[u]) != r) continue;
+                left_width += problem.units[u].width_nm * in_column(u, b);
+                right_width += problem.units[u].width_nm * in_column(u, b + 1);
+            }
+            model.AddEquality(left_width, right_width).OnlyEnforceIf(narrow[b]);
         }
     }
 

@@ -1,7 +1,9 @@
 // Placement by device groups
 #include <algorithm>
+#include <climits>
 #include <map>
 #include <numeric>
+#include <tuple>
 
 #include "core/error.h"
 #include "place/problem.h"
@@ -18,6 +20,45 @@ std::vector<Column> mirrored(const std::vector<Column>& columns) {
         if (column.n.unit >= 0) column.n.flipped = !column.n.flipped;
     }
     return result;
+}
+
+// Count the nets that pass over a column wider than the cell's narrowest
+// devices. A wide column leaves few li1 channel rows through it, so a join that
+// puts such a column at a cell end is taken before a denser one.
+int wide_crossings(const PlaceProblem& problem, const std::vector<Column>& columns) {
+    int narrowest[2] = {INT_MAX, INT_MAX};
+    for (const Unit& unit : problem.units) {
+        int& least = narrowest[unit.polarity == Polarity::P];
+        least = std::min(least, unit.width_nm);
+    }
+    std::map<std::string, std::pair<int, int>> extent;
+    auto reach = [&](const std::string& net, int c) {
+        if (std::find(problem.supplies.begin(), problem.supplies.end(), net) != problem.supplies.end()) return;
+        auto& span = extent.try_emplace(net, c, c).first->second;
+        span.first = std::min(span.first, c);
+        span.second = std::max(span.second, c);
+    };
+    for (int c = 0; c < (int)columns.size(); ++c)
+        for (const Slot* slot : {&columns[c].n, &columns[c].p}) {
+            if (slot->unit < 0) continue;
+            const Unit& unit = problem.units[slot->unit];
+            reach(unit.gate, c);
+            reach(unit.source, c);
+            reach(unit.drain, c);
+        }
+
+    int count = 0;
+    for (int c = 0; c < (int)columns.size(); ++c) {
+        bool wide = false;
+        for (const Slot* slot : {&columns[c].n, &columns[c].p}) {
+            if (slot->unit < 0) continue;
+            const Unit& unit = problem.units[slot->unit];
+            wide |= unit.width_nm > narrowest[unit.polarity == Polarity::P];
+        }
+        if (!wide) continue;
+        for (const auto& [net, span] : extent) count += span.first < c && span.second > c;
+    }
+    return count;
 }
 
 }  // namespace
@@ -75,6 +116,7 @@ Placement place_grouped(const PlaceProblem& problem, const std::vector<std::vect
     std::vector<int> order(groups.size());
     std::iota(order.begin(), order.end(), 0);
     Placement best;
+    int best_crossings = 0;
     bool found = false;
     do {
         for (unsigned mask = 0; mask < (1u << groups.size()); ++mask) {
@@ -86,8 +128,13 @@ Placement place_grouped(const PlaceProblem& problem, const std::vector<std::vect
             }
             std::vector<bool> wide;
             Objective objective = evaluate(problem, columns, wide);
-            if (found && !(objective < best.objective)) continue;
+            int crossings = wide_crossings(problem, columns);
+            auto key = std::make_tuple(objective.sites, crossings, objective.density, objective.span);
+            auto best_key = std::make_tuple(best.objective.sites, best_crossings, best.objective.density,
+                                            best.objective.span);
+            if (found && !(key < best_key)) continue;
             found = true;
+            best_crossings = crossings;
             best.columns = columns;
             best.wide = wide;
             best.objective = objective;

@@ -250,6 +250,7 @@ std::vector<bool> narrow_boundaries(const PlaceProblem& problem, const std::vect
             }
             const std::string& shared = right_net(problem.units[left.unit], left.flipped);
             fits &= shared == left_net(problem.units[right.unit], right.flipped) && quiet(shared);
+            fits &= problem.units[left.unit].width_nm == problem.units[right.unit].width_nm;
         }
         narrow[b] = fits;
     }

@@ -63,7 +63,7 @@ struct PlaceLimits {
 
 // Column pitch and end allowance of the template, in nm
 inline constexpr int kPitchTight = 680;   // room for an li1 column at every contact beside poly contacts (li.3, li.5, licon.8)
-inline constexpr int kPitchNarrow = 430;  // contact halfway between gates (licon.11), no li1 column
+inline constexpr int kPitchNarrow = 430;  // contact halfway between equal-width gates (licon.11), no li1 column
 inline constexpr int kPitchWide = 1460;   // diffusion break: two contacts as far from their gates as on a tight pitch, with a free column between
 inline constexpr int kEndAllowance = 620; // cell edge to the first gate: contact, diffusion end and half of difftap.3
 inline constexpr int kSite = 460;

@@ -104,8 +104,11 @@ public:
             int candidates = 0;
             for (const auto& list : pool) candidates += (int)list.size();
             ++statistics_.rounds;
+            std::string names;
+            for (int n : clash) names += (names.empty() ? " (" : " ") + problem_.nets[n].name;
+            if (!names.empty()) names += ")";
             say_(phase + " round " + std::to_string(round) + ", " + std::to_string(candidates) + " candidates, " +
-                 std::to_string(clash.size()) + " nets clash");
+                 std::to_string(clash.size()) + " nets clash" + names);
             if (clash.empty()) return true;
             if (round >= rounds) return false;
 

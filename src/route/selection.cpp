@@ -707,6 +707,11 @@ Selection Router::run(const std::vector<int>* start) {
                                         std::to_string(selection_.met1_cost))
                        << std::endl;
     } else {
+        // Hint z3 with the negotiated routing, which was found without the pin pads
+        if (start && start->size() == objects.size())
+            for (int o = 0; o < object_count; ++o)
+                for (size_t k = 0; k < choice_[o].size(); ++k)
+                    solver_->set_initial_value(choice_[o][k], (*start)[o] == domain_[o][k]);
         z3::expr_vector none(*ctx_);
         if (check(none, "the selection") == z3::unsat) return selection_;
         read_model();

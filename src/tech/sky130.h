@@ -23,6 +23,7 @@ inline constexpr int kNpcEdgeLength = 280;      // past npc.2 from any kit band
 inline constexpr int kNpcMin = 270;             // npc.1, npc.2
 inline constexpr int kNpcPolyLiconEnclosure = 100;
 inline constexpr int kNpcDiffLiconSpace = 90;   // licon.4
+inline constexpr int kNpcGateSpace = 90;        // npc.4
 
 // Devices
 inline constexpr int kGateLength = 150;
@@ -30,6 +31,7 @@ inline constexpr int kNdiffBottom = 235;
 inline constexpr int kPdiffTop = 2485;
 inline constexpr int kPolyEndcap = 130;         // poly.8
 inline constexpr int kPolyToDiff = 75;          // poly.4
+inline constexpr int kDiffBeyondPoly = 250;     // poly.7
 inline constexpr int kPolySpace = 210;          // poly.2
 
 // Contacts
@@ -43,7 +45,9 @@ inline constexpr int kPolyLiconEnd = 80;        // licon.8a
 inline constexpr int kPolyLiconToDiff = 190;    // licon.14
 inline constexpr int kPolyLiconToPdiff = 235;   // licon.9 + psdm.5a in Magic's deck
 inline constexpr int kNContactY = 420;
-inline constexpr int kPContactY[] = {2300, 1960, 1620};
+// A pfet contact stops at its second row, so that its li1 leaves the channel
+// rows at 1.53 um and below free under a wide pfet
+inline constexpr int kPContactY[] = {2300, 1960};
 inline constexpr int kDiffSpace = 270;          // difftap.3
 
 // Local interconnect and metal 1

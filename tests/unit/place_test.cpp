@@ -236,6 +236,27 @@ TEST_CASE("grouped placement joins its groups in the best order and facing", "[p
                ContainsSubstring("5 groups"));
 }
 
+TEST_CASE("the join puts wide output inverters at the cell ends", "[place]") {
+    std::cout << "place: wide_ends.cdl placed as two buffer groups\n";
+    tavel::Netlist netlist = tavel::read_cdl((kSourceDir / "tests/cases/place/wide_ends.cdl").string());
+    const tavel::Subckt& subckt = netlist.subckts.at(0);
+    const PlaceProblem problem = tavel::make_problem(subckt);
+
+    // Either listing order ends in the Y and Z inverters, with A in the middle
+    for (const auto& groups :
+         {std::vector<std::vector<std::string>>{{"MP1", "MN1", "MP2", "MN2"}, {"MP3", "MN3", "MP4", "MN4"}},
+          std::vector<std::vector<std::string>>{{"MP3", "MN3", "MP4", "MN4"}, {"MP1", "MN1", "MP2", "MN2"}}}) {
+        const Placement joined =
+            tavel::place_grouped(problem, tavel::group_units(problem, subckt, groups), tavel::PlaceLimits{});
+        std::cout << "  " << groups[0][0] << " first: " << text(joined.objective) << "  " << text(joined) << "\n";
+        REQUIRE(joined.columns.size() == 4);
+        std::string ends = joined.columns.front().gate + joined.columns.back().gate;
+        CHECK((ends == "pq" || ends == "qp"));
+        CHECK(joined.columns[1].gate == "A");
+        CHECK(joined.columns[2].gate == "A");
+    }
+}
+
 TEST_CASE("two-finger devices split into units that share the drain", "[place]") {
     std::cout << "place: inv_fingers.cdl gives two units per device with swapped terminals\n";
     const PlaceProblem problem = load_case("inv_fingers.cdl");
@@ -371,6 +392,18 @@ TEST_CASE("narrow boundaries share only quiet nets", "[place]") {
     CHECK(loud_share == Objective{5, 1, 4});
     CHECK(tavel::narrow_boundaries(problem, shared, wide) == std::vector<bool>{false});
     CHECK(quiet_share < loud_share);
+
+    // Unequal widths across the shared boundary need the 680 nm pitch, with
+    // the wider unit on either side
+    for (int wider : {0, 1}) {
+        PlaceProblem unequal = nand2_units();
+        unequal.quiet = {"VPWR", "VGND", "mid"};
+        unequal.units[wider].width_nm = 1000;
+        const Objective stepped = tavel::evaluate(unequal, shared, wide);
+        std::cout << "  pfet " << wider << " at 1.00 um: " << text(stepped) << "\n";
+        CHECK(stepped == Objective{5, 1, 4});
+        CHECK(tavel::narrow_boundaries(unequal, shared, wide) == std::vector<bool>{false});
+    }
 
     // An empty slot beside a unit never takes the narrow pitch
     PlaceProblem gap = gap_units();

@@ -405,6 +405,28 @@ TEST_CASE("a run just past the round count fails", "[route]") {
     }
 }
 
+TEST_CASE("a start routing that breaks a rule only hints z3", "[route]") {
+    Grid grid = crossing(true);
+    RuleTable rules(grid.problem);
+    Selection full = select_routes(rules, kRlimit, kAnyCost);
+    REQUIRE(full.found);
+    REQUIRE(rules.check(full.net_of).empty());
+
+    // Drop one used object, so the start is split, and select from it
+    std::vector<int> broken = full.net_of;
+    for (size_t o = 0; o < broken.size(); ++o)
+        if (broken[o] >= 0 && !rules.fixed((int)o)) {
+            broken[o] = -1;
+            break;
+        }
+    REQUIRE_FALSE(rules.check(broken).empty());
+    std::cout << "route: crossing from a split start" << std::endl;
+    Selection hinted = select_routes(rules, kRlimit, kAnyCost, nullptr, &broken);
+    REQUIRE(hinted.found);
+    CHECK(hinted.calls == 1);
+    CHECK(rules.check(hinted.net_of).empty());
+}
+
 TEST_CASE("a run just past the rlimit fails", "[route]") {
     // Select with no start, so that z3 makes the first choice
     Grid grid = crossing(true);

@@ -1,0 +1,10 @@
+* route_wide_and_target: route_wide_and with met1 and wire targets of 0, which
+* only a sizing evaluation that keeps its first legal routing may pass
+.SUBCKT route_wide_and_target A B VGND VNB VPB VPWR X
+MN1 n1 A m1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MN2 m1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MP2 n1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MN3 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MP3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
+.ENDS route_wide_and_target

@@ -26,7 +26,7 @@ The specification allows nfets down to 0.36 um, but the kit's models have no nfe
 | tavel_ama1_1 | approximate mirror adder AMA1 | A, B, CIN | SUM, COUT | 18 | sky130_fd_sc_hd__fa_1 |
 | tavel_cma_1 | exact mirror adder | A, B, CIN | SUM, COUT | 28 | sky130_fd_sc_hd__fa_1 |
 
-Every cell also has VPWR, VGND, VPB and VNB. As `make` generates them, tavel_ama1_1 is 15 sites wide (6.90 um by 2.72 um, 18.77 um2) and tavel_cma_1 is 20 sites wide (9.20 um, 25.02 um2), against 16 sites (20.02 um2) for sky130_fd_sc_hd__fa_1. reports/generator.md gives their placement and routing figures. Gates sit 0.68 um apart where a shared contact must reach the channel and 0.43 um apart where it carries a supply or a stack node (Design review, row R28). tavel_cma_1 is placed as two groups, its carry stage and its sum stage, because CP-SAT proves no order of all its 28 devices within its limit (row R30), and gate columns shared between the groups are given up. The other cells of the plan are listed in `signoff/pending` until they are drawn.
+Every cell also has VPWR, VGND, VPB and VNB. As `make` generates them, tavel_ama1_1 is 16 sites wide (7.36 um by 2.72 um, 20.02 um2) and tavel_cma_1 is 21 sites wide (9.66 um, 26.28 um2), against 16 sites (20.02 um2) for sky130_fd_sc_hd__fa_1. reports/generator.md gives their placement and routing figures. Both drive their outputs through inverters at the widths of fa_1's output inverters (nfet 0.65 um, pfet 1.00 um). Gates sit 0.68 um apart where a shared contact must reach the channel and 0.43 um apart where it carries a supply or a stack node between devices of equal width (Design review, rows R28 and R78). tavel_cma_1 is placed as two groups, its carry stage and its sum stage, because CP-SAT proves no order of all its 28 devices within its limit (row R30), and gate columns shared between the groups are given up. The groups are joined with both output inverters at the cell ends (row R81). The other cells of the plan are listed in `signoff/pending` until they are drawn.
 
 AMA1 gives the following outputs, with A as the high bit of the input.
 
@@ -55,6 +55,8 @@ Each cell's toml must set every key under `[generator]`. Every limit is a count 
 The last two keys are the cell's one routing attempt. There is no automatic widening and no met1 fall-back, so a cell whose attempt fails needs a new attempt in its toml. The router works in three parts. A maze search gives each net its first candidate routes. A negotiation then reroutes every net whose route clashes with another's until all routes fit, with the pin pads left out. Finally z3 picks, for every net, a connected set of objects from the union of its candidates with every rule in force. Where that routing costs more met1 than the cell's target, z3 is asked once for a routing within the target, and then the same is done for wire. Neither cost is proven least, because proving it took tens of minutes on tavel_cma_1. The generator prints each round and each z3 call, and the met1 and wire cost of the routing it keeps beside its targets.
 
 The router keeps in-cell met1 at 0.14 um or more from the met1 pad of the kit's L1M1_PR via on each chosen pin point, so the block router can always drop a via there. The LEF carries the true met1 shapes as obstructions. `[[placement_group]]` tables split a large cell into groups that are placed apart and then joined, and `[[sizing_group]]` tables name the widths that the sizing loop will set.
+
+Wide devices narrow the channel between the diffusions. Besides four fixed rows, every poly contact position is offered a row halfway through the gap that licon.14 and licon.9 leave between the diffusion within reach, so a gate between an nfet of 0.65 um and a pfet of 1.00 um is contacted at y = 1.16 um. A pfet contact takes at most two licon rows, and where devices of unequal width share diffusion, the wider one's diffusion ends 0.25 um (poly.7) past its gate. `make widths` generates every cell at the corners of its sizing range, each group at 0.42 um and at its largest one-finger width with the others as committed, and all groups at each, and writes reports/widths.md. A corner that does not route is listed in `signoff/pending`.
 
 ## Characterisation
 
@@ -121,6 +123,7 @@ make slice     # place and route tavel_le4 with OpenROAD-flow-scripts
 make signoff   # judge the library with signoff
 make again     # generate every cell a second time and compare the layouts byte for byte
 make bench     # generate the benchmark cells once and write reports/generator.md
+make widths    # generate every cell at the corners of its sizing range, reports/widths.md
 make charref   # compare the characterisation with a 1 ps reference, reports/characterisation.md
 ```
 
