@@ -894,9 +894,10 @@ architecture, Order of work) that covers it. Until then the part keeps its
        output's li1 strap runs, and at 15 sites the cell did not route in
        200 rounds.
      - medium
-     - None in the generator. The cell's attempt adds one site, so it is
-       16 sites wide, as wide as sky130_fd_sc_hd__fa_1.
-     - The 15-site failure was seen in a scratch run and is named in
+     - The narrow pitch is no longer taken between such gates (R86), so the
+       placement itself gives 16 sites, as wide as sky130_fd_sc_hd__fa_1,
+       and the cell routes with no added site.
+     - "narrow boundaries share only quiet nets". The width stays in
        ``signoff/pending`` (widths:tavel_ama1_1:sites).
    * - R81
      - The group join of tavel_cma_1 placed both output inverters side by
@@ -904,8 +905,8 @@ architecture, Order of work) that covers it. Until then the part keeps its
        free li1 channel row.
      - medium
      - After sites, the join takes the order and facing with the fewest nets
-       passing over a column wider than the cell's narrowest device of its
-       row, before density and span.
+       passing over a column that holds an nfet over 0.435 um or a pfet over
+       0.75 um (the limits of R86), before density and span.
      - "the join puts wide output inverters at the cell ends", with the
        groups listed in both orders.
    * - R82
@@ -961,10 +962,14 @@ architecture, Order of work) that covers it. Until then the part keeps its
        this case (R80), and the reviewer names the latch's keeper and WE_N
        inverters at 0.50 um as the next.
      - high
-     - None yet. The cell fails to route, and no rule is broken.
-       tavel_ama1_1 takes one added site. The placement rule that keeps
-       such pairs at the 0.68 um pitch comes with the latch in step 5.
-     - ``signoff/pending`` (widths:narrow_pitch_contacts).
+     - Gates of different nets take the 0.43 um pitch only when every unit
+       of both columns is an nfet of at most 0.435 um or a pfet of at most
+       0.75 um, so that rows 0.945 and 1.415 um serve both. CP-SAT and the
+       brute-force placer hold this. Placing tavel_ama1_1 then took 20.8
+       deterministic-time units against 8.3.
+     - "narrow boundaries share only quiet nets" (each unit just within and
+       just past its limit), and "CP-SAT matches brute force" on every
+       placement case.
    * - R87
      - A contact at 1.160 um blocks the li1 channel rows at 0.85 and
        1.19 um beside it, and a two-row pfet contact the row at 1.87 um, so
@@ -979,9 +984,10 @@ architecture, Order of work) that covers it. Until then the part keeps its
        the cell's narrowest of its row, so a sizing step of 0.01 um can
        change the order, and at uniform widths the count is zero.
      - medium
-     - None yet. The sizing loop of step 8 keeps one placement order for a
-       whole run or uses fixed width limits.
-     - Step 8. Until then ``signoff/pending`` (widths:join_threshold).
+     - The join counts columns against the fixed limits of R86 (nfet
+       0.435 um, pfet 0.75 um), so the order changes only where a group
+       crosses a limit and the contact rows change with it.
+     - "the join puts wide output inverters at the cell ends".
    * - R89
      - The corners of ``make widths`` are the one-finger range only, so a
        two-finger group (tavel_cma_2's output stage) would get corners

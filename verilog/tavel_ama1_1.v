@@ -42,11 +42,11 @@ module tavel_ama1_1 (A, B, CIN, COUT, SUM);
     tavel_ama1_1_sum sum_table (SUM, A, B, CIN);
     tavel_ama1_1_cout cout_table (COUT, A, B, CIN);
     specify
-        (A => COUT) = (0.1648502, 0.3590398);
-        (B => COUT) = (0.135793, 0.4180185);
-        (CIN => COUT) = (0.1684184, 0.4148217);
-        (A => SUM) = (0.5290571, 0.5152417);
-        (B => SUM) = (0.5564245, 0.4450305);
-        (CIN => SUM) = (0.1885192, 0.1822108);
+        (A => COUT) = (0.1633019, 0.3565763);
+        (B => COUT) = (0.1368804, 0.4293437);
+        (CIN => COUT) = (0.1654963, 0.390977);
+        (A => SUM) = (0.5109458, 0.4865079);
+        (B => SUM) = (0.5505745, 0.4284991);
+        (CIN => SUM) = (0.1838858, 0.1749616);
     endspecify
 endmodule

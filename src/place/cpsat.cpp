@@ -190,6 +190,22 @@ Placement place_cpsat(const PlaceProblem& problem, const PlaceLimits& limits) {
         }
     }
 
+    // Narrow between different gates only where both can be contacted
+    for (int b = 0; b < boundary_count; ++b) {
+        sat::LinearExpr same_gate;
+        for (int g = 0; g < gate_count; ++g) {
+            sat::BoolVar both = model.NewBoolVar();
+            model.AddImplication(both, gate_at[g][b]);
+            model.AddImplication(both, gate_at[g][b + 1]);
+            same_gate += both;
+        }
+        for (int u = 0; u < unit_count; ++u) {
+            if (narrow_short(problem.units[u])) continue;
+            model.AddLessOrEqual(sat::LinearExpr(narrow[b]) + in_column(u, b), same_gate + 1);
+            model.AddLessOrEqual(sat::LinearExpr(narrow[b]) + in_column(u, b + 1), same_gate + 1);
+        }
+    }
+
     // Widen one side of a single empty slot between two units
     for (int c = 1; c + 1 < column_count; ++c)
         for (int r = 0; r < kRows; ++r)

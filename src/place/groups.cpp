@@ -1,6 +1,5 @@
 // Placement by device groups
 #include <algorithm>
-#include <climits>
 #include <map>
 #include <numeric>
 #include <tuple>
@@ -22,15 +21,10 @@ std::vector<Column> mirrored(const std::vector<Column>& columns) {
     return result;
 }
 
-// Count the nets that pass over a column wider than the cell's narrowest
-// devices. A wide column leaves few li1 channel rows through it, so a join that
-// puts such a column at a cell end is taken before a denser one.
+// Count the nets that pass over a column too wide for the narrow pitch
+// (narrow_short). Such a column leaves few li1 channel rows through it, so a
+// join that puts it at a cell end is taken before a denser one.
 int wide_crossings(const PlaceProblem& problem, const std::vector<Column>& columns) {
-    int narrowest[2] = {INT_MAX, INT_MAX};
-    for (const Unit& unit : problem.units) {
-        int& least = narrowest[unit.polarity == Polarity::P];
-        least = std::min(least, unit.width_nm);
-    }
     std::map<std::string, std::pair<int, int>> extent;
     auto reach = [&](const std::string& net, int c) {
         if (std::find(problem.supplies.begin(), problem.supplies.end(), net) != problem.supplies.end()) return;
@@ -52,8 +46,7 @@ int wide_crossings(const PlaceProblem& problem, const std::vector<Column>& colum
         bool wide = false;
         for (const Slot* slot : {&columns[c].n, &columns[c].p}) {
             if (slot->unit < 0) continue;
-            const Unit& unit = problem.units[slot->unit];
-            wide |= unit.width_nm > narrowest[unit.polarity == Polarity::P];
+            wide |= !narrow_short(problem.units[slot->unit]);
         }
         if (!wide) continue;
         for (const auto& [net, span] : extent) count += span.first < c && span.second > c;

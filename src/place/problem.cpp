@@ -231,6 +231,10 @@ int content_width(const std::vector<bool>& wide, const std::vector<bool>& narrow
     return width;
 }
 
+bool narrow_short(const Unit& unit) {
+    return unit.width_nm <= (unit.polarity == Polarity::N ? kNarrowNfetMost : kNarrowPfetMost);
+}
+
 std::vector<bool> narrow_boundaries(const PlaceProblem& problem, const std::vector<Column>& columns,
                                     const std::vector<bool>& wide) {
     auto quiet = [&](const std::string& net) {
@@ -252,6 +256,11 @@ std::vector<bool> narrow_boundaries(const PlaceProblem& problem, const std::vect
             fits &= shared == left_net(problem.units[right.unit], right.flipped) && quiet(shared);
             fits &= problem.units[left.unit].width_nm == problem.units[right.unit].width_nm;
         }
+        // Two gates of different nets need two contact rows far enough apart
+        if (columns[b].gate != columns[b + 1].gate)
+            for (const Column* column : {&columns[b], &columns[b + 1]})
+                for (const Slot* slot : {&column->p, &column->n})
+                    if (slot->unit >= 0) fits &= narrow_short(problem.units[slot->unit]);
         narrow[b] = fits;
     }
     return narrow;

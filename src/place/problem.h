@@ -65,6 +65,12 @@ struct PlaceLimits {
 inline constexpr int kPitchTight = 680;   // room for an li1 column at every contact beside poly contacts (li.3, li.5, licon.8)
 inline constexpr int kPitchNarrow = 430;  // contact halfway between equal-width gates (licon.11), no li1 column
 inline constexpr int kPitchWide = 1460;   // diffusion break: two contacts as far from their gates as on a tight pitch, with a free column between
+// Widest units whose gates, at the narrow pitch, can both be contacted on
+// rows 0.47 um apart (poly.2 between the pads): 0.945 um above the nfet
+// (licon.14) and 1.415 um below the pfet (licon.9)
+inline constexpr int kNarrowNfetMost = 435;
+inline constexpr int kNarrowPfetMost = 750;
+bool narrow_short(const Unit& unit);  // within both widths above
 inline constexpr int kEndAllowance = 620; // cell edge to the first gate: contact, diffusion end and half of difftap.3
 inline constexpr int kSite = 460;
 inline constexpr int kContactOffset = kPitchTight / 2;  // gate centre to its contact

@@ -405,6 +405,22 @@ TEST_CASE("narrow boundaries share only quiet nets", "[place]") {
         CHECK(tavel::narrow_boundaries(unequal, shared, wide) == std::vector<bool>{false});
     }
 
+    // Gates of different nets at the narrow pitch need rows 0.47 um apart: an
+    // nfet just past 0.435 um or a pfet just past 0.75 um on either side loses it
+    for (int unit : {0, 1, 2, 3}) {
+        const bool pfet = unit < 2;
+        for (int width : {pfet ? 750 : 435, pfet ? 760 : 440}) {
+            PlaceProblem tall = nand2_units();
+            tall.quiet = {"VPWR", "VGND", "mid"};
+            tall.units[unit].width_nm = width;
+            tall.units[pfet ? 1 - unit : 5 - unit].width_nm = width;
+            const bool fits = width <= (pfet ? 750 : 435);
+            std::cout << "  units " << unit << " and its row neighbour at " << width << " nm: "
+                      << text(tavel::evaluate(tall, shared, wide)) << "\n";
+            CHECK(tavel::narrow_boundaries(tall, shared, wide) == std::vector<bool>{fits});
+        }
+    }
+
     // An empty slot beside a unit never takes the narrow pitch
     PlaceProblem gap = gap_units();
     gap.quiet = {"VPWR", "VGND", "Y", "Z"};
