@@ -42,11 +42,11 @@ module tavel_ama1_1 (A, B, CIN, COUT, SUM);
     tavel_ama1_1_sum sum_table (SUM, A, B, CIN);
     tavel_ama1_1_cout cout_table (COUT, A, B, CIN);
     specify
-        (A => COUT) = (0.1633019, 0.3565763);
-        (B => COUT) = (0.1368804, 0.4293437);
-        (CIN => COUT) = (0.1654963, 0.390977);
-        (A => SUM) = (0.5109458, 0.4865079);
-        (B => SUM) = (0.5505745, 0.4284991);
-        (CIN => SUM) = (0.1838858, 0.1749616);
+        (A => COUT) = (0.1637695, 0.3585946);
+        (B => COUT) = (0.1396537, 0.443527);
+        (CIN => COUT) = (0.1669217, 0.3917273);
+        (A => SUM) = (0.5260165, 0.5073613);
+        (B => SUM) = (0.5786245, 0.4482036);
+        (CIN => SUM) = (0.1914185, 0.1839561);
     endspecify
 endmodule
