@@ -952,8 +952,8 @@ architecture, Order of work) that covers it. Until then the part keeps its
        (0.27 um) apart are merged. A poly contact is offered only where the
        band encloses it by 0.10 um.
      - "the NPC band keeps npc.4 from every gate and encloses every poly
-       contact" at three width sets. A KLayout probe of this step's GDS of
-       both adders found no NPC within 0.09 um of a gate.
+       contact" at three width sets. A KLayout probe of the GDS of both
+       adders built at 079c465 found no NPC within 0.09 um of a gate.
    * - R86
      - At the 0.43 um pitch two on-gate poly pads need rows at least
        0.466 um apart (poly.2). An equal-width pair wider than nfet 0.435 um
@@ -966,7 +966,8 @@ architecture, Order of work) that covers it. Until then the part keeps its
        of both columns is an nfet of at most 0.435 um or a pfet of at most
        0.75 um, so that rows 0.945 and 1.415 um serve both. CP-SAT and the
        brute-force placer hold this. Placing tavel_ama1_1 then took 20.8
-       deterministic-time units against 8.3.
+       deterministic-time units against 8.3 (``make bench`` at 084a3ef and
+       at 1dd817f).
      - "narrow boundaries share only quiet nets" (each unit just within and
        just past its limit), and "CP-SAT matches brute force" on every
        placement case.
