@@ -26,7 +26,7 @@ The specification allows nfets down to 0.36 um, but the kit's models have no nfe
 | tavel_ama1_1 | approximate mirror adder AMA1 | A, B, CIN | SUM, COUT | 18 | sky130_fd_sc_hd__fa_1 |
 | tavel_cma_1 | exact mirror adder | A, B, CIN | SUM, COUT | 28 | sky130_fd_sc_hd__fa_1 |
 
-Every cell also has VPWR, VGND, VPB and VNB. As `make` generates them, tavel_ama1_1 is 16 sites wide (7.36 um by 2.72 um, 20.02 um2) and tavel_cma_1 is 21 sites wide (9.66 um, 26.28 um2), against 16 sites (20.02 um2) for sky130_fd_sc_hd__fa_1. reports/generator.md gives their placement and routing figures. Both drive their outputs through inverters at the widths of fa_1's output inverters (nfet 0.65 um, pfet 1.00 um). Gates sit 0.68 um apart where a shared contact must reach the channel and 0.43 um apart where it carries a supply or a stack node between devices of equal width, if both gates are one net or every device of the two columns is an nfet of at most 0.435 um or a pfet of at most 0.75 um (Design review, rows R28, R78 and R86). tavel_cma_1 is placed as two groups, its carry stage and its sum stage, because CP-SAT proves no order of all its 28 devices within its limit (row R30), and gate columns shared between the groups are given up. The groups are joined with both output inverters at the cell ends (row R81). The other cells of the plan are listed in `signoff/pending` until they are drawn.
+Every cell also has VPWR, VGND, VPB and VNB. As `make` generates them, tavel_ama1_1 is 16 sites wide (7.36 um by 2.72 um, 20.02 um2) and tavel_cma_1 is 21 sites wide (9.66 um, 26.28 um2), against 16 sites (20.02 um2) for sky130_fd_sc_hd__fa_1. reports/generator.md gives their placement and routing figures. Both drive their outputs through inverters at the widths of fa_1's output inverters (nfet 0.65 um, pfet 1.00 um), and every cell named _1 takes the same output stage unless its row in the plan says otherwise. Gates sit 0.68 um apart where a shared contact must reach the channel and 0.43 um apart where it carries a supply or a stack node between devices of equal width, if both gates are one net or every device of the two columns is an nfet of at most 0.435 um or a pfet of at most 0.75 um (Design review, rows R28, R78 and R86). tavel_cma_1 is placed as two groups, its carry stage and its sum stage, because CP-SAT proves no order of all its 28 devices within its limit (row R30), and gate columns shared between the groups are given up. The groups are joined with both output inverters at the cell ends (row R81). The other cells of the plan are listed in `signoff/pending` until they are drawn.
 
 AMA1 gives the following outputs, with A as the high bit of the input.
 
