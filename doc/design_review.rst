@@ -880,19 +880,22 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - Where a wide and a narrow device shared diffusion, the taller part ran
        to poly.4 of the narrower gate. The narrower gate's own contact then
        saw the wide diffusion and had only the one row at 1.160 um, the row
-       its wide neighbour also needed, and in tavel_cma_1 the nets B and cb
-       clashed in all 600 rounds.
+       its wide neighbour also needed (found by reading the builder). In
+       scratch builds of tavel_cma_1 the nets B and cb clashed in all 600
+       rounds, but there B's column stood 0.43 um from the COUT inverter,
+       which this fix does not reach, and that pair was parted by R78.
      - high
      - The taller part ends poly.7 (0.25 um) past its own gate, and the rest
        of the shared diffusion keeps the narrower width.
-     - DRC and LVS of both adders in signoff, and reports/widths.md.
+     - DRC and LVS of both adders in signoff. No run measured this fix apart
+       from R78.
    * - R80
      - tavel_ama1_1's two output inverters share their supplies at the
        narrow pitch with equal widths, so both gates need the one row at
        1.160 um, and their poly pads would be 0.16 um apart against poly.2's
        0.21 um. One gate must then be contacted beside itself, where the
-       output's li1 strap runs, and at 15 sites the cell did not route in
-       200 rounds.
+       output's li1 strap runs, and in a scratch build of this change the
+       15-site cell did not route in 200 rounds.
      - medium
      - The narrow pitch is no longer taken between such gates (R86), so the
        placement itself gives 16 sites, as wide as sky130_fd_sc_hd__fa_1,
@@ -907,8 +910,9 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - After sites, the join takes the order and facing with the fewest nets
        passing over a column that holds an nfet over 0.435 um or a pfet over
        0.75 um (the limits of R86), before density and span.
-     - "the join puts wide output inverters at the cell ends", with the
-       groups listed in both orders.
+     - "the join puts wide output inverters at the cell ends" on
+       tavel_cma_1's groups listed in both orders. A scratch build without
+       the count placed both inverters in the middle and failed it.
    * - R82
      - A 1.00 um pfet took three licon rows, so its li1 reached down to
        1.455 um and the NPC band, which must stay licon.4 from a diffusion

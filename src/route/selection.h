@@ -38,9 +38,10 @@ struct CostTargets {
 // Choose for every net a connected set of the objects that its domain in
 // `rules` allows (the union of its candidate routes), with one pin point where
 // it needs a pin and every rule met. A legal `start` routing, when given, is
-// the first choice, and one that breaks a rule is z3's first guess. Where the first choice costs more met1 than its target,
-// z3 is asked for a choice within the target, and then, with met1 held within
-// it, the same is done for wire. An unsat first answer returns with `found`
+// the first choice, and one that breaks a rule is z3's first guess. Where the
+// first choice costs more met1 than its target, z3 is asked for a choice
+// within the target, and then, with met1 held within it, the same is done for
+// wire. An unsat first answer returns with `found`
 // false, an unsat answer at a target throws Error naming the cost and the
 // target, and a call that ends unknown at `rlimit` throws Error. A model of an
 // unknown answer is never read.

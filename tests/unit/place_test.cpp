@@ -237,23 +237,29 @@ TEST_CASE("grouped placement joins its groups in the best order and facing", "[p
 }
 
 TEST_CASE("the join puts wide output inverters at the cell ends", "[place]") {
-    std::cout << "place: wide_ends.cdl placed as two buffer groups\n";
-    tavel::Netlist netlist = tavel::read_cdl((kSourceDir / "tests/cases/place/wide_ends.cdl").string());
-    const tavel::Subckt& subckt = netlist.subckts.at(0);
+    // Without the count of nets over wide columns, the join of tavel_cma_1's
+    // two groups puts both output inverters side by side in the middle
+    // (density 5, span 106 against density 6, span 101)
+    std::cout << "place: tavel_cma_1 placed as its carry and sum groups\n";
+    tavel::Netlist netlist = tavel::read_cdl((kSourceDir / "cells/tavel_cma_1/tavel_cma_1.cdl").string());
+    const tavel::Subckt& subckt = netlist.find("tavel_cma_1");
     const PlaceProblem problem = tavel::make_problem(subckt);
+    const std::vector<std::string> carry = {"MNC1", "MNC2", "MNC3", "MNC4", "MNC5", "MPC1",
+                                            "MPC2", "MPC3", "MPC4", "MPC5", "MNO1", "MPO1"};
+    const std::vector<std::string> sum = {"MNS1", "MNS2", "MNS3", "MNS4", "MNS5", "MNS6", "MNS7", "MPS1",
+                                          "MPS2", "MPS3", "MPS4", "MPS5", "MPS6", "MPS7", "MNO2", "MPO2"};
 
-    // Either listing order ends in the Y and Z inverters, with A in the middle
-    for (const auto& groups :
-         {std::vector<std::vector<std::string>>{{"MP1", "MN1", "MP2", "MN2"}, {"MP3", "MN3", "MP4", "MN4"}},
-          std::vector<std::vector<std::string>>{{"MP3", "MN3", "MP4", "MN4"}, {"MP1", "MN1", "MP2", "MN2"}}}) {
+    // Either listing order ends in the COUT and SUM inverters
+    for (const auto& groups : {std::vector<std::vector<std::string>>{carry, sum},
+                               std::vector<std::vector<std::string>>{sum, carry}}) {
         const Placement joined =
             tavel::place_grouped(problem, tavel::group_units(problem, subckt, groups), tavel::PlaceLimits{});
         std::cout << "  " << groups[0][0] << " first: " << text(joined.objective) << "  " << text(joined) << "\n";
-        REQUIRE(joined.columns.size() == 4);
-        std::string ends = joined.columns.front().gate + joined.columns.back().gate;
-        CHECK((ends == "pq" || ends == "qp"));
-        CHECK(joined.columns[1].gate == "A");
-        CHECK(joined.columns[2].gate == "A");
+        auto device = [&](const Column& column) { return subckt.devices[problem.units[column.n.unit].device].name; };
+        REQUIRE(joined.columns.front().n.unit >= 0);
+        REQUIRE(joined.columns.back().n.unit >= 0);
+        std::string ends = device(joined.columns.front()) + " " + device(joined.columns.back());
+        CHECK((ends == "MNO1 MNO2" || ends == "MNO2 MNO1"));
     }
 }
 
