@@ -1,6 +1,6 @@
 # TAVEL build
 
-CELLS    := tavel_ama1_1 tavel_cma_1
+CELLS    := tavel_ama1_1 tavel_cma_1 tavel_cfglat_1
 JOBS     ?= $(shell nproc)
 CMAKE_BUILD := build/cmake
 TAVEL    := $(CMAKE_BUILD)/tavel
