@@ -14,7 +14,7 @@ BENCH_CELLS := tavel_ama1_1 tavel_cma_1
 CHAR_TRANSIENTS ?= 2000
 CHAR_JOB_TRANSIENTS ?= 80
 
-.PHONY: all packages tavel cells lib leakcheck charref test signoff views bench widths again clean FORCE
+.PHONY: all packages tavel cells lib leakcheck charref cfglat setupcheck test signoff views bench widths again clean FORCE
 
 all: tavel cells lib
 
@@ -59,6 +59,12 @@ leakcheck: build/lib/tavel_tt.lib
 		bash scripts/leakage_check.sh $$cell build/lib/tavel_tt.lib build/extracted/$$cell.spice || exit 1; \
 	done
 
+# Hold tavel_cfglat_1's setup at the tables' first point to a deck written
+# apart from tavel char, at tt and ss
+setupcheck: build/lib/tavel_tt.lib
+	bash scripts/setup_check.sh tavel_cfglat_1 build/lib/tavel_tt.lib build/extracted/tavel_cfglat_1.spice tt 1.8 25
+	bash scripts/setup_check.sh tavel_cfglat_1 build/lib/tavel_ss.lib build/extracted/tavel_cfglat_1.spice ss 1.6 100
+
 # Characterise tavel_cma_1 at tt by a 1 ps, every-state reference and by the
 # CI method with each of its means added in turn, characterise the library
 # as CI does, and write reports/characterisation.md (outside CI)
@@ -69,6 +75,14 @@ charref: $(foreach c,$(CELLS),build/lef/$(c).lef build/gds/$(c).gds) signoff/tav
 	$(TAVEL) charref $(CHARREF_CELL) $(foreach c,$(CELLS),--library $(c)) --corner tt \
 		--transients $(CHAR_TRANSIENTS) --job-transients $(CHAR_JOB_TRANSIENTS) --jobs $(JOBS) \
 		--report reports/characterisation.md --command "make charref" --commit $$(git rev-parse --short HEAD)
+
+# Characterise tavel_cfglat_1 and the kit's dlxtp_1 in the same runs and
+# write reports/cfglat.md (outside CI)
+cfglat: build/lef/tavel_cfglat_1.lef build/gds/tavel_cfglat_1.gds signoff/tavel.toml $(TAVEL)
+	signoff extract signoff/tavel.toml tavel_cfglat_1 sky130_fd_sc_hd__dlxtp_1
+	mkdir -p reports
+	$(TAVEL) latch tavel_cfglat_1 --transients $(CHAR_TRANSIENTS) --job-transients $(CHAR_JOB_TRANSIENTS) \
+		--jobs $(JOBS) --report reports/cfglat.md --command "make cfglat" --commit $$(git rev-parse --short HEAD)
 
 # Generate every cell a second time and require byte-identical layout
 again: $(foreach c,$(CELLS),again-$(c))

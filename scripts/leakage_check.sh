@@ -35,17 +35,25 @@ read -r liberty_nw when <<< "$least"
 ports=$(awk -v cell="$cell" 'tolower($1) == ".subckt" && $2 == cell { for (i = 3; i <= NF; ++i) printf "%s ", $i; exit }' "$netlist")
 [ -n "$ports" ] || { echo "leakage check: no .subckt $cell in $netlist" >&2; exit 1; }
 
-# Find the cell's input pins, each of which the state must set
-inputs=$(awk -v cell="$cell" '
-    /^[[:space:]]*cell[[:space:]]*\(/ { inside = index($0, "\"" cell "\"") > 0 }
-    inside && /^[[:space:]]*pin[[:space:]]*\(/ { pin = $0; sub(/[^"]*"/, "", pin); sub(/".*/, "", pin) }
-    inside && pin != "" && /direction[[:space:]]*:[[:space:]]*"?input/ { print pin; pin = "" }' "$liberty")
-[ -n "$inputs" ] || { echo "leakage check: no input pin of $cell in $liberty" >&2; exit 1; }
+# Find the cell's pins of one direction
+pins() {
+    awk -v cell="$cell" -v direction="$1" '
+        /^[[:space:]]*cell[[:space:]]*\(/ { inside = index($0, "\"" cell "\"") > 0 }
+        inside && /^[[:space:]]*pin[[:space:]]*\(/ { pin = $0; sub(/[^"]*"/, "", pin); sub(/".*/, "", pin) }
+        inside && pin != "" && $0 ~ "direction[[:space:]]*:[[:space:]]*\"?" direction { print pin; pin = "" }' "$liberty"
+}
 
-# Write the deck, inputs at the state's levels
+# Find the inputs, each of which the state must set, and the outputs
+inputs=$(pins input)
+[ -n "$inputs" ] || { echo "leakage check: no input pin of $cell in $liberty" >&2; exit 1; }
+outputs=$(pins output)
+
+# Write the deck, inputs at the state's levels. An output named by the state
+# (a latch's stored level) gets a nodeset, since a source there would force it.
 folder=$(mktemp -d)
 trap 'rm -rf "$folder"' EXIT
 deck="$folder/leakage.sp"
+held=""
 {
     echo "* $cell leakage in state $when, gmin $GMIN"
     echo ".lib $models tt"
@@ -71,7 +79,12 @@ deck="$folder/leakage.sp"
                     fi
                     continue
                 fi
-                echo "v_$port $port 0 $level"
+                if grep -qx "$port" <<< "$outputs"; then
+                    echo ".nodeset v($port)=$level"
+                    held+="$port $level"$'\n'
+                else
+                    echo "v_$port $port 0 $level"
+                fi
                 ;;
         esac
     done
@@ -79,6 +92,9 @@ deck="$folder/leakage.sp"
     echo "set num_threads=1"
     echo "op"
     echo "print -(i(v_VPWR) + i(v_VPB)) * 1.8e9"
+    while read -r port level; do
+        [ -z "$port" ] || echo "print v($port)"
+    done <<< "$held"
     echo ".endc"
     echo ".end"
 } > "$deck"
@@ -86,12 +102,27 @@ deck="$folder/leakage.sp"
 # Require every input of the state
 IFS='&' read -ra terms <<< "$when"
 for term in "${terms[@]}"; do
-    grep -q "^v_${term#!} " "$deck" || { echo "leakage check: $term of state $when is not a port of $cell" >&2; exit 1; }
+    grep -q -e "^v_${term#!} " -e "^[.]nodeset v(${term#!})=" "$deck" ||
+        { echo "leakage check: $term of state $when is not a port of $cell" >&2; exit 1; }
 done
 
 OMP_NUM_THREADS=1 ngspice -b "$deck" > "$folder/leakage.log" 2>&1 || { tail -5 "$folder/leakage.log"; echo "leakage check: ngspice failed" >&2; exit 1; }
 simulated_nw=$(awk '/^-\(i\(v_vpwr\) \+ i\(v_vpb\)\) \* 1.8e9 = / { print $NF }' "$folder/leakage.log")
 [ -n "$simulated_nw" ] || { tail -5 "$folder/leakage.log"; echo "leakage check: no figure in the ngspice output" >&2; exit 1; }
+
+# Refuse an operating point whose outputs left the state. A nodeset is only a
+# starting guess, and an output stage that does not feed back into the stored
+# node cannot pull the latch over.
+while read -r port level; do
+    [ -n "$port" ] || continue
+    found=$(awk -v node="v($(tr '[:upper:]' '[:lower:]' <<< "$port"))" '$1 == node && $2 == "=" { print $3 }' "$folder/leakage.log")
+    [ -n "$found" ] || { echo "leakage check: no level of output $port in the ngspice output" >&2; exit 1; }
+    awk -v found="$found" -v level="$level" 'BEGIN { d = found - level; exit (d < 0 ? -d : d) <= 0.1 * 1.8 ? 0 : 1 }' || {
+        echo "leakage check: output $port settled at $found V, not at $level V of state $when" >&2
+        exit 1
+    }
+    echo "output $port at $found V, state level $level V"
+done <<< "$held"
 
 "$(dirname "$0")/within_share.sh" "$liberty_nw" "$simulated_nw" "$LIMIT" \
     "$cell leakage in state $when: Liberty $liberty_nw nW, operating point at gmin $GMIN $simulated_nw nW"

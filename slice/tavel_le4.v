@@ -17,11 +17,11 @@ module tavel_le4_bit (
     wire       ama1_sum, ama1_cout;
 
     // Configuration latches, 0 to 3 truth bits and 4 adder select
-    (* keep *) sky130_fd_sc_hd__dlxtp_1 cfg0 (.D(CFG_D), .GATE(CFG_GATE[0]), .Q(cfg[0]));
-    (* keep *) sky130_fd_sc_hd__dlxtp_1 cfg1 (.D(CFG_D), .GATE(CFG_GATE[1]), .Q(cfg[1]));
-    (* keep *) sky130_fd_sc_hd__dlxtp_1 cfg2 (.D(CFG_D), .GATE(CFG_GATE[2]), .Q(cfg[2]));
-    (* keep *) sky130_fd_sc_hd__dlxtp_1 cfg3 (.D(CFG_D), .GATE(CFG_GATE[3]), .Q(cfg[3]));
-    (* keep *) sky130_fd_sc_hd__dlxtp_1 cfg4 (.D(CFG_D), .GATE(CFG_GATE[4]), .Q(cfg[4]));
+    (* keep *) tavel_cfglat_1 cfg0 (.D(CFG_D), .WE(CFG_GATE[0]), .Q(cfg[0]));
+    (* keep *) tavel_cfglat_1 cfg1 (.D(CFG_D), .WE(CFG_GATE[1]), .Q(cfg[1]));
+    (* keep *) tavel_cfglat_1 cfg2 (.D(CFG_D), .WE(CFG_GATE[2]), .Q(cfg[2]));
+    (* keep *) tavel_cfglat_1 cfg3 (.D(CFG_D), .WE(CFG_GATE[3]), .Q(cfg[3]));
+    (* keep *) tavel_cfglat_1 cfg4 (.D(CFG_D), .WE(CFG_GATE[4]), .Q(cfg[4]));
 
     // LUT stage
     (* keep *) sky130_fd_sc_hd__mux4_1 lut (

@@ -30,7 +30,9 @@ int usage() {
                  "                  [--config FILE] [--jobs N] [--method ci|first|reference]\n"
                  "       tavel charref CELL --library CELL [--library CELL...] --corner NAME --transients N\n"
                  "                  --job-transients N --report FILE --command TEXT --commit REV [--jobs N]\n"
-                 "       tavel stepcheck CELL [--cells DIR] [--out DIR] [--limits FILE] [--config FILE]\n";
+                 "       tavel stepcheck CELL [--cells DIR] [--out DIR] [--limits FILE] [--config FILE]\n"
+                 "       tavel latch CELL --transients N --job-transients N --report FILE --command TEXT --commit REV\n"
+                 "                  [--jobs N]\n";
     return 2;
 }
 
@@ -286,6 +288,12 @@ int main(int argc, char** argv) {
             if (report.empty()) return usage();
             tavel::lib::reference_report(library_setup(library_cells, true), cells[0], corner, report, command_text,
                                          commit, std::cout);
+            return 0;
+        }
+        if (command == "latch" && cells.size() == 1) {
+            if (report.empty()) return usage();
+            tavel::lib::latch_report(library_setup({}, true), cells[0], "peers", report, command_text, commit,
+                                     std::cout);
             return 0;
         }
         if (command == "char") {

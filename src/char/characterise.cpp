@@ -26,6 +26,16 @@ namespace {
 // settled by the end of its edge fails the run.
 constexpr double kStartNs = 0.1;
 
+// A latch run that starts while the latch holds first writes its level:
+// the enable is active until kPresetNs, the data pin moves to its level in
+// the state at kPresetDataNs, and the run proper starts at kPresetStartNs.
+// Edges that are not measured take the grid's fastest slew.
+constexpr double kPresetNs = 0.2;
+constexpr double kPresetDataNs = 0.4;
+constexpr double kPresetStartNs = 0.8;
+constexpr double kFastRampNs = 0.01 / 0.6;
+constexpr double kGapNs = 0.3;  // between an unmeasured edge and the next
+
 // Estimated cost of starting one ngspice process, loading the models, in
 // time points of a transient; only the order of the jobs depends on it
 constexpr double kLoadPoints = 2000;
@@ -58,6 +68,41 @@ std::vector<std::string> subckt_ports(const std::string& path, const std::string
     throw Error(path + ": no .subckt " + cell);
 }
 
+// The nets inside the netlist's subcircuit that are not its ports
+std::vector<std::string> inner_nets(const std::string& path, const std::string& cell,
+                                    const std::vector<std::string>& ports) {
+    std::ifstream file(path);
+    if (!file) throw Error(path + ": cannot open the extracted netlist of " + cell);
+    std::set<std::string> found;
+    std::string line;
+    bool inside = false;
+    while (std::getline(file, line)) {
+        std::istringstream words(line);
+        std::vector<std::string> tokens;
+        for (std::string word; words >> word;) tokens.push_back(word);
+        if (tokens.empty()) continue;
+        std::string keyword = lower(tokens[0]);
+        if (keyword == ".subckt") {
+            inside = tokens.size() > 1 && tokens[1] == cell;
+            continue;
+        }
+        if (keyword == ".ends") inside = false;
+        if (!inside || keyword[0] == '*' || keyword[0] == '+' || keyword[0] == '.') continue;
+
+        // Take the terminals: a device's up to its model, a two-terminal element's two
+        size_t last = 0;
+        if (keyword[0] == 'x' || keyword[0] == 'm') {
+            while (last + 1 < tokens.size() && tokens[last + 1].find('=') == std::string::npos) ++last;
+            --last;
+        } else {
+            last = std::min<size_t>(2, tokens.size() - 1);
+        }
+        for (size_t k = 1; k <= last; ++k)
+            if (std::find(ports.begin(), ports.end(), tokens[k]) == ports.end()) found.insert(tokens[k]);
+    }
+    return {found.begin(), found.end()};
+}
+
 // One transient: which input moves, the levels of the others, the grid point
 struct Transient {
     int arc = -1;    // index into the cell's arcs, or -1 for a capacitance run
@@ -69,9 +114,11 @@ struct Transient {
     bool positive = true;
     double settle_ns = 0;  // time after the ramp before the next edge
     double step_ps = 5;    // maximum time step
+    bool enable = false;   // a latch's opening edge, with its own sequence
+    int stored = -1;       // level written first when the run starts in a holding state
 
     // Time points at the maximum step over both edges
-    double points() const { return 2 * (slew_ns / 0.6 + settle_ns) * 1000 / step_ps; }
+    double points() const { return (enable ? 3 : 2) * (slew_ns / 0.6 + settle_ns) * 1000 / step_ps; }
 };
 
 struct Edge {
@@ -84,12 +131,26 @@ struct Outcome {
     double charge_rise = 0, charge_fall = 0;  // coulombs into the input pin
 };
 
+// A holding state's edges settle by kHeldNs
+constexpr double kHeldNs = 3;
+constexpr double kHeldStepNs = 0.05;
+
+// A bisection with its edges and limits at its grid point
+struct BisectionRun {
+    Bisection bisection;
+    int state = 0;             // levels of the other inputs
+    double enable_ramp = 0, data_ramp = 0;  // full ramps, ns
+    double load_pf = 0, step_ps = 5, settle_ns = 3, tolerance_ns = 0.001;
+    int steps = 0;             // steps the interval needs
+};
+
 // One ngspice deck of a cell at a corner
 class Session {
 public:
     Session(const CellSpec& cell, const CornerSetup& corner, const Options& options)
         : cell_(&cell), corner_(&corner), options_(&options) {
         ports_ = subckt_ports(cell.netlist, cell.name);
+        nets_ = inner_nets(cell.netlist, cell.name, ports_);
         for (const auto& input : cell.inputs)
             if (std::find(ports_.begin(), ports_.end(), input) == ports_.end())
                 throw Error(cell.name + ": input " + input + " is not a port of " + cell.netlist);
@@ -101,17 +162,19 @@ public:
     // Start a deck: models, the cell, its supplies, sources and loads. The
     // sources and loads are altered before each run, which keeps the models
     // parsed once; alterparam with reset parsed them again at every point.
-    void begin(const std::string& what) {
+    void begin(const std::string& what, const std::vector<std::pair<std::string, double>>& nodesets = {}) {
         deck_.str("");
         measures_.clear();
         count_ = 0;
         operating_points_ = 0;
+        bisections_ = 0;
         deck_ << "* " << cell_->name << " " << what << " at " << corner_->name << "\n";
         deck_ << model_header(*corner_, options_->pdk_root);
         deck_ << ".temp " << format(corner_->temp) << "\n";
         if (!options_->spice_options.empty()) deck_ << ".option " << options_->spice_options << "\n";
         if (!options_->method.tolerances.empty()) deck_ << ".option " << options_->method.tolerances << "\n";
         deck_ << ".include \"" << cell_->netlist << "\"\n";
+        for (const auto& [node, volts] : nodesets) deck_ << ".nodeset v(" << node << ")=" << format(volts) << "\n";
         deck_ << "xdut";
         for (const auto& port : ports_) deck_ << " n_" << lower(port);
         deck_ << " " << cell_->name << "\n";
@@ -134,7 +197,7 @@ public:
     // Leakage of one input state, from an operating point
     std::string leakage(int row) {
         std::string name = "q" + std::to_string(operating_points_++) + "_leak";
-        set_levels(row, -1, 1.0, 2.0);
+        set_levels(row, -1, 1.0, kStartNs, 2.0, -1);
         deck_ << "op\nlet " << name << " = -(i(v_vpwr) + i(v_vpb))\nprint " << name << "\ndestroy all\n";
         measures_.push_back(name);
         return name;
@@ -142,57 +205,197 @@ public:
 
     // One transient; returns the prefix of its measures
     std::string transient(const Transient& run) {
+        if (run.enable) return opening(run);
         const double vdd = corner_->vdd;
         const std::string prefix = "k" + std::to_string(count_++) + "_";
         double ramp = run.slew_ns / 0.6;
         double window = ramp + run.settle_ns;
-        double t2 = kStartNs + window, stop = t2 + window;
-        set_levels(run.state, run.input, ramp, t2);
-
-        // Load the measured output, and the others only when the method says
-        // so; a capacitor of 0 is not allowed
-        for (size_t o = 0; o < cell_->outputs.size(); ++o) {
-            bool loaded = cell_->outputs[o].first == run.output || options_->method.load_every_output;
-            deck_ << "alter c_out" << o << " c = " << format(loaded ? run.load_pf * 1e-12 : 1e-18) << "\n";
-        }
+        double begin = run.stored >= 0 ? kPresetStartNs : kStartNs;
+        double t2 = begin + window, stop = t2 + window;
+        set_levels(run.state, run.input, ramp, begin, t2, run.stored);
+        load(run);
         deck_ << "tran 1e-12 " << format(stop * 1e-9) << " 0 " << format(run.step_ps * 1e-12) << "\n";
 
         std::string in = "v(n_" + lower(cell_->inputs[run.input]) + ")";
-        auto meas = [&](const std::string& name, const std::string& body) {
-            deck_ << "meas tran " << prefix << name << " " << body << "\n";
-            measures_.push_back(prefix + name);
-        };
-        const std::string half = format(vdd / 2), low = format(0.2 * vdd), high = format(0.8 * vdd);
-        const std::string first = "FROM=" + format(kStartNs * 1e-9) + " TO=" + format(t2 * 1e-9);
+        const std::string first = "FROM=" + format(begin * 1e-9) + " TO=" + format(t2 * 1e-9);
         // End a picosecond short of the stop, which ngspice may not reach exactly
         double end = stop - 0.001;
         const std::string second = "FROM=" + format(t2 * 1e-9) + " TO=" + format(end * 1e-9);
         if (run.arc < 0) {
             // Charge into the pin on each edge
             std::string current = "i(v_in" + std::to_string(run.input) + ")";
-            meas("qr", "INTEG " + current + " " + first);
-            meas("qf", "INTEG " + current + " " + second);
+            meas(prefix, "qr", "INTEG " + current + " " + first);
+            meas(prefix, "qf", "INTEG " + current + " " + second);
         } else {
             std::string out = "v(n_" + lower(run.output) + ")";
-            size_t measured = 0;
-            while (cell_->outputs[measured].first != run.output) ++measured;
             const char* up = run.positive ? "RISE=1" : "FALL=1";
             const char* down = run.positive ? "FALL=1" : "RISE=1";
-            meas("d1", "TRIG " + in + " VAL=" + half + " RISE=1 TARG " + out + " VAL=" + half + " " + up);
-            meas("d2", "TRIG " + in + " VAL=" + half + " FALL=1 TARG " + out + " VAL=" + half + " " + down);
-            meas("tr", "TRIG " + out + " VAL=" + low + " RISE=1 TARG " + out + " VAL=" + high + " RISE=1");
-            meas("tf", "TRIG " + out + " VAL=" + high + " FALL=1 TARG " + out + " VAL=" + low + " FALL=1");
-            meas("e1", "FIND " + out + " AT=" + format(t2 * 1e-9));
-            meas("e2", "FIND " + out + " AT=" + format(end * 1e-9));
-            deck_ << "let supply = i(v_vpwr) + i(v_vpb)\n";
-            meas("q1", "INTEG supply " + first);
-            meas("q2", "INTEG supply " + second);
-            std::string load = "i(v_load" + std::to_string(measured) + ")";
-            meas("l1", "INTEG " + load + " " + first);
-            meas("l2", "INTEG " + load + " " + second);
+            const std::string half = format(vdd / 2);
+            meas(prefix, "d1", "TRIG " + in + " VAL=" + half + " RISE=1 TARG " + out + " VAL=" + half + " " + up);
+            meas(prefix, "d2", "TRIG " + in + " VAL=" + half + " FALL=1 TARG " + out + " VAL=" + half + " " + down);
+            edges(prefix, run, begin, t2, end, "", "");
         }
         deck_ << "destroy all\n";
         return prefix;
+    }
+
+    // A latch's opening edge: close it on a low data level, raise the data
+    // pin, open it (measured, the output rises), close it, lower the data
+    // pin and open it again (measured, the output falls)
+    std::string opening(const Transient& run) {
+        const double vdd = corner_->vdd;
+        const LatchSpec& latch = cell_->latches.at(0);
+        const std::string prefix = "k" + std::to_string(count_++) + "_";
+        double ramp = run.slew_ns / 0.6;
+        double window = ramp + run.settle_ns;
+        double data_up = kStartNs + kFastRampNs + kGapNs;
+        double t1 = data_up + kFastRampNs + kGapNs;
+        double shut = t1 + window;
+        double data_down = shut + kFastRampNs + kGapNs;
+        double t2 = data_down + kFastRampNs + kGapNs;
+        double stop = t2 + window, end = stop - 0.001;
+
+        int enable = input_index(latch.enable), data = input_index(latch.data);
+        double active = latch.enable_high ? vdd : 0, inactive = vdd - active;
+        std::vector<Wave> waves = held_waves(run.state);
+        waves[enable] = {{0, active}, {kStartNs, active}, {kStartNs + kFastRampNs, inactive}, {t1, inactive},
+                         {t1 + ramp, active}, {shut, active}, {shut + kFastRampNs, inactive}, {t2, inactive},
+                         {t2 + ramp, active}};
+        waves[data] = {{0, 0}, {data_up, 0}, {data_up + kFastRampNs, vdd}, {data_down, vdd},
+                       {data_down + kFastRampNs, 0}};
+        write_waves(waves, t2 + ramp);
+        load(run);
+        deck_ << "tran 1e-12 " << format(stop * 1e-9) << " 0 " << format(run.step_ps * 1e-12) << "\n";
+
+        std::string in = "v(n_" + lower(latch.enable) + ")", out = "v(n_" + lower(run.output) + ")";
+        const std::string half = format(vdd / 2);
+        const char* opens = latch.enable_high ? "RISE=1" : "FALL=1";
+        auto at = [](double ns) { return " TD=" + format(ns * 1e-9); };
+        meas(prefix, "d1", "TRIG " + in + " VAL=" + half + at(t1) + " " + opens + " TARG " + out + " VAL=" + half +
+                               at(t1) + " RISE=1");
+        meas(prefix, "d2", "TRIG " + in + " VAL=" + half + at(t2) + " " + opens + " TARG " + out + " VAL=" + half +
+                               at(t2) + " FALL=1");
+        edges(prefix, run, t1, t2, end, at(t1), at(t2));
+        deck_ << "destroy all\n";
+        return prefix;
+    }
+
+    // A holding state's node voltages: write the stored level, close the
+    // latch, and read every node once the edges have settled. An operating
+    // point with these as nodesets then gives the state's leakage; a long
+    // transient does not, because the leakage settles in milliseconds.
+    std::vector<std::pair<std::string, std::string>> held_nodes(int row, int stored) {
+        std::vector<Wave> waves = held_waves(row);
+        preset(waves, row, stored);
+        write_waves(waves, kPresetStartNs);
+        deck_ << "tran 1e-12 " << format(kHeldNs * 1e-9) << " 0 " << format(kHeldStepNs * 1e-9) << "\n";
+        std::vector<std::pair<std::string, std::string>> nodes;
+        auto read = [&](const std::string& node) {
+            std::string name = "h" + std::to_string(operating_points_) + "_" + std::to_string(nodes.size());
+            deck_ << "meas tran " << name << " FIND v(" << node << ") AT=" << format((kHeldNs - 0.01) * 1e-9) << "\n";
+            measures_.push_back(name);
+            nodes.push_back({node, name});
+        };
+        for (const std::string& net : nets_) read("xdut." + lower(net));
+        for (const auto& [output, rows] : cell_->outputs) read("n_" + lower(output));
+        deck_ << "destroy all\n";
+        ++operating_points_;
+        return nodes;
+    }
+
+    // One bisection in the deck's own loop. Each step is a transient whose
+    // edges are placed by the trial value x; the output's level at the end
+    // says whether the latch stored. Prints the value, the interval's final
+    // width, the ends' verdict (1: hi stored, 2: lo failed) and the steps.
+    std::string bisect(const BisectionRun& run) {
+        const double vdd = corner_->vdd;
+        const LatchSpec& latch = cell_->latches.at(0);
+        const Bisection& b = run.bisection;
+        const std::string p = "b" + std::to_string(bisections_++) + "_";
+        int enable = input_index(latch.enable), data = input_index(latch.data);
+        double active = latch.enable_high ? vdd : 0, inactive = vdd - active;
+        double old_level = b.rising ? 0 : vdd, new_level = vdd - old_level;
+        double re = run.enable_ramp, rd = run.data_ramp;
+        bool pulse = b.constraint == "min_pulse_width";
+        double reach = std::max(std::fabs(b.lo), std::fabs(b.hi));
+        double ref = pulse ? 0.6 + re : 0.3 + re + rd + reach;
+        double stop = ref + reach + re + rd + run.settle_ns;
+        bool setup = b.constraint.rfind("setup", 0) == 0, hold = b.constraint.rfind("hold", 0) == 0;
+        if (!setup && !hold && !pulse) throw Error(cell_->name + ": no bisection for " + b.constraint);
+        double target = hold ? old_level : new_level;
+
+        for (const char* name : {"lo", "hi", "x", "a", "b", "ok", "hiok", "lofail", "steps", "v"})
+            deck_ << "let " << p << name << " = 0\n";
+        deck_ << "let " << p << "lo = " << format(b.lo * 1e-9) << "\n";
+        deck_ << "let " << p << "hi = " << format(b.hi * 1e-9) << "\n";
+        deck_ << "alter c_out" << output_index(latch.output) << " c = " << format(run.load_pf * 1e-12) << "\n";
+
+        // Write one trial at x; steady inputs keep their state's levels
+        auto trial = [&](const std::string& x) {
+            deck_ << "let " << p << "x = " << x << "\n";
+            std::vector<Wave> waves = held_waves(run.state);
+            std::string enable_wave, data_wave;
+            auto point = [](double ns, double volts) { return " " + format(ns * 1e-9) + " " + format(volts); };
+            auto moving = [&](const std::string& name, double volts) {
+                return " $&" + p + name + " " + format(volts);
+            };
+            double f = kFastRampNs;
+            if (setup) {
+                deck_ << "let " << p << "a = " << format((ref - re / 2) * 1e-9) << " + " << p << "x\n";
+                deck_ << "let " << p << "b = " << p << "a + " << format(re * 1e-9) << "\n";
+                enable_wave = point(0, active) + moving("a", active) + moving("b", inactive);
+                data_wave = point(0, old_level) + point(ref - rd / 2, old_level) + point(ref + rd / 2, new_level);
+            } else if (hold) {
+                deck_ << "let " << p << "a = " << format((ref - rd / 2) * 1e-9) << " + " << p << "x\n";
+                deck_ << "let " << p << "b = " << p << "a + " << format(rd * 1e-9) << "\n";
+                enable_wave = point(0, active) + point(ref - re / 2, active) + point(ref + re / 2, inactive);
+                data_wave = point(0, old_level) + moving("a", old_level) + moving("b", new_level);
+            } else {
+                deck_ << "let " << p << "a = " << format((ref - re / 2) * 1e-9) << " + " << p << "x\n";
+                deck_ << "let " << p << "b = " << p << "a + " << format(re * 1e-9) << "\n";
+                enable_wave = point(0, active) + point(0.1, active) + point(0.1 + f, inactive) +
+                              point(ref - re / 2, inactive) + point(ref + re / 2, active) + moving("a", active) +
+                              moving("b", inactive);
+                data_wave = point(0, old_level) + point(0.3, old_level) + point(0.3 + f, new_level);
+            }
+            for (int i = 0; i < (int)waves.size(); ++i) {
+                deck_ << "alter @v_in" << i << "[pwl] = [";
+                if (i == enable)
+                    deck_ << enable_wave;
+                else if (i == data)
+                    deck_ << data_wave;
+                else
+                    deck_ << point(0, waves[i].front().second) << point(stop, waves[i].front().second);
+                deck_ << " ]\n";
+            }
+            deck_ << "tran 1e-12 " << format(stop * 1e-9) << " 0 " << format(run.step_ps * 1e-12) << "\n";
+            deck_ << "meas tran " << p << "end FIND v(n_" << lower(latch.output) << ") AT="
+                  << format((stop - 0.001) * 1e-9) << "\n";
+            deck_ << "let " << p << "v = " << p << "end\n";
+            deck_ << "let " << p << "ok = abs(" << p << "v - " << format(target) << ") lt " << format(0.1 * vdd)
+                  << "\n";
+            deck_ << "destroy all\n";
+        };
+
+        // Check both ends, then halve the interval
+        trial(p + "hi");
+        deck_ << "let " << p << "hiok = " << p << "ok\n";
+        trial(p + "lo");
+        deck_ << "let " << p << "lofail = 1 - " << p << "ok\n";
+        deck_ << "while (" << p << "hiok and " << p << "lofail) and (" << p << "hi - " << p << "lo gt "
+              << format(run.tolerance_ns * 1e-9) << ") and (" << p << "steps lt " << run.steps << ")\n";
+        trial("(" + p + "lo + " + p + "hi) / 2");
+        deck_ << "if " << p << "ok\nlet " << p << "hi = " << p << "x\nelse\nlet " << p << "lo = " << p
+              << "x\nend\n";
+        deck_ << "let " << p << "steps = " << p << "steps + 1\n";
+        deck_ << "end\n";
+        deck_ << "let " << p << "value = " << p << "hi\n";
+        deck_ << "let " << p << "width = " << p << "hi - " << p << "lo\n";
+        deck_ << "let " << p << "ends = " << p << "hiok + 2 * " << p << "lofail\n";
+        deck_ << "print " << p << "value\nprint " << p << "width\nprint " << p << "ends\nprint " << p
+              << "steps\n";
+        for (const char* name : {"value", "width", "ends", "steps"}) measures_.push_back(p + name);
+        return p;
     }
 
     sim::Run finish(const std::string& name) {
@@ -201,6 +404,7 @@ public:
     }
 
     int transients() const { return count_; }
+    int bisections() const { return bisections_; }
     int operating_points() const { return operating_points_; }
 
     // Read a transient's figures from a finished run
@@ -243,33 +447,131 @@ public:
     }
 
 private:
-    // Set every input's waveform; the moving input goes from 0 to vdd at
-    // kStartNs and back at t2, each ramp taking `ramp` ns
-    void set_levels(int row, int moving, double ramp, double t2) {
+    using Wave = std::vector<std::pair<double, double>>;  // ns, volts
+
+    int output_index(const std::string& pin) const {
+        for (size_t o = 0; o < cell_->outputs.size(); ++o)
+            if (cell_->outputs[o].first == pin) return (int)o;
+        throw Error(cell_->name + ": " + pin + " is no output");
+    }
+
+    int input_index(const std::string& pin) const {
+        auto found = std::find(cell_->inputs.begin(), cell_->inputs.end(), pin);
+        if (found == cell_->inputs.end()) throw Error(cell_->name + ": " + pin + " is no input");
+        return (int)(found - cell_->inputs.begin());
+    }
+
+    void meas(const std::string& prefix, const std::string& name, const std::string& body) {
+        deck_ << "meas tran " << prefix << name << " " << body << "\n";
+        measures_.push_back(prefix + name);
+    }
+
+    // Load the measured output, and the others only when the method says
+    // so; a capacitor of 0 is not allowed
+    void load(const Transient& run) {
+        for (size_t o = 0; o < cell_->outputs.size(); ++o) {
+            bool loaded = cell_->outputs[o].first == run.output || options_->method.load_every_output;
+            deck_ << "alter c_out" << o << " c = " << format(loaded ? run.load_pf * 1e-12 : 1e-18) << "\n";
+        }
+    }
+
+    // Measure the output's transitions, its level at the end of each edge,
+    // and the supply's and the load's charge over each edge
+    void edges(const std::string& prefix, const Transient& run, double first_ns, double second_ns, double end_ns,
+               const std::string& first_delay, const std::string& second_delay) {
+        const double vdd = corner_->vdd;
+        std::string out = "v(n_" + lower(run.output) + ")";
+        const std::string low = format(0.2 * vdd), high = format(0.8 * vdd);
+        const std::string first = "FROM=" + format(first_ns * 1e-9) + " TO=" + format(second_ns * 1e-9);
+        const std::string second = "FROM=" + format(second_ns * 1e-9) + " TO=" + format(end_ns * 1e-9);
+        if (first_delay.empty()) {
+            meas(prefix, "tr", "TRIG " + out + " VAL=" + low + " RISE=1 TARG " + out + " VAL=" + high + " RISE=1");
+            meas(prefix, "tf", "TRIG " + out + " VAL=" + high + " FALL=1 TARG " + out + " VAL=" + low + " FALL=1");
+        } else {
+            meas(prefix, "tr", "TRIG " + out + " VAL=" + low + first_delay + " RISE=1 TARG " + out + " VAL=" + high +
+                                   first_delay + " RISE=1");
+            meas(prefix, "tf", "TRIG " + out + " VAL=" + high + second_delay + " FALL=1 TARG " + out + " VAL=" + low +
+                                   second_delay + " FALL=1");
+        }
+        meas(prefix, "e1", "FIND " + out + " AT=" + format(second_ns * 1e-9));
+        meas(prefix, "e2", "FIND " + out + " AT=" + format(end_ns * 1e-9));
+        size_t measured = 0;
+        while (cell_->outputs[measured].first != run.output) ++measured;
+        deck_ << "let supply = i(v_vpwr) + i(v_vpb)\n";
+        meas(prefix, "q1", "INTEG supply " + first);
+        meas(prefix, "q2", "INTEG supply " + second);
+        std::string load = "i(v_load" + std::to_string(measured) + ")";
+        meas(prefix, "l1", "INTEG " + load + " " + first);
+        meas(prefix, "l2", "INTEG " + load + " " + second);
+    }
+
+    // Every input at its level in a truth table row
+    Wave level(int row, int input) const {
         int count = (int)cell_->inputs.size();
-        for (int i = 0; i < count; ++i) {
-            bool high = (row >> (count - 1 - i)) & 1;
-            double level = high ? corner_->vdd : 0;
-            double start = kStartNs * 1e-9, rise = (kStartNs + ramp) * 1e-9, back = t2 * 1e-9;
-            double fall = (t2 + ramp) * 1e-9;
-            deck_ << "alter @v_in" << i << "[pwl] = [ ";
-            if (i == moving)
-                deck_ << "0 0 " << format(start) << " 0 " << format(rise) << " " << format(corner_->vdd) << " "
-                      << format(back) << " " << format(corner_->vdd) << " " << format(fall) << " 0";
-            else
-                deck_ << "0 " << format(level) << " " << format(fall) << " " << format(level);
+        bool high = (row >> (count - 1 - input)) & 1;
+        double volts = high ? corner_->vdd : 0;
+        return {{0, volts}};
+    }
+    std::vector<Wave> held_waves(int row) const {
+        std::vector<Wave> waves;
+        for (int i = 0; i < (int)cell_->inputs.size(); ++i) waves.push_back(level(row, i));
+        return waves;
+    }
+
+    // A steady input ends its list at `steady_end`, as the moving one does
+    void write_waves(const std::vector<Wave>& waves, double steady_end) {
+        for (size_t i = 0; i < waves.size(); ++i) {
+            deck_ << "alter @v_in" << i << "[pwl] = [";
+            double last = -1;
+            for (auto [ns, volts] : waves[i]) {
+                if (!(ns > last)) throw Error(cell_->name + ": an input wave does not move forward in time");
+                deck_ << " " << format(ns * 1e-9) << " " << format(volts);
+                last = ns;
+            }
+            if (waves[i].size() == 1) deck_ << " " << format(steady_end * 1e-9) << " " << format(waves[i].front().second);
             deck_ << " ]\n";
         }
+    }
+
+    // Write a stored level first where the latch starts holding
+    void preset(std::vector<Wave>& waves, int row, int stored) const {
+        const LatchSpec& latch = cell_->latches.at(0);
+        const double vdd = corner_->vdd;
+        int enable = input_index(latch.enable), data = input_index(latch.data);
+        double active = latch.enable_high ? vdd : 0;
+        double enable_level = level(row, enable).front().second, data_level = level(row, data).front().second;
+        if (enable_level == active) throw Error(cell_->name + ": a preset state does not hold");
+        waves[enable] = {{0, active}, {kPresetNs, active}, {kPresetNs + kFastRampNs, enable_level}};
+        double written = stored ? vdd : 0;
+        waves[data] = {{0, written}, {kPresetDataNs, written}, {kPresetDataNs + kFastRampNs, data_level}};
+    }
+
+    // Set every input's waveform; the moving input goes from 0 to vdd at
+    // `begin` and back at t2, each ramp taking `ramp` ns
+    void set_levels(int row, int moving, double ramp, double begin, double t2, int stored) {
+        std::vector<Wave> waves = held_waves(row);
+        if (stored >= 0) preset(waves, row, stored);
+        if (moving >= 0) {
+            Wave& wave = waves[moving];
+            if (wave.size() > 1 && wave.back().first >= begin)
+                throw Error(cell_->name + ": the moving input is still being preset at the start");
+            if (wave.back().second != 0) throw Error(cell_->name + ": the moving input does not start low");
+            Wave pulse = {{begin, 0}, {begin + ramp, corner_->vdd}, {t2, corner_->vdd}, {t2 + ramp, 0}};
+            if (wave.size() == 1) wave = {{0, 0}};
+            wave.insert(wave.end(), pulse.begin(), pulse.end());
+        }
+        write_waves(waves, t2 + ramp);
     }
 
     const CellSpec* cell_;
     const CornerSetup* corner_;
     const Options* options_;
-    std::vector<std::string> ports_;
+    std::vector<std::string> ports_, nets_;
     std::ostringstream deck_;
     std::vector<std::string> measures_;
     int count_ = 0;
     int operating_points_ = 0;
+    int bisections_ = 0;
 };
 
 // The kit peer's scale of an output at each grid point: the largest delay
@@ -339,9 +641,60 @@ struct Plan {
     std::vector<bool> done;
     std::map<std::tuple<int, int, int, int>, int> index;  // arc, state, slew, load to run
     std::vector<int> caps;               // runs of each input's capacitance
-    std::vector<double> leakage;         // amperes per truth table row
+    std::vector<std::pair<int, int>> leak_states;  // truth table row and stored level (-1: none)
+    std::vector<double> leakage;         // amperes per leakage state
+    std::vector<std::vector<std::pair<std::string, double>>> held_nodesets;  // per leakage state that holds
+    std::vector<BisectionRun> bisections;
+    std::vector<double> constraint_values;  // ns, per bisection
+    Table constraint_grid;               // the kit peer's enable and data transitions
+    std::vector<double> pulse_grid;      // the kit peer's enable transitions
+    int bisection_transients = 0;
     int screened_states = 0, kept_states = 0;
 };
+
+// The leakage states of a cell: every truth table row, and where a latch
+// holds, each row with either stored level
+std::vector<std::pair<int, int>> leakage_states(const CellSpec& cell) {
+    std::vector<std::pair<int, int>> states;
+    const std::string* held = nullptr;
+    for (const auto& [output, rows] : cell.outputs)
+        if (!cell.latches.empty() && output == cell.latches.front().output) held = &rows;
+    for (int row = 0; row < (1 << cell.inputs.size()); ++row) {
+        if (!held)
+            states.push_back({row, -1});
+        else if ((*held)[row] == '-')
+            for (int stored : {0, 1}) states.push_back({row, stored});
+        else
+            states.push_back({row, (*held)[row] == '1' ? 1 : 0});
+    }
+    return states;
+}
+
+// The kit peer's constraint grid, from its setup table, and its pulse width grid
+void kit_constraint_grids(const Group& kit, const std::string& cell, Table& constraint, std::vector<double>& pulse) {
+    const Group* cell_group = kit.child("cell", cell);
+    if (!cell_group) throw Error("no cell " + cell + " in the kit library");
+    bool have_setup = false, have_pulse = false;
+    for (const Group* pin : cell_group->children("pin"))
+        for (const Group* timing : pin->children("timing")) {
+            auto type = timing->simple.find("timing_type");
+            if (type == timing->simple.end()) continue;
+            std::vector<const Group*> rise = timing->children("rise_constraint");
+            if (rise.empty()) continue;
+            Table table = read_table(*rise.front());
+            if (type->second.rfind("setup", 0) == 0 && !have_setup) {
+                if (table.index_2.empty()) throw Error(cell + ": a setup table has no index_2");
+                constraint = table;
+                have_setup = true;
+            }
+            if (type->second == "min_pulse_width" && !have_pulse) {
+                pulse = table.index_1;
+                have_pulse = true;
+            }
+        }
+    if (!have_setup || !have_pulse)
+        throw Error(cell + ": the kit peer of a latch needs a setup and a min_pulse_width table");
+}
 
 // Set a transient's window and step from the kit's scale at its point. The
 // window is the settling time plus `factor` times the kit's delay plus
@@ -363,6 +716,7 @@ Transient arc_run(const Plan& plan, const Method& method, int arc, int state, in
     const Table& grid = plan.grids.at(sense.output);
     Transient run{arc, state, plan.arc_input[arc], slew, load, grid.index_1[slew], grid.index_2[load],
                   sense.output, sense.positive, 0, 0};
+    run.enable = sense.enable;
     set_scale(run, plan.scale.at(sense.output), method, settle_ns, factor, quicker);
     return run;
 }
@@ -380,7 +734,9 @@ int add_run(Plan& plan, const Transient& run) {
 struct Job {
     int plan = 0;
     std::vector<int> runs;
+    std::vector<int> bisections;
     bool leakage = false;
+    int held = -1;  // a holding leakage state, whose operating point needs a deck of its own
     double cost = 0;
 };
 
@@ -510,26 +866,117 @@ std::string model_header(const CornerSetup& corner, const std::string& pdk_root)
 std::vector<ArcSense> find_arcs(const CellSpec& cell) {
     int count = (int)cell.inputs.size();
     int rows = 1 << count;
+    if (cell.latches.size() > 1) throw Error(cell.name + ": more than one latch output");
+    auto index_of = [&](const std::string& pin) {
+        auto found = std::find(cell.inputs.begin(), cell.inputs.end(), pin);
+        if (found == cell.inputs.end()) throw Error(cell.name + ": the latch names " + pin + ", which is no input");
+        return (int)(found - cell.inputs.begin());
+    };
     std::vector<ArcSense> arcs;
     for (const auto& [output, table] : cell.outputs) {
         if ((int)table.size() != rows) throw Error(cell.name + ": " + output + " has " + std::to_string(table.size()) +
                                                    " truth table rows, not " + std::to_string(rows));
+        const LatchSpec* latch = nullptr;
+        for (const LatchSpec& candidate : cell.latches)
+            if (candidate.output == output) latch = &candidate;
         for (int i = 0; i < count; ++i) {
             int bit = 1 << (count - 1 - i);
             ArcSense rising{output, cell.inputs[i], true, {}}, falling{output, cell.inputs[i], false, {}};
             for (int row = 0; row < rows; ++row) {
                 if (row & bit) continue;
                 char low = table[row], high = table[row | bit];
-                if ((low != '0' && low != '1') || (high != '0' && high != '1'))
+                bool held = latch && (low == '-' || high == '-');
+                if (!held && ((low != '0' && low != '1') || (high != '0' && high != '1')))
                     throw Error(cell.name + ": " + output + " row " + std::to_string(row) + " is not 0 or 1");
+                if (held) continue;
                 if (low == '0' && high == '1') rising.states.push_back(row);
                 if (low == '1' && high == '0') falling.states.push_back(row);
             }
             if (!rising.states.empty()) arcs.push_back(rising);
             if (!falling.states.empty()) arcs.push_back(falling);
         }
+        if (!latch) continue;
+
+        // The opening edge of the enable, from every state of the other
+        // inputs with the data pin low and the latch closed
+        int enable = index_of(latch->enable), data = index_of(latch->data);
+        int enable_bit = 1 << (count - 1 - enable), data_bit = 1 << (count - 1 - data);
+        ArcSense opening{output, latch->enable, true, {}, true};
+        for (int row = 0; row < rows; ++row) {
+            bool active = ((row & enable_bit) != 0) == latch->enable_high;
+            if ((row & data_bit) || active) continue;
+            if (table[row] != '-') throw Error(cell.name + ": " + output + " row " + std::to_string(row) +
+                                               " has the enable off but does not hold");
+            opening.states.push_back(row);
+        }
+        if (opening.states.empty()) throw Error(cell.name + ": " + output + " never holds");
+        arcs.push_back(opening);
     }
     return arcs;
+}
+
+int bisection_steps(double lo, double hi, double tolerance) {
+    if (!(tolerance > 0) || !std::isfinite(lo) || !std::isfinite(hi) || !(hi > lo))
+        throw Error("bisection: the interval and the tolerance must be finite, with hi above lo and a tolerance above 0");
+    int steps = 0;
+    for (double width = hi - lo; width > tolerance; width /= 2) ++steps;
+    return steps;
+}
+
+void check_bisection(const std::string& cell, const std::string& corner, const Bisection& bisection,
+                     double tolerance, int limit) {
+    int steps = bisection_steps(bisection.lo, bisection.hi, tolerance);
+    if (steps > limit)
+        throw Error(cell + " at " + corner + ": the " + bisection.constraint + " bisection (" +
+                    (bisection.rising ? "rise" : "fall") + ", grid point " + std::to_string(bisection.enable_slew) +
+                    ", " + std::to_string(bisection.data_slew) + ") needs " + std::to_string(steps) +
+                    " steps to come within " + format(tolerance) + " ns, above the limit of " +
+                    std::to_string(limit));
+}
+
+LatchConstraints latch_constraints(const std::string& cell, const LatchSpec& latch, const Table& grid,
+                                   const std::vector<double>& pulse_grid, const std::vector<Bisection>& bisections,
+                                   const std::vector<double>& values) {
+    if (bisections.size() != values.size()) throw Error(cell + ": a bisection has no value");
+    Table shape = grid;
+    for (auto& row : shape.values) std::fill(row.begin(), row.end(), -INFINITY);
+    LatchConstraints found;
+    found.pulse = {latch.output, latch.enable_high, {}};
+    found.pulse.width.index_1 = pulse_grid;
+    found.pulse.width.values.assign(1, std::vector<double>(pulse_grid.size(), -INFINITY));
+    for (size_t b = 0; b < bisections.size(); ++b) {
+        const Bisection& what = bisections[b];
+        if (!std::isfinite(values[b])) throw Error(cell + ": a " + what.constraint + " value is not finite");
+        if (what.constraint == "min_pulse_width") {
+            // Take the longer of the pulses that write either level
+            if (what.enable_slew < 0 || what.enable_slew >= (int)pulse_grid.size())
+                throw Error(cell + ": a min_pulse_width point is off the grid");
+            double& entry = found.pulse.width.values[0][what.enable_slew];
+            entry = std::max(entry, values[b]);
+            continue;
+        }
+        if (what.enable_slew < 0 || what.data_slew < 0 || what.enable_slew >= (int)grid.index_1.size() ||
+            what.data_slew >= (int)grid.index_2.size())
+            throw Error(cell + ": a " + what.constraint + " point is off the grid");
+        auto same = [&](const Constraint& c) { return c.type == what.constraint; };
+        auto at = std::find_if(found.data.begin(), found.data.end(), same);
+        if (at == found.data.end()) {
+            found.data.push_back({latch.enable, what.constraint, shape, shape});
+            at = found.data.end() - 1;
+        }
+        double& entry = (what.rising ? at->rise : at->fall).values[what.enable_slew][what.data_slew];
+        if (std::isfinite(entry)) throw Error(cell + ": a " + what.constraint + " entry is bisected twice");
+        entry = values[b];
+    }
+    for (const Constraint& constraint : found.data)
+        for (const Table* table : {&constraint.rise, &constraint.fall})
+            for (const auto& row : table->values)
+                for (double value : row)
+                    if (!std::isfinite(value))
+                        throw Error(cell + ": a " + constraint.type + " entry no bisection filled");
+    for (double value : found.pulse.width.values[0])
+        if (!std::isfinite(value)) throw Error(cell + ": a min_pulse_width entry no bisection filled");
+    return found;
 }
 
 std::set<int> keep_states(const std::vector<Screened>& screened, double margin) {
@@ -631,6 +1078,7 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
                 plan.grids[output] = kit_grid(*kits[c], cell.peer, output);
                 plan.scale[output] = kit_scale(*kits[c], cell.peer, output);
             }
+            if (!cell.latches.empty()) kit_constraint_grids(*kits[c], cell.peer, plan.constraint_grid, plan.pulse_grid);
             plans.push_back(std::move(plan));
         }
     long peak = 0;
@@ -639,7 +1087,10 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
     auto run_phase = [&](std::vector<Job>& jobs, const std::string& phase) {
         std::vector<sim::Run> runs;
         std::vector<Session> sessions;
-        std::vector<std::vector<std::string>> prefixes(jobs.size()), leak_names(jobs.size());
+        std::vector<std::vector<std::string>> prefixes(jobs.size()), bisection_names(jobs.size());
+        std::vector<std::vector<std::pair<int, std::string>>> leak_names(jobs.size());
+        std::vector<std::vector<std::pair<int, std::vector<std::pair<std::string, std::string>>>>> held_names(
+            jobs.size());
         sessions.reserve(jobs.size());
         std::map<int, int> part;  // per plan, the number of its jobs so far
         for (size_t j = 0; j < jobs.size(); ++j) {
@@ -648,16 +1099,42 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
             const CornerSetup& corner = corners[plan.corner];
             sessions.emplace_back(*plan.cell, corner, options);
             Session& session = sessions.back();
-            session.begin(phase);
+            session.begin(phase, job.held >= 0 ? plan.held_nodesets.at(job.held)
+                                               : std::vector<std::pair<std::string, double>>{});
+            auto holds = [&](int s) {
+                auto [row, stored] = plan.leak_states[s];
+                if (stored < 0 || plan.cell->latches.empty()) return false;
+                for (const auto& [output, rows] : plan.cell->outputs)
+                    if (output == plan.cell->latches.front().output) return rows[row] == '-';
+                throw Error(plan.cell->name + ": the latch output has no truth table");
+            };
             if (job.leakage)
-                for (int row = 0; row < (1 << plan.cell->inputs.size()); ++row)
-                    leak_names[j].push_back(session.leakage(row));
+                for (int s = 0; s < (int)plan.leak_states.size(); ++s) {
+                    auto [row, stored] = plan.leak_states[s];
+                    if (holds(s))
+                        held_names[j].push_back({s, session.held_nodes(row, stored)});
+                    else
+                        leak_names[j].push_back({s, session.leakage(row)});
+                }
+            if (job.held >= 0) {
+                if (!holds(job.held)) throw Error(plan.cell->name + ": a leakage state with nodesets does not hold");
+                leak_names[j].push_back({job.held, session.leakage(plan.leak_states[job.held].first)});
+            }
             job.cost = kLoadPoints;
             for (int k : job.runs) {
                 prefixes[j].push_back(session.transient(plan.runs[k]));
                 job.cost += plan.runs[k].points();
             }
-            check_job(plan.cell->name, corner.name, session.transients(), options.job_transients);
+            int bisection_transients = 0;
+            for (int b : job.bisections) {
+                const BisectionRun& bisection = plan.bisections[b];
+                bisection_names[j].push_back(session.bisect(bisection));
+                bisection_transients += bisection.steps + 2;
+                double stop = 2 * (bisection.enable_ramp + bisection.data_ramp) + 3 + bisection.settle_ns;
+                job.cost += (bisection.steps + 2) * stop * 1000 / bisection.step_ps;
+            }
+            check_job(plan.cell->name, corner.name, session.transients() + bisection_transients,
+                      options.job_transients);
             runs.push_back(session.finish(plan.cell->name + "_" + corner.name + "_" + phase + "_" +
                                           std::to_string(part[job.plan]++)));
         }
@@ -685,6 +1162,39 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
             counts.ngspice_seconds += result.cpu_seconds;
             counts.plan_seconds[plan.cell->name + " " + corners[plan.corner].name] += result.cpu_seconds;
             counts.transients += (int)job.runs.size();
+            for (size_t n = 0; n < job.bisections.size(); ++n) {
+                int b = job.bisections[n];
+                const BisectionRun& bisection = plan.bisections[b];
+                const std::string& prefix = bisection_names[j][n];
+                auto value = [&](const char* name) {
+                    auto found = result.values.find(prefix + name);
+                    if (found == result.values.end())
+                        throw Error(plan.cell->name + ": bisection measure " + prefix + name + " missing");
+                    return found->second;
+                };
+                const Bisection& what = bisection.bisection;
+                std::string named = plan.cell->name + " at " + corners[plan.corner].name + ": " + what.constraint +
+                                    (what.rising ? " rise" : " fall") + " at grid point " +
+                                    std::to_string(what.enable_slew) + ", " + std::to_string(what.data_slew);
+                int ends = (int)std::lround(value("ends"));
+                int steps = (int)std::lround(value("steps"));
+                double width = value("width") * 1e9;
+                counts.transients += 2 + steps;
+                counts.bisections += 1;
+                if (!(ends & 1)) throw Error(named + ": the latch did not store at the interval's end " + format(what.hi) + " ns");
+                if (ends == 1 && what.constraint == "min_pulse_width") {
+                    // The shortest pulse that reaches the rail already writes
+                    plan.constraint_values[b] = what.lo;
+                    continue;
+                }
+                if (!(ends & 2)) throw Error(named + ": the latch stored at the interval's end " + format(what.lo) + " ns");
+                if (steps != bisection.steps || width > options.method.bisection_tolerance_ps / 1000 * (1 + 1e-9))
+                    throw Error(named + ": " + std::to_string(steps) + " steps left " + format(width) +
+                                " ns, against " + std::to_string(bisection.steps) + " steps to " +
+                                format(options.method.bisection_tolerance_ps / 1000) + " ns");
+                // Keep clear of the edge, which another deck finds a few tenths of a picosecond away
+                plan.constraint_values[b] = value("value") * 1e9 + options.method.bisection_guard_ps / 1000;
+            }
             if (result.cpu_seconds > counts.longest_job_seconds) {
                 counts.longest_job_seconds = result.cpu_seconds;
                 counts.longest_job = ordered[o].name;
@@ -694,12 +1204,22 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
                 plan.outcomes[k] = sessions[j].outcome(plan.runs[k], prefixes[j][n], result);
                 plan.done[k] = true;
             }
-            for (size_t row = 0; row < leak_names[j].size(); ++row) {
-                auto found = result.values.find(leak_names[j][row]);
+            for (const auto& [s, name] : leak_names[j]) {
+                auto found = result.values.find(name);
                 if (found == result.values.end())
-                    throw Error(plan.cell->name + ": leakage of row " + std::to_string(row) + " missing");
-                plan.leakage[row] = found->second;
+                    throw Error(plan.cell->name + ": leakage of state " + std::to_string(s) + " missing");
+                plan.leakage[s] = found->second;
                 counts.operating_points += 1;
+            }
+            for (const auto& [s, nodes] : held_names[j]) {
+                auto& nodesets = plan.held_nodesets.at(s);
+                nodesets.clear();
+                for (const auto& [node, name] : nodes) {
+                    auto found = result.values.find(name);
+                    if (found == result.values.end())
+                        throw Error(plan.cell->name + ": node " + node + " of state " + std::to_string(s) + " missing");
+                    nodesets.push_back({node, found->second});
+                }
             }
         }
     };
@@ -712,7 +1232,9 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
         Plan& plan = plans[p];
         const CornerSetup& corner = corners[plan.corner];
         const CellSpec& cell = *plan.cell;
-        plan.leakage.assign((size_t)1 << cell.inputs.size(), 0.0);
+        plan.leak_states = leakage_states(cell);
+        plan.leakage.assign(plan.leak_states.size(), NAN);
+        plan.held_nodesets.assign(plan.leak_states.size(), {});
         Job statics;
         statics.plan = (int)p;
         statics.leakage = true;
@@ -721,6 +1243,8 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
         for (int i = 0; i < (int)cell.inputs.size(); ++i) {
             Transient cap{-1, 0, i, 0, 0, first_grid.index_1[0], first_grid.index_2[0], first_output, true, 0, 0};
             set_scale(cap, plan.scale[first_output], method, method.screen_settle_ns, method.screen_settle_factor);
+            for (const auto& [output, rows] : cell.outputs)
+                if (rows[0] == '-') cap.stored = 0;
             int k = add_run(plan, cap);
             plan.caps.push_back(k);
             statics.runs.push_back(k);
@@ -738,13 +1262,67 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
                                                                method.screen_settle_ns,
                                                                method.screen_settle_factor)));
             }
-        int needed = (int)plan.runs.size();
+        // Bisect each latch constraint at every point of the peer's grids
+        if (!cell.latches.empty()) {
+            const LatchSpec& latch = cell.latches.front();
+            const std::string closing = latch.enable_high ? "_falling" : "_rising";
+            const Table& grid = plan.grids[latch.output];
+            double tolerance = method.bisection_tolerance_ps / 1000;
+            auto add = [&](const std::string& constraint, bool rising, int enable_slew, int data_slew) {
+                BisectionRun run;
+                bool pulse = constraint == "min_pulse_width";
+                run.enable_ramp = (pulse ? plan.pulse_grid[enable_slew] : plan.constraint_grid.index_1[enable_slew]) / 0.6;
+                run.data_ramp = pulse ? kFastRampNs : plan.constraint_grid.index_2[data_slew] / 0.6;
+                run.bisection = {constraint, rising, enable_slew, data_slew, 0, 0};
+                if (pulse) {
+                    run.bisection.lo = run.enable_ramp + 2 * tolerance;
+                    run.bisection.hi = run.enable_ramp + 2.0;
+                } else {
+                    run.bisection.hi = (run.enable_ramp + run.data_ramp) / 2 + 1.0;
+                    run.bisection.lo = -run.bisection.hi;
+                }
+                run.load_pf = grid.index_2.front();
+                run.step_ps = std::clamp(100 * std::min(run.enable_ramp, run.data_ramp), method.least_step_ps, 20.0);
+                run.settle_ns = method.constraint_settle_ns;
+                run.tolerance_ns = tolerance;
+                check_bisection(cell.name, corner.name, run.bisection, tolerance, method.bisection_steps);
+                run.steps = bisection_steps(run.bisection.lo, run.bisection.hi, tolerance);
+                plan.bisections.push_back(run);
+                plan.bisection_transients += run.steps + 2;
+            };
+            for (const std::string& constraint : {"setup" + closing, "hold" + closing})
+                for (bool rising : {true, false})
+                    for (int e = 0; e < (int)plan.constraint_grid.index_1.size(); ++e)
+                        for (int d = 0; d < (int)plan.constraint_grid.index_2.size(); ++d) add(constraint, rising, e, d);
+            for (int e = 0; e < (int)plan.pulse_grid.size(); ++e)
+                for (bool rising : {true, false}) add("min_pulse_width", rising, e, 0);
+            plan.constraint_values.assign(plan.bisections.size(), 0.0);
+
+            // Fill jobs up to the per-job limit
+            Job job;
+            job.plan = (int)p;
+            int filled = 0;
+            for (int b = 0; b < (int)plan.bisections.size(); ++b) {
+                int size = plan.bisections[b].steps + 2;
+                if (filled + size > options.job_transients && !job.bisections.empty()) {
+                    jobs.push_back(job);
+                    job.bisections.clear();
+                    filled = 0;
+                }
+                job.bisections.push_back(b);
+                filled += size;
+            }
+            if (!job.bisections.empty()) jobs.push_back(job);
+        }
+
+        int needed = (int)plan.runs.size() + plan.bisection_transients;
         if (needed > options.transient_limit)
             throw Error(cell.name + " at " + corner.name + " needs " + std::to_string(needed) +
                         " transients to screen, above the limit of " + std::to_string(options.transient_limit));
         cut_jobs(screen, (int)p, options.job_transients, jobs);
-        say(cell.name + " at " + corner.name + ": " + std::to_string(needed) + " transients and " +
-            std::to_string(plan.leakage.size()) + " operating points to screen");
+        say(cell.name + " at " + corner.name + ": " + std::to_string(needed) + " transients (" +
+            std::to_string(plan.bisections.size()) + " bisections) and " + std::to_string(plan.leakage.size()) +
+            " leakage states to screen");
     }
     run_phase(jobs, "screen");
 
@@ -796,13 +1374,22 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
                         sweep.push_back(add_run(plan, run));
                     }
         }
-        int total = (int)plan.runs.size();
+        int total = (int)plan.runs.size() + plan.bisection_transients;
         if (total > options.transient_limit)
             throw Error(plan.cell->name + " at " + corner.name + " needs " + std::to_string(total) +
                         " transients, above the limit of " + std::to_string(options.transient_limit));
         counts.screened_states += plan.screened_states;
         counts.kept_states += plan.kept_states;
         cut_jobs(sweep, (int)p, options.job_transients, jobs);
+
+        // Give each holding leakage state its own operating point
+        for (int s = 0; s < (int)plan.leak_states.size(); ++s)
+            if (!plan.held_nodesets[s].empty()) {
+                Job held;
+                held.plan = (int)p;
+                held.held = s;
+                jobs.push_back(held);
+            }
         say(plan.cell->name + " at " + corner.name + ": " + std::to_string(plan.kept_states) + " of " +
             std::to_string(plan.screened_states) + " side states kept, " + std::to_string(sweep.size()) +
             " transients to sweep, " + std::to_string(total) + " in all against the limit of " +
@@ -819,34 +1406,65 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
         cell.name = spec.name;
         cell.area = spec.area;
 
-        // Leakage per state
+        // Leakage per state, naming a latch's stored level
         int count = (int)spec.inputs.size();
-        for (int row = 0; row < (1 << count); ++row) {
+        const LatchSpec* latch = spec.latches.empty() ? nullptr : &spec.latches.front();
+        for (size_t s = 0; s < plan.leak_states.size(); ++s) {
+            auto [row, stored] = plan.leak_states[s];
             std::string when;
             for (int i = 0; i < count; ++i)
                 when += (i ? "&" : "") + std::string(((row >> (count - 1 - i)) & 1) ? "" : "!") + spec.inputs[i];
-            cell.leakage.push_back({when, plan.leakage[row] * corner.vdd * 1e9});
+            if (latch) when += "&" + std::string(stored ? "" : "!") + latch->output;
+            if (!std::isfinite(plan.leakage[s])) throw Error(spec.name + ": no leakage of state " + when);
+            cell.leakage.push_back({when, plan.leakage[s] * corner.vdd * 1e9});
         }
 
         // Pin capacitance as charge over swing
         for (int i = 0; i < count; ++i) {
             const Outcome& pin = plan.outcomes[plan.caps[i]];
-            cell.inputs.push_back({spec.inputs[i], pin.charge_rise / corner.vdd * 1e12,
-                                   pin.charge_fall / corner.vdd * 1e12});
+            InputPin input;
+            input.name = spec.inputs[i];
+            input.rise_capacitance = pin.charge_rise / corner.vdd * 1e12;
+            input.fall_capacitance = pin.charge_fall / corner.vdd * 1e12;
+            cell.inputs.push_back(input);
+        }
+
+        // Latch state, setup and hold of the data pin, and the enable's pulse width
+        if (latch) {
+            cell.latch_enable = latch->enable;
+            cell.latch_data = latch->data;
+            auto pin_named = [&](const std::string& name) -> InputPin& {
+                for (InputPin& pin : cell.inputs)
+                    if (pin.name == name) return pin;
+                throw Error(spec.name + ": no input " + name);
+            };
+            pin_named(latch->enable).clock = true;
+            std::vector<Bisection> bisections;
+            for (const BisectionRun& run : plan.bisections) bisections.push_back(run.bisection);
+            LatchConstraints found = latch_constraints(spec.name, *latch, plan.constraint_grid, plan.pulse_grid,
+                                                       bisections, plan.constraint_values);
+            const std::vector<Constraint>& constraints = found.data;
+            const PulseWidth& pulse = found.pulse;
+            pin_named(latch->data).constraints = constraints;
+            pin_named(latch->enable).pulse_widths.push_back(pulse);
         }
 
         for (const auto& [output, rows] : spec.outputs) {
             OutputPin pin;
             pin.name = output;
-            pin.function = function_of(spec.inputs, rows);
+            pin.function = latch && latch->output == output ? "IQ" : function_of(spec.inputs, rows);
             const Table& grid = plan.grids[output];
             pin.max_capacitance = grid.index_2.back();
             std::map<std::string, PowerArc> power;
             for (int a = 0; a < (int)plan.arcs.size(); ++a) {
                 const ArcSense& arc = plan.arcs[a];
                 if (arc.output != output) continue;
-                TimingArc timing{arc.input, arc.positive ? "positive_unate" : "negative_unate", empty_like(grid),
-                                 empty_like(grid), empty_like(grid), empty_like(grid)};
+                TimingArc timing;
+                timing.related_pin = arc.input;
+                timing.sense = arc.enable ? "non_unate" : arc.positive ? "positive_unate" : "negative_unate";
+                if (arc.enable) timing.type = latch->enable_high ? "rising_edge" : "falling_edge";
+                timing.cell_rise = timing.cell_fall = timing.rise_transition = timing.fall_transition =
+                    empty_like(grid);
                 std::vector<std::vector<int>> none(grid.index_1.size(), std::vector<int>(grid.index_2.size(), -1));
                 std::vector<std::vector<int>> rise_state = none, fall_state = none, rise_slew_state = none,
                                               fall_slew_state = none, unused = none;

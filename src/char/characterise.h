@@ -29,25 +29,53 @@ std::vector<CornerSetup> read_corners(const std::string& path);
 // The model lines of a corner from the kit's combined library
 std::string model_header(const CornerSetup& corner, const std::string& pdk_root);
 
-// A combinational cell: its inputs (the first is the high bit of a truth
-// table row), its outputs with their truth tables, and its extracted netlist
+// A latch output: transparent while `enable` is at its active level, when
+// it follows `data`; its truth table rows hold '-' where it holds
+struct LatchSpec {
+    std::string output, enable, data;
+    bool enable_high = true;
+};
+
+// A cell: its inputs (the first is the high bit of a truth table row), its
+// outputs with their truth tables, and its extracted netlist
 struct CellSpec {
     std::string name;
     std::string peer;                            // kit cell whose index grids are used
     std::vector<std::string> inputs;
-    std::vector<std::pair<std::string, std::string>> outputs;  // name and 2^n rows of '0'/'1'
+    std::vector<std::pair<std::string, std::string>> outputs;  // name and 2^n rows of '0', '1' or '-'
+    std::vector<LatchSpec> latches;              // at most one
     std::string netlist;                          // path of the extracted subcircuit
     double area = 0;                              // um2
 };
 
 // One arc of an output: the input that moves and the side states of the
-// other inputs under which the output follows it with this sense
+// other inputs under which the output follows it with this sense. An
+// enable arc is a latch's opening edge, which passes the data pin's level.
 struct ArcSense {
     std::string output, input;
     bool positive = true;
     std::vector<int> states;  // truth table rows with the input at 0
+    bool enable = false;
 };
 std::vector<ArcSense> find_arcs(const CellSpec& cell);
+
+// A latch's setup, hold or pulse width, found by bisection on its failure
+// to store. `lo` fails and `hi` stores; each step halves the interval until
+// it is within the tolerance, and the value is the storing end plus a guard.
+struct Bisection {
+    std::string constraint;  // setup_falling, hold_falling or min_pulse_width
+    bool rising = true;      // the data pin's edge, or the level written
+    int enable_slew = 0, data_slew = 0;  // constraint grid points
+    double lo = 0, hi = 0;   // ns
+};
+
+// Steps that a bisection over [lo, hi] needs to come within `tolerance`
+int bisection_steps(double lo, double hi, double tolerance);
+
+// Throws Error naming the cell, the corner, the constraint and the count
+// when a bisection needs more steps than `limit`
+void check_bisection(const std::string& cell, const std::string& corner, const Bisection& bisection,
+                     double tolerance, int limit);
 
 // One screened transient of an arc: its side state, its grid point, and in
 // ns the output's rise and fall delay and rise and fall transition
@@ -66,6 +94,18 @@ struct Screened {
 // go to the lower state. Every state must have one finite set of figures at
 // every screen point, or Error names it.
 std::set<int> keep_states(const std::vector<Screened>& screened, double margin);
+
+// The constraints of a latch from its bisections: setup and hold tables of
+// the data pin over `grid`, and the enable's pulse width over `pulse_grid`,
+// the longer of the pulses that write either level. Throws Error on an
+// entry that no bisection filled or that two fill, and on a point off its grid.
+struct LatchConstraints {
+    std::vector<Constraint> data;
+    PulseWidth pulse;
+};
+LatchConstraints latch_constraints(const std::string& cell, const LatchSpec& latch, const Table& grid,
+                                   const std::vector<double>& pulse_grid, const std::vector<Bisection>& bisections,
+                                   const std::vector<double>& values);
 
 // A Liberty function as a sum of the rows where the output is 1
 std::string function_of(const std::vector<std::string>& inputs, const std::string& rows);
@@ -100,6 +140,14 @@ struct Method {
 
     // Load every output with the point's load, not only the measured one
     bool load_every_output = false;
+
+    // Latch constraints: bisection tolerance and most steps, the guard added
+    // on the storing side, and the time that a stored level gets to settle
+    // after the last edge
+    double bisection_tolerance_ps = 1;
+    double bisection_guard_ps = 2;
+    int bisection_steps = 16;
+    double constraint_settle_ns = 3;
 };
 
 // The method of 01e219c: a 5 ps step, the ramp plus 0.3 ns plus three times
@@ -146,6 +194,7 @@ struct Counts {
     std::string longest_job;
     int screened_states = 0;       // side states screened, summed over arcs, cells and corners
     int kept_states = 0;           // of them, swept over the whole grid
+    int bisections = 0;            // latch constraints, each counted in `transients` by its steps
     std::map<std::string, double> plan_seconds;  // ngspice time of each cell at each corner, "cell corner"
 };
 

@@ -31,6 +31,18 @@ std::string sized(const std::string& kind, const Table& data) {
     return kind + "_" + std::to_string(data.index_1.size()) + "x" + std::to_string(data.index_2.size());
 }
 
+// A one-dimensional table over index_1 alone
+void line_table(std::ostringstream& out, const std::string& indent, const std::string& type, const std::string& kind,
+                const Table& data, const std::string& what) {
+    if (data.index_1.empty() || !data.index_2.empty() || data.values.size() != 1 ||
+        data.values[0].size() != data.index_1.size())
+        throw Error("liberty: " + what + " " + type + " does not fill its index");
+    out << indent << type << " (\"" << kind << "_" << data.index_1.size() << "\") {\n";
+    out << indent << "    index_1(\"" << list(data.index_1, what) << "\");\n";
+    out << indent << "    values(\"" << list(data.values[0], what) << "\");\n";
+    out << indent << "}\n";
+}
+
 void table(std::ostringstream& out, const std::string& indent, const std::string& type, const std::string& kind,
            const Table& data, const std::string& what) {
     if (data.index_1.empty() || data.index_2.empty() || data.values.size() != data.index_1.size())
@@ -102,6 +114,15 @@ std::string write_liberty(const Corner& corner, const std::vector<Cell>& cells) 
                 for (const Table* data : {&arc.rise_power, &arc.fall_power})
                     sizes.insert({data->index_1.size(), data->index_2.size()});
         }
+    std::set<std::pair<size_t, size_t>> constraint_sizes;
+    std::set<size_t> pulse_sizes;
+    for (const Cell& cell : cells)
+        for (const InputPin& pin : cell.inputs) {
+            for (const Constraint& constraint : pin.constraints)
+                for (const Table* data : {&constraint.rise, &constraint.fall})
+                    constraint_sizes.insert({data->index_1.size(), data->index_2.size()});
+            for (const PulseWidth& pulse : pin.pulse_widths) pulse_sizes.insert(pulse.width.index_1.size());
+        }
     auto counting = [](size_t count) {
         std::string text;
         for (size_t k = 1; k <= count; ++k) text += (k > 1 ? ", " : "") + std::to_string(k);
@@ -125,6 +146,23 @@ std::string write_liberty(const Corner& corner, const std::vector<Cell>& cells) 
             << "    }\n";
     }
 
+    for (auto [first, second] : constraint_sizes) {
+        Table shape;
+        shape.index_1.resize(first);
+        shape.index_2.resize(second);
+        out << "    lu_table_template (\"" << sized("constraint_template", shape) << "\") {\n"
+            << "        variable_1 : \"related_pin_transition\";\n"
+            << "        variable_2 : \"constrained_pin_transition\";\n"
+            << "        index_1(\"" << counting(first) << "\");\n"
+            << "        index_2(\"" << counting(second) << "\");\n"
+            << "    }\n";
+    }
+    for (size_t count : pulse_sizes)
+        out << "    lu_table_template (\"pulse_template_" << count << "\") {\n"
+            << "        variable_1 : \"related_pin_transition\";\n"
+            << "        index_1(\"" << counting(count) << "\");\n"
+            << "    }\n";
+
     for (const Cell& cell : cells) {
         if (cell.inputs.empty() || cell.outputs.empty()) throw Error("liberty: cell " + cell.name + " has no pins");
         const std::string indent = "        ";
@@ -144,6 +182,16 @@ std::string write_liberty(const Corner& corner, const std::vector<Cell>& cells) 
             out << indent << "cell_leakage_power : " << number(total / cell.leakage.size(), cell.name + " leakage")
                 << ";\n";
 
+        // Latch state
+        if (!cell.latch_enable.empty() || !cell.latch_data.empty()) {
+            if (cell.latch_enable.empty() || cell.latch_data.empty())
+                throw Error("liberty: the latch of " + cell.name + " needs both an enable and a data pin");
+            out << indent << "latch (\"IQ\", \"IQ_N\") {\n";
+            out << indent << "    enable : \"" << cell.latch_enable << "\";\n";
+            out << indent << "    data_in : \"" << cell.latch_data << "\";\n";
+            out << indent << "}\n";
+        }
+
         // Supply pins
         out << indent << "pg_pin (\"VGND\") {\n" << indent << "    pg_type : \"primary_ground\";\n"
             << indent << "    voltage_name : \"VGND\";\n" << indent << "}\n";
@@ -158,6 +206,7 @@ std::string write_liberty(const Corner& corner, const std::vector<Cell>& cells) 
             const std::string what = cell.name + "/" + pin.name;
             out << indent << "pin (\"" << pin.name << "\") {\n";
             out << indent << "    direction : \"input\";\n";
+            if (pin.clock) out << indent << "    clock : \"true\";\n";
             out << indent << "    capacitance : "
                 << number((pin.rise_capacitance + pin.fall_capacitance) / 2, what + " capacitance") << ";\n";
             out << indent << "    rise_capacitance : " << number(pin.rise_capacitance, what + " capacitance") << ";\n";
@@ -165,6 +214,25 @@ std::string write_liberty(const Corner& corner, const std::vector<Cell>& cells) 
             out << indent << "    max_transition : 1.5000000000;\n";
             out << indent << "    related_ground_pin : \"VGND\";\n";
             out << indent << "    related_power_pin : \"VPWR\";\n";
+            const std::string inner = indent + "        ";
+            for (const Constraint& constraint : pin.constraints) {
+                const std::string from = what + " " + constraint.type + " to " + constraint.related_pin;
+                out << indent << "    timing () {\n";
+                out << inner << "related_pin : \"" << constraint.related_pin << "\";\n";
+                out << inner << "timing_type : \"" << constraint.type << "\";\n";
+                table(out, inner, "rise_constraint", "constraint_template", constraint.rise, from);
+                table(out, inner, "fall_constraint", "constraint_template", constraint.fall, from);
+                out << indent << "    }\n";
+            }
+            for (const PulseWidth& pulse : pin.pulse_widths) {
+                out << indent << "    timing () {\n";
+                out << inner << "related_pin : \"" << pin.name << "\";\n";
+                out << inner << "related_output_pin : \"" << pulse.related_output << "\";\n";
+                out << inner << "timing_type : \"min_pulse_width\";\n";
+                line_table(out, inner, pulse.high ? "rise_constraint" : "fall_constraint", "pulse_template",
+                           pulse.width, what + " min_pulse_width");
+                out << indent << "    }\n";
+            }
             out << indent << "}\n";
         }
 
@@ -190,7 +258,7 @@ std::string write_liberty(const Corner& corner, const std::vector<Cell>& cells) 
                 out << indent << "    timing () {\n";
                 out << inner << "related_pin : \"" << arc.related_pin << "\";\n";
                 out << inner << "timing_sense : \"" << arc.sense << "\";\n";
-                out << inner << "timing_type : \"combinational\";\n";
+                out << inner << "timing_type : \"" << arc.type << "\";\n";
                 table(out, inner, "cell_rise", "delay_template", arc.cell_rise, from);
                 table(out, inner, "cell_fall", "delay_template", arc.cell_fall, from);
                 table(out, inner, "rise_transition", "delay_template", arc.rise_transition, from);

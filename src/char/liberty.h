@@ -10,8 +10,9 @@ namespace tavel::lib {
 
 struct TimingArc {
     std::string related_pin;
-    std::string sense;  // positive_unate or negative_unate
+    std::string sense;  // positive_unate, negative_unate or non_unate
     Table cell_rise, cell_fall, rise_transition, fall_transition;  // ns
+    std::string type = "combinational";  // or rising_edge, falling_edge
 };
 
 struct PowerArc {
@@ -27,10 +28,28 @@ struct OutputPin {
     std::vector<PowerArc> power;
 };
 
+// Setup or hold of a data pin against an enable: index_1 is the enable's
+// transition, index_2 the data pin's; rise for the data pin rising
+struct Constraint {
+    std::string related_pin;
+    std::string type;  // setup_falling, hold_falling, setup_rising or hold_rising
+    Table rise, fall;  // ns
+};
+
+// Least pulse width of an enable, by its transition (index_1 only)
+struct PulseWidth {
+    std::string related_output;
+    bool high = true;
+    Table width;  // one row of values, index_2 empty
+};
+
 struct InputPin {
     std::string name;
     double rise_capacitance = 0;  // pF
     double fall_capacitance = 0;
+    bool clock = false;
+    std::vector<Constraint> constraints;
+    std::vector<PulseWidth> pulse_widths;
 };
 
 struct Leakage {
@@ -41,6 +60,7 @@ struct Leakage {
 struct Cell {
     std::string name;
     double area = 0;  // um2
+    std::string latch_enable, latch_data;  // a latch group ("IQ", "IQ_N") when set
     std::vector<Leakage> leakage;
     std::vector<InputPin> inputs;
     std::vector<OutputPin> outputs;

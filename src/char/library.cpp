@@ -22,7 +22,8 @@
 #include "core/error.h"
 #include "layout/kit_lef.h"
 #include "netlist/cell_config.h"
-#include "netlist/truth_table.h"
+#include "netlist/function.h"
+#include "char/specify.h"
 
 namespace tavel::lib {
 
@@ -55,19 +56,22 @@ void write_text(const fs::path& path, const std::string& text) {
     if (!file || !(file << text)) throw Error(path.string() + ": cannot write");
 }
 
-// Describe an adder cell from its sources and its built views
-CellSpec adder_spec(const LibrarySetup& setup, const std::string& name) {
+// Describe a cell from its sources and its built views
+CellSpec cell_spec(const LibrarySetup& setup, const std::string& name) {
     fs::path folder = fs::path(setup.cells_dir) / name;
     CellConfig config = read_cell_config((folder / (name + ".toml")).string());
     if (config.peer.empty()) throw Error(config.file + ": no kit peer for the index grids");
-    AdderTable table = read_adder_table((folder / (name + ".v")).string(), name);
+    CellFunction function = read_cell_function((folder / (name + ".v")).string(), name);
     MacroSize size = macro_size((fs::path(setup.build_dir) / "lef" / (name + ".lef")).string(), name);
 
     CellSpec spec;
     spec.name = name;
     spec.peer = config.peer;
-    spec.inputs = {"A", "B", "CIN"};
-    spec.outputs = {{"COUT", table.cout}, {"SUM", table.sum}};
+    spec.inputs = function.inputs;
+    for (const OutputFunction& output : function.outputs) {
+        spec.outputs.push_back({output.name, output.table});
+        if (output.latch) spec.latches.push_back({output.name, output.enable, output.data, output.enable_high});
+    }
     spec.netlist = fs::absolute(fs::path(setup.build_dir) / "extracted" / (name + ".spice")).string();
     if (!fs::exists(spec.netlist)) throw Error(spec.netlist + ": no extracted netlist; run signoff extract first");
     spec.area = size.width_nm / 1000.0 * size.height_nm / 1000.0;
@@ -121,7 +125,7 @@ void build_library(const LibrarySetup& setup, std::ostream& progress) {
     auto start = std::chrono::steady_clock::now();
     std::vector<CornerSetup> corners = read_corners(setup.limits);
     std::vector<CellSpec> cells;
-    for (const auto& name : setup.cells) cells.push_back(adder_spec(setup, name));
+    for (const auto& name : setup.cells) cells.push_back(cell_spec(setup, name));
 
     // Read the kit's library of each corner for the peers' grids
     std::vector<Group> kits;
@@ -185,7 +189,7 @@ void step_check(const LibrarySetup& setup, const std::string& cell, std::ostream
     for (const CornerSetup& corner : corners)
         if (corner.name == setup.specify_corner) typical = &corner;
     if (!typical) throw Error("step check: no corner named " + setup.specify_corner);
-    CellSpec spec = adder_spec(setup, cell);
+    CellSpec spec = cell_spec(setup, cell);
     Group kit = read_liberty(kit_liberty_path(setup.pdk_root, typical->process, typical->temp, typical->vdd));
     Options options;
     options.pdk_root = setup.pdk_root;
@@ -248,9 +252,11 @@ std::vector<PlannedCell> planned_cells() {
                      {{"X", table_of(3, [&](int row) { return bit(row, 3, bit(row, 3, 2) ? 1 : 0) == 1; })}}, 0});
     cells.push_back({"tavel_sbpass_1", "Z = A & EN", {"A", "EN"}, {{"Z", "0001"}}, 0});
     // Setup and hold on the kit peer's 3 by 3 grids, both data edges, and
-    // the pulse width on 3 points, each a search of 12 transients
-    cells.push_back({"tavel_cfglat_1", "Q = D & WE, with setup, hold and pulse-width searches", {"D", "WE"},
-                     {{"Q", "0001"}}, (2 * 2 * 9 + 3) * 12});
+    // the pulse width writing either level on 3 points: 42 bisections, which
+    // took 598 transients at tt and 638 at ss when tavel_cfglat_1 was first
+    // characterised, the stand-in taking their mean
+    cells.push_back({"tavel_cfglat_1", "Q = D & WE, with setup, hold and pulse-width bisections", {"D", "WE"},
+                     {{"Q", "0001"}}, 618});
     return cells;
 }
 
@@ -271,9 +277,9 @@ void reference_report(const LibrarySetup& setup, const std::string& cell_name, c
         kits.push_back(read_liberty(kit_liberty_path(setup.pdk_root, corner.process, corner.temp, corner.vdd)));
     std::vector<const Group*> kit_pointers;
     for (const Group& kit : kits) kit_pointers.push_back(&kit);
-    CellSpec spec = adder_spec(setup, cell_name);
+    CellSpec spec = cell_spec(setup, cell_name);
     std::vector<CellSpec> library;
-    for (const auto& name : setup.cells) library.push_back(adder_spec(setup, name));
+    for (const auto& name : setup.cells) library.push_back(cell_spec(setup, name));
 
     Options base = char_options(setup, progress);
     fs::path runs = fs::absolute(fs::path(setup.build_dir) / "run" / "charref");
@@ -445,6 +451,183 @@ void reference_report(const LibrarySetup& setup, const std::string& cell_name, c
     out << "\n`make charref` took " << fixed(seconds / 60, 1) << " minutes of wall time here.\n";
     write_text(report, out.str());
     progress << "charref: wrote " << report << std::endl;
+}
+
+namespace {
+
+// The kit cell as tavel characterises it: its function from peers/PEER, its
+// extraction by signoff and its size from the kit's LEF
+CellSpec peer_spec(const LibrarySetup& setup, const std::string& peers_dir, const std::string& name) {
+    CellFunction function = read_cell_function((fs::path(peers_dir) / name / (name + ".v")).string(), name);
+    MacroSize size = macro_size(kit_lef_path(), name);
+    CellSpec spec;
+    spec.name = name;
+    spec.peer = name;
+    spec.inputs = function.inputs;
+    for (const OutputFunction& output : function.outputs) {
+        spec.outputs.push_back({output.name, output.table});
+        if (output.latch) spec.latches.push_back({output.name, output.enable, output.data, output.enable_high});
+    }
+    spec.netlist = fs::absolute(fs::path(setup.build_dir) / "extracted" / (name + ".spice")).string();
+    if (!fs::exists(spec.netlist)) throw Error(spec.netlist + ": no extracted netlist; run signoff extract first");
+    spec.area = size.width_nm / 1000.0 * size.height_nm / 1000.0;
+    return spec;
+}
+
+std::string figure(double value, int digits) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.*f", digits, value);
+    return text;
+}
+
+const TimingArc& arc_from(const Cell& cell, const std::string& input) {
+    for (const OutputPin& pin : cell.outputs)
+        for (const TimingArc& arc : pin.timing)
+            if (arc.related_pin == input) return arc;
+    throw Error(cell.name + ": no timing arc from " + input);
+}
+
+const PowerArc& power_from(const Cell& cell, const std::string& input) {
+    for (const OutputPin& pin : cell.outputs)
+        for (const PowerArc& arc : pin.power)
+            if (arc.related_pin == input) return arc;
+    throw Error(cell.name + ": no internal power from " + input);
+}
+
+const InputPin& input_named(const Cell& cell, const std::string& name) {
+    for (const InputPin& pin : cell.inputs)
+        if (pin.name == name) return pin;
+    throw Error(cell.name + ": no input " + name);
+}
+
+const Constraint& constraint_named(const InputPin& pin, const std::string& prefix) {
+    for (const Constraint& constraint : pin.constraints)
+        if (constraint.type.rfind(prefix, 0) == 0) return constraint;
+    throw Error("pin " + pin.name + " has no " + prefix + " constraint");
+}
+
+}  // namespace
+
+void latch_report(const LibrarySetup& setup, const std::string& cell_name, const std::string& peers_dir,
+                  const std::string& report, const std::string& command, const std::string& commit,
+                  std::ostream& progress) {
+    std::vector<CornerSetup> corners = read_corners(setup.limits);
+    std::vector<Group> kits;
+    for (const CornerSetup& corner : corners)
+        kits.push_back(read_liberty(kit_liberty_path(setup.pdk_root, corner.process, corner.temp, corner.vdd)));
+    std::vector<const Group*> kit_pointers;
+    for (const Group& kit : kits) kit_pointers.push_back(&kit);
+    CellSpec own = cell_spec(setup, cell_name);
+    if (own.latches.empty()) throw Error(cell_name + ": not a latch");
+    CellSpec peer = peer_spec(setup, peers_dir, own.peer);
+    if (peer.latches.empty()) throw Error(peer.name + ": its description in " + peers_dir + " is not a latch");
+
+    Options options = char_options(setup, progress);
+    options.run_root = fs::absolute(fs::path(setup.build_dir) / "run" / "latch").string();
+    Counts counts;
+    auto libraries = characterise({own, peer}, corners, kit_pointers, options, counts);
+
+    // Delays at the middle of the delay grid, constraints at its fastest edges
+    const GridPoint delay_point{3, 3}, constraint_point{0, 0};
+    std::ostringstream out;
+    out << "# " << cell_name << " beside " << peer.name << "\n\n";
+    out << "This file is generated by `" << command << "` at commit " << commit << ". Both cells were extracted by "
+        << "`signoff extract` and characterised together by `tavel latch`, with the method and the limits of "
+        << "`make lib` (" << counts.transients << " transients, " << counts.bisections << " bisections, "
+        << figure(counts.ngspice_seconds, 1) << " ngspice core-seconds). " << peer.name << "'s function is read from "
+        << "peers/" << peer.name << "/" << peer.name << ".v. Delays are at index_1[" << delay_point.slew
+        << "] and index_2[" << delay_point.load << "] of the kit's delay grid, constraints at index_1["
+        << constraint_point.slew << "] and index_2[" << constraint_point.load
+        << "] of its constraint grid, and the pulse width at index_1[" << constraint_point.slew << "]. "
+        << "Setup and hold come from bisections on the latch's failure to store, to "
+        << figure(options.method.bisection_tolerance_ps, 1) << " ps. The energy of one write is the internal "
+        << "energy of the enable's opening edge that passes a new level to the output (rise_power for a 1, "
+        << "fall_power for a 0), at the delay point.\n\n";
+
+    out << "| figure |";
+    for (const CornerSetup& corner : corners) out << " " << cell_name << " " << corner.name << " | " << peer.name << " " << corner.name << " |";
+    out << "\n|---|";
+    for (size_t c = 0; c < corners.size(); ++c) out << "---|---|";
+    out << "\n";
+
+    struct Row {
+        std::string name;
+        std::function<std::string(const Cell&, const CellSpec&, const CornerSetup&)> value;
+    };
+    auto table_at = [](const Table& table, GridPoint point) { return table.values.at(point.slew).at(point.load); };
+    std::vector<Row> rows = {
+        {"width (sites of 0.46 um)", [](const Cell& cell, const CellSpec&, const CornerSetup&) {
+             return figure(cell.area / 2.72 / 0.46, 0);
+         }},
+        {"area (um2)", [](const Cell& cell, const CellSpec&, const CornerSetup&) { return figure(cell.area, 3); }},
+        {"data to Q, rise and fall (ps)", [&](const Cell& cell, const CellSpec& spec, const CornerSetup&) {
+             const TimingArc& arc = arc_from(cell, spec.latches[0].data);
+             return figure(1000 * table_at(arc.cell_rise, delay_point), 1) + ", " +
+                    figure(1000 * table_at(arc.cell_fall, delay_point), 1);
+         }},
+        {"enable to Q, rise and fall (ps)", [&](const Cell& cell, const CellSpec& spec, const CornerSetup&) {
+             const TimingArc& arc = arc_from(cell, spec.latches[0].enable);
+             return figure(1000 * table_at(arc.cell_rise, delay_point), 1) + ", " +
+                    figure(1000 * table_at(arc.cell_fall, delay_point), 1);
+         }},
+        {"setup, data rising and falling (ps)", [&](const Cell& cell, const CellSpec& spec, const CornerSetup&) {
+             const Constraint& setup_of = constraint_named(input_named(cell, spec.latches[0].data), "setup");
+             return figure(1000 * table_at(setup_of.rise, constraint_point), 1) + ", " +
+                    figure(1000 * table_at(setup_of.fall, constraint_point), 1);
+         }},
+        {"hold, data rising and falling (ps)", [&](const Cell& cell, const CellSpec& spec, const CornerSetup&) {
+             const Constraint& hold_of = constraint_named(input_named(cell, spec.latches[0].data), "hold");
+             return figure(1000 * table_at(hold_of.rise, constraint_point), 1) + ", " +
+                    figure(1000 * table_at(hold_of.fall, constraint_point), 1);
+         }},
+        {"least enable pulse (ps)", [&](const Cell& cell, const CellSpec& spec, const CornerSetup&) {
+             const InputPin& pin = input_named(cell, spec.latches[0].enable);
+             if (pin.pulse_widths.empty()) throw Error(cell.name + ": no pulse width");
+             return figure(1000 * pin.pulse_widths[0].width.values.at(0).at(constraint_point.slew), 1);
+         }},
+        {"leakage, mean and largest state (nW)", [](const Cell& cell, const CellSpec&, const CornerSetup&) {
+             double total = 0, largest = 0;
+             for (const Leakage& state : cell.leakage) {
+                 total += state.nanowatts;
+                 largest = std::max(largest, state.nanowatts);
+             }
+             return figure(total / cell.leakage.size(), 4) + ", " + figure(largest, 4);
+         }},
+        {"energy of one write, 1 and 0 (fJ)", [&](const Cell& cell, const CellSpec& spec, const CornerSetup&) {
+             const PowerArc& arc = power_from(cell, spec.latches[0].enable);
+             return figure(1000 * table_at(arc.rise_power, delay_point), 2) + ", " +
+                    figure(1000 * table_at(arc.fall_power, delay_point), 2);
+         }},
+        {"data and enable capacitance (fF)", [&](const Cell& cell, const CellSpec& spec, const CornerSetup&) {
+             const InputPin& data = input_named(cell, spec.latches[0].data);
+             const InputPin& enable = input_named(cell, spec.latches[0].enable);
+             return figure(500 * (data.rise_capacitance + data.fall_capacitance), 2) + ", " +
+                    figure(500 * (enable.rise_capacitance + enable.fall_capacitance), 2);
+         }},
+    };
+    for (const Row& row : rows) {
+        out << "| " << row.name << " |";
+        for (size_t c = 0; c < corners.size(); ++c) {
+            if (libraries[c].size() != 2) throw Error("latch report: a corner lacks a cell");
+            out << " " << row.value(libraries[c][0], own, corners[c]) << " | "
+                << row.value(libraries[c][1], peer, corners[c]) << " |";
+        }
+        out << "\n";
+    }
+
+    // Name the grid points
+    out << "\n";
+    for (size_t c = 0; c < corners.size(); ++c) {
+        const Cell& cell = libraries[c][0];
+        const TimingArc& arc = arc_from(cell, own.latches[0].data);
+        const Constraint& setup_of = constraint_named(input_named(cell, own.latches[0].data), "setup");
+        out << "At " << corners[c].name << " the delay point is an input transition of "
+            << figure(arc.cell_rise.index_1.at(delay_point.slew), 4) << " ns and a load of "
+            << figure(arc.cell_rise.index_2.at(delay_point.load), 4) << " pF, and the constraint point has both "
+            << "transitions at " << figure(setup_of.rise.index_1.at(constraint_point.slew), 2) << " ns.\n";
+    }
+    write_text(report, out.str());
+    progress << "latch: wrote " << report << std::endl;
 }
 
 }  // namespace tavel::lib

@@ -86,10 +86,34 @@ double entry(const Group& timing, const std::string& type, const std::string& ou
     return table.values[point.slew][point.load];
 }
 
+// The grid point's indices and values, as a comment names them
+std::string point_text(const Group& timing, const std::string& type, GridPoint point, const char* unit_2 = "pF") {
+    Table table = read_table(*timing.children(type).front());
+    char text[160];
+    if (table.index_2.empty())
+        std::snprintf(text, sizeof text, "index_1[%d] (%g ns)", point.slew, table.index_1.at(point.slew));
+    else
+        std::snprintf(text, sizeof text, "index_1[%d] (%g ns), index_2[%d] (%g %s)", point.slew,
+                      table.index_1.at(point.slew), point.load, table.index_2.at(point.load), unit_2);
+    return text;
+}
+
+// A one-dimensional entry, such as a pulse width by the pin's transition
+double line_entry(const Group& timing, const std::string& type, const std::string& pin, int index) {
+    std::vector<const Group*> tables = timing.children(type);
+    if (tables.empty())
+        throw Error("timing group at line " + std::to_string(timing.line) + " of " + pin + " has no " + type);
+    Table table = read_table(*tables.front());
+    if (!table.index_2.empty() || table.values.size() != 1 || index < 0 || (size_t)index >= table.index_1.size())
+        throw Error(type + " at line " + std::to_string(tables.front()->line) + " of " + pin +
+                    " has no entry " + std::to_string(index));
+    return table.values[0][index];
+}
+
 }  // namespace
 
 std::string add_specify(const std::string& module, const Group& library, const std::string& cell,
-                        GridPoint point) {
+                        GridPoint point, GridPoint constraint_point) {
     std::vector<size_t> ends = keyword_positions(module, "endmodule");
     if (ends.size() != 1)
         throw Error("module text has " + std::to_string(ends.size()) + " endmodule keywords, expected exactly one");
@@ -100,6 +124,7 @@ std::string add_specify(const std::string& module, const Group& library, const s
     check_time_unit(library);
 
     // Collect the largest delays of each path
+    std::string library_name = library.names.empty() ? "the library" : library.names.front();
     std::ostringstream block;
     block << "    specify\n";
     for (const Group* pin : cell_group->children("pin")) {
@@ -110,13 +135,28 @@ std::string add_specify(const std::string& module, const Group& library, const s
         std::vector<const Group*> timings = pin->children("timing");
         if (timings.empty()) throw Error("output " + output + " of cell " + cell + " has no timing groups");
 
-        std::vector<std::string> inputs;
-        std::map<std::string, Delay> delays;
+        struct Path {
+            std::string input, edge, data, where;
+            Delay delay;
+        };
+        std::vector<Path> paths;
         for (const Group* timing : timings) {
             auto type = timing->simple.find("timing_type");
-            if (type != timing->simple.end() && type->second != "combinational")
+            std::string kind = type == timing->simple.end() ? "combinational" : type->second;
+            std::string edge, data;
+            if (kind == "rising_edge" || kind == "falling_edge") {
+                // An opening edge passes the latch's data pin
+                const Group* latch = cell_group->child("latch", "IQ");
+                auto data_in = latch ? latch->simple.find("data_in") : std::map<std::string, std::string>::const_iterator{};
+                if (!latch || data_in == latch->simple.end())
+                    throw Error("timing group at line " + std::to_string(timing->line) + " of " + output +
+                                " has timing_type " + kind + " but the cell has no latch with a data_in");
+                edge = kind == "rising_edge" ? "posedge " : "negedge ";
+                data = data_in->second;
+            } else if (kind != "combinational") {
                 throw Error("timing group at line " + std::to_string(timing->line) + " of " + output +
-                            " has timing_type " + type->second + ", which a specify path cannot carry");
+                            " has timing_type " + kind + ", which a specify path cannot carry");
+            }
             auto related = timing->simple.find("related_pin");
             if (related == timing->simple.end())
                 throw Error("timing group at line " + std::to_string(timing->line) + " of " + output +
@@ -126,18 +166,74 @@ std::string add_specify(const std::string& module, const Group& library, const s
             std::istringstream names(related->second);
             std::string input;
             while (names >> input) {
-                if (!delays.count(input)) inputs.push_back(input);
-                Delay& delay = delays[input];
-                delay.rise = std::max(delay.rise, entry(*timing, "cell_rise", output, input, point));
-                delay.fall = std::max(delay.fall, entry(*timing, "cell_fall", output, input, point));
+                auto found = std::find_if(paths.begin(), paths.end(),
+                                          [&](const Path& path) { return path.input == input && path.edge == edge; });
+                if (found == paths.end()) {
+                    paths.push_back({input, edge, data, point_text(*timing, "cell_rise", point), {}});
+                    found = paths.end() - 1;
+                }
+                found->delay.rise = std::max(found->delay.rise, entry(*timing, "cell_rise", output, input, point));
+                found->delay.fall = std::max(found->delay.fall, entry(*timing, "cell_fall", output, input, point));
             }
         }
-        if (inputs.empty()) throw Error("output " + output + " of cell " + cell + " has no related pins");
+        if (paths.empty()) throw Error("output " + output + " of cell " + cell + " has no related pins");
 
-        for (const std::string& input : inputs) {
-            const Delay& delay = delays[input];
-            block << "        (" << input << " => " << output << ") = (" << format_delay(delay.rise) << ", "
-                  << format_delay(delay.fall) << ");\n";
+        for (const Path& path : paths) {
+            block << "        // cell_rise and cell_fall of " << output << " from " << path.input
+                  << (path.edge.empty() ? "" : " (" + path.edge.substr(0, path.edge.size() - 1) + ")")
+                  << ", the largest over its timing groups at " << path.where << " of " << library_name << "\n";
+            if (path.edge.empty())
+                block << "        (" << path.input << " => " << output << ") = (";
+            else
+                block << "        (" << path.edge << path.input << " => (" << output << " +: " << path.data << ")) = (";
+            block << format_delay(path.delay.rise) << ", " << format_delay(path.delay.fall) << ");\n";
+        }
+    }
+
+    // Setup and hold of each constrained pin, and pulse widths
+    for (const Group* pin : cell_group->children("pin")) {
+        const std::string name = pin->names.empty() ? "" : pin->names.front();
+        std::map<std::string, std::map<std::string, const Group*>> checks;  // related pin, type
+        for (const Group* timing : pin->children("timing")) {
+            auto type = timing->simple.find("timing_type");
+            if (type == timing->simple.end()) continue;
+            auto related = timing->simple.find("related_pin");
+            if (related == timing->simple.end())
+                throw Error("timing group at line " + std::to_string(timing->line) + " of " + name +
+                            " has no related_pin");
+            const std::string& kind = type->second;
+            if (kind == "min_pulse_width") {
+                bool high = !timing->children("rise_constraint").empty();
+                std::string table = high ? "rise_constraint" : "fall_constraint";
+                double width = line_entry(*timing, table, name, constraint_point.slew);
+                block << "        // min_pulse_width " << table << " of " << name << " at "
+                      << point_text(*timing, table, {constraint_point.slew, 0}) << " of " << library_name << "\n";
+                block << "        $width(" << (high ? "posedge " : "negedge ") << name << ", " << format_delay(width)
+                      << ");\n";
+            } else if (kind.rfind("setup_", 0) == 0 || kind.rfind("hold_", 0) == 0) {
+                checks[related->second][kind.substr(0, kind.find('_'))] = timing;
+                checks[related->second]["edge"] = timing;
+                if (kind.find("_falling") == std::string::npos && kind.find("_rising") == std::string::npos)
+                    throw Error("timing group at line " + std::to_string(timing->line) + " of " + name +
+                                " has timing_type " + kind + ", which no $setuphold carries");
+            }
+        }
+        for (const auto& [related, kinds] : checks) {
+            if (!kinds.count("setup") || !kinds.count("hold"))
+                throw Error("pin " + name + " of cell " + cell + " has a setup or a hold against " + related +
+                            " without the other");
+            const Group& setup = *kinds.at("setup");
+            const Group& hold = *kinds.at("hold");
+            bool falling = setup.simple.at("timing_type").find("_falling") != std::string::npos;
+            for (const char* table : {"rise_constraint", "fall_constraint"}) {
+                double setup_value = entry(setup, table, name, related, constraint_point);
+                double hold_value = entry(hold, table, name, related, constraint_point);
+                block << "        // setup and hold " << table << " of " << name << " against " << related << " at "
+                      << point_text(setup, table, constraint_point, "ns") << " of " << library_name << "\n";
+                block << "        $setuphold(" << (falling ? "negedge " : "posedge ") << related << ", "
+                      << (std::string(table) == "rise_constraint" ? "posedge " : "negedge ") << name << ", "
+                      << format_delay(setup_value) << ", " << format_delay(hold_value) << ");\n";
+            }
         }
     }
     block << "    endspecify\n";

@@ -20,7 +20,12 @@ struct GridPoint {
 // each the largest entry at `point` over the timing groups of that pair, in
 // ns. Throws Error when the cell, a pin's tables or the point are missing, or
 // the module has no single endmodule.
+//
+// A latch's opening edge becomes an edge path to its output, each setup and
+// hold pair of a pin a $setuphold at `constraint_point` of its constraint
+// tables (related pin's transition, the pin's own), and a pulse width a
+// $width at index_1[constraint_point.slew]. A comment above each line names its entry.
 std::string add_specify(const std::string& module, const Group& library, const std::string& cell,
-                        GridPoint point);
+                        GridPoint point, GridPoint constraint_point = {1, 1});
 
 }  // namespace tavel::lib

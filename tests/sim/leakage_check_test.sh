@@ -3,6 +3,7 @@
 set -uo pipefail
 cases=tests/cases/leakage
 netlist=tests/cases/char/tavel_test_adder.spice
+latch=tests/cases/char/tavel_test_latch.spice
 failures=0
 
 expect() {  # expect pass|fail TEXT COMMAND...
@@ -20,6 +21,12 @@ expect fail "a netlist without the cell" scripts/leakage_check.sh tavel_cma_1 $c
 expect fail "a state with a pin the netlist lacks" scripts/leakage_check.sh tavel_test_adder $cases/unknown_pin.lib $netlist
 expect fail "a state that leaves an input unset" scripts/leakage_check.sh tavel_test_adder $cases/missing_input.lib $netlist
 expect fail "a Liberty cell with no input pin" scripts/leakage_check.sh tavel_test_adder $cases/no_inputs.lib $netlist
+
+# A latch state naming Q sets it by a nodeset, which must hold in the operating point
+echo "simulating two latch states"
+expect pass "a latch state with Q held by D" scripts/leakage_check.sh tavel_test_latch $cases/latch_stored_one.lib $latch
+expect fail "a latch state with Q against D" scripts/leakage_check.sh tavel_test_latch $cases/latch_unheld.lib $latch
+expect fail "a latch state with Q that leaves WE unset" scripts/leakage_check.sh tavel_test_latch $cases/latch_no_enable.lib $latch
 
 # The 10 % bound, just within and just past, above and below the reference
 expect pass "9.9 % above" scripts/within_share.sh 1.099 1.0 0.10 case

@@ -28,7 +28,7 @@ Cell buffer() {
     cell.name = "tavel_test_buf";
     cell.area = 3.75;
     cell.leakage = {{"!A", 0.25}, {"A", 0.75}};
-    cell.inputs = {{"A", 0.0021, 0.0019}};
+    cell.inputs = {{"A", 0.0021, 0.0019, false, {}, {}}};
     OutputPin pin;
     pin.name = "X";
     pin.function = "A";

@@ -21,7 +21,7 @@ Table table(double first, double second) { return {{0.01}, {0.001, 0.01}, {{firs
 Cell cell(double rise, double fall, double rise_slew, double fall_slew, double energy, double capacitance) {
     Cell made;
     made.name = "tavel_test";
-    made.inputs.push_back({"A", capacitance, 0.004});
+    made.inputs.push_back({"A", capacitance, 0.004, false, {}, {}});
     OutputPin pin;
     pin.name = "X";
     pin.timing.push_back({"A", "positive_unate", table(0.2, rise), table(0.05, fall), table(0.3, rise_slew),

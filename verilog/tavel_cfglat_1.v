@@ -1,0 +1,34 @@
+// tavel_cfglat_1 functional model
+`timescale 1ns / 1ps
+
+// Level-sensitive latch: Q follows D while WE = 1 and holds while WE = 0
+primitive tavel_cfglat_1_q (Q, D, WE);
+    output Q;
+    reg Q;
+    input D, WE;
+    table
+    // D WE : Q : Q+
+       0  1  : ? : 0;
+       1  1  : ? : 1;
+       ?  0  : ? : -;
+    endtable
+endprimitive
+
+module tavel_cfglat_1 (D, WE, Q);
+    input D, WE;
+    output Q;
+
+    tavel_cfglat_1_q latch (Q, D, WE);
+    specify
+        // cell_rise and cell_fall of Q from D, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00342157 pF) of tavel_tt
+        (D => Q) = (0.1842145, 0.2120446);
+        // cell_rise and cell_fall of Q from WE (posedge), the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00342157 pF) of tavel_tt
+        (posedge WE => (Q +: D)) = (0.2195669, 0.2264315);
+        // setup and hold rise_constraint of D against WE at index_1[1] (0.5 ns), index_2[1] (0.5 ns) of tavel_tt
+        $setuphold(negedge WE, posedge D, 0.1532858, -0.148391);
+        // setup and hold fall_constraint of D against WE at index_1[1] (0.5 ns), index_2[1] (0.5 ns) of tavel_tt
+        $setuphold(negedge WE, negedge D, 0.4102031, -0.405308);
+        // min_pulse_width rise_constraint of WE at index_1[1] (0.5 ns) of tavel_tt
+        $width(posedge WE, 0.8353333333);
+    endspecify
+endmodule

@@ -25,8 +25,11 @@ The specification allows nfets down to 0.36 um, but the kit's models have no nfe
 |---|---|---|---|---|---|
 | tavel_ama1_1 | approximate mirror adder AMA1 | A, B, CIN | SUM, COUT | 18 | sky130_fd_sc_hd__fa_1 |
 | tavel_cma_1 | exact mirror adder | A, B, CIN | SUM, COUT | 28 | sky130_fd_sc_hd__fa_1 |
+| tavel_cfglat_1 | configuration latch, transparent while WE = 1 | D, WE | Q | 12 | sky130_fd_sc_hd__dlxtp_1 |
 
 Every cell also has VPWR, VGND, VPB and VNB. As `make` generates them, tavel_ama1_1 is 16 sites wide (7.36 um by 2.72 um, 20.02 um2) and tavel_cma_1 is 21 sites wide (9.66 um, 26.28 um2), against 16 sites (20.02 um2) for sky130_fd_sc_hd__fa_1. reports/generator.md gives their placement and routing figures. Both drive their outputs through inverters at the widths of fa_1's output inverters (nfet 0.65 um, pfet 1.00 um), and every cell named _1 takes the same output stage unless its row in the plan says otherwise. Gates sit 0.68 um apart where a shared contact must reach the channel and 0.43 um apart where it carries a supply or a stack node between devices of equal width, if both gates are one net or every device of the two columns is an nfet of at most 0.435 um or a pfet of at most 0.75 um (Design review, rows R28, R78 and R86). tavel_cma_1 is placed as two groups, its carry stage and its sum stage, because CP-SAT proves no order of all its 28 devices within its limit (row R30), and gate columns shared between the groups are given up. The groups are joined with both output inverters at the cell ends (row R81). The other cells of the plan are listed in `signoff/pending` until they are drawn.
+
+tavel_cfglat_1 passes D to its storage node through a transmission gate on WE and an internal WE_N. A forward inverter and a keeper that is clocked off while WE = 1 hold the node, and an output inverter at dlxtp_1's output widths drives Q, so Q never loads the node. It is 13 sites wide (5.98 um, 16.27 um2) against 12 for dlxtp_1. The gate and the keeper each put WE on one side and WE_N on the other, and a column of the template carries one gate net in both rows, so each row splits into two diffusion chains whose gate orders cannot line up. Two diffusion breaks are then the least, and CP-SAT proves 13 sites optimal (Design review, row R93).
 
 AMA1 gives the following outputs, with A as the high bit of the input.
 
@@ -73,24 +76,44 @@ Wide devices narrow the channel between the diffusions. Besides four fixed rows,
 | window of each edge | the ramp, then 0.1 ns plus twice the kit peer's delay plus transition at the point, scaled up by the arc's own delay plus transition over the kit's at the screen points |
 | side states | every state of every arc is screened at the four corners and the middle of the grid; a state is swept over the other points only when it exceeds every kept state by more than 0.25 ps in a delay or a transition at some screen point; each table entry is the largest over the swept states, and at the five screen points over every screened state too |
 | pin capacitance | charge drawn through the pin's source over one rising and one falling edge, divided by VDD, with the other inputs low |
-| leakage | VDD times the current drawn from VPWR and VPB at an operating point, for each input state |
+| leakage | VDD times the current drawn from VPWR and VPB at an operating point, for each input state, and for a latch that holds, for each stored level |
 | internal energy | VDD times the charge drawn from VPWR and VPB over each output edge, less on the rising edge the charge that the load took |
 
 Each transient catches both edges of an arc, the input rising and then falling. An output must end each edge within 2 % of the supply from its rail, because the next edge starts from there, and a measure that is missing or not finite fails the run. Screened windows are the ramp plus 0.3 ns plus three times the kit peer's delay plus transition, long enough for a cell slower than its peer, and a screened point is used in the table unless the sweep would take it with a finer step or a longer window. On the two adders every screened point of a kept state is taken again, because each arc is slower than its kit peer and so gets a longer window (the sweep of tavel_cma_1 at tt reruns all 90 of them, 9 % of its transients in the run of 95fe58e).
 
 The leakage and capacitance of a cell at a corner form one job, and the screen and the sweep of each cell and corner are cut into as few jobs of at most `CHAR_JOB_TRANSIENTS` transients (80) as will hold them. Each job is one ngspice process that loads the models once and sets each point with `alter`. The longest jobs start first. A deck with more transients than the limit fails and names the cell, the corner and the count, and the transients of one cell at one corner are limited by `CHAR_TRANSIENTS` (2000), counted before any run. `tavel char` prints the transients, jobs, kept side states, wall time, the ngspice core-seconds (user and system time of every process) and its longest job.
 
+`tavel char` reads each cell's function from the primitives of `cells/NAME/NAME.v`. A primitive without `reg` gives an output's truth table. A level-sensitive primitive with `reg` gives a latch, and the reader finds its enable pin, the enable's active level and its data pin from the table, or refuses the file with its line.
+
+A latch gets a latch group (`enable : "WE"`, `data_in : "D"`), the D to Q arc while it is open, the WE to Q arc of its opening edge (`rising_edge`, `non_unate`), setup_falling and hold_falling of D against WE, and min_pulse_width of WE high. Each WE to Q transient closes the latch on a low D, raises D, opens it (Q rises), closes it, lowers D and opens it again (Q falls). Setup, hold and pulse width are found on the kit peer's constraint grid by bisection on the latch's failure to store, each in a loop of the ngspice deck itself.
+
+| item | value |
+|---|---|
+| setup | least time from D's 50 % crossing to WE's falling 50 % crossing at which Q ends at D's new level |
+| hold | least time from WE's falling 50 % crossing to D's 50 % crossing at which Q keeps its old level |
+| pulse width | least WE pulse between 50 % crossings that writes a new level, the longer over writing 1 and writing 0; a pulse shorter than its ramp cannot reach the rail, so the shortest full-swing pulse bounds it |
+| interval | setup and hold from -(r + 1 ns) to r + 1 ns, r the mean of both full ramps; pulse width from the ramp to the ramp + 2 ns |
+| tolerance | 1 ps, and the value is the storing end plus a guard of 2 ps |
+| steps | at most 16; a bisection that needs more fails before any run and names the cell, the corner, the constraint and the count |
+| stored | Q within 10 % of the supply from the level, 3 ns after the last edge, with the least load of the grid on Q |
+
+Each step is one transient, counted in `CHAR_TRANSIENTS` and `CHAR_JOB_TRANSIENTS` as if every bisection took its full count. With failure to store as the only criterion, the setup and the hold at one point nearly cancel (the latch's sampling window is the tolerance and the guard wide), where the kit's tables are measured to a 10 % delay degradation and leave a margin. A latch's leakage states name Q. In a holding state a short transient writes the level, every node is read once the edges have settled, and an operating point with those voltages as nodesets in a deck of its own gives the leakage, because a transient would take milliseconds to settle its subthreshold currents.
+
 `make leakcheck` holds the least leakage of each cell in `build/lib/tavel_tt.lib` to an operating point at a gmin and abstol of 1e-18, in a deck that scripts/leakage_check.sh writes apart from `tavel char`, with the kit's whole tt section. The two must agree within 10 %. CI runs it after `make lib`.
 
 `make charref` characterises tavel_cma_1 at tt with every side state at a 1 ps maximum step and longer windows, then with the method of 01e219c and each means of the CI method added in turn, and the whole library as CI does. It writes reports/characterisation.md with the largest difference of every table kind from that reference, the gain of each means and a projection for ten cells. It runs outside CI, and it took 18.4 minutes on 8 cores at 33842a0.
 
-Each `build/verilog/NAME.v` is the functional model of `cells/NAME/NAME.v` with a specify block. Each path delay is the largest cell_rise or cell_fall entry of that pin pair in `build/lib/tavel_tt.lib` at index_1[2] and index_2[2] (0.0531 ns and 3.4 fF on the fa_1 grid).
+Each `build/verilog/NAME.v` is the functional model of `cells/NAME/NAME.v` with a specify block. Each path delay is the largest cell_rise or cell_fall entry of that pin pair in `build/lib/tavel_tt.lib` at index_1[2] and index_2[2] (0.0531 ns and 3.4 fF on the fa_1 and dlxtp_1 grids). A latch's opening edge is an edge path (`(posedge WE => (Q +: D))`), its setup and hold a `$setuphold` and its pulse width a `$width`, each at index_1[1] and index_2[1] of its constraint tables (0.5 ns at tt). A comment above each line names the table and the entry.
+
+`make setupcheck` holds the setup of tavel_cfglat_1 at the first point of its tables (both transitions 0.01 ns) at tt and ss to a deck that scripts/setup_check.sh writes apart from `tavel char`: at the Liberty value the latch must store D's new level, and 30 % short of it it must keep the old one. CI runs it after `make leakcheck`.
+
+`make cfglat` characterises tavel_cfglat_1 and the kit's sky130_fd_sc_hd__dlxtp_1, both extracted by `signoff extract`, in the same runs, and writes reports/cfglat.md. dlxtp_1's function is read from `peers/sky130_fd_sc_hd__dlxtp_1/`.
 
 `tavel stepcheck NAME` runs one transient of the cell's first arc at grid point (3, 3) with a 5 ps and a 1 ps maximum step and prints both sets of figures.
 
 ## The tavel_le4 slice
 
-slice/ holds tavel_le4, a 4-bit slice of an eFPGA logic element that proves the cells route in a real block. For each bit a LUT stage makes B from X0 and X1, tavel_cma_1 and tavel_ama1_1 both add A, B and the carry, and a select latch chooses which SUM and COUT go on. The kit's sky130_fd_sc_hd__dlxtp_1, mux4_1 and mux2_1 stand in for the configuration latches, the LUT stage and the selects until the project's own cells replace them.
+slice/ holds tavel_le4, a 4-bit slice of an eFPGA logic element that proves the cells route in a real block. For each bit a LUT stage makes B from X0 and X1, tavel_cma_1 and tavel_ama1_1 both add A, B and the carry, and a select latch chooses which SUM and COUT go on. The twenty configuration latches are tavel_cfglat_1. The kit's sky130_fd_sc_hd__mux4_1 and mux2_1 stand in for the LUT stage and the selects until the project's own cells replace them.
 
 | port | direction | width | use |
 |---|---|---|---|
@@ -119,6 +142,8 @@ Both install the missing packages of scripts/packages.txt first, with apt-get, w
 ```
 make lib       # extract the cells and write the Liberty and Verilog views
 make leakcheck # hold each cell's least leakage to a second simulation
+make setupcheck # hold the latch's setup to a second simulation
+make cfglat    # characterise tavel_cfglat_1 beside dlxtp_1, reports/cfglat.md
 make slice     # place and route tavel_le4 with OpenROAD-flow-scripts
 make signoff   # judge the library with signoff
 make again     # generate every cell a second time and compare the layouts byte for byte
@@ -131,7 +156,7 @@ make charref   # compare the characterisation with a 1 ps reference, reports/cha
 
 After a change that alters a cell, run `make views` to copy the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/` and commit them. signoff's rebuilt check fails when a committed view differs from the one just built. CI never copies views.
 
-CI runs `.ci/run`, which installs the Debian packages that are missing, runs `make test`, `make cells`, `make again`, `make lib`, `make leakcheck` and `make slice`, runs signoff and prints `signoff/pending` with the wall time of each stage. You can run it locally with `bash .ci/run`.
+CI runs `.ci/run`, which installs the Debian packages that are missing, runs `make test`, `make cells`, `make again`, `make lib`, `make leakcheck`, `make setupcheck` and `make slice`, runs signoff and prints `signoff/pending` with the wall time of each stage. You can run it locally with `bash .ci/run`.
 
 ## Requirements
 
