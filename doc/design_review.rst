@@ -33,7 +33,12 @@ restates the plan's own finding on routing across the sizing range. R78 to
 R83 were found while that change was built, and R84 to R92 came from a
 review of the change by a reviewer given only the specification and the
 plan with the change written into its Generator section. The plan's R77
-belongs to a later cost step and joins this table with it.
+belongs to a later cost step and joins this table with it. R93 to R98 were
+found while tavel_cfglat_1 was drawn and characterised, and R99 to R107 came
+from a review by a reviewer given only the specification and the plan with
+the latch and its characterisation written into its Characterisation
+section, who ran ngspice probes on a netlist of its own written from the
+plan's schematic.
 
 A row whose part is built later names the step of the order of work (TAVEL
 architecture, Order of work) that covers it. Until then the part keeps its
@@ -1026,3 +1031,155 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - tavel refuses any z3 but 4.13.3 at run time (the version the
        layouts depend on). R83 gives the one scratch measurement.
      - The version check that every generation makes.
+   * - R93
+     - tavel_cfglat_1 cannot be 12 sites wide like dlxtp_1 in this template.
+       Each row's diffusion has four nets of odd degree (D, WE_N, the forward
+       inverter's output and Q), so each row needs at least two chains, and
+       no order of columns that carry one gate net in both rows puts both
+       rows' breaks at one boundary, so two diffusion breaks are the least
+       (the reason as corrected by R107).
+     - medium
+     - None in step 5. CP-SAT proves 13 sites optimal for the committed
+       netlist and for three keeper orders tried while the cell was drawn
+       (13, 14 and 13 sites). Split gates, which the template lacks, or a
+       shorter diffusion break belong to the density repair (the issue
+       "Density", step 16).
+     - The placement line of ``make cells`` (12 units in 6 columns, 13
+       sites) and row ``widths:tavel_cfglat_1:sites``.
+   * - R94
+     - The leakage of a latch that holds cannot come from a plain operating
+       point, which settles in either state or between them, nor from the
+       end of a transient. At 20 ns after the write the supply current was
+       2.6e4 pW against 7.1 pW at an operating point, because subthreshold
+       currents settle the inner nodes over milliseconds.
+     - high
+     - A short transient writes the level and reads every node at 3 ns. An
+       operating point with those voltages as nodesets, in a deck of its
+       own, gives the state's leakage.
+     - signoff's arcs check on all three leakage states it picks, and
+       ``make leakcheck`` on the least state (D&!WE&Q at tt, 0.49 %).
+   * - R95
+     - A bisection's storing end lay 0.2 ps from the edge that a deck written
+       apart from the characteriser finds (setup at tt, both transitions
+       0.01 ns: stores at 33.91 ps and misses at 33.75 ps there, 33.76 ps
+       from the bisection). Such a value can fail a re-simulation by another
+       tool.
+     - medium
+     - Every constraint is the storing end plus a guard of 2 ps, within the
+       30 % that signoff allows short of it for every entry above 7 ps.
+     - ``make setupcheck`` at tt and ss in CI, and signoff's arcs check.
+   * - R96
+     - With failure to store as the only criterion, setup and hold at one
+       point cancel to within the tolerance and the guard (setup 35.8 ps and
+       hold -30.8 ps at tt, both transitions 0.01 ns), so the tables give the
+       latch's sampling window and no delay margin. The kit measures to a 10 %
+       rise in the clock to Q delay (dlxtp_1: 194.9 ps and -183.5 ps).
+     - medium
+     - The README states the criterion. A delay-degradation criterion would
+       need a second search per entry. The configuration latches are written
+       while the slice is idle, so their setup never meets a data path.
+     - README, Characterisation section.
+   * - R97
+     - A WE pulse shorter than its own full ramp never reaches the rail, so
+       at 0.5 ns and 1.5 ns transitions the shortest full-swing pulse already
+       writes and the table holds the ramp plus 2 ps, as the kit's 0.833 ns
+       and 2.5 ns do.
+     - low
+     - The bisection starts from the full-swing pulse and takes it where it
+       writes.
+     - signoff's arcs check on the pulse width.
+   * - R98
+     - The leakage check of ``make leakcheck`` sets a held state's Q by a
+       nodeset on the output, which cannot choose what the latch stores,
+       because the output inverter does not feed the storage node. Only
+       states with Q equal to D can be checked.
+     - low
+     - The check refuses an operating point whose output misses the state's
+       level, so it fails rather than check the wrong state. The least state
+       at tt is D&!WE&Q, which it checks.
+     - tests/sim/leakage_check_test.sh, the case !D&!WE&Q that fails.
+   * - R99
+     - signoff re-simulates a constraint at its value plus 5 % of its size
+       and must see the latch disturbed at its value less 30 % of its size.
+       Where an entry is under about 10 ps in size, that 30 % is inside the
+       bisection's tolerance and guard (3 ps), so the latch may still work
+       there and the check cannot pass.
+     - medium
+     - None in step 5. signoff picks one point of each table, and at the
+       points it picked every entry was over 140 ps. Entries under 10 ps
+       are bisected and guarded like the others.
+     - signoff's arcs check, at the points it picks.
+   * - R100
+     - Where the shortest full-swing WE pulse already writes (at 0.5 ns and
+       1.5 ns transitions at tt, 2.5 ns and 5 ns at ss), the table gives the
+       ramp, but a runt pulse 30 % shorter, peaking near 1.5 V, still writes
+       in the reviewer's probe. The entry is pessimistic, and a check 30 %
+       short of it would find the latch working.
+     - medium
+     - None in step 5. The kit's dlxtp_1 tables follow the same convention
+       (0.833 ns and 2.5 ns). A bisection over runt pulses needs a pulse
+       shape that signoff shares.
+     - Row ``char:tavel_cfglat_1:pulse_ramp_limited``.
+   * - R101
+     - The reviewer measured what R96 states: at the setup found by failure
+       to store, D to Q is 40 % slower than with D early (108.6 ps against
+       77.5 ps at tt on its own netlist), so a tool that lets a latch borrow
+       time would meet a slower output than the tables give.
+     - medium
+     - As R96. The configuration latches are written while the slice is
+       idle, and their outputs are false paths in its constraints.
+     - README, Characterisation section.
+   * - R102
+     - With a slow WE edge, D rising just after WE falls still passes the
+       transmission gate's pfet until WE_N rises, so the hold for D rising is
+       positive (up to 0.15 ns at tt with a 1.5 ns edge). The Verilog took
+       entry [1][1] of the table, a negative hold, so a gate-level simulation
+       would never flag the late edge.
+     - medium
+     - Each ``$setuphold`` and ``$width`` now takes the largest entry of its
+       table, and the README tells you to keep CFG_D steady past WE's fall.
+       An enable buffer that makes both phases, as dlxtp_1 has, would add two
+       devices and is left to the density and sizing steps.
+     - "a latch's Verilog names each Liberty entry it carries".
+   * - R103
+     - No input pin carries internal_power. A WE pulse with D equal to Q
+       costs energy (4.2 fJ at tt in the reviewer's probe) that no table
+       holds, and WE's falling edge lies outside every measured window.
+     - medium
+     - None in step 5.
+     - Row ``char:input_power``.
+   * - R104
+     - If an operating point falls back to gmin or source stepping, the
+       nodesets of a holding state are lost and the latch can settle in the
+       other state, so the leakage of the wrong state would be written
+       without an error (forced with ``noopiter`` in the reviewer's probe).
+     - high
+     - The operating point also reads Q, and the run fails unless Q is
+       within 10 % of the supply from the stored level.
+     - signoff's arcs check on three leakage states, and every
+       characterisation run.
+   * - R105
+     - D's capacitance was taken with every other input low, where the
+       latch holds and D sees only the closed gate's diffusion (0.27 fF
+       against 2.49 fF with the latch open, on the reviewer's netlist).
+     - medium
+     - A latch's data pin is measured with the latch open, 6.10 fF at tt
+       against 1.40 fF (``make lib`` on the commit of this change).
+     - signoff's arcs check on D's capacitance at tt and ss.
+   * - R106
+     - The setup and hold bisections repeat one experiment, so half of the
+       42 bisections of each corner gave nothing new, and the latch alone
+       took about 440 ngspice core-seconds at both corners.
+     - medium
+     - One bisection per point and edge gives the setup from its storing end
+       and the hold from its failing end, which must have kept the old
+       level. The remaining cost stays in row ``ci:characterise:budget``.
+     - The core-seconds that the CI stage prints.
+   * - R107
+     - The first reason given for the 13 sites, that the gate orders of WE
+       and WE_N cannot line up, is wrong: with the keeper's devices swapped
+       the gate and the keeper do share three columns, and the breaks come
+       from the four odd-degree nets of each row.
+     - low
+     - R93 and the README give the corrected reason.
+     - R93.

@@ -54,6 +54,8 @@ folder=$(mktemp -d)
 trap 'rm -rf "$folder"' EXIT
 deck="$folder/leakage.sp"
 held=""
+# Count every source's power, an input held high included
+sources="i(v_VPWR) + i(v_VPB)"
 {
     echo "* $cell leakage in state $when, gmin $GMIN"
     echo ".lib $models tt"
@@ -84,6 +86,7 @@ held=""
                     held+="$port $level"$'\n'
                 else
                     echo "v_$port $port 0 $level"
+                    if [ "$level" = 1.8 ]; then sources+=" + i(v_$port)"; fi
                 fi
                 ;;
         esac
@@ -91,7 +94,8 @@ held=""
     echo ".control"
     echo "set num_threads=1"
     echo "op"
-    echo "print -(i(v_VPWR) + i(v_VPB)) * 1.8e9"
+    echo "let leakage_nw = -($sources) * 1.8e9"
+    echo "print leakage_nw"
     while read -r port level; do
         [ -z "$port" ] || echo "print v($port)"
     done <<< "$held"
@@ -107,7 +111,7 @@ for term in "${terms[@]}"; do
 done
 
 OMP_NUM_THREADS=1 ngspice -b "$deck" > "$folder/leakage.log" 2>&1 || { tail -5 "$folder/leakage.log"; echo "leakage check: ngspice failed" >&2; exit 1; }
-simulated_nw=$(awk '/^-\(i\(v_vpwr\) \+ i\(v_vpb\)\) \* 1.8e9 = / { print $NF }' "$folder/leakage.log")
+simulated_nw=$(awk '/^leakage_nw = / { print $NF }' "$folder/leakage.log")
 [ -n "$simulated_nw" ] || { tail -5 "$folder/leakage.log"; echo "leakage check: no figure in the ngspice output" >&2; exit 1; }
 
 # Refuse an operating point whose outputs left the state. A nodeset is only a

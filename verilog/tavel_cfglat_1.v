@@ -24,11 +24,11 @@ module tavel_cfglat_1 (D, WE, Q);
         (D => Q) = (0.1842145, 0.2120446);
         // cell_rise and cell_fall of Q from WE (posedge), the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00342157 pF) of tavel_tt
         (posedge WE => (Q +: D)) = (0.2195669, 0.2264315);
-        // setup and hold rise_constraint of D against WE at index_1[1] (0.5 ns), index_2[1] (0.5 ns) of tavel_tt
-        $setuphold(negedge WE, posedge D, 0.1532858, -0.148391);
-        // setup and hold fall_constraint of D against WE at index_1[1] (0.5 ns), index_2[1] (0.5 ns) of tavel_tt
-        $setuphold(negedge WE, negedge D, 0.4102031, -0.405308);
-        // min_pulse_width rise_constraint of WE at index_1[1] (0.5 ns) of tavel_tt
-        $width(posedge WE, 0.8353333333);
+        // setup and hold rise_constraint of D against WE, the largest entries, at index_1[1] (0.5 ns), index_2[2] (1.5 ns) and index_1[2] (1.5 ns), index_2[0] (0.01 ns) of tavel_tt
+        $setuphold(negedge WE, posedge D, 0.3698386, 0.147005);
+        // setup and hold fall_constraint of D against WE, the largest entries, at index_1[2] (1.5 ns), index_2[2] (1.5 ns) and index_1[0] (0.01 ns), index_2[0] (0.01 ns) of tavel_tt
+        $setuphold(negedge WE, negedge D, 1.093187, -0.03969923);
+        // min_pulse_width rise_constraint of WE, its largest entry, at index_1[2] (1.5 ns) of tavel_tt
+        $width(posedge WE, 2.502);
     endspecify
 endmodule

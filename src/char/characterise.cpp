@@ -195,11 +195,26 @@ public:
     }
 
     // Leakage of one input state, from an operating point
+    // Leakage counts every source's power, so an input held high adds what
+    // it drives into diffusion, as a transmission gate's
     std::string leakage(int row) {
         std::string name = "q" + std::to_string(operating_points_++) + "_leak";
         set_levels(row, -1, 1.0, kStartNs, 2.0, -1);
-        deck_ << "op\nlet " << name << " = -(i(v_vpwr) + i(v_vpb))\nprint " << name << "\ndestroy all\n";
+        std::string sum = "i(v_vpwr) + i(v_vpb)";
+        int count = (int)cell_->inputs.size();
+        for (int i = 0; i < count; ++i)
+            if ((row >> (count - 1 - i)) & 1) sum += " + i(v_in" + std::to_string(i) + ")";
+        deck_ << "op\nlet " << name << " = -(" << sum << ")\nprint " << name << "\n";
         measures_.push_back(name);
+
+        // Read back a holding latch's output, which a fallback of the
+        // operating point to gmin or source stepping can flip
+        if (!cell_->latches.empty()) {
+            const std::string& output = cell_->latches.front().output;
+            deck_ << "let " << name << "_out = v(n_" << lower(output) << ")\nprint " << name << "_out\n";
+            measures_.push_back(name + "_out");
+        }
+        deck_ << "destroy all\n";
         return name;
     }
 
@@ -305,8 +320,12 @@ public:
 
     // One bisection in the deck's own loop. Each step is a transient whose
     // edges are placed by the trial value x; the output's level at the end
-    // says whether the latch stored. Prints the value, the interval's final
-    // width, the ends' verdict (1: hi stored, 2: lo failed) and the steps.
+    // says whether the latch stored. In a setup trial D moves at a fixed time
+    // and the enable closes x later, so the same trial with D moving -x after
+    // the close is the hold's, and the failing end, where the latch kept its
+    // old level, gives the hold. Prints both ends, the interval's final width,
+    // the ends' verdict (1: hi stored, 2: lo failed), whether lo kept the old
+    // level, and the steps.
     std::string bisect(const BisectionRun& run) {
         const double vdd = corner_->vdd;
         const LatchSpec& latch = cell_->latches.at(0);
@@ -320,11 +339,11 @@ public:
         double reach = std::max(std::fabs(b.lo), std::fabs(b.hi));
         double ref = pulse ? 0.6 + re : 0.3 + re + rd + reach;
         double stop = ref + reach + re + rd + run.settle_ns;
-        bool setup = b.constraint.rfind("setup", 0) == 0, hold = b.constraint.rfind("hold", 0) == 0;
-        if (!setup && !hold && !pulse) throw Error(cell_->name + ": no bisection for " + b.constraint);
-        double target = hold ? old_level : new_level;
+        bool setup = b.constraint.rfind("setup", 0) == 0;
+        if (!setup && !pulse) throw Error(cell_->name + ": no bisection for " + b.constraint);
+        double target = new_level;
 
-        for (const char* name : {"lo", "hi", "x", "a", "b", "ok", "hiok", "lofail", "steps", "v"})
+        for (const char* name : {"lo", "hi", "x", "a", "b", "ok", "old", "hiok", "lofail", "loold", "steps", "v"})
             deck_ << "let " << p << name << " = 0\n";
         deck_ << "let " << p << "lo = " << format(b.lo * 1e-9) << "\n";
         deck_ << "let " << p << "hi = " << format(b.hi * 1e-9) << "\n";
@@ -345,11 +364,6 @@ public:
                 deck_ << "let " << p << "b = " << p << "a + " << format(re * 1e-9) << "\n";
                 enable_wave = point(0, active) + moving("a", active) + moving("b", inactive);
                 data_wave = point(0, old_level) + point(ref - rd / 2, old_level) + point(ref + rd / 2, new_level);
-            } else if (hold) {
-                deck_ << "let " << p << "a = " << format((ref - rd / 2) * 1e-9) << " + " << p << "x\n";
-                deck_ << "let " << p << "b = " << p << "a + " << format(rd * 1e-9) << "\n";
-                enable_wave = point(0, active) + point(ref - re / 2, active) + point(ref + re / 2, inactive);
-                data_wave = point(0, old_level) + moving("a", old_level) + moving("b", new_level);
             } else {
                 deck_ << "let " << p << "a = " << format((ref - re / 2) * 1e-9) << " + " << p << "x\n";
                 deck_ << "let " << p << "b = " << p << "a + " << format(re * 1e-9) << "\n";
@@ -374,6 +388,8 @@ public:
             deck_ << "let " << p << "v = " << p << "end\n";
             deck_ << "let " << p << "ok = abs(" << p << "v - " << format(target) << ") lt " << format(0.1 * vdd)
                   << "\n";
+            deck_ << "let " << p << "old = abs(" << p << "v - " << format(old_level) << ") lt " << format(0.1 * vdd)
+                  << "\n";
             deck_ << "destroy all\n";
         };
 
@@ -382,19 +398,21 @@ public:
         deck_ << "let " << p << "hiok = " << p << "ok\n";
         trial(p + "lo");
         deck_ << "let " << p << "lofail = 1 - " << p << "ok\n";
+        deck_ << "let " << p << "loold = " << p << "old\n";
         deck_ << "while (" << p << "hiok and " << p << "lofail) and (" << p << "hi - " << p << "lo gt "
               << format(run.tolerance_ns * 1e-9) << ") and (" << p << "steps lt " << run.steps << ")\n";
         trial("(" + p + "lo + " + p + "hi) / 2");
         deck_ << "if " << p << "ok\nlet " << p << "hi = " << p << "x\nelse\nlet " << p << "lo = " << p
-              << "x\nend\n";
+              << "x\nlet " << p << "loold = " << p << "old\nend\n";
         deck_ << "let " << p << "steps = " << p << "steps + 1\n";
         deck_ << "end\n";
         deck_ << "let " << p << "value = " << p << "hi\n";
         deck_ << "let " << p << "width = " << p << "hi - " << p << "lo\n";
         deck_ << "let " << p << "ends = " << p << "hiok + 2 * " << p << "lofail\n";
-        deck_ << "print " << p << "value\nprint " << p << "width\nprint " << p << "ends\nprint " << p
-              << "steps\n";
-        for (const char* name : {"value", "width", "ends", "steps"}) measures_.push_back(p + name);
+        for (const char* name : {"value", "lo", "width", "ends", "loold", "steps"}) {
+            deck_ << "print " << p << name << "\n";
+            measures_.push_back(p + name);
+        }
         return p;
     }
 
@@ -646,6 +664,7 @@ struct Plan {
     std::vector<std::vector<std::pair<std::string, double>>> held_nodesets;  // per leakage state that holds
     std::vector<BisectionRun> bisections;
     std::vector<double> constraint_values;  // ns, per bisection
+    std::vector<double> hold_values;     // ns, the hold that each setup bisection gives
     Table constraint_grid;               // the kit peer's enable and data transitions
     std::vector<double> pulse_grid;      // the kit peer's enable transitions
     int bisection_transients = 0;
@@ -1188,12 +1207,16 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
                     continue;
                 }
                 if (!(ends & 2)) throw Error(named + ": the latch stored at the interval's end " + format(what.lo) + " ns");
+                if ((int)std::lround(value("loold")) != 1)
+                    throw Error(named + ": at the failing end the output kept neither level");
                 if (steps != bisection.steps || width > options.method.bisection_tolerance_ps / 1000 * (1 + 1e-9))
                     throw Error(named + ": " + std::to_string(steps) + " steps left " + format(width) +
                                 " ns, against " + std::to_string(bisection.steps) + " steps to " +
                                 format(options.method.bisection_tolerance_ps / 1000) + " ns");
                 // Keep clear of the edge, which another deck finds a few tenths of a picosecond away
-                plan.constraint_values[b] = value("value") * 1e9 + options.method.bisection_guard_ps / 1000;
+                double guard = options.method.bisection_guard_ps / 1000;
+                plan.constraint_values[b] = value("value") * 1e9 + guard;
+                plan.hold_values[b] = -value("lo") * 1e9 + guard;
             }
             if (result.cpu_seconds > counts.longest_job_seconds) {
                 counts.longest_job_seconds = result.cpu_seconds;
@@ -1210,6 +1233,15 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
                     throw Error(plan.cell->name + ": leakage of state " + std::to_string(s) + " missing");
                 plan.leakage[s] = found->second;
                 counts.operating_points += 1;
+                int stored = plan.leak_states[s].second;
+                if (stored < 0) continue;
+                auto output = result.values.find(name + "_out");
+                double vdd = corners[plan.corner].vdd;
+                if (output == result.values.end() || !std::isfinite(output->second) ||
+                    std::fabs(output->second - (stored ? vdd : 0)) > 0.1 * vdd)
+                    throw Error(plan.cell->name + " at " + corners[plan.corner].name + ": the operating point of "
+                                "leakage state " + std::to_string(s) + " left the latch's output away from " +
+                                std::to_string(stored));
             }
             for (const auto& [s, nodes] : held_names[j]) {
                 auto& nodesets = plan.held_nodesets.at(s);
@@ -1243,8 +1275,15 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
         for (int i = 0; i < (int)cell.inputs.size(); ++i) {
             Transient cap{-1, 0, i, 0, 0, first_grid.index_1[0], first_grid.index_2[0], first_output, true, 0, 0};
             set_scale(cap, plan.scale[first_output], method, method.screen_settle_ns, method.screen_settle_factor);
+            // Take a latch's data pin while the latch is open, where it drives the storage node
+            if (!cell.latches.empty() && cell.inputs[i] == cell.latches.front().data) {
+                const LatchSpec& latch = cell.latches.front();
+                int enable = (int)(std::find(cell.inputs.begin(), cell.inputs.end(), latch.enable) -
+                                   cell.inputs.begin());
+                if (latch.enable_high) cap.state = 1 << ((int)cell.inputs.size() - 1 - enable);
+            }
             for (const auto& [output, rows] : cell.outputs)
-                if (rows[0] == '-') cap.stored = 0;
+                if (rows[cap.state] == '-') cap.stored = 0;
             int k = add_run(plan, cap);
             plan.caps.push_back(k);
             statics.runs.push_back(k);
@@ -1290,13 +1329,14 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
                 plan.bisections.push_back(run);
                 plan.bisection_transients += run.steps + 2;
             };
-            for (const std::string& constraint : {"setup" + closing, "hold" + closing})
+            for (const std::string& constraint : {"setup" + closing})
                 for (bool rising : {true, false})
                     for (int e = 0; e < (int)plan.constraint_grid.index_1.size(); ++e)
                         for (int d = 0; d < (int)plan.constraint_grid.index_2.size(); ++d) add(constraint, rising, e, d);
             for (int e = 0; e < (int)plan.pulse_grid.size(); ++e)
                 for (bool rising : {true, false}) add("min_pulse_width", rising, e, 0);
             plan.constraint_values.assign(plan.bisections.size(), 0.0);
+            plan.hold_values.assign(plan.bisections.size(), NAN);
 
             // Fill jobs up to the per-job limit
             Job job;
@@ -1440,9 +1480,18 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
             };
             pin_named(latch->enable).clock = true;
             std::vector<Bisection> bisections;
-            for (const BisectionRun& run : plan.bisections) bisections.push_back(run.bisection);
+            std::vector<double> values;
+            for (size_t b = 0; b < plan.bisections.size(); ++b) {
+                Bisection what = plan.bisections[b].bisection;
+                bisections.push_back(what);
+                values.push_back(plan.constraint_values[b]);
+                if (what.constraint.rfind("setup", 0) != 0) continue;
+                what.constraint = "hold" + what.constraint.substr(5);
+                bisections.push_back(what);
+                values.push_back(plan.hold_values[b]);
+            }
             LatchConstraints found = latch_constraints(spec.name, *latch, plan.constraint_grid, plan.pulse_grid,
-                                                       bisections, plan.constraint_values);
+                                                       bisections, values);
             const std::vector<Constraint>& constraints = found.data;
             const PulseWidth& pulse = found.pulse;
             pin_named(latch->data).constraints = constraints;

@@ -63,7 +63,7 @@ std::vector<ArcSense> find_arcs(const CellSpec& cell);
 // to store. `lo` fails and `hi` stores; each step halves the interval until
 // it is within the tolerance, and the value is the storing end plus a guard.
 struct Bisection {
-    std::string constraint;  // setup_falling, hold_falling or min_pulse_width
+    std::string constraint;  // setup_falling (whose failing end gives the hold) or min_pulse_width
     bool rising = true;      // the data pin's edge, or the level written
     int enable_slew = 0, data_slew = 0;  // constraint grid points
     double lo = 0, hi = 0;   // ns

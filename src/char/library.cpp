@@ -251,12 +251,13 @@ std::vector<PlannedCell> planned_cells() {
     cells.push_back({"tavel_cymx2_1", "", {"A0", "A1", "S"},
                      {{"X", table_of(3, [&](int row) { return bit(row, 3, bit(row, 3, 2) ? 1 : 0) == 1; })}}, 0});
     cells.push_back({"tavel_sbpass_1", "Z = A & EN", {"A", "EN"}, {{"Z", "0001"}}, 0});
-    // Setup and hold on the kit peer's 3 by 3 grids, both data edges, and
-    // the pulse width writing either level on 3 points: 42 bisections, which
-    // took 598 transients at tt and 638 at ss when tavel_cfglat_1 was first
-    // characterised, the stand-in taking their mean
+    // Setup and hold on the kit peer's 3 by 3 grids, one bisection for both
+    // data edges, and the pulse width writing either level on 3 points: 24
+    // bisections, which took 338 transients at tt and 358 at ss in make lib
+    // on the commit that gave each setup bisection its hold, the stand-in
+    // taking their mean
     cells.push_back({"tavel_cfglat_1", "Q = D & WE, with setup, hold and pulse-width bisections", {"D", "WE"},
-                     {{"Q", "0001"}}, 618});
+                     {{"Q", "0001"}}, 348});
     return cells;
 }
 
@@ -614,6 +615,87 @@ void latch_report(const LibrarySetup& setup, const std::string& cell_name, const
         }
         out << "\n";
     }
+
+    // Set the kit's own tables of the peer beside ours
+    out << "\nThe kit's own Liberty gives " << peer.name << " at the same points:\n\n";
+    out << "| figure |";
+    for (const CornerSetup& corner : corners) out << " kit " << corner.name << " | tavel latch " << corner.name << " |";
+    out << "\n|---|";
+    for (size_t c = 0; c < corners.size(); ++c) out << "---|---|";
+    out << "\n";
+    auto kit_entry = [&](size_t c, const std::string& pin, const std::string& related, const std::string& type,
+                         const std::string& table, GridPoint point) {
+        const Group* cell = kits[c].child("cell", peer.name);
+        const Group* pin_group = cell ? cell->child("pin", pin) : nullptr;
+        if (!pin_group) throw Error("latch report: the kit has no pin " + pin + " of " + peer.name);
+        for (const Group* timing : pin_group->children("timing")) {
+            auto r = timing->simple.find("related_pin");
+            auto k = timing->simple.find("timing_type");
+            if (r == timing->simple.end() || r->second != related) continue;
+            if ((k == timing->simple.end() ? std::string("combinational") : k->second) != type) continue;
+            std::vector<const Group*> found = timing->children(table);
+            if (found.empty()) continue;
+            Table values = read_table(*found.front());
+            return values.index_2.empty() ? values.values.at(0).at(point.slew)
+                                          : values.values.at(point.slew).at(point.load);
+        }
+        throw Error("latch report: the kit has no " + type + " " + table + " of " + pin + " from " + related);
+    };
+    const std::string data = peer.latches[0].data, enable = peer.latches[0].enable, output = peer.latches[0].output;
+    struct KitRow {
+        std::string name, pin, related, type, table;
+        GridPoint point;
+        std::function<double(const Cell&)> ours;
+    };
+    std::vector<KitRow> kit_rows = {
+        {"data to Q rise (ps)", output, data, "combinational", "cell_rise", delay_point,
+         [&](const Cell& cell) { return table_at(arc_from(cell, data).cell_rise, delay_point); }},
+        {"data to Q fall (ps)", output, data, "combinational", "cell_fall", delay_point,
+         [&](const Cell& cell) { return table_at(arc_from(cell, data).cell_fall, delay_point); }},
+        {"enable to Q rise (ps)", output, enable, "rising_edge", "cell_rise", delay_point,
+         [&](const Cell& cell) { return table_at(arc_from(cell, enable).cell_rise, delay_point); }},
+        {"enable to Q fall (ps)", output, enable, "rising_edge", "cell_fall", delay_point,
+         [&](const Cell& cell) { return table_at(arc_from(cell, enable).cell_fall, delay_point); }},
+        {"setup, data rising (ps)", data, enable, "setup_falling", "rise_constraint", constraint_point,
+         [&](const Cell& cell) {
+             return table_at(constraint_named(input_named(cell, data), "setup").rise, constraint_point);
+         }},
+        {"setup, data falling (ps)", data, enable, "setup_falling", "fall_constraint", constraint_point,
+         [&](const Cell& cell) {
+             return table_at(constraint_named(input_named(cell, data), "setup").fall, constraint_point);
+         }},
+        {"hold, data rising (ps)", data, enable, "hold_falling", "rise_constraint", constraint_point,
+         [&](const Cell& cell) {
+             return table_at(constraint_named(input_named(cell, data), "hold").rise, constraint_point);
+         }},
+        {"hold, data falling (ps)", data, enable, "hold_falling", "fall_constraint", constraint_point,
+         [&](const Cell& cell) {
+             return table_at(constraint_named(input_named(cell, data), "hold").fall, constraint_point);
+         }},
+        {"least enable pulse (ps)", enable, enable, "min_pulse_width", "rise_constraint", constraint_point,
+         [&](const Cell& cell) {
+             return input_named(cell, enable).pulse_widths.at(0).width.values.at(0).at(constraint_point.slew);
+         }},
+    };
+    for (const KitRow& row : kit_rows) {
+        out << "| " << row.name << " |";
+        for (size_t c = 0; c < corners.size(); ++c)
+            out << " " << figure(1000 * kit_entry(c, row.pin, row.related, row.type, row.table, row.point), 1)
+                << " | " << figure(1000 * row.ours(libraries[c][1]), 1) << " |";
+        out << "\n";
+    }
+    for (size_t c = 0; c < corners.size(); ++c) {
+        double largest = 0;
+        for (size_t r = 0; r < 4; ++r) {
+            const KitRow& row = kit_rows[r];
+            double kit = kit_entry(c, row.pin, row.related, row.type, row.table, row.point);
+            largest = std::max(largest, std::fabs(row.ours(libraries[c][1]) / kit - 1));
+        }
+        out << (c ? " " : "\n") << "At " << corners[c].name << " tavel's delays of " << peer.name
+            << " are within " << figure(100 * largest, 1) << " % of the kit's.";
+    }
+    out << " The kit's Liberty gives its setup and hold a violation_delay_degrade_pct of 10, where tavel takes them "
+        << "at the failure to store, so the two differ by more than the delays do.\n";
 
     // Name the grid points
     out << "\n";

@@ -98,22 +98,28 @@ std::string point_text(const Group& timing, const std::string& type, GridPoint p
     return text;
 }
 
-// A one-dimensional entry, such as a pulse width by the pin's transition
-double line_entry(const Group& timing, const std::string& type, const std::string& pin, int index) {
+// The largest entry of a constraint table and where it lies; a
+// one-dimensional table (a pulse width) has its index in `slew`
+std::pair<double, GridPoint> largest_entry(const Group& timing, const std::string& type, const std::string& pin) {
     std::vector<const Group*> tables = timing.children(type);
     if (tables.empty())
         throw Error("timing group at line " + std::to_string(timing.line) + " of " + pin + " has no " + type);
     Table table = read_table(*tables.front());
-    if (!table.index_2.empty() || table.values.size() != 1 || index < 0 || (size_t)index >= table.index_1.size())
-        throw Error(type + " at line " + std::to_string(tables.front()->line) + " of " + pin +
-                    " has no entry " + std::to_string(index));
-    return table.values[0][index];
+    if (table.values.empty() || table.values.front().empty())
+        throw Error(type + " at line " + std::to_string(tables.front()->line) + " of " + pin + " has no entries");
+    std::pair<double, GridPoint> found{-INFINITY, {0, 0}};
+    for (size_t i = 0; i < table.values.size(); ++i)
+        for (size_t j = 0; j < table.values[i].size(); ++j) {
+            GridPoint at = table.index_2.empty() ? GridPoint{(int)j, 0} : GridPoint{(int)i, (int)j};
+            if (table.values[i][j] > found.first) found = {table.values[i][j], at};
+        }
+    return found;
 }
 
 }  // namespace
 
 std::string add_specify(const std::string& module, const Group& library, const std::string& cell,
-                        GridPoint point, GridPoint constraint_point) {
+                        GridPoint point) {
     std::vector<size_t> ends = keyword_positions(module, "endmodule");
     if (ends.size() != 1)
         throw Error("module text has " + std::to_string(ends.size()) + " endmodule keywords, expected exactly one");
@@ -168,12 +174,14 @@ std::string add_specify(const std::string& module, const Group& library, const s
             while (names >> input) {
                 auto found = std::find_if(paths.begin(), paths.end(),
                                           [&](const Path& path) { return path.input == input && path.edge == edge; });
+                double rise = entry(*timing, "cell_rise", output, input, point);
+                double fall = entry(*timing, "cell_fall", output, input, point);
                 if (found == paths.end()) {
                     paths.push_back({input, edge, data, point_text(*timing, "cell_rise", point), {}});
                     found = paths.end() - 1;
                 }
-                found->delay.rise = std::max(found->delay.rise, entry(*timing, "cell_rise", output, input, point));
-                found->delay.fall = std::max(found->delay.fall, entry(*timing, "cell_fall", output, input, point));
+                found->delay.rise = std::max(found->delay.rise, rise);
+                found->delay.fall = std::max(found->delay.fall, fall);
             }
         }
         if (paths.empty()) throw Error("output " + output + " of cell " + cell + " has no related pins");
@@ -205,9 +213,9 @@ std::string add_specify(const std::string& module, const Group& library, const s
             if (kind == "min_pulse_width") {
                 bool high = !timing->children("rise_constraint").empty();
                 std::string table = high ? "rise_constraint" : "fall_constraint";
-                double width = line_entry(*timing, table, name, constraint_point.slew);
-                block << "        // min_pulse_width " << table << " of " << name << " at "
-                      << point_text(*timing, table, {constraint_point.slew, 0}) << " of " << library_name << "\n";
+                auto [width, at] = largest_entry(*timing, table, name);
+                block << "        // min_pulse_width " << table << " of " << name << ", its largest entry, at "
+                      << point_text(*timing, table, at) << " of " << library_name << "\n";
                 block << "        $width(" << (high ? "posedge " : "negedge ") << name << ", " << format_delay(width)
                       << ");\n";
             } else if (kind.rfind("setup_", 0) == 0 || kind.rfind("hold_", 0) == 0) {
@@ -226,10 +234,11 @@ std::string add_specify(const std::string& module, const Group& library, const s
             const Group& hold = *kinds.at("hold");
             bool falling = setup.simple.at("timing_type").find("_falling") != std::string::npos;
             for (const char* table : {"rise_constraint", "fall_constraint"}) {
-                double setup_value = entry(setup, table, name, related, constraint_point);
-                double hold_value = entry(hold, table, name, related, constraint_point);
-                block << "        // setup and hold " << table << " of " << name << " against " << related << " at "
-                      << point_text(setup, table, constraint_point, "ns") << " of " << library_name << "\n";
+                auto [setup_value, setup_at] = largest_entry(setup, table, name);
+                auto [hold_value, hold_at] = largest_entry(hold, table, name);
+                block << "        // setup and hold " << table << " of " << name << " against " << related
+                      << ", the largest entries, at " << point_text(setup, table, setup_at, "ns") << " and "
+                      << point_text(hold, table, hold_at, "ns") << " of " << library_name << "\n";
                 block << "        $setuphold(" << (falling ? "negedge " : "posedge ") << related << ", "
                       << (std::string(table) == "rise_constraint" ? "posedge " : "negedge ") << name << ", "
                       << format_delay(setup_value) << ", " << format_delay(hold_value) << ");\n";

@@ -22,10 +22,10 @@ struct GridPoint {
 // the module has no single endmodule.
 //
 // A latch's opening edge becomes an edge path to its output, each setup and
-// hold pair of a pin a $setuphold at `constraint_point` of its constraint
-// tables (related pin's transition, the pin's own), and a pulse width a
-// $width at index_1[constraint_point.slew]. A comment above each line names its entry.
+// hold pair of a pin a $setuphold, and a pulse width a $width, each with the
+// largest entry of its table, so that a simulation flags every edge that
+// the tables would. A comment above each line names its entry.
 std::string add_specify(const std::string& module, const Group& library, const std::string& cell,
-                        GridPoint point, GridPoint constraint_point = {1, 1});
+                        GridPoint point);
 
 }  // namespace tavel::lib

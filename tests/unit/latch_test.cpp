@@ -210,16 +210,18 @@ TEST_CASE("a latch's Verilog names each Liberty entry it carries", "[latch]") {
     std::string text = write_liberty({"tt", "tavel_tt", 1.8, 25, "test"}, {latch_cell()});
     Group library = parse_liberty(text, "latch test");
     const std::string module = "module tavel_test_latch (D, WE, Q);\n    input D, WE;\n    output Q;\nendmodule\n";
-    std::string verilog = add_specify(module, library, "tavel_test_latch", {1, 2}, {1, 1});
+    std::string verilog = add_specify(module, library, "tavel_test_latch", {1, 2});
     std::cout << verilog;
     CHECK_THAT(verilog, ContainsSubstring("(D => Q) = (0.23, 0.23);"));
     CHECK_THAT(verilog, ContainsSubstring("(posedge WE => (Q +: D)) = (0.23, 0.23);"));
-    CHECK_THAT(verilog, ContainsSubstring("$setuphold(negedge WE, posedge D, 0.21, -0.21);"));
-    CHECK_THAT(verilog, ContainsSubstring("$setuphold(negedge WE, negedge D, 0.555, -0.21);"));
-    CHECK_THAT(verilog, ContainsSubstring("$width(posedge WE, 0.84);"));
-    CHECK_THAT(verilog, ContainsSubstring("setup and hold fall_constraint of D against WE at index_1[1] (0.5 ns), "
-                                          "index_2[1] (0.5 ns) of tavel_tt"));
-    CHECK_THAT(verilog, ContainsSubstring("min_pulse_width rise_constraint of WE at index_1[1] (0.5 ns) of tavel_tt"));
+    CHECK_THAT(verilog, ContainsSubstring("$setuphold(negedge WE, posedge D, 0.32, -0.1);"));
+    CHECK_THAT(verilog, ContainsSubstring("$setuphold(negedge WE, negedge D, 0.555, -0.1);"));
+    CHECK_THAT(verilog, ContainsSubstring("$width(posedge WE, 2.5);"));
+    CHECK_THAT(verilog, ContainsSubstring("setup and hold fall_constraint of D against WE, the largest entries, at "
+                                          "index_1[1] (0.5 ns), index_2[1] (0.5 ns) and index_1[0] (0.01 ns), "
+                                          "index_2[0] (0.01 ns) of tavel_tt"));
+    CHECK_THAT(verilog, ContainsSubstring("min_pulse_width rise_constraint of WE, its largest entry, at index_1[2] "
+                                          "(1.5 ns) of tavel_tt"));
 
     // Every line of the block but its ends follows a comment
     std::istringstream lines(verilog);
@@ -243,6 +245,6 @@ TEST_CASE("a setup without its hold is refused", "[latch]") {
     std::string text = write_liberty({"tt", "tavel_tt", 1.8, 25, "test"}, {cell});
     Group library = parse_liberty(text, "latch test");
     const std::string module = "module tavel_test_latch (D, WE, Q);\nendmodule\n";
-    CHECK_THROWS_WITH(add_specify(module, library, "tavel_test_latch", {1, 2}, {1, 1}),
+    CHECK_THROWS_WITH(add_specify(module, library, "tavel_test_latch", {1, 2}),
                       ContainsSubstring("without the other"));
 }

@@ -58,12 +58,16 @@ std::string exact(double value) {
     return text.str();
 }
 
-// Read the paths of the specify block back, noting every line that does not parse
-std::map<Path, Delay> written_paths(const std::string& verilog, std::vector<std::string>& problems) {
+// Read the paths of the specify block back, noting every line that does not
+// parse and every path whose comment does not name its pins and the point
+std::map<Path, Delay> written_paths(const std::string& verilog, std::vector<std::string>& problems,
+                                    GridPoint point) {
     static const std::regex path(R"(\s*\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);\s*)");
+    static const std::regex comment(
+        R"(\s*// cell_rise and cell_fall of (\w+) from (\w+), .* at index_1\[(\d+)\] .*, index_2\[(\d+)\] .* of \w+)");
     std::map<Path, Delay> paths;
     std::istringstream lines(verilog);
-    std::string line;
+    std::string line, named;
     bool inside = false;
     bool seen = false;
     while (std::getline(lines, line)) {
@@ -72,9 +76,15 @@ std::map<Path, Delay> written_paths(const std::string& verilog, std::vector<std:
             inside = seen = true;
         } else if (std::regex_match(line, std::regex(R"(\s*endspecify\s*)"))) {
             inside = false;
+        } else if (inside && std::regex_match(line, match, comment)) {
+            named = match[2].str() + " => " + match[1].str();
+            if (std::stoi(match[3]) != point.slew || std::stoi(match[4]) != point.load)
+                problems.push_back("comment names another point: " + line);
         } else if (inside && std::regex_match(line, match, path)) {
             Path key{match[1], match[2]};
             if (paths.count(key)) problems.push_back("path written twice: " + line);
+            if (named != key.first + " => " + key.second) problems.push_back("path without its comment: " + line);
+            named.clear();
             paths[key] = {std::stod(match[3]), std::stod(match[4])};
         } else if (inside) {
             problems.push_back("unparsed line: " + line);
@@ -90,7 +100,7 @@ std::map<Path, Delay> written_paths(const std::string& verilog, std::vector<std:
 std::vector<std::string> mismatches(const std::string& verilog, const Group& library, const std::string& cell,
                                     GridPoint point) {
     std::vector<std::string> problems;
-    std::map<Path, Delay> written = written_paths(verilog, problems);
+    std::map<Path, Delay> written = written_paths(verilog, problems, point);
 
     std::map<Path, Delay> expected;
     const Group* cell_group = library.child("cell", cell);
@@ -168,11 +178,23 @@ TEST_CASE("every specify delay is its table entry", "[specify]") {
     std::string verilog = tavel::lib::add_specify(kModule, library, kCell, {0, 0});
     CHECK(verilog == "`timescale 1ns / 1ps\n" + kModule.substr(0, kModule.find("endmodule")) +
                          "    specify\n"
+                         "        // cell_rise and cell_fall of COUT from A, the largest over its timing groups at "
+                         "index_1[0] (0.01 ns), index_2[0] (0.0005 pF) of tavel_test_fa\n"
                          "        (A => COUT) = (0.1233581, 0.0000985);\n"
+                         "        // cell_rise and cell_fall of COUT from B, the largest over its timing groups at "
+                         "index_1[0] (0.01 ns), index_2[0] (0.0005 pF) of tavel_test_fa\n"
                          "        (B => COUT) = (0.1187342, 0.1304217);\n"
+                         "        // cell_rise and cell_fall of COUT from CIN, the largest over its timing groups at "
+                         "index_1[0] (0.01 ns), index_2[0] (0.0005 pF) of tavel_test_fa\n"
                          "        (CIN => COUT) = (0.1012763, 0.1155408);\n"
+                         "        // cell_rise and cell_fall of SUM from A, the largest over its timing groups at "
+                         "index_1[0] (0.01 ns), index_2[0] (0.0005 pF) of tavel_test_fa\n"
                          "        (A => SUM) = (0.2418306, 0.2236851);\n"
+                         "        // cell_rise and cell_fall of SUM from B, the largest over its timing groups at "
+                         "index_1[0] (0.01 ns), index_2[0] (0.0005 pF) of tavel_test_fa\n"
                          "        (B => SUM) = (0.2291635, 0.2360922);\n"
+                         "        // cell_rise and cell_fall of SUM from CIN, the largest over its timing groups at "
+                         "index_1[0] (0.01 ns), index_2[0] (0.0005 pF) of tavel_test_fa\n"
                          "        (CIN => SUM) = (0.1847206, 0.1798163);\n"
                          "    endspecify\n"
                          "endmodule\n");
@@ -219,7 +241,7 @@ TEST_CASE("the larger of two timing groups is taken in either order", "[specify]
             std::cout << "specify: SUM from A and B at slew " << slew << ", load " << load << "\n";
             std::vector<std::string> problems;
             std::map<Path, Delay> written =
-                written_paths(tavel::lib::add_specify(kModule, library, kCell, point), problems);
+                written_paths(tavel::lib::add_specify(kModule, library, kCell, point), problems, point);
             CHECK(problems.empty());
             const Delay from_a = written.at({"A", "SUM"});
             const Delay from_b = written.at({"B", "SUM"});

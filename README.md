@@ -29,7 +29,7 @@ The specification allows nfets down to 0.36 um, but the kit's models have no nfe
 
 Every cell also has VPWR, VGND, VPB and VNB. As `make` generates them, tavel_ama1_1 is 16 sites wide (7.36 um by 2.72 um, 20.02 um2) and tavel_cma_1 is 21 sites wide (9.66 um, 26.28 um2), against 16 sites (20.02 um2) for sky130_fd_sc_hd__fa_1. reports/generator.md gives their placement and routing figures. Both drive their outputs through inverters at the widths of fa_1's output inverters (nfet 0.65 um, pfet 1.00 um), and every cell named _1 takes the same output stage unless its row in the plan says otherwise. Gates sit 0.68 um apart where a shared contact must reach the channel and 0.43 um apart where it carries a supply or a stack node between devices of equal width, if both gates are one net or every device of the two columns is an nfet of at most 0.435 um or a pfet of at most 0.75 um (Design review, rows R28, R78 and R86). tavel_cma_1 is placed as two groups, its carry stage and its sum stage, because CP-SAT proves no order of all its 28 devices within its limit (row R30), and gate columns shared between the groups are given up. The groups are joined with both output inverters at the cell ends (row R81). The other cells of the plan are listed in `signoff/pending` until they are drawn.
 
-tavel_cfglat_1 passes D to its storage node through a transmission gate on WE and an internal WE_N. A forward inverter and a keeper that is clocked off while WE = 1 hold the node, and an output inverter at dlxtp_1's output widths drives Q, so Q never loads the node. It is 13 sites wide (5.98 um, 16.27 um2) against 12 for dlxtp_1. The gate and the keeper each put WE on one side and WE_N on the other, and a column of the template carries one gate net in both rows, so each row splits into two diffusion chains whose gate orders cannot line up. Two diffusion breaks are then the least, and CP-SAT proves 13 sites optimal (Design review, row R93).
+tavel_cfglat_1 passes D to its storage node through a transmission gate on WE and an internal WE_N. A forward inverter and a keeper that is clocked off while WE = 1 hold the node, and an output inverter at dlxtp_1's output widths drives Q, so Q never loads the node. It is 13 sites wide (5.98 um, 16.27 um2) against 12 for dlxtp_1. Each row's diffusion has four nets that end a chain (D, WE_N, the forward inverter's output and Q), so each row splits into at least two chains, and no order of the template's columns, each of which carries one gate net in both rows, puts both rows' breaks at one column boundary. CP-SAT proves two diffusion breaks and 13 sites optimal (Design review, row R93).
 
 AMA1 gives the following outputs, with A as the high bit of the input.
 
@@ -85,25 +85,25 @@ The leakage and capacitance of a cell at a corner form one job, and the screen a
 
 `tavel char` reads each cell's function from the primitives of `cells/NAME/NAME.v`. A primitive without `reg` gives an output's truth table. A level-sensitive primitive with `reg` gives a latch, and the reader finds its enable pin, the enable's active level and its data pin from the table, or refuses the file with its line.
 
-A latch gets a latch group (`enable : "WE"`, `data_in : "D"`), the D to Q arc while it is open, the WE to Q arc of its opening edge (`rising_edge`, `non_unate`), setup_falling and hold_falling of D against WE, and min_pulse_width of WE high. Each WE to Q transient closes the latch on a low D, raises D, opens it (Q rises), closes it, lowers D and opens it again (Q falls). Setup, hold and pulse width are found on the kit peer's constraint grid by bisection on the latch's failure to store, each in a loop of the ngspice deck itself.
+A latch gets a latch group (`enable : "WE"`, `data_in : "D"`), the D to Q arc while it is open, the WE to Q arc of its opening edge (`rising_edge`, `non_unate`), setup_falling and hold_falling of D against WE, and min_pulse_width of WE high. Each WE to Q transient closes the latch on a low D, raises D, opens it (Q rises), closes it, lowers D and opens it again (Q falls). Setup, hold and pulse width are found on the kit peer's constraint grid by bisection on the latch's failure to store, each in a loop of the ngspice deck itself. One bisection gives both the setup and the hold of a point, because a setup trial with D moving x before the close is the hold trial with D moving -x after it.
 
 | item | value |
 |---|---|
 | setup | least time from D's 50 % crossing to WE's falling 50 % crossing at which Q ends at D's new level |
-| hold | least time from WE's falling 50 % crossing to D's 50 % crossing at which Q keeps its old level |
+| hold | least time from WE's falling 50 % crossing to D's 50 % crossing at which Q keeps its old level, from the same bisection's failing end, where Q must have kept the old level |
 | pulse width | least WE pulse between 50 % crossings that writes a new level, the longer over writing 1 and writing 0; a pulse shorter than its ramp cannot reach the rail, so the shortest full-swing pulse bounds it |
 | interval | setup and hold from -(r + 1 ns) to r + 1 ns, r the mean of both full ramps; pulse width from the ramp to the ramp + 2 ns |
 | tolerance | 1 ps, and the value is the storing end plus a guard of 2 ps |
 | steps | at most 16; a bisection that needs more fails before any run and names the cell, the corner, the constraint and the count |
 | stored | Q within 10 % of the supply from the level, 3 ns after the last edge, with the least load of the grid on Q |
 
-Each step is one transient, counted in `CHAR_TRANSIENTS` and `CHAR_JOB_TRANSIENTS` as if every bisection took its full count. With failure to store as the only criterion, the setup and the hold at one point nearly cancel (the latch's sampling window is the tolerance and the guard wide), where the kit's tables are measured to a 10 % delay degradation and leave a margin. A latch's leakage states name Q. In a holding state a short transient writes the level, every node is read once the edges have settled, and an operating point with those voltages as nodesets in a deck of its own gives the leakage, because a transient would take milliseconds to settle its subthreshold currents.
+Each step is one transient, counted in `CHAR_TRANSIENTS` and `CHAR_JOB_TRANSIENTS` as if every bisection took its full count. With failure to store as the only criterion, the setup and the hold at one point nearly cancel (the latch's sampling window is the tolerance and the guard wide), where the kit's tables are measured to a 10 % delay degradation and leave a margin. A latch's leakage states name Q. In a holding state a short transient writes the level, every node is read once the edges have settled, and an operating point with those voltages as nodesets in a deck of its own gives the leakage, because a transient would take milliseconds to settle its subthreshold currents. The run fails if Q at that operating point is not within 10 % of the supply from the stored level. Leakage counts the power of every source, so an input held high adds what it drives into diffusion, as D does through the transmission gate. D's capacitance is taken with the latch open, where D drives the storage node through the transmission gate, 6.1 fF at tt against 1.4 fF while the latch holds (Design review, row R105). That is three times dlxtp_1's D, which an inverter buffers.
 
 `make leakcheck` holds the least leakage of each cell in `build/lib/tavel_tt.lib` to an operating point at a gmin and abstol of 1e-18, in a deck that scripts/leakage_check.sh writes apart from `tavel char`, with the kit's whole tt section. The two must agree within 10 %. CI runs it after `make lib`.
 
 `make charref` characterises tavel_cma_1 at tt with every side state at a 1 ps maximum step and longer windows, then with the method of 01e219c and each means of the CI method added in turn, and the whole library as CI does. It writes reports/characterisation.md with the largest difference of every table kind from that reference, the gain of each means and a projection for ten cells. It runs outside CI, and it took 18.4 minutes on 8 cores at 33842a0.
 
-Each `build/verilog/NAME.v` is the functional model of `cells/NAME/NAME.v` with a specify block. Each path delay is the largest cell_rise or cell_fall entry of that pin pair in `build/lib/tavel_tt.lib` at index_1[2] and index_2[2] (0.0531 ns and 3.4 fF on the fa_1 and dlxtp_1 grids). A latch's opening edge is an edge path (`(posedge WE => (Q +: D))`), its setup and hold a `$setuphold` and its pulse width a `$width`, each at index_1[1] and index_2[1] of its constraint tables (0.5 ns at tt). A comment above each line names the table and the entry.
+Each `build/verilog/NAME.v` is the functional model of `cells/NAME/NAME.v` with a specify block. Each path delay is the largest cell_rise or cell_fall entry of that pin pair in `build/lib/tavel_tt.lib` at index_1[2] and index_2[2] (0.0531 ns and 3.4 fF on the fa_1 and dlxtp_1 grids). A latch's opening edge is an edge path (`(posedge WE => (Q +: D))`). Its setup and hold become a `$setuphold` for each edge of D and its pulse width a `$width`, each with the largest entry of its table, so that a gate-level simulation flags every edge that some point of the tables would. A comment above each line names the table and the entry.
 
 `make setupcheck` holds the setup of tavel_cfglat_1 at the first point of its tables (both transitions 0.01 ns) at tt and ss to a deck that scripts/setup_check.sh writes apart from `tavel char`: at the Liberty value the latch must store D's new level, and 30 % short of it it must keep the old one. CI runs it after `make leakcheck`.
 
@@ -113,7 +113,7 @@ Each `build/verilog/NAME.v` is the functional model of `cells/NAME/NAME.v` with 
 
 ## The tavel_le4 slice
 
-slice/ holds tavel_le4, a 4-bit slice of an eFPGA logic element that proves the cells route in a real block. For each bit a LUT stage makes B from X0 and X1, tavel_cma_1 and tavel_ama1_1 both add A, B and the carry, and a select latch chooses which SUM and COUT go on. The twenty configuration latches are tavel_cfglat_1. The kit's sky130_fd_sc_hd__mux4_1 and mux2_1 stand in for the LUT stage and the selects until the project's own cells replace them.
+slice/ holds tavel_le4, a 4-bit slice of an eFPGA logic element that proves the cells route in a real block. For each bit a LUT stage makes B from X0 and X1, tavel_cma_1 and tavel_ama1_1 both add A, B and the carry, and a select latch chooses which SUM and COUT go on. The twenty configuration latches are tavel_cfglat_1. Keep CFG_D steady until the decoded WE has fallen and its hold has passed: with a slow WE edge the latch's hold for D rising is positive (up to 0.15 ns at tt with a 1.5 ns edge, in its Liberty), because its transmission gate's pfet stays on until WE_N rises. The kit's sky130_fd_sc_hd__mux4_1 and mux2_1 stand in for the LUT stage and the selects until the project's own cells replace them.
 
 | port | direction | width | use |
 |---|---|---|---|
