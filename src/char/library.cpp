@@ -647,31 +647,31 @@ void latch_report(const LibrarySetup& setup, const std::string& cell_name, const
         GridPoint point;
         std::function<double(const Cell&)> ours;
     };
+    auto delay_of = [&](const std::string& pin, bool rise) {
+        return [&, pin, rise](const Cell& cell) {
+            const TimingArc& arc = arc_from(cell, pin);
+            return table_at(rise ? arc.cell_rise : arc.cell_fall, delay_point);
+        };
+    };
+    auto constraint_of = [&](const std::string& prefix, bool rise) {
+        return [&, prefix, rise](const Cell& cell) {
+            const Constraint& found = constraint_named(input_named(cell, data), prefix);
+            return table_at(rise ? found.rise : found.fall, constraint_point);
+        };
+    };
     std::vector<KitRow> kit_rows = {
-        {"data to Q rise (ps)", output, data, "combinational", "cell_rise", delay_point,
-         [&](const Cell& cell) { return table_at(arc_from(cell, data).cell_rise, delay_point); }},
-        {"data to Q fall (ps)", output, data, "combinational", "cell_fall", delay_point,
-         [&](const Cell& cell) { return table_at(arc_from(cell, data).cell_fall, delay_point); }},
-        {"enable to Q rise (ps)", output, enable, "rising_edge", "cell_rise", delay_point,
-         [&](const Cell& cell) { return table_at(arc_from(cell, enable).cell_rise, delay_point); }},
-        {"enable to Q fall (ps)", output, enable, "rising_edge", "cell_fall", delay_point,
-         [&](const Cell& cell) { return table_at(arc_from(cell, enable).cell_fall, delay_point); }},
+        {"data to Q rise (ps)", output, data, "combinational", "cell_rise", delay_point, delay_of(data, true)},
+        {"data to Q fall (ps)", output, data, "combinational", "cell_fall", delay_point, delay_of(data, false)},
+        {"enable to Q rise (ps)", output, enable, "rising_edge", "cell_rise", delay_point, delay_of(enable, true)},
+        {"enable to Q fall (ps)", output, enable, "rising_edge", "cell_fall", delay_point, delay_of(enable, false)},
         {"setup, data rising (ps)", data, enable, "setup_falling", "rise_constraint", constraint_point,
-         [&](const Cell& cell) {
-             return table_at(constraint_named(input_named(cell, data), "setup").rise, constraint_point);
-         }},
+         constraint_of("setup", true)},
         {"setup, data falling (ps)", data, enable, "setup_falling", "fall_constraint", constraint_point,
-         [&](const Cell& cell) {
-             return table_at(constraint_named(input_named(cell, data), "setup").fall, constraint_point);
-         }},
+         constraint_of("setup", false)},
         {"hold, data rising (ps)", data, enable, "hold_falling", "rise_constraint", constraint_point,
-         [&](const Cell& cell) {
-             return table_at(constraint_named(input_named(cell, data), "hold").rise, constraint_point);
-         }},
+         constraint_of("hold", true)},
         {"hold, data falling (ps)", data, enable, "hold_falling", "fall_constraint", constraint_point,
-         [&](const Cell& cell) {
-             return table_at(constraint_named(input_named(cell, data), "hold").fall, constraint_point);
-         }},
+         constraint_of("hold", false)},
         {"least enable pulse (ps)", enable, enable, "min_pulse_width", "rise_constraint", constraint_point,
          [&](const Cell& cell) {
              return input_named(cell, enable).pulse_widths.at(0).width.values.at(0).at(constraint_point.slew);

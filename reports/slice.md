@@ -1,6 +1,6 @@
 # tavel_le4 slice
 
-tavel_le4 is the 4-bit slice of README.md, placed and routed by OpenROAD-flow-scripts on sky130hd. The figures below come from one run of `make slice` (one worker) at commit cc722bc on this project's development machine, with OpenROAD 26Q2, Yosys 0.69 and OpenSTA 3.1.0. Each table names the file or command that gave it.
+tavel_le4 is the 4-bit slice of README.md, placed and routed by OpenROAD-flow-scripts on sky130hd. The figures below come from one run of `make slice` (one worker) at commit ea11eca on this project's development machine, with OpenROAD 26Q2, Yosys 0.69 and OpenSTA 3.1.0. Each table names the file or command that gave it.
 
 ## Area
 
@@ -35,7 +35,7 @@ As `make slice` printed it, with one worker. A run on 6 workers at commit c0a3ea
 
 | stage | synth | floorplan | place | cts | route | finish | total |
 |---|---|---|---|---|---|---|---|
-| wall time (s) | 9 | 11 | 16 | 10 | 100 | 18 | 164 |
+| wall time (s) | 9 | 11 | 15 | 8 | 81 | 17 | 141 |
 
 ## Carry delay
 
