@@ -1041,7 +1041,8 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - medium
      - None in step 5. CP-SAT proves 13 sites optimal for the committed
        netlist and for three keeper orders tried while the cell was drawn
-       (13, 14 and 13 sites). Split gates, which the template lacks, or a
+       (13, 14 and 13 sites, scratch runs of ``tavel gen`` that are not
+       kept). Split gates, which the template lacks, or a
        shorter diffusion break belong to the density repair (the issue
        "Density", step 16).
      - The placement line of ``make cells`` (12 units in 6 columns, 13
@@ -1050,8 +1051,10 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - The leakage of a latch that holds cannot come from a plain operating
        point, which settles in either state or between them, nor from the
        end of a transient. At 20 ns after the write the supply current was
-       2.6e4 pW against 7.1 pW at an operating point, because subthreshold
-       currents settle the inner nodes over milliseconds.
+       2.6e4 pW against 7.1 pW at an operating point (signoff's arcs check on
+       the first characterisation of the latch, a run that is not kept),
+       because subthreshold currents settle the inner nodes over
+       milliseconds.
      - high
      - A short transient writes the level and reads every node at 3 ns. An
        operating point with those voltages as nodesets, in a deck of its
@@ -1061,9 +1064,10 @@ architecture, Order of work) that covers it. Until then the part keeps its
    * - R95
      - A bisection's storing end lay 0.2 ps from the edge that a deck written
        apart from the characteriser finds (setup at tt, both transitions
-       0.01 ns: stores at 33.91 ps and misses at 33.75 ps there, 33.76 ps
-       from the bisection). Such a value can fail a re-simulation by another
-       tool.
+       0.01 ns: stores at 33.91 ps and misses at 33.75 ps in scratch runs of
+       scripts/setup_check.sh, 33.76 ps from the bisection before the guard,
+       in a run that is not kept). Such a value can fail a re-simulation by
+       another tool.
      - medium
      - Every constraint is the storing end plus a guard of 2 ps, within the
        30 % that signoff allows short of it for every entry above 7 ps.
@@ -1071,9 +1075,10 @@ architecture, Order of work) that covers it. Until then the part keeps its
    * - R96
      - With failure to store as the only criterion, setup and hold at one
        point cancel to within the tolerance and the guard (setup 35.8 ps and
-       hold -30.8 ps at tt, both transitions 0.01 ns), so the tables give the
-       latch's sampling window and no delay margin. The kit measures to a 10 %
-       rise in the clock to Q delay (dlxtp_1: 194.9 ps and -183.5 ps).
+       hold -30.8 ps at tt, both transitions 0.01 ns, ``make lib`` at
+       ea11eca), so the tables give the
+       latch's sampling window and no delay margin. The kit's Liberty states a
+       violation_delay_degrade_pct of 10 (dlxtp_1: 194.9 ps and -183.5 ps).
      - medium
      - The README states the criterion. A delay-degradation criterion would
        need a second search per entry. The configuration latches are written
@@ -1132,7 +1137,8 @@ architecture, Order of work) that covers it. Until then the part keeps its
    * - R102
      - With a slow WE edge, D rising just after WE falls still passes the
        transmission gate's pfet until WE_N rises, so the hold for D rising is
-       positive (up to 0.15 ns at tt with a 1.5 ns edge). The Verilog took
+       positive (up to 0.15 ns at tt with a 1.5 ns edge, ``make lib`` at
+       ea11eca). The Verilog took
        entry [1][1] of the table, a negative hold, so a gate-level simulation
        would never flag the late edge.
      - medium
@@ -1164,7 +1170,7 @@ architecture, Order of work) that covers it. Until then the part keeps its
        against 2.49 fF with the latch open, on the reviewer's netlist).
      - medium
      - A latch's data pin is measured with the latch open, 6.10 fF at tt
-       against 1.40 fF (``make lib`` on the commit of this change).
+       against 1.40 fF (``make lib`` at ea11eca).
      - signoff's arcs check on D's capacitance at tt and ss.
    * - R106
      - The setup and hold bisections repeat one experiment, so half of the
