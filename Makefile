@@ -1,6 +1,6 @@
 # TAVEL build
 
-CELLS    := tavel_ama1_1 tavel_cma_1 tavel_cfglat_1
+CELLS    := tavel_ama1_1 tavel_cma_1 tavel_cfglat_1 tavel_lutmx4_1
 JOBS     ?= $(shell nproc)
 CMAKE_BUILD := build/cmake
 TAVEL    := $(CMAKE_BUILD)/tavel
@@ -14,7 +14,7 @@ BENCH_CELLS := tavel_ama1_1 tavel_cma_1
 CHAR_TRANSIENTS ?= 2000
 CHAR_JOB_TRANSIENTS ?= 80
 
-.PHONY: all packages tavel cells lib leakcheck charref cfglat setupcheck test signoff views bench widths again clean FORCE
+.PHONY: all packages tavel cells lib leakcheck charref cfglat lutmx4 setupcheck test signoff views bench widths again clean FORCE
 
 all: tavel cells lib
 
@@ -76,13 +76,19 @@ charref: $(foreach c,$(CELLS),build/lef/$(c).lef build/gds/$(c).gds) signoff/tav
 		--transients $(CHAR_TRANSIENTS) --job-transients $(CHAR_JOB_TRANSIENTS) --jobs $(JOBS) \
 		--report reports/characterisation.md --command "make charref" --commit $$(git rev-parse --short HEAD)
 
-# Characterise tavel_cfglat_1 and the kit's dlxtp_1 in the same runs and
-# write reports/cfglat.md (outside CI)
-cfglat: build/lef/tavel_cfglat_1.lef build/gds/tavel_cfglat_1.gds signoff/tavel.toml $(TAVEL)
-	signoff extract signoff/tavel.toml tavel_cfglat_1 sky130_fd_sc_hd__dlxtp_1
+# Characterise a cell and its kit peer in the same runs and write
+# reports/TARGET.md (outside CI)
+cfglat: PEER_CELL := tavel_cfglat_1
+cfglat: PEER_KIT := sky130_fd_sc_hd__dlxtp_1
+cfglat: build/lef/tavel_cfglat_1.lef build/gds/tavel_cfglat_1.gds
+lutmx4: PEER_CELL := tavel_lutmx4_1
+lutmx4: PEER_KIT := sky130_fd_sc_hd__mux4_1
+lutmx4: build/lef/tavel_lutmx4_1.lef build/gds/tavel_lutmx4_1.gds
+cfglat lutmx4: signoff/tavel.toml $(TAVEL)
+	signoff extract signoff/tavel.toml $(PEER_CELL) $(PEER_KIT)
 	mkdir -p reports
-	$(TAVEL) latch tavel_cfglat_1 --transients $(CHAR_TRANSIENTS) --job-transients $(CHAR_JOB_TRANSIENTS) \
-		--jobs $(JOBS) --report reports/cfglat.md --command "make cfglat" --commit $$(git rev-parse --short HEAD)
+	$(TAVEL) peer $(PEER_CELL) --transients $(CHAR_TRANSIENTS) --job-transients $(CHAR_JOB_TRANSIENTS) \
+		--jobs $(JOBS) --report reports/$@.md --command "make $@" --commit $$(git rev-parse --short HEAD)
 
 # Generate every cell a second time and require byte-identical layout
 again: $(foreach c,$(CELLS),again-$(c))

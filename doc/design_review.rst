@@ -1189,3 +1189,30 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - low
      - R93 and the README give the corrected reason.
      - R93.
+   * - R108
+     - tavel_lutmx4_1 cannot be 21 sites wide like mux4_1 in this template.
+       Each of its seven inverters has an output (a0n to a3n, s0n, s1n and
+       X) whose diffusion no neighbouring column can share in both rows,
+       because a transmission gate on a0n has s0n on its nfet and S0 on its
+       pfet. With two cell ends, at least five such ends stand inside the
+       cell, so at least three diffusion breaks are needed (about 24 sites).
+       As one group CP-SAT proved no placement of the 26 units within 300
+       deterministic-time units (10 min 52 s on one core).
+     - medium
+     - Four placement groups (each data pair's first level, the select
+       inverters with the other data inverters, the second level with the
+       output) give 29 sites, each group proved OPTIMAL in under 0.1
+       deterministic-time units, and the cell generates in about 3 s. Split
+       gates or a denser join belong to the density repair (step 16).
+     - Row ``widths:tavel_lutmx4_1:sites``, and the placement line of
+       ``make cells``.
+   * - R109
+     - The eight side states of each data input differ only behind
+       transmission gates that are off, but at the screen's 0.25 ps tie
+       margin two or three of them are kept, not one (``make lib`` on the
+       commit that drew the cell: 20 of 64 states kept at tt, 22 at ss).
+     - low
+     - None in step 6. A wider margin changes every cell's tables and
+       waits for the cost step that remakes the projection (plan, R77).
+     - Row ``char:tavel_lutmx4_1:side_states``; signoff's arcs check holds
+       each entry to the slowest state at the points it picks.

@@ -12,9 +12,9 @@ export SDC_FILE      = $(TAVEL_ROOT)/slice/tavel_le4.sdc
 
 # Library views
 export ADDITIONAL_LEFS = $(TAVEL_ROOT)/build/lef/tavel_cma_1.lef $(TAVEL_ROOT)/build/lef/tavel_ama1_1.lef \
-                       $(TAVEL_ROOT)/build/lef/tavel_cfglat_1.lef
+                       $(TAVEL_ROOT)/build/lef/tavel_cfglat_1.lef $(TAVEL_ROOT)/build/lef/tavel_lutmx4_1.lef
 export ADDITIONAL_GDS  = $(TAVEL_ROOT)/build/gds/tavel_cma_1.gds $(TAVEL_ROOT)/build/gds/tavel_ama1_1.gds \
-                       $(TAVEL_ROOT)/build/gds/tavel_cfglat_1.gds
+                       $(TAVEL_ROOT)/build/gds/tavel_cfglat_1.gds $(TAVEL_ROOT)/build/gds/tavel_lutmx4_1.gds
 
 export ADDITIONAL_LIBS = $(TAVEL_ROOT)/build/lib/tavel_tt.lib
 

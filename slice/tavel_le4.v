@@ -24,7 +24,7 @@ module tavel_le4_bit (
     (* keep *) tavel_cfglat_1 cfg4 (.D(CFG_D), .WE(CFG_GATE[4]), .Q(cfg[4]));
 
     // LUT stage
-    (* keep *) sky130_fd_sc_hd__mux4_1 lut (
+    (* keep *) tavel_lutmx4_1 lut (
         .A0(cfg[0]), .A1(cfg[1]), .A2(cfg[2]), .A3(cfg[3]),
         .S0(X0), .S1(X1), .X(b)
     );

@@ -31,7 +31,7 @@ int usage() {
                  "       tavel charref CELL --library CELL [--library CELL...] --corner NAME --transients N\n"
                  "                  --job-transients N --report FILE --command TEXT --commit REV [--jobs N]\n"
                  "       tavel stepcheck CELL [--cells DIR] [--out DIR] [--limits FILE] [--config FILE]\n"
-                 "       tavel latch CELL --transients N --job-transients N --report FILE --command TEXT --commit REV\n"
+                 "       tavel peer CELL --transients N --job-transients N --report FILE --command TEXT --commit REV\n"
                  "                  [--jobs N]\n";
     return 2;
 }
@@ -290,9 +290,9 @@ int main(int argc, char** argv) {
                                          commit, std::cout);
             return 0;
         }
-        if (command == "latch" && cells.size() == 1) {
+        if (command == "peer" && cells.size() == 1) {
             if (report.empty()) return usage();
-            tavel::lib::latch_report(library_setup({}, true), cells[0], "peers", report, command_text, commit,
+            tavel::lib::peer_report(library_setup({}, true), cells[0], "peers", report, command_text, commit,
                                      std::cout);
             return 0;
         }

@@ -1400,6 +1400,10 @@ std::vector<std::vector<Cell>> characterise(const std::vector<CellSpec>& cells,
             }
             plan.screened_states += (int)arc.states.size();
             plan.kept_states += (int)kept.size();
+            if (arc.states.size() > 1)
+                say(plan.cell->name + " at " + corner.name + ": " + arc.input + " to " + arc.output +
+                    (arc.positive ? " rising" : " falling") + ", " + std::to_string(kept.size()) + " of " +
+                    std::to_string(arc.states.size()) + " side states kept");
             for (int state : kept)
                 for (int slew = 0; slew < (int)grid.index_1.size(); ++slew)
                     for (int load = 0; load < (int)grid.index_2.size(); ++load) {

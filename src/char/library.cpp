@@ -481,20 +481,6 @@ std::string figure(double value, int digits) {
     return text;
 }
 
-const TimingArc& arc_from(const Cell& cell, const std::string& input) {
-    for (const OutputPin& pin : cell.outputs)
-        for (const TimingArc& arc : pin.timing)
-            if (arc.related_pin == input) return arc;
-    throw Error(cell.name + ": no timing arc from " + input);
-}
-
-const PowerArc& power_from(const Cell& cell, const std::string& input) {
-    for (const OutputPin& pin : cell.outputs)
-        for (const PowerArc& arc : pin.power)
-            if (arc.related_pin == input) return arc;
-    throw Error(cell.name + ": no internal power from " + input);
-}
-
 const InputPin& input_named(const Cell& cell, const std::string& name) {
     for (const InputPin& pin : cell.inputs)
         if (pin.name == name) return pin;
@@ -509,9 +495,9 @@ const Constraint& constraint_named(const InputPin& pin, const std::string& prefi
 
 }  // namespace
 
-void latch_report(const LibrarySetup& setup, const std::string& cell_name, const std::string& peers_dir,
-                  const std::string& report, const std::string& command, const std::string& commit,
-                  std::ostream& progress) {
+void peer_report(const LibrarySetup& setup, const std::string& cell_name, const std::string& peers_dir,
+                 const std::string& report, const std::string& command, const std::string& commit,
+                 std::ostream& progress) {
     std::vector<CornerSetup> corners = read_corners(setup.limits);
     std::vector<Group> kits;
     for (const CornerSetup& corner : corners)
@@ -519,164 +505,188 @@ void latch_report(const LibrarySetup& setup, const std::string& cell_name, const
     std::vector<const Group*> kit_pointers;
     for (const Group& kit : kits) kit_pointers.push_back(&kit);
     CellSpec own = cell_spec(setup, cell_name);
-    if (own.latches.empty()) throw Error(cell_name + ": not a latch");
     CellSpec peer = peer_spec(setup, peers_dir, own.peer);
-    if (peer.latches.empty()) throw Error(peer.name + ": its description in " + peers_dir + " is not a latch");
+    if (own.inputs.size() != peer.inputs.size() || own.outputs.size() != peer.outputs.size() ||
+        own.latches.size() != peer.latches.size())
+        throw Error(cell_name + " and " + peer.name + " do not have the same pins and latches");
+    bool latch = !own.latches.empty();
 
     Options options = char_options(setup, progress);
-    options.run_root = fs::absolute(fs::path(setup.build_dir) / "run" / "latch").string();
+    options.run_root = fs::absolute(fs::path(setup.build_dir) / "run" / "peer").string();
     Counts counts;
     auto libraries = characterise({own, peer}, corners, kit_pointers, options, counts);
+    for (const auto& library : libraries)
+        if (library.size() != 2) throw Error("peer report: a corner lacks a cell");
 
-    // Delays at the middle of the delay grid, constraints at its fastest edges
+    // Pins are matched by their place in each module's port list
     const GridPoint delay_point{3, 3}, constraint_point{0, 0};
+    auto table_at = [](const Table& table, GridPoint point) { return table.values.at(point.slew).at(point.load); };
+    auto spec_of = [&](int k) -> const CellSpec& { return k ? peer : own; };
+    auto arc_of = [&](const Cell& cell, const std::string& input, bool rise) {
+        double largest = -INFINITY;
+        for (const OutputPin& pin : cell.outputs)
+            for (const TimingArc& arc : pin.timing)
+                if (arc.related_pin == input)
+                    largest = std::max(largest, table_at(rise ? arc.cell_rise : arc.cell_fall, delay_point));
+        if (!std::isfinite(largest)) throw Error(cell.name + ": no timing arc from " + input);
+        return largest;
+    };
+    auto energy_of = [&](const Cell& cell, const std::string& input, bool rise) {
+        double largest = -INFINITY;
+        for (const OutputPin& pin : cell.outputs)
+            for (const PowerArc& arc : pin.power)
+                if (arc.related_pin == input)
+                    largest = std::max(largest, table_at(rise ? arc.rise_power : arc.fall_power, delay_point));
+        if (!std::isfinite(largest)) throw Error(cell.name + ": no internal power from " + input);
+        return largest;
+    };
+
+    struct Row {
+        std::string name;
+        std::function<std::string(const Cell&, const CellSpec&)> value;
+    };
+    std::vector<Row> rows = {
+        {"width (sites of 0.46 um)", [](const Cell& cell, const CellSpec&) { return figure(cell.area / 2.72 / 0.46, 0); }},
+        {"area (um2)", [](const Cell& cell, const CellSpec&) { return figure(cell.area, 3); }},
+    };
+    for (size_t i = 0; i < own.inputs.size(); ++i)
+        rows.push_back({own.inputs[i] + " to " + own.outputs[0].first + ", rise and fall (ps)",
+                        [&, i](const Cell& cell, const CellSpec& spec) {
+                            return figure(1000 * arc_of(cell, spec.inputs[i], true), 1) + ", " +
+                                   figure(1000 * arc_of(cell, spec.inputs[i], false), 1);
+                        }});
+    if (latch) {
+        auto constraint = [&](const std::string& prefix) {
+            return [&, prefix](const Cell& cell, const CellSpec& spec) {
+                const Constraint& found = constraint_named(input_named(cell, spec.latches[0].data), prefix);
+                return figure(1000 * table_at(found.rise, constraint_point), 1) + ", " +
+                       figure(1000 * table_at(found.fall, constraint_point), 1);
+            };
+        };
+        rows.push_back({"setup, data rising and falling (ps)", constraint("setup")});
+        rows.push_back({"hold, data rising and falling (ps)", constraint("hold")});
+        rows.push_back({"least enable pulse (ps)", [&](const Cell& cell, const CellSpec& spec) {
+                            const InputPin& pin = input_named(cell, spec.latches[0].enable);
+                            if (pin.pulse_widths.empty()) throw Error(cell.name + ": no pulse width");
+                            return figure(1000 * pin.pulse_widths[0].width.values.at(0).at(constraint_point.slew), 1);
+                        }});
+    }
+    rows.push_back({"leakage, mean and largest state (nW)", [](const Cell& cell, const CellSpec&) {
+                        double total = 0, largest = 0;
+                        for (const Leakage& state : cell.leakage) {
+                            total += state.nanowatts;
+                            largest = std::max(largest, state.nanowatts);
+                        }
+                        return figure(total / cell.leakage.size(), 4) + ", " + figure(largest, 4);
+                    }});
+    for (size_t i = 0; i < own.inputs.size(); ++i)
+        rows.push_back({latch && own.inputs[i] == own.latches[0].enable
+                             ? "energy of one write, through " + own.inputs[i] + ", a 1 and a 0 (fJ)"
+                             : "energy from " + own.inputs[i] + ", output rise and fall (fJ)",
+                        [&, i](const Cell& cell, const CellSpec& spec) {
+                            return figure(1000 * energy_of(cell, spec.inputs[i], true), 2) + ", " +
+                                   figure(1000 * energy_of(cell, spec.inputs[i], false), 2);
+                        }});
+    for (size_t i = 0; i < own.inputs.size(); ++i)
+        rows.push_back({own.inputs[i] + " capacitance (fF)", [&, i](const Cell& cell, const CellSpec& spec) {
+                            const InputPin& pin = input_named(cell, spec.inputs[i]);
+                            return figure(500 * (pin.rise_capacitance + pin.fall_capacitance), 2);
+                        }});
+
     std::ostringstream out;
     out << "# " << cell_name << " beside " << peer.name << "\n\n";
     out << "This file is generated by `" << command << "` at commit " << commit << ". Both cells were extracted by "
-        << "`signoff extract` and characterised together by `tavel latch`, with the method and the limits of "
-        << "`make lib` (" << counts.transients << " transients, " << counts.bisections << " bisections, "
-        << figure(counts.ngspice_seconds, 1) << " ngspice core-seconds). " << peer.name << "'s function is read from "
-        << "peers/" << peer.name << "/" << peer.name << ".v. Delays are at index_1[" << delay_point.slew
-        << "] and index_2[" << delay_point.load << "] of the kit's delay grid, constraints at index_1["
-        << constraint_point.slew << "] and index_2[" << constraint_point.load
-        << "] of its constraint grid, and the pulse width at index_1[" << constraint_point.slew << "]. "
-        << "Setup and hold come from bisections on the latch's failure to store, to "
-        << figure(options.method.bisection_tolerance_ps, 1) << " ps. The energy of one write is the internal "
-        << "energy of the enable's opening edge that passes a new level to the output (rise_power for a 1, "
-        << "fall_power for a 0), at the delay point.\n\n";
-
-    out << "| figure |";
+        << "`signoff extract` and characterised together by `tavel peer`, with the method and the limits of "
+        << "`make lib` (" << counts.transients << " transients";
+    if (counts.bisections) out << ", " << counts.bisections << " bisections";
+    out << ", " << figure(counts.ngspice_seconds, 1) << " ngspice core-seconds). " << peer.name
+        << "'s function is read from peers/" << peer.name << "/" << peer.name << ".v, and its pins are named by "
+        << cell_name << "'s in the same order. Delays are the largest over a pin's timing groups at index_1["
+        << delay_point.slew << "] and index_2[" << delay_point.load << "] of the kit's delay grid, and so is the "
+        << "energy, the internal energy of the output edge that the pin causes.";
+    if (latch)
+        out << " Constraints are at index_1[" << constraint_point.slew << "] and index_2[" << constraint_point.load
+            << "] of the kit's constraint grid and the pulse width at index_1[" << constraint_point.slew
+            << "], from bisections on the latch's failure to store, to "
+            << figure(options.method.bisection_tolerance_ps, 1) << " ps.";
+    out << "\n\n| figure |";
     for (const CornerSetup& corner : corners) out << " " << cell_name << " " << corner.name << " | " << peer.name << " " << corner.name << " |";
     out << "\n|---|";
     for (size_t c = 0; c < corners.size(); ++c) out << "---|---|";
     out << "\n";
-
-    struct Row {
-        std::string name;
-        std::function<std::string(const Cell&, const CellSpec&, const CornerSetup&)> value;
-    };
-    auto table_at = [](const Table& table, GridPoint point) { return table.values.at(point.slew).at(point.load); };
-    std::vector<Row> rows = {
-        {"width (sites of 0.46 um)", [](const Cell& cell, const CellSpec&, const CornerSetup&) {
-             return figure(cell.area / 2.72 / 0.46, 0);
-         }},
-        {"area (um2)", [](const Cell& cell, const CellSpec&, const CornerSetup&) { return figure(cell.area, 3); }},
-        {"data to Q, rise and fall (ps)", [&](const Cell& cell, const CellSpec& spec, const CornerSetup&) {
-             const TimingArc& arc = arc_from(cell, spec.latches[0].data);
-             return figure(1000 * table_at(arc.cell_rise, delay_point), 1) + ", " +
-                    figure(1000 * table_at(arc.cell_fall, delay_point), 1);
-         }},
-        {"enable to Q, rise and fall (ps)", [&](const Cell& cell, const CellSpec& spec, const CornerSetup&) {
-             const TimingArc& arc = arc_from(cell, spec.latches[0].enable);
-             return figure(1000 * table_at(arc.cell_rise, delay_point), 1) + ", " +
-                    figure(1000 * table_at(arc.cell_fall, delay_point), 1);
-         }},
-        {"setup, data rising and falling (ps)", [&](const Cell& cell, const CellSpec& spec, const CornerSetup&) {
-             const Constraint& setup_of = constraint_named(input_named(cell, spec.latches[0].data), "setup");
-             return figure(1000 * table_at(setup_of.rise, constraint_point), 1) + ", " +
-                    figure(1000 * table_at(setup_of.fall, constraint_point), 1);
-         }},
-        {"hold, data rising and falling (ps)", [&](const Cell& cell, const CellSpec& spec, const CornerSetup&) {
-             const Constraint& hold_of = constraint_named(input_named(cell, spec.latches[0].data), "hold");
-             return figure(1000 * table_at(hold_of.rise, constraint_point), 1) + ", " +
-                    figure(1000 * table_at(hold_of.fall, constraint_point), 1);
-         }},
-        {"least enable pulse (ps)", [&](const Cell& cell, const CellSpec& spec, const CornerSetup&) {
-             const InputPin& pin = input_named(cell, spec.latches[0].enable);
-             if (pin.pulse_widths.empty()) throw Error(cell.name + ": no pulse width");
-             return figure(1000 * pin.pulse_widths[0].width.values.at(0).at(constraint_point.slew), 1);
-         }},
-        {"leakage, mean and largest state (nW)", [](const Cell& cell, const CellSpec&, const CornerSetup&) {
-             double total = 0, largest = 0;
-             for (const Leakage& state : cell.leakage) {
-                 total += state.nanowatts;
-                 largest = std::max(largest, state.nanowatts);
-             }
-             return figure(total / cell.leakage.size(), 4) + ", " + figure(largest, 4);
-         }},
-        {"energy of one write, 1 and 0 (fJ)", [&](const Cell& cell, const CellSpec& spec, const CornerSetup&) {
-             const PowerArc& arc = power_from(cell, spec.latches[0].enable);
-             return figure(1000 * table_at(arc.rise_power, delay_point), 2) + ", " +
-                    figure(1000 * table_at(arc.fall_power, delay_point), 2);
-         }},
-        {"data and enable capacitance (fF)", [&](const Cell& cell, const CellSpec& spec, const CornerSetup&) {
-             const InputPin& data = input_named(cell, spec.latches[0].data);
-             const InputPin& enable = input_named(cell, spec.latches[0].enable);
-             return figure(500 * (data.rise_capacitance + data.fall_capacitance), 2) + ", " +
-                    figure(500 * (enable.rise_capacitance + enable.fall_capacitance), 2);
-         }},
-    };
     for (const Row& row : rows) {
         out << "| " << row.name << " |";
-        for (size_t c = 0; c < corners.size(); ++c) {
-            if (libraries[c].size() != 2) throw Error("latch report: a corner lacks a cell");
-            out << " " << row.value(libraries[c][0], own, corners[c]) << " | "
-                << row.value(libraries[c][1], peer, corners[c]) << " |";
-        }
+        for (size_t c = 0; c < corners.size(); ++c)
+            for (int k = 0; k < 2; ++k) out << " " << row.value(libraries[c][k], spec_of(k)) << " |";
         out << "\n";
     }
 
     // Set the kit's own tables of the peer beside ours
-    out << "\nThe kit's own Liberty gives " << peer.name << " at the same points:\n\n";
-    out << "| figure |";
-    for (const CornerSetup& corner : corners) out << " kit " << corner.name << " | tavel latch " << corner.name << " |";
-    out << "\n|---|";
-    for (size_t c = 0; c < corners.size(); ++c) out << "---|---|";
-    out << "\n";
     auto kit_entry = [&](size_t c, const std::string& pin, const std::string& related, const std::string& type,
                          const std::string& table, GridPoint point) {
         const Group* cell = kits[c].child("cell", peer.name);
         const Group* pin_group = cell ? cell->child("pin", pin) : nullptr;
-        if (!pin_group) throw Error("latch report: the kit has no pin " + pin + " of " + peer.name);
+        if (!pin_group) throw Error("peer report: the kit has no pin " + pin + " of " + peer.name);
+        double largest = -INFINITY;
         for (const Group* timing : pin_group->children("timing")) {
             auto r = timing->simple.find("related_pin");
             auto k = timing->simple.find("timing_type");
             if (r == timing->simple.end() || r->second != related) continue;
-            if ((k == timing->simple.end() ? std::string("combinational") : k->second) != type) continue;
+            if (!type.empty() && (k == timing->simple.end() ? std::string("combinational") : k->second) != type)
+                continue;
             std::vector<const Group*> found = timing->children(table);
             if (found.empty()) continue;
             Table values = read_table(*found.front());
-            return values.index_2.empty() ? values.values.at(0).at(point.slew)
-                                          : values.values.at(point.slew).at(point.load);
+            largest = std::max(largest, values.index_2.empty() ? values.values.at(0).at(point.slew)
+                                                              : values.values.at(point.slew).at(point.load));
         }
-        throw Error("latch report: the kit has no " + type + " " + table + " of " + pin + " from " + related);
+        if (!std::isfinite(largest))
+            throw Error("peer report: the kit has no " + type + " " + table + " of " + pin + " from " + related);
+        return largest;
     };
-    const std::string data = peer.latches[0].data, enable = peer.latches[0].enable, output = peer.latches[0].output;
     struct KitRow {
         std::string name, pin, related, type, table;
         GridPoint point;
         std::function<double(const Cell&)> ours;
+        bool delay;
     };
-    auto delay_of = [&](const std::string& pin, bool rise) {
-        return [&, pin, rise](const Cell& cell) {
-            const TimingArc& arc = arc_from(cell, pin);
-            return table_at(rise ? arc.cell_rise : arc.cell_fall, delay_point);
+    std::vector<KitRow> kit_rows;
+    const std::string output = peer.outputs[0].first;
+    for (size_t i = 0; i < peer.inputs.size(); ++i)
+        for (bool rise : {true, false}) {
+            const std::string pin = peer.inputs[i];
+            kit_rows.push_back({pin + " to " + output + (rise ? " rise" : " fall") + " (ps)", output, pin, "",
+                                rise ? "cell_rise" : "cell_fall", delay_point,
+                                [&, pin, rise](const Cell& cell) { return arc_of(cell, pin, rise); }, true});
+        }
+    if (latch) {
+        const std::string data = peer.latches[0].data, enable = peer.latches[0].enable;
+        auto constraint_of = [&](const std::string& prefix, bool rise) {
+            return [&, prefix, rise](const Cell& cell) {
+                const Constraint& found = constraint_named(input_named(cell, data), prefix);
+                return table_at(rise ? found.rise : found.fall, constraint_point);
+            };
         };
-    };
-    auto constraint_of = [&](const std::string& prefix, bool rise) {
-        return [&, prefix, rise](const Cell& cell) {
-            const Constraint& found = constraint_named(input_named(cell, data), prefix);
-            return table_at(rise ? found.rise : found.fall, constraint_point);
-        };
-    };
-    std::vector<KitRow> kit_rows = {
-        {"data to Q rise (ps)", output, data, "combinational", "cell_rise", delay_point, delay_of(data, true)},
-        {"data to Q fall (ps)", output, data, "combinational", "cell_fall", delay_point, delay_of(data, false)},
-        {"enable to Q rise (ps)", output, enable, "rising_edge", "cell_rise", delay_point, delay_of(enable, true)},
-        {"enable to Q fall (ps)", output, enable, "rising_edge", "cell_fall", delay_point, delay_of(enable, false)},
-        {"setup, data rising (ps)", data, enable, "setup_falling", "rise_constraint", constraint_point,
-         constraint_of("setup", true)},
-        {"setup, data falling (ps)", data, enable, "setup_falling", "fall_constraint", constraint_point,
-         constraint_of("setup", false)},
-        {"hold, data rising (ps)", data, enable, "hold_falling", "rise_constraint", constraint_point,
-         constraint_of("hold", true)},
-        {"hold, data falling (ps)", data, enable, "hold_falling", "fall_constraint", constraint_point,
-         constraint_of("hold", false)},
-        {"least enable pulse (ps)", enable, enable, "min_pulse_width", "rise_constraint", constraint_point,
-         [&](const Cell& cell) {
-             return input_named(cell, enable).pulse_widths.at(0).width.values.at(0).at(constraint_point.slew);
-         }},
-    };
+        for (const char* prefix : {"setup", "hold"})
+            for (bool rise : {true, false})
+                kit_rows.push_back({std::string(prefix) + ", data " + (rise ? "rising" : "falling") + " (ps)", data,
+                                    enable, std::string(prefix) + "_falling",
+                                    rise ? "rise_constraint" : "fall_constraint", constraint_point,
+                                    constraint_of(prefix, rise), false});
+        kit_rows.push_back({"least enable pulse (ps)", enable, enable, "min_pulse_width", "rise_constraint",
+                            constraint_point,
+                            [&, enable](const Cell& cell) {
+                                return input_named(cell, enable).pulse_widths.at(0).width.values.at(0).at(
+                                    constraint_point.slew);
+                            },
+                            false});
+    }
+    out << "\nThe kit's own Liberty gives " << peer.name << " at the same points:\n\n";
+    out << "| figure |";
+    for (const CornerSetup& corner : corners) out << " kit " << corner.name << " | tavel " << corner.name << " |";
+    out << "\n|---|";
+    for (size_t c = 0; c < corners.size(); ++c) out << "---|---|";
+    out << "\n";
     for (const KitRow& row : kit_rows) {
         out << "| " << row.name << " |";
         for (size_t c = 0; c < corners.size(); ++c)
@@ -686,30 +696,34 @@ void latch_report(const LibrarySetup& setup, const std::string& cell_name, const
     }
     for (size_t c = 0; c < corners.size(); ++c) {
         double largest = 0;
-        for (size_t r = 0; r < 4; ++r) {
-            const KitRow& row = kit_rows[r];
+        for (const KitRow& row : kit_rows) {
+            if (!row.delay) continue;
             double kit = kit_entry(c, row.pin, row.related, row.type, row.table, row.point);
             largest = std::max(largest, std::fabs(row.ours(libraries[c][1]) / kit - 1));
         }
         out << (c ? " " : "\n") << "At " << corners[c].name << " tavel's delays of " << peer.name
             << " are within " << figure(100 * largest, 1) << " % of the kit's.";
     }
-    out << " The kit's Liberty gives its setup and hold a violation_delay_degrade_pct of 10, where tavel takes them "
-        << "at the failure to store, so the two differ by more than the delays do.\n";
+    if (latch)
+        out << " The kit's Liberty gives its setup and hold a violation_delay_degrade_pct of 10, where tavel takes "
+            << "them at the failure to store, so the two differ by more than the delays do.";
+    out << "\n\n";
 
     // Name the grid points
-    out << "\n";
     for (size_t c = 0; c < corners.size(); ++c) {
-        const Cell& cell = libraries[c][0];
-        const TimingArc& arc = arc_from(cell, own.latches[0].data);
-        const Constraint& setup_of = constraint_named(input_named(cell, own.latches[0].data), "setup");
+        const Table grid = kit_grid(kits[c], peer.name, output);
         out << "At " << corners[c].name << " the delay point is an input transition of "
-            << figure(arc.cell_rise.index_1.at(delay_point.slew), 4) << " ns and a load of "
-            << figure(arc.cell_rise.index_2.at(delay_point.load), 4) << " pF, and the constraint point has both "
-            << "transitions at " << figure(setup_of.rise.index_1.at(constraint_point.slew), 2) << " ns.\n";
+            << figure(grid.index_1.at(delay_point.slew), 4) << " ns and a load of "
+            << figure(grid.index_2.at(delay_point.load), 4) << " pF";
+        if (latch) {
+            const Constraint& setup_of = constraint_named(input_named(libraries[c][0], own.latches[0].data), "setup");
+            out << ", and the constraint point has both transitions at "
+                << figure(setup_of.rise.index_1.at(constraint_point.slew), 2) << " ns";
+        }
+        out << ".\n";
     }
     write_text(report, out.str());
-    progress << "latch: wrote " << report << std::endl;
+    progress << "peer: wrote " << report << std::endl;
 }
 
 }  // namespace tavel::lib

@@ -42,12 +42,13 @@ void reference_report(const LibrarySetup& setup, const std::string& cell, const 
                       const std::string& report, const std::string& command, const std::string& commit,
                       std::ostream& progress);
 
-// Characterise the latch `cell` and its kit peer, whose function is
-// described in PEERS/PEER/PEER.v, in the same runs at every corner, and
-// write their figures side by side to `report`
-void latch_report(const LibrarySetup& setup, const std::string& cell, const std::string& peers_dir,
-                  const std::string& report, const std::string& command, const std::string& commit,
-                  std::ostream& progress);
+// Characterise `cell` and its kit peer, whose function is described in
+// PEERS/PEER/PEER.v with its pins in the same order, in the same runs at
+// every corner, and write their figures side by side to `report`, with the
+// kit's own tables of the peer beside tavel's
+void peer_report(const LibrarySetup& setup, const std::string& cell, const std::string& peers_dir,
+                 const std::string& report, const std::string& command, const std::string& commit,
+                 std::ostream& progress);
 
 // The options of the [spice] table of a signoff configuration, as one line
 // of name=value words. Throws Error on a missing file, table or key, a word

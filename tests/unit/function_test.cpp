@@ -58,6 +58,15 @@ TEST_CASE("every library cell's function reads", "[function]") {
             CHECK(q.enable_high);
             CHECK(q.data == "D");
             CHECK(q.table == "-0-1");
+        } else if (cell == "tavel_lutmx4_1") {
+            CHECK(function.inputs == std::vector<std::string>{"A0", "A1", "A2", "A3", "S0", "S1"});
+            REQUIRE(function.outputs.size() == 1);
+            const OutputFunction& x = function.outputs[0];
+            CHECK(!x.latch);
+            for (int row = 0; row < 64; ++row) {
+                int select = ((row >> 0) & 1) * 2 + ((row >> 1) & 1);
+                CHECK(x.table[row] == (((row >> (5 - select)) & 1) ? '1' : '0'));
+            }
         } else {
             REQUIRE(cell.rfind("tavel_", 0) == 0);
             AdderTable adder = read_adder_table(path, cell);

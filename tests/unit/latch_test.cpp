@@ -4,6 +4,7 @@
 
 #include <cmath>
 #include <iostream>
+#include <set>
 #include <sstream>
 #include <string>
 
@@ -247,4 +248,36 @@ TEST_CASE("a setup without its hold is refused", "[latch]") {
     const std::string module = "module tavel_test_latch (D, WE, Q);\nendmodule\n";
     CHECK_THROWS_WITH(add_specify(module, library, "tavel_test_latch", {1, 2}),
                       ContainsSubstring("without the other"));
+}
+
+TEST_CASE("the LUT stage has exactly 64 sensitising states", "[latch]") {
+    std::cout << "lut: sensitising states of tavel_lutmx4_1" << std::endl;
+    tavel::CellFunction function =
+        tavel::read_cell_function(kSource + "/cells/tavel_lutmx4_1/tavel_lutmx4_1.v", "tavel_lutmx4_1");
+    CellSpec cell;
+    cell.name = function.cell;
+    cell.inputs = function.inputs;
+    for (const auto& output : function.outputs) cell.outputs.push_back({output.name, output.table});
+    int states = 0;
+    for (const ArcSense& arc : find_arcs(cell)) {
+        std::cout << "  " << arc.input << (arc.positive ? " rising" : " falling") << ": " << arc.states.size()
+                  << std::endl;
+        CHECK(arc.states.size() == 8);
+        states += (int)arc.states.size();
+    }
+    CHECK(states == 64);
+}
+
+TEST_CASE("the slowest side state is kept with unequal delays in either order", "[latch]") {
+    std::cout << "side states: the slowest of two, both orders" << std::endl;
+    for (bool swap : {false, true}) {
+        std::vector<Screened> screened;
+        for (int point = 0; point < 5; ++point) {
+            double fast = 0.100 + 0.01 * point, slow = fast + 0.005;
+            screened.push_back({3, point, swap ? slow : fast, 0.2, 0.05, 0.05});
+            screened.push_back({9, point, swap ? fast : slow, 0.2, 0.05, 0.05});
+        }
+        std::set<int> kept = keep_states(screened, 0.00025);
+        CHECK(kept == std::set<int>{swap ? 3 : 9});
+    }
 }

@@ -26,6 +26,7 @@ The specification allows nfets down to 0.36 um, but the kit's models have no nfe
 | tavel_ama1_1 | approximate mirror adder AMA1 | A, B, CIN | SUM, COUT | 18 | sky130_fd_sc_hd__fa_1 |
 | tavel_cma_1 | exact mirror adder | A, B, CIN | SUM, COUT | 28 | sky130_fd_sc_hd__fa_1 |
 | tavel_cfglat_1 | configuration latch, transparent while WE = 1 | D, WE | Q | 12 | sky130_fd_sc_hd__dlxtp_1 |
+| tavel_lutmx4_1 | 4:1 LUT stage, X = A[S1 S0] | A0, A1, A2, A3, S0, S1 | X | 26 | sky130_fd_sc_hd__mux4_1 |
 
 Every cell also has VPWR, VGND, VPB and VNB. As `make` generates them, tavel_ama1_1 is 16 sites wide (7.36 um by 2.72 um, 20.02 um2) and tavel_cma_1 is 21 sites wide (9.66 um, 26.28 um2), against 16 sites (20.02 um2) for sky130_fd_sc_hd__fa_1. reports/generator.md gives their placement and routing figures. Both drive their outputs through inverters at the widths of fa_1's output inverters (nfet 0.65 um, pfet 1.00 um), and every cell named _1 takes the same output stage unless its row in the plan says otherwise. Gates sit 0.68 um apart where a shared contact must reach the channel and 0.43 um apart where it carries a supply or a stack node between devices of equal width, if both gates are one net or every device of the two columns is an nfet of at most 0.435 um or a pfet of at most 0.75 um (Design review, rows R28, R78 and R86). tavel_cma_1 is placed as two groups, its carry stage and its sum stage, because CP-SAT proves no order of all its 28 devices within its limit (row R30), and gate columns shared between the groups are given up. The groups are joined with both output inverters at the cell ends (row R81). The other cells of the plan are listed in `signoff/pending` until they are drawn.
 
@@ -39,6 +40,8 @@ AMA1 gives the following outputs, with A as the high bit of the input.
 | COUT | 0 | 0 | 1 | 1 | 0 | 1 | 1 | 1 |
 
 It differs from an exact full adder in SUM at 010 and 100 and in COUT at 010.
+
+tavel_lutmx4_1 gives each data input its own inverter, so a truth bit never sees the tree. Two levels of transmission gates, on S0 and then on S1 with internal complements, pick one inverted bit, and one inverter at mux4_1's output widths restores it and drives X. It is 29 sites wide (13.34 um, 36.28 um2) against 21 for mux4_1. Each of its seven inverters has an output whose diffusion no neighbouring column can share in both rows, because a transmission gate on a0n has s0n on its nfet and S0 on its pfet, so at least three diffusion breaks stand inside the cell, and the four placement groups that CP-SAT proves within its limit give 29 sites (Design review, row R108).
 
 ## Generator settings
 
@@ -107,13 +110,13 @@ Each `build/verilog/NAME.v` is the functional model of `cells/NAME/NAME.v` with 
 
 `make setupcheck` holds the setup of tavel_cfglat_1 at the first point of its tables (both transitions 0.01 ns) at tt and ss to a deck that scripts/setup_check.sh writes apart from `tavel char`: at the Liberty value the latch must store D's new level, and 30 % short of it it must keep the old one. CI runs it after `make leakcheck`.
 
-`make cfglat` characterises tavel_cfglat_1 and the kit's sky130_fd_sc_hd__dlxtp_1, both extracted by `signoff extract`, in the same runs, and writes reports/cfglat.md. dlxtp_1's function is read from `peers/sky130_fd_sc_hd__dlxtp_1/`.
+`make cfglat` characterises tavel_cfglat_1 and the kit's sky130_fd_sc_hd__dlxtp_1, both extracted by `signoff extract`, in the same runs, and writes reports/cfglat.md. `make lutmx4` does the same for tavel_lutmx4_1 and sky130_fd_sc_hd__mux4_1 and writes reports/lutmx4.md. Each kit cell's function is read from `peers/NAME/NAME.v`, with its pins in the order of ours, and each report sets the kit's own tables of the peer beside tavel's.
 
 `tavel stepcheck NAME` runs one transient of the cell's first arc at grid point (3, 3) with a 5 ps and a 1 ps maximum step and prints both sets of figures.
 
 ## The tavel_le4 slice
 
-slice/ holds tavel_le4, a 4-bit slice of an eFPGA logic element that proves the cells route in a real block. For each bit a LUT stage makes B from X0 and X1, tavel_cma_1 and tavel_ama1_1 both add A, B and the carry, and a select latch chooses which SUM and COUT go on. The twenty configuration latches are tavel_cfglat_1. Keep CFG_D steady until the decoded WE has fallen and its hold has passed: with a slow WE edge the latch's hold for D rising is positive (up to 0.15 ns at tt with a 1.5 ns edge, in lib/tavel_tt.lib from `make lib` at ea11eca), because its transmission gate's pfet stays on until WE_N rises. The kit's sky130_fd_sc_hd__mux4_1 and mux2_1 stand in for the LUT stage and the selects until the project's own cells replace them.
+slice/ holds tavel_le4, a 4-bit slice of an eFPGA logic element that proves the cells route in a real block. For each bit a LUT stage makes B from X0 and X1, tavel_cma_1 and tavel_ama1_1 both add A, B and the carry, and a select latch chooses which SUM and COUT go on. The twenty configuration latches are tavel_cfglat_1 and the four LUT stages tavel_lutmx4_1. Keep CFG_D steady until the decoded WE has fallen and its hold has passed: with a slow WE edge the latch's hold for D rising is positive (up to 0.15 ns at tt with a 1.5 ns edge, in lib/tavel_tt.lib from `make lib` at ea11eca), because its transmission gate's pfet stays on until WE_N rises. The kit's sky130_fd_sc_hd__mux2_1 stands in for the adder selects until tavel_cymx2_1 replaces it.
 
 | port | direction | width | use |
 |---|---|---|---|
@@ -144,6 +147,7 @@ make lib       # extract the cells and write the Liberty and Verilog views
 make leakcheck # hold each cell's least leakage to a second simulation
 make setupcheck # hold the latch's setup to a second simulation
 make cfglat    # characterise tavel_cfglat_1 beside dlxtp_1, reports/cfglat.md
+make lutmx4    # characterise tavel_lutmx4_1 beside mux4_1, reports/lutmx4.md
 make slice     # place and route tavel_le4 with OpenROAD-flow-scripts
 make signoff   # judge the library with signoff
 make again     # generate every cell a second time and compare the layouts byte for byte
