@@ -38,7 +38,8 @@ found while tavel_cfglat_1 was drawn and characterised, and R99 to R107 came
 from a review by a reviewer given only the specification and the plan with
 the latch and its characterisation written into its Characterisation
 section, who ran ngspice probes on a netlist of its own written from the
-plan's schematic.
+plan's schematic. R108 to R110 were found while tavel_lutmx4_1 was drawn,
+characterised and put into the slice.
 
 A row whose part is built later names the step of the order of work (TAVEL
 architecture, Order of work) that covers it. Until then the part keeps its
@@ -1216,3 +1217,12 @@ architecture, Order of work) that covers it. Until then the part keeps its
        waits for the cost step that remakes the projection (plan, R77).
      - Row ``char:tavel_lutmx4_1:side_states``; signoff's arcs check holds
        each entry to the slowest state at the points it picks.
+   * - R110
+     - With tavel_lutmx4_1 in the slice, the resizer has no larger drive of
+       the LUT stage to choose, where it had upsized a mux4_1 stand-in to
+       mux4_2, and the setup miss against the 5 ns virtual clock grows from
+       0.53 ns to 0.62 ns (``make slice`` at ea11eca and at 61b8844).
+     - medium
+     - None in step 6. The miss stays in row ``slice:timing:vclk``; the
+       LUT stage's sizing is the sizing loop's (step 8).
+     - reports/slice.md.

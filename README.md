@@ -82,6 +82,8 @@ Wide devices narrow the channel between the diffusions. Besides four fixed rows,
 | leakage | VDD times the current drawn from VPWR and VPB at an operating point, for each input state, and for a latch that holds, for each stored level |
 | internal energy | VDD times the charge drawn from VPWR and VPB over each output edge, less on the rising edge the charge that the load took |
 
+`tavel char` prints how many side states each arc keeps. The eight states of each data input of tavel_lutmx4_1 differ only behind transmission gates that are off, yet two or three of them stay more than 0.25 ps apart, so the screen keeps 20 of the cell's 64 states at tt and 22 at ss (`make lib` at 61b8844, Design review, row R109).
+
 Each transient catches both edges of an arc, the input rising and then falling. An output must end each edge within 2 % of the supply from its rail, because the next edge starts from there, and a measure that is missing or not finite fails the run. Screened windows are the ramp plus 0.3 ns plus three times the kit peer's delay plus transition, long enough for a cell slower than its peer, and a screened point is used in the table unless the sweep would take it with a finer step or a longer window. On the two adders every screened point of a kept state is taken again, because each arc is slower than its kit peer and so gets a longer window (the sweep of tavel_cma_1 at tt reruns all 90 of them, 9 % of its transients in the run of 95fe58e).
 
 The leakage and capacitance of a cell at a corner form one job, and the screen and the sweep of each cell and corner are cut into as few jobs of at most `CHAR_JOB_TRANSIENTS` transients (80) as will hold them. Each job is one ngspice process that loads the models once and sets each point with `alter`. The longest jobs start first. A deck with more transients than the limit fails and names the cell, the corner and the count, and the transients of one cell at one corner are limited by `CHAR_TRANSIENTS` (2000), counted before any run. `tavel char` prints the transients, jobs, kept side states, wall time, the ngspice core-seconds (user and system time of every process) and its longest job.
