@@ -1192,19 +1192,23 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - R93.
    * - R108
      - tavel_lutmx4_1 cannot be 21 sites wide like mux4_1 in this template.
-       Each of its seven inverters has an output (a0n to a3n, s0n, s1n and
-       X) whose diffusion no neighbouring column can share in both rows,
-       because a transmission gate on a0n has s0n on its nfet and S0 on its
-       pfet. With two cell ends, at least five such ends stand inside the
-       cell, so at least three diffusion breaks are needed (about 24 sites).
-       As one group CP-SAT proved no placement of the 26 units within 300
-       deterministic-time units (10 min 52 s on one core).
+       A data net such as a0n has its transmission gate's nfet in an s0n
+       column and its pfet in an S0 column, so its inverter can share it in
+       one row at most, and only where a select inverter shares the supply
+       in the other. Counting these and the ends of s0n, s1n, X, m0, m1 and
+       the supply gives at least twelve forced diffusion ends per row, so
+       at least five breaks (28 sites at best). A copy of the placement
+       model run with three CP-SAT workers proved 29 sites optimal in 135
+       deterministic-time units (a scratch run that is not kept). As one
+       group on one worker CP-SAT proved no placement within 300 units
+       (10 min 52 s).
      - medium
-     - Four placement groups (each data pair's first level, the select
-       inverters with the other data inverters, the second level with the
-       output) give 29 sites, each group proved OPTIMAL in under 0.1
-       deterministic-time units, and the cell generates in about 3 s. Split
-       gates or a denser join belong to the density repair (step 16).
+     - Four placement groups (A0 and A1 with their first-level gates; A2,
+       the S0 inverter and the other first-level gates; the A3 and S1
+       inverters; the second level with the output) give the optimal 29
+       sites, each group proved OPTIMAL in under 0.04 deterministic-time
+       units, and the cell generates in about 4 s. Split gates belong to the
+       density repair (step 16).
      - Row ``widths:tavel_lutmx4_1:sites``, and the placement line of
        ``make cells``.
    * - R109

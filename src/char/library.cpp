@@ -56,17 +56,14 @@ void write_text(const fs::path& path, const std::string& text) {
     if (!file || !(file << text)) throw Error(path.string() + ": cannot write");
 }
 
-// Describe a cell from its sources and its built views
-CellSpec cell_spec(const LibrarySetup& setup, const std::string& name) {
-    fs::path folder = fs::path(setup.cells_dir) / name;
-    CellConfig config = read_cell_config((folder / (name + ".toml")).string());
-    if (config.peer.empty()) throw Error(config.file + ": no kit peer for the index grids");
-    CellFunction function = read_cell_function((folder / (name + ".v")).string(), name);
-    MacroSize size = macro_size((fs::path(setup.build_dir) / "lef" / (name + ".lef")).string(), name);
-
+// Describe a cell from its function, its size and its extraction
+CellSpec described(const LibrarySetup& setup, const std::string& name, const std::string& peer,
+                   const fs::path& function_path, const std::string& lef_path) {
+    CellFunction function = read_cell_function(function_path.string(), name);
+    MacroSize size = macro_size(lef_path, name);
     CellSpec spec;
     spec.name = name;
-    spec.peer = config.peer;
+    spec.peer = peer;
     spec.inputs = function.inputs;
     for (const OutputFunction& output : function.outputs) {
         spec.outputs.push_back({output.name, output.table});
@@ -76,6 +73,15 @@ CellSpec cell_spec(const LibrarySetup& setup, const std::string& name) {
     if (!fs::exists(spec.netlist)) throw Error(spec.netlist + ": no extracted netlist; run signoff extract first");
     spec.area = size.width_nm / 1000.0 * size.height_nm / 1000.0;
     return spec;
+}
+
+// Describe a library cell from its sources and its built views
+CellSpec cell_spec(const LibrarySetup& setup, const std::string& name) {
+    fs::path folder = fs::path(setup.cells_dir) / name;
+    CellConfig config = read_cell_config((folder / (name + ".toml")).string());
+    if (config.peer.empty()) throw Error(config.file + ": no kit peer for the index grids");
+    return described(setup, name, config.peer, folder / (name + ".v"),
+                     (fs::path(setup.build_dir) / "lef" / (name + ".lef")).string());
 }
 
 }  // namespace
@@ -459,20 +465,7 @@ namespace {
 // The kit cell as tavel characterises it: its function from peers/PEER, its
 // extraction by signoff and its size from the kit's LEF
 CellSpec peer_spec(const LibrarySetup& setup, const std::string& peers_dir, const std::string& name) {
-    CellFunction function = read_cell_function((fs::path(peers_dir) / name / (name + ".v")).string(), name);
-    MacroSize size = macro_size(kit_lef_path(), name);
-    CellSpec spec;
-    spec.name = name;
-    spec.peer = name;
-    spec.inputs = function.inputs;
-    for (const OutputFunction& output : function.outputs) {
-        spec.outputs.push_back({output.name, output.table});
-        if (output.latch) spec.latches.push_back({output.name, output.enable, output.data, output.enable_high});
-    }
-    spec.netlist = fs::absolute(fs::path(setup.build_dir) / "extracted" / (name + ".spice")).string();
-    if (!fs::exists(spec.netlist)) throw Error(spec.netlist + ": no extracted netlist; run signoff extract first");
-    spec.area = size.width_nm / 1000.0 * size.height_nm / 1000.0;
-    return spec;
+    return described(setup, name, name, fs::path(peers_dir) / name / (name + ".v"), kit_lef_path());
 }
 
 std::string figure(double value, int digits) {

@@ -41,7 +41,7 @@ AMA1 gives the following outputs, with A as the high bit of the input.
 
 It differs from an exact full adder in SUM at 010 and 100 and in COUT at 010.
 
-tavel_lutmx4_1 gives each data input its own inverter, so a truth bit never sees the tree. Two levels of transmission gates, on S0 and then on S1 with internal complements, pick one inverted bit, and one inverter at mux4_1's output widths restores it and drives X. It is 29 sites wide (13.34 um, 36.28 um2) against 21 for mux4_1. Each of its seven inverters has an output whose diffusion no neighbouring column can share in both rows, because a transmission gate on a0n has s0n on its nfet and S0 on its pfet, so at least three diffusion breaks stand inside the cell, and the four placement groups that CP-SAT proves within its limit give 29 sites (Design review, row R108).
+tavel_lutmx4_1 gives each data input its own inverter, so a truth bit never sees the tree. Two levels of transmission gates, on S0 and then on S1 with internal complements, pick one inverted bit, and one inverter at mux4_1's output widths restores it and drives X. It is 29 sites wide (13.34 um, 36.28 um2) against 21 for mux4_1. A transmission gate on a0n has s0n on its nfet and S0 on its pfet, so its inverter can share a0n in one row at most, and each row of the cell has at least twelve diffusion ends that no neighbour shares. At least five diffusion breaks follow, and 29 sites is the optimum of the template, which four placement groups reach (Design review, row R108).
 
 ## Generator settings
 
