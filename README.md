@@ -108,7 +108,7 @@ Each step is one transient, counted in `CHAR_TRANSIENTS` and `CHAR_JOB_TRANSIENT
 
 `make charref` characterises tavel_cma_1 at tt with every side state at a 1 ps maximum step and longer windows, then with the method of 01e219c and each means of the CI method added in turn, and the whole library as CI does. It writes reports/characterisation.md with the largest difference of every table kind from that reference, the gain of each means and a projection for ten cells. It runs outside CI, and it took 18.4 minutes on 8 cores at 33842a0.
 
-Each `build/verilog/NAME.v` is the functional model of `cells/NAME/NAME.v` with a specify block. Each path delay is the largest cell_rise or cell_fall entry of that pin pair in `build/lib/tavel_tt.lib` at index_1[2] and index_2[2] (0.0531 ns and 3.4 fF on the fa_1 and dlxtp_1 grids). A latch's opening edge is an edge path (`(posedge WE => (Q +: D))`). Its setup and hold become a `$setuphold` for each edge of D and its pulse width a `$width`, each with the largest entry of its table, so that a gate-level simulation flags every edge that some point of the tables would. A comment above each line names the table and the entry.
+Each `build/verilog/NAME.v` is the functional model of `cells/NAME/NAME.v` with a specify block. Each path delay is the largest cell_rise or cell_fall entry of that pin pair in `build/lib/tavel_tt.lib` at index_1[2] and index_2[2] (0.0531 ns and 3.4 fF on the fa_1, dlxtp_1 and mux4_1 grids). A latch's opening edge is an edge path (`(posedge WE => (Q +: D))`). Its setup and hold become a `$setuphold` for each edge of D and its pulse width a `$width`, each with the largest entry of its table, so that a gate-level simulation flags every edge that some point of the tables would. A comment above each line names the table and the entry.
 
 `make setupcheck` holds the setup of tavel_cfglat_1 at the first point of its tables (both transitions 0.01 ns) at tt and ss to a deck that scripts/setup_check.sh writes apart from `tavel char`: at the Liberty value the latch must store D's new level, and 30 % short of it it must keep the old one. CI runs it after `make leakcheck`.
 
@@ -189,6 +189,7 @@ The build uses `-O2` and never `-march=native`, because gcc 12 miscompiles the c
 | path | contents |
 |---|---|
 | `cells/NAME/` | `NAME.cdl` (schematic), `NAME.v` (functional Verilog) and `NAME.toml` (pins, kit peer, generator limits, sizing and placement groups) |
+| `peers/NAME/` | `NAME.v`, the function of a kit peer that `make cfglat` and `make lutmx4` characterise beside our cell |
 | `src/` | the `tavel` program |
 | `scripts/magic/` | Tcl scripts that make Magic write GDS and LEF |
 | `tests/unit/` | unit tests |
