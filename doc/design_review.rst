@@ -1201,7 +1201,7 @@ architecture, Order of work) that covers it. Until then the part keeps its
        model run with three CP-SAT workers proved 29 sites optimal in 135
        deterministic-time units (a scratch run that is not kept). As one
        group on one worker CP-SAT proved no placement within 300 units
-       (10 min 52 s).
+       (10 min 52 s, a scratch run of ``tavel gen`` that is not kept).
      - medium
      - Four placement groups (A0 and A1 with their first-level gates; A2,
        the S0 inverter and the other first-level gates; the A3 and S1
@@ -1214,8 +1214,8 @@ architecture, Order of work) that covers it. Until then the part keeps its
    * - R109
      - The eight side states of each data input differ only behind
        transmission gates that are off, but at the screen's 0.25 ps tie
-       margin two or three of them are kept, not one (``make lib`` on the
-       commit that drew the cell: 20 of 64 states kept at tt, 22 at ss).
+       margin two or three of them are kept, not one (``make lib`` at
+       61b8844: 20 of 64 states kept at tt, 22 at ss).
      - low
      - None in step 6. A wider margin changes every cell's tables and
        waits for the cost step that remakes the projection (plan, R77).

@@ -236,6 +236,10 @@ last=0
 # Run both in the deck's folder, which also takes the model checker's
 # bsim4v5.out, then read Q at the end of each
 (cd "$folder" && OMP_NUM_THREADS=1 ngspice -b "$deck" > "$log" 2>&1) || { tail -5 "$log" >&2; fail "ngspice failed"; }
+if grep -q -e '^[[:space:]]*Error' -e '^[[:space:]]*ERROR' "$log"; then
+    grep -m 3 -e '^[[:space:]]*Error' -e '^[[:space:]]*ERROR' "$log" >&2
+    fail "ngspice reported an error"
+fi
 for run in value short; do
     level=$(awk -v name="end_$run" '$1 == name && $2 == "=" { print $3; exit }' "$log")
     [[ $level =~ $number ]] || { tail -5 "$log" >&2; fail "no end level of $output in the run at the $run"; }

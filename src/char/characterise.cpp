@@ -422,7 +422,6 @@ public:
     }
 
     int transients() const { return count_; }
-    int bisections() const { return bisections_; }
     int operating_points() const { return operating_points_; }
 
     // Read a transient's figures from a finished run

@@ -2,6 +2,7 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <iostream>
 #include <set>
@@ -279,5 +280,22 @@ TEST_CASE("the slowest side state is kept with unequal delays in either order", 
         }
         std::set<int> kept = keep_states(screened, 0.00025);
         CHECK(kept == std::set<int>{swap ? 3 : 9});
+    }
+}
+
+TEST_CASE("the Verilog takes the largest constraint entry in either order", "[latch]") {
+    std::cout << "latch: largest setup entry, both orders" << std::endl;
+    const std::string module = "module tavel_test_latch (D, WE, Q);\nendmodule\n";
+    for (bool swap : {false, true}) {
+        Cell cell = latch_cell();
+        Table& setup = cell.inputs[0].constraints[0].rise;
+        for (auto& row : setup.values) std::fill(row.begin(), row.end(), 0.1);
+        setup.values[0][0] = swap ? 0.7 : 0.6;
+        setup.values[2][2] = swap ? 0.6 : 0.7;
+        std::string text = write_liberty({"tt", "tavel_tt", 1.8, 25, "test"}, {cell});
+        std::string verilog = add_specify(module, parse_liberty(text, "latch test"), "tavel_test_latch", {1, 2});
+        CHECK_THAT(verilog, ContainsSubstring("$setuphold(negedge WE, posedge D, 0.7, -0.1);"));
+        CHECK_THAT(verilog, ContainsSubstring(swap ? "at index_1[0] (0.01 ns), index_2[0] (0.01 ns) and"
+                                                   : "at index_1[2] (1.5 ns), index_2[2] (1.5 ns) and"));
     }
 }
