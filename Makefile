@@ -7,7 +7,7 @@ TAVEL    := $(CMAKE_BUILD)/tavel
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-BENCH_CELLS := tavel_ama1_1 tavel_cma_1
+BENCH_CELLS := $(CELLS)
 
 # Most transients of one cell at one corner, and of one ngspice process;
 # characterisation fails past either
@@ -117,7 +117,7 @@ views: cells lib
 # Generate the benchmark cells once on one core and write reports/generator.md
 bench: tavel
 	mkdir -p reports
-	$(TAVEL) bench $(BENCH_CELLS) --out build/bench --report reports/generator.md \
+	$(TAVEL) bench $(BENCH_CELLS) --out build/bench --magic "$(MAGIC)" --report reports/generator.md \
 		--command "make bench" --commit $$(git rev-parse --short HEAD)
 
 # Generate every cell at the corners of its sizing range, one cell a core,

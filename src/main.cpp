@@ -25,7 +25,7 @@ namespace {
 int usage() {
     std::cerr << "usage: tavel gen CELL [--cells DIR] [--out DIR]\n"
                  "       tavel widths CELL --table FILE [--cells DIR] [--out DIR]\n"
-                 "       tavel bench CELL... [--cells DIR] [--out DIR] [--report FILE --command TEXT --commit ID]\n"
+                 "       tavel bench CELL... --magic COMMAND [--cells DIR] [--out DIR] [--report FILE --command TEXT --commit ID]\n"
                  "       tavel char CELL... --transients N --job-transients N [--cells DIR] [--out DIR] [--limits FILE]\n"
                  "                  [--config FILE] [--jobs N] [--method ci|first|reference]\n"
                  "       tavel charref CELL --library CELL [--library CELL...] --corner NAME --transients N\n"
@@ -57,20 +57,47 @@ int count_argument(const std::string& option, const std::string& text) {
 }
 
 constexpr double kSiteUm = 0.46;
+constexpr double kGenerateBudget = 480.0;  // generate stages, core-seconds on 2 cores
 constexpr double kHeightUm = 2.72;
 
 // Generate each cell once and print its figures, as Markdown tables when asked
+// Run Magic's GDS and LEF step on a benchmarked cell and return its seconds
+double magic_step(const std::string& magic, const std::string& cell, const std::string& out_dir) {
+    namespace fs = std::filesystem;
+    for (const char* folder : {"gds", "lef", "log"}) fs::create_directories(fs::path(out_dir) / folder);
+    const std::string log = (fs::path(out_dir) / "log" / ("magic_" + cell + ".log")).string();
+    const std::string line = "DIR='" + out_dir + "' CELL='" + cell + "' " + magic + " scripts/magic/gds_lef.tcl > '" +
+                             log + "' 2>&1";
+    auto start = std::chrono::steady_clock::now();
+    int status = std::system(line.c_str());
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    if (status != 0) throw tavel::Error(cell + ": Magic's GDS and LEF step exited with " + std::to_string(status) + ", see " + log);
+    for (const char* view : {"gds", "lef"}) {
+        fs::path file = fs::path(out_dir) / view / (cell + "." + view);
+        if (!fs::exists(file) || fs::file_size(file) == 0)
+            throw tavel::Error(cell + ": Magic wrote no " + file.string() + ", see " + log);
+    }
+    return seconds;
+}
+
+// Generate each cell once, run Magic's GDS and LEF step after it, and print the
+// figures and the library's total for CI's two generations
 int bench(const std::vector<std::string>& cells, const std::string& cells_dir, const std::string& out_dir,
-          const std::string& report_path, const std::string& command, const std::string& commit) {
+          const std::string& report_path, const std::string& command, const std::string& commit,
+          const std::string& magic) {
+    if (magic.empty()) throw tavel::Error("bench needs --magic with the Magic command line");
     std::vector<std::string> size_rows, placement_rows, routing_rows, time_rows, failures;
     int failed = 0;
+    double generation_total = 0.0, magic_total = 0.0;
     for (const auto& cell : cells) {
         tavel::GenerateReport report;
         tavel::MacroSize peer;
+        double magic_seconds = 0.0;
         try {
             report = tavel::generate_cell(cells_dir, cell, out_dir);
             if (report.peer.empty()) throw tavel::Error(cell + ": its toml names no kit peer");
             peer = tavel::macro_size(tavel::kit_lef_path(), report.peer);
+            magic_seconds = magic_step(magic, cell, out_dir);
         } catch (const tavel::Error& error) {
             std::cout << "bench " << cell << ": failed: " << error.what() << std::endl;
             failures.push_back("- " + cell + " was not generated: " + error.what());
@@ -80,13 +107,15 @@ int bench(const std::vector<std::string>& cells, const std::string& cells_dir, c
         const auto& routing = report.routing;
         const auto& objective = report.placement.objective;
         double total = report.placement_seconds + report.build_seconds + report.routing_seconds + report.write_seconds;
+        generation_total += total;
+        magic_total += magic_seconds;
         double candidate_seconds = routing.generation_seconds;
         std::cout << "bench " << cell << ": placement " << fixed(report.placement_seconds, 2) << " s (deterministic time "
                   << fixed(report.placement.deterministic_time, 2) << "), candidates " << fixed(candidate_seconds, 2)
                   << " s in " << routing.searches << " searches, selection " << fixed(routing.selection_seconds, 2)
                   << " s in " << routing.selection_calls << " z3 calls, " << routing.rounds << " rounds, "
                   << report.sites << " sites, met1 cost " << report.met1_cost << ", wire cost " << report.wire_cost
-                  << ", total " << fixed(total, 2) << " s" << std::endl;
+                  << ", total " << fixed(total, 2) << " s, Magic " << fixed(magic_seconds, 2) << " s" << std::endl;
 
         // Size beside the peer
         int peer_sites = peer.width_nm / 460;
@@ -116,9 +145,19 @@ int bench(const std::vector<std::string>& cells, const std::string& cells_dir, c
         // Seconds on one core
         std::ostringstream time;
         time << "| " << cell << " | " << fixed(report.placement_seconds, 2) << " | " << fixed(candidate_seconds, 2)
-             << " | " << fixed(routing.selection_seconds, 2) << " | " << fixed(total, 2) << " |";
+             << " | " << fixed(routing.selection_seconds, 2) << " | " << fixed(total, 2) << " | "
+             << fixed(magic_seconds, 2) << " |";
         time_rows.push_back(time.str());
     }
+
+    // Total of CI's generate stages: two generations and one Magic step a cell
+    const double stage_total = 2.0 * generation_total + magic_total;
+    std::ostringstream budget;
+    budget << "bench: library total " << fixed(stage_total, 1) << " core-seconds for two generations of "
+           << cells.size() - failed << " cells (" << fixed(generation_total, 1) << " s each) and one Magic step ("
+           << fixed(magic_total, 1) << " s), against the generate stages' " << fixed(kGenerateBudget, 0)
+           << " core-seconds" << (failed ? ", with failed cells left out" : "");
+    std::cout << budget.str() << std::endl;
     if (report_path.empty()) return failed ? 1 : 0;
 
     // Write the report
@@ -149,8 +188,16 @@ int bench(const std::vector<std::string>& cells, const std::string& cells_dir, c
           "| cell | met1 cost | met1 length (um) | wire cost | rounds | candidates | union objects | z3 calls | "
           "largest rlimit |",
           routing_rows);
-    table("Time on one core", "Candidates covers the first searches and the negotiation.",
-          "| cell | placement (s) | candidates (s) | selection (s) | total (s) |", time_rows);
+    table("Time on one core", "Candidates covers the first searches and the negotiation. Magic is the GDS and LEF "
+                              "step that CI runs once after the first generation.",
+          "| cell | placement (s) | candidates (s) | selection (s) | total (s) | Magic (s) |", time_rows);
+    out << "## Generate stages\n\nCI generates every cell twice, the second time to hold the layout byte-identical, "
+           "and runs Magic once a cell. The generate stages have "
+        << fixed(kGenerateBudget, 0) << " core-seconds on 2 cores.\n\n"
+        << "| cells | two generations (s) | Magic (s) | total (core-seconds) | budget (core-seconds) |\n"
+        << "|---|---|---|---|---|\n"
+        << "| " << cells.size() - failed << " | " << fixed(2.0 * generation_total, 1) << " | " << fixed(magic_total, 1)
+        << " | " << fixed(stage_total, 1) << " | " << fixed(kGenerateBudget, 0) << " |\n\n";
     if (!out) throw tavel::Error(report_path + ": write failed");
     return failed ? 1 : 0;
 }
@@ -216,7 +263,7 @@ int main(int argc, char** argv) {
     if (argc < 3) return usage();
     std::string command = argv[1];
     std::vector<std::string> cells;
-    std::string cells_dir = "cells", out_dir = "build", report, command_text, commit;
+    std::string cells_dir = "cells", out_dir = "build", report, command_text, commit, magic;
     std::string table;
     std::string limits = "signoff/tavel.limits.toml", config = "signoff/tavel.toml", transients, job_transients, jobs,
                 corner = "tt", method = "ci";
@@ -234,6 +281,7 @@ int main(int argc, char** argv) {
         else if (!std::strcmp(argv[i], "--table")) ok = value(table);
         else if (!std::strcmp(argv[i], "--command")) ok = value(command_text);
         else if (!std::strcmp(argv[i], "--commit")) ok = value(commit);
+        else if (!std::strcmp(argv[i], "--magic")) ok = value(magic);
         else if (!std::strcmp(argv[i], "--limits")) ok = value(limits);
         else if (!std::strcmp(argv[i], "--transients")) ok = value(transients);
         else if (!std::strcmp(argv[i], "--job-transients")) ok = value(job_transients);
@@ -262,7 +310,7 @@ int main(int argc, char** argv) {
             if (table.empty()) return usage();
             return widths(cells[0], cells_dir, out_dir, table);
         }
-        if (command == "bench") return bench(cells, cells_dir, out_dir, report, command_text, commit);
+        if (command == "bench") return bench(cells, cells_dir, out_dir, report, command_text, commit, magic);
         // Set up characterisation from the arguments
         auto library_setup = [&](const std::vector<std::string>& library, bool counted) {
             tavel::lib::LibrarySetup setup;

@@ -1,9 +1,11 @@
 # GDS and LEF from a generated cell
 set cell $::env(CELL)
+set dir build
+if {[info exists ::env(DIR)]} { set dir $::env(DIR) }
 
 drc off
-load build/mag/$cell.mag
+load $dir/mag/$cell.mag
 select top cell
-gds write build/gds/$cell.gds
-lef write build/lef/$cell.lef
+gds write $dir/gds/$cell.gds
+lef write $dir/lef/$cell.lef
 quit -noprompt

@@ -132,7 +132,8 @@ private:
         if (placement_.narrow.size() != placement_.wide.size())
             throw Error(subckt_.name + ": placement has " + std::to_string(placement_.narrow.size()) +
                         " narrow flags for " + std::to_string(placement_.wide.size()) + " boundaries");
-        int content = content_width(placement_.wide, placement_.narrow);
+        const int wide_pitch = break_pitch(problem_.pitch);
+        int content = content_width(placement_.wide, placement_.narrow, wide_pitch);
         int sites = sites_for_width(content) + layout_.extra_sites;
         layout_.width = sites * tech::kSite;
         int offset = ((layout_.width - content) / 2) / 5 * 5;
@@ -140,7 +141,7 @@ private:
         gate_x_.resize(columns);
         gate_x_[0] = offset + kEndAllowance;
         for (int c = 1; c < columns; ++c)
-            gate_x_[c] = gate_x_[c - 1] + (placement_.wide[c - 1]     ? kPitchWide
+            gate_x_[c] = gate_x_[c - 1] + (placement_.wide[c - 1]     ? wide_pitch
                                            : placement_.narrow[c - 1] ? kPitchNarrow
                                                                       : kPitchTight);
 

@@ -67,6 +67,8 @@ GenerateReport generate_cell(const std::string& cells_dir, const std::string& ce
     // Place
     auto start = std::chrono::steady_clock::now();
     PlaceProblem problem = make_problem(subckt);
+    problem.pitch.break_column = config.limits.break_column;
+    problem.pitch.narrow_signal = config.limits.narrow_signal;
     PlaceLimits limits;
     limits.max_deterministic_time = config.limits.placement_deterministic_time;
     if (config.placement_groups.empty()) {

@@ -109,7 +109,8 @@ void read_generator(const Reader& reader, const toml::node& node, GeneratorLimit
     const toml::table& generator = reader.table(node, "generator");
     reader.check_keys(generator,
                       {"placement_deterministic_time", "routing_candidates", "routing_rounds", "routing_rlimit",
-                       "routing_met1_target", "routing_wire_target", "extra_sites", "allow_met1"},
+                       "routing_met1_target", "routing_wire_target", "extra_sites", "allow_met1", "break_column",
+                       "narrow_signal"},
                       "generator.");
     auto required = [&](const char* key) -> const toml::node& {
         const toml::node* value = generator.get(key);
@@ -145,6 +146,16 @@ void read_generator(const Reader& reader, const toml::node& node, GeneratorLimit
     // Read the attempt
     limits.extra_sites = static_cast<int>(count("extra_sites", 0, 100));
     limits.allow_met1 = reader.boolean(required("allow_met1"), "generator.allow_met1");
+
+    // Read the pitch choices of the attempt
+    limits.break_column = reader.boolean(required("break_column"), "generator.break_column");
+    const toml::node& signal = required("narrow_signal");
+    limits.narrow_signal = reader.boolean(signal, "generator.narrow_signal");
+
+    // A narrow signal contact sits 45 nm from both poly contacts and may only leave through met1
+    if (limits.narrow_signal && !limits.allow_met1)
+        reader.fail(signal.source(), "generator.narrow_signal needs allow_met1, because the contact's li1 may "
+                                     "have no way past both poly contacts");
 }
 
 // Read [[sizing_group]] or [[placement_group]]: named lists of devices, each device in one group

@@ -22,6 +22,8 @@ struct GeneratorLimits {
     int routing_wire_target = 0;              // most wire cost
     int extra_sites = 0;                      // sites added to the placed width
     bool allow_met1 = false;
+    bool break_column = true;                 // a diffusion break keeps a free li1 column (1.46 um, else 1.24 um)
+    bool narrow_signal = false;               // the 0.43 um pitch may hold one row's shared signal contact
 };
 
 struct CellConfig {

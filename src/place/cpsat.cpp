@@ -152,6 +152,7 @@ Placement place_cpsat(const PlaceProblem& problem, const PlaceLimits& limits) {
     auto quiet = [&](const std::string& name) {
         return std::find(problem.quiet.begin(), problem.quiet.end(), name) != problem.quiet.end();
     };
+    std::vector<sat::LinearExpr> signal_rows(std::max(boundary_count, 0));
     for (int b = 0; b < boundary_count; ++b) {
         model.AddLessOrEqual(sat::LinearExpr(wide[b]) + narrow[b], 1);
         for (int r = 0; r < kRows; ++r) {
@@ -175,9 +176,11 @@ Placement place_cpsat(const PlaceProblem& problem, const PlaceLimits& limits) {
             model.AddGreaterOrEqual(sat::LinearExpr(wide[b]) + matched,
                                     occupied[r][b] + occupied[r][b + 1] - 1);
 
-            // Narrow only over two empty slots or a shared quiet net
-            model.AddLessOrEqual(narrow[b], matched_quiet + 1 - occupied[r][b]);
-            model.AddLessOrEqual(narrow[b], matched_quiet + 1 - occupied[r][b + 1]);
+            // Narrow only over two empty slots or a shared net. At most one match of a
+            // row is set, and under narrow it is the net the two slots share.
+            model.AddLessOrEqual(narrow[b], matched + 1 - occupied[r][b]);
+            model.AddLessOrEqual(narrow[b], matched + 1 - occupied[r][b + 1]);
+            signal_rows[b] += matched - matched_quiet;
 
             // Narrow only between equal widths, so that a taller diffusion gets poly.7 past its gate
             sat::LinearExpr left_width, right_width;
@@ -189,6 +192,11 @@ Placement place_cpsat(const PlaceProblem& problem, const PlaceLimits& limits) {
             model.AddEquality(left_width, right_width).OnlyEnforceIf(narrow[b]);
         }
     }
+
+    // Narrow over a shared signal net in at most one row, and only where the toml allows it
+    const int signal_most = problem.pitch.narrow_signal ? 1 : 0;
+    for (int b = 0; b < boundary_count; ++b)
+        model.AddLessOrEqual(signal_rows[b], signal_most + 2 * (1 - sat::LinearExpr(narrow[b])));
 
     // Narrow between different gates only where both can be contacted
     for (int b = 0; b < boundary_count; ++b) {
@@ -215,12 +223,13 @@ Placement place_cpsat(const PlaceProblem& problem, const PlaceLimits& limits) {
     // Cover the content width with whole sites
     const int tight_width = 2 * kEndAllowance + kPitchTight * boundary_count;
     const int narrow_width = 2 * kEndAllowance + kPitchNarrow * boundary_count;
-    const int wide_width = 2 * kEndAllowance + kPitchWide * boundary_count;
+    const int wide_pitch = break_pitch(problem.pitch);
+    const int wide_width = 2 * kEndAllowance + wide_pitch * boundary_count;
     const int least_sites = sites_for_width(narrow_width);
     const int most_sites = sites_for_width(wide_width);
     sat::IntVar sites = model.NewIntVar({least_sites, most_sites});
     model.AddGreaterOrEqual(kSite * sites, tight_width +
-                                               (kPitchWide - kPitchTight) * sat::LinearExpr::Sum(wide) -
+                                               (wide_pitch - kPitchTight) * sat::LinearExpr::Sum(wide) -
                                                (kPitchTight - kPitchNarrow) * sat::LinearExpr::Sum(narrow));
 
     // Declare density ahead of the position variables. Variable order steers the search,
@@ -302,16 +311,33 @@ Placement place_cpsat(const PlaceProblem& problem, const PlaceLimits& limits) {
         model.AddGreaterOrEqual(density, crossing);
     }
 
-    // Weigh sites over density over span so the sum keeps the lexicographic order
+    sat::IntVar span = model.NewIntVar({0, static_cast<int64_t>(net_count) * last_position});
+    model.AddEquality(span, total_span);
+
+    // Exclude mirrors. The reversed order with every unit flipped has the same
+    // objective, and two units of different gate nets never share a column, so
+    // holding the first unit left of the first unit of another gate net keeps
+    // exactly one placement of each mirrored pair.
+    int other = -1;
+    for (int u = 1; u < unit_count && other < 0; ++u)
+        if (problem.units[u].gate != problem.units[0].gate) other = u;
+    if (other >= 0) {
+        sat::LinearExpr first_column, other_column;
+        for (int i = 0; i < column_count; ++i) {
+            first_column += i * in_column(0, i);
+            other_column += i * in_column(other, i);
+        }
+        model.AddLessOrEqual(first_column, other_column);
+    }
+
+    // Weigh sites over density over span so the sum keeps the lexicographic order.
+    // Solving the three levels in turn, each fixed at its optimum and the next call
+    // hinted with the last solution, took more work on tavel_ama1_1 (design review
+    // R112), so one weighted objective is kept.
     const int64_t span_weight = 1;
     const int64_t density_weight = static_cast<int64_t>(net_count) * last_position + 1;
     const int64_t sites_weight = density_weight * (net_count + 1);
-    sat::IntVar span = model.NewIntVar({0, static_cast<int64_t>(net_count) * last_position});
-    model.AddEquality(span, total_span);
-    sat::IntVar score = model.NewIntVar({0, sites_weight * (most_sites + 1)});
-    model.AddEquality(score, sites_weight * sat::LinearExpr(sites) + density_weight * density +
-                                 span_weight * span);
-    model.Minimize(score);
+    model.Minimize(sites_weight * sat::LinearExpr(sites) + density_weight * density + span_weight * span);
 
     // Solve on one worker with a work limit. Core-based search is used because it proved
     // the span bound on 18-unit cells in about half the work of the default search.

@@ -95,6 +95,7 @@ Placement place_grouped(const PlaceProblem& problem, const std::vector<std::vect
         part.cell = problem.cell + " group " + std::to_string(g);
         part.supplies = problem.supplies;
         part.quiet = problem.quiet;
+        part.pitch = problem.pitch;
         for (int u : groups[g]) part.units.push_back(problem.units[u]);
         Placement placed = place_cpsat(part, limits);
         deterministic_time += placed.deterministic_time;

@@ -140,7 +140,8 @@ Objective score(const PlaceProblem& problem, const std::vector<Column>& columns,
     }
 
     Objective objective;
-    objective.sites = sites_for_width(content_width(wide, narrow_boundaries(problem, columns, wide)));
+    objective.sites = sites_for_width(
+        content_width(wide, narrow_boundaries(problem, columns, wide), break_pitch(problem.pitch)));
     for (const Extent& extent : extents) objective.span += extent.high - extent.low;
     for (int position = 2; position <= 2 * count - 2; position += 2) {
         int crossing = 0;
@@ -219,14 +220,19 @@ int content_width(const std::vector<bool>& wide) {
     return content_width(wide, std::vector<bool>(wide.size(), false));
 }
 
-int content_width(const std::vector<bool>& wide, const std::vector<bool>& narrow) {
+int break_pitch(const PitchRules& pitch) { return pitch.break_column ? kPitchBreakColumn : kPitchBreak; }
+
+int content_width(const std::vector<bool>& wide, const std::vector<bool>& narrow, int wide_pitch) {
+    if (wide_pitch != kPitchBreakColumn && wide_pitch != kPitchBreak)
+        throw Error("break pitch " + std::to_string(wide_pitch) + " nm is neither " +
+                    std::to_string(kPitchBreakColumn) + " nor " + std::to_string(kPitchBreak));
     if (narrow.size() != wide.size())
         throw Error(std::to_string(narrow.size()) + " narrow flags for " + std::to_string(wide.size()) +
                     " boundaries");
     int width = 2 * kEndAllowance;
     for (std::size_t b = 0; b < wide.size(); ++b) {
         if (wide[b] && narrow[b]) throw Error("boundary " + std::to_string(b) + " is both wide and narrow");
-        width += wide[b] ? kPitchWide : narrow[b] ? kPitchNarrow : kPitchTight;
+        width += wide[b] ? wide_pitch : narrow[b] ? kPitchNarrow : kPitchTight;
     }
     return width;
 }
@@ -244,6 +250,7 @@ std::vector<bool> narrow_boundaries(const PlaceProblem& problem, const std::vect
     for (std::size_t b = 0; b < wide.size() && b + 1 < columns.size(); ++b) {
         if (wide[b]) continue;
         bool fits = true;
+        int signal_rows = 0;
         for (Polarity polarity : {Polarity::P, Polarity::N}) {
             const Slot& left = slot_in(columns[b], polarity);
             const Slot& right = slot_in(columns[b + 1], polarity);
@@ -253,9 +260,11 @@ std::vector<bool> narrow_boundaries(const PlaceProblem& problem, const std::vect
                 continue;
             }
             const std::string& shared = right_net(problem.units[left.unit], left.flipped);
-            fits &= shared == left_net(problem.units[right.unit], right.flipped) && quiet(shared);
+            fits &= shared == left_net(problem.units[right.unit], right.flipped);
+            if (!quiet(shared)) ++signal_rows;
             fits &= problem.units[left.unit].width_nm == problem.units[right.unit].width_nm;
         }
+        fits &= signal_rows <= (problem.pitch.narrow_signal ? 1 : 0);
         // Two gates of different nets need two contact rows far enough apart
         if (columns[b].gate != columns[b + 1].gate)
             for (const Column* column : {&columns[b], &columns[b + 1]})

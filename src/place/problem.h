@@ -18,8 +18,20 @@ struct Unit {
     int width_nm = 0;  // width of this finger
 };
 
+// Pitch choices of a cell's one attempt, from its toml
+struct PitchRules {
+    // A diffusion break keeps a free li1 column between its two contacts
+    // (kPitchBreakColumn) instead of leaving them difftap.3 apart (kPitchBreak)
+    bool break_column = true;
+    // The narrow pitch may also hold one row's shared signal net, whose contact
+    // sits 45 nm from both gates' poly contacts, so that the router must leave
+    // it at a row clear of theirs; the other row is empty or shares a quiet net
+    bool narrow_signal = false;
+};
+
 struct PlaceProblem {
     std::string cell;
+    PitchRules pitch;
     std::vector<Unit> units;
     std::vector<std::string> supplies;  // nets on the rails, left out of density and span
     // Nets whose shared contact needs no li1 column into the channel: the supplies
@@ -64,7 +76,9 @@ struct PlaceLimits {
 // Column pitch and end allowance of the template, in nm
 inline constexpr int kPitchTight = 680;   // room for an li1 column at every contact beside poly contacts (li.3, li.5, licon.8)
 inline constexpr int kPitchNarrow = 430;  // contact halfway between equal-width gates (licon.11), no li1 column
-inline constexpr int kPitchWide = 1460;   // diffusion break: two contacts as far from their gates as on a tight pitch, with a free column between
+inline constexpr int kPitchBreakColumn = 1460;  // diffusion break: two contacts as far from their gates as on a tight pitch, with a free li1 column between
+inline constexpr int kPitchBreak = 1240;        // the same two contacts with only difftap.3 between their diffusions
+int break_pitch(const PitchRules& pitch);
 // Widest units whose gates, at the narrow pitch, can both be contacted on
 // rows 0.47 um apart (poly.2 between the pads): 0.945 um above the nfet
 // (licon.14) and 1.415 um below the pfet (licon.9)
@@ -94,13 +108,16 @@ Objective objective_for(const PlaceProblem& problem, const std::vector<Column>& 
                         const std::vector<bool>& wide);
 
 // Boundaries that take the narrow pitch: not wide, and in each row either both
-// slots empty or both holding units that share a quiet net
+// slots empty or both holding units that share a quiet net; with narrow_signal,
+// one row may share a signal net instead
 std::vector<bool> narrow_boundaries(const PlaceProblem& problem, const std::vector<Column>& columns,
                                     const std::vector<bool>& wide);
 
 int sites_for_width(int width_nm);
-int content_width(const std::vector<bool>& wide);  // 2 * kEndAllowance + pitches, none narrow
-int content_width(const std::vector<bool>& wide, const std::vector<bool>& narrow);
+// 2 * kEndAllowance + pitches; a wide boundary takes the break pitch given
+int content_width(const std::vector<bool>& wide);  // none narrow, breaks with a free column
+int content_width(const std::vector<bool>& wide, const std::vector<bool>& narrow,
+                  int wide_pitch = kPitchBreakColumn);
 
 Placement place_cpsat(const PlaceProblem& problem, const PlaceLimits& limits);
 

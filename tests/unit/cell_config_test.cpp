@@ -63,6 +63,8 @@ TEST_CASE("good configuration", "[config]") {
     CHECK(config.limits.routing_rlimit == 250000000);
     CHECK(config.limits.extra_sites == 2);
     CHECK_FALSE(config.limits.allow_met1);
+    CHECK_FALSE(config.limits.break_column);
+    CHECK_FALSE(config.limits.narrow_signal);
     REQUIRE(config.sizing_groups.size() == 2);
     CHECK(config.sizing_groups[0].name == "carry_n");
     CHECK(config.sizing_groups[0].devices == std::vector<std::string>{"MN0", "MN1"});
@@ -106,6 +108,8 @@ TEST_CASE("limits at their upper edges are accepted", "[config]") {
     CHECK(config.limits.routing_wire_target == 100000);
     CHECK(config.limits.extra_sites == 100);
     CHECK(config.limits.allow_met1);
+    CHECK(config.limits.break_column);
+    CHECK(config.limits.narrow_signal);
 }
 
 TEST_CASE("limits at their lower edges are accepted", "[config]") {
@@ -145,17 +149,17 @@ TEST_CASE("garbled configuration is refused", "[config]") {
 TEST_CASE("unknown keys are refused at every level", "[config]") {
     check_refusals({
         {"unknown_key.toml", 3, "unknown key peers"},
-        {"unknown_generator_key.toml", 17, "unknown key generator.routing_limit"},
+        {"unknown_generator_key.toml", 19, "unknown key generator.routing_limit"},
         {"unknown_group_key.toml", 11, "unknown key sizing_group[0].step"},
     });
 }
 
 TEST_CASE("removed generator keys are refused", "[config]") {
     check_refusals({
-        {"old_widen_key.toml", 17, "unknown key generator.max_widen_sites"},
-        {"old_check_rlimit_key.toml", 17, "unknown key generator.routing_check_rlimit"},
-        {"old_window_key.toml", 17, "unknown key generator.routing_window"},
-        {"old_passes_key.toml", 17, "unknown key generator.routing_window_passes"},
+        {"old_widen_key.toml", 19, "unknown key generator.max_widen_sites"},
+        {"old_check_rlimit_key.toml", 19, "unknown key generator.routing_check_rlimit"},
+        {"old_window_key.toml", 19, "unknown key generator.routing_window"},
+        {"old_passes_key.toml", 19, "unknown key generator.routing_window_passes"},
         {"two_old_keys.toml", 16, "unknown key generator.routing_window"},
     });
 }
@@ -170,6 +174,8 @@ TEST_CASE("missing generator keys are refused", "[config]") {
         {"missing_wire_target.toml", 8, "generator.routing_wire_target is missing"},
         {"missing_extra_sites.toml", 8, "generator.extra_sites is missing"},
         {"missing_met1.toml", 8, "generator.allow_met1 is missing"},
+        {"missing_break_column.toml", 8, "generator.break_column is missing"},
+        {"missing_narrow_signal.toml", 8, "generator.narrow_signal is missing"},
         {"empty_generator.toml", 8, "generator.placement_deterministic_time is missing"},
     });
 }
@@ -203,6 +209,8 @@ TEST_CASE("values of the wrong type are refused", "[config]") {
         {"fractional_rounds.toml", 11, "generator.routing_rounds must be an integer, found floating-point"},
         {"bad_type.toml", 12, "generator.routing_rlimit must be an integer, found string"},
         {"bad_boolean.toml", 16, "generator.allow_met1 must be true or false, found integer"},
+        {"bad_break_column.toml", 17, "generator.break_column must be true or false, found string"},
+        {"signal_without_met1.toml", 18, "generator.narrow_signal needs allow_met1"},
     });
 }
 

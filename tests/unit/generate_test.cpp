@@ -62,9 +62,11 @@ TEST_CASE("the carry stage routes with met1 in its one attempt", "[generate]") {
     CHECK(report.sites == report.placement.objective.sites);
     CHECK(report.routing.rounds >= 1);
 
-    // The negotiated routing passes the whole rule check within both targets,
-    // so z3 is not called
-    CHECK(report.routing.selection_calls == 0);
+    // Expect one z3 selection. The negotiated routing of the placement CP-SAT
+    // returns with the mirror excluded does not pass the whole rule check, while
+    // the mirrored placement's did and needed none; the router tests hold the
+    // path without a call.
+    CHECK(report.routing.selection_calls == 1);
 }
 
 TEST_CASE("the carry stage in li1 alone fails at its round count", "[generate]") {

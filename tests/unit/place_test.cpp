@@ -104,11 +104,26 @@ bool same_placement(const Placement& a, const Placement& b) {
            a.deterministic_time == b.deterministic_time && a.method == b.method;
 }
 
+// Every pair of pitch choices a toml can make
+const std::vector<tavel::PitchRules> kPitchChoices = {{true, false}, {true, true}, {false, false}, {false, true}};
+
+std::string text(const tavel::PitchRules& pitch) {
+    return std::string(pitch.break_column ? "break column" : "no break column") +
+           (pitch.narrow_signal ? ", narrow signal" : "");
+}
+
+// Column of a unit in a placement
+int column_of(const Placement& placement, int unit) {
+    for (std::size_t c = 0; c < placement.columns.size(); ++c)
+        if (placement.columns[c].p.unit == unit || placement.columns[c].n.unit == unit) return static_cast<int>(c);
+    return -1;
+}
+
 // Solve one problem both ways and hold the objectives equal
 void compare_placers(const PlaceProblem& problem, const std::string& label) {
     const Placement exact = tavel::place_cpsat(problem, tavel::PlaceLimits{});
     const Placement brute = tavel::place_brute(problem);
-    std::cout << "  " << label << ": " << problem.units.size() << " units\n"
+    std::cout << "  " << label << " (" << text(problem.pitch) << "): " << problem.units.size() << " units\n"
               << "    cp-sat      " << text(exact.objective) << "  " << text(exact)
               << "  (deterministic time " << exact.deterministic_time << ")\n"
               << "    brute force " << text(brute.objective) << "  " << text(brute) << "\n";
@@ -120,6 +135,21 @@ void compare_placers(const PlaceProblem& problem, const std::string& label) {
     CHECK(tavel::evaluate(problem, exact.columns, wide) == exact.objective);
     CHECK(wide == exact.wide);
     CHECK(tavel::narrow_boundaries(problem, exact.columns, wide) == exact.narrow);
+
+    // The mirror is excluded: the first unit lies left of the first unit of another gate
+    for (std::size_t u = 1; u < problem.units.size(); ++u) {
+        if (problem.units[u].gate == problem.units[0].gate) continue;
+        CHECK(column_of(exact, 0) < column_of(exact, static_cast<int>(u)));
+        break;
+    }
+}
+
+// Hold CP-SAT to brute force under every pitch choice
+void compare_choices(PlaceProblem problem, const std::string& label) {
+    for (const tavel::PitchRules& pitch : kPitchChoices) {
+        problem.pitch = pitch;
+        compare_placers(problem, label);
+    }
 }
 
 std::string refusal(const std::function<void()>& action) {
@@ -155,12 +185,12 @@ PlaceProblem gap_units() {
 TEST_CASE("CP-SAT matches brute force on the placement cases", "[place]") {
     std::cout << "place: CP-SAT objective against brute force on tests/cases/place\n";
     const std::vector<fs::path> files = cdl_files(kSourceDir / "tests/cases/place");
-    REQUIRE(files.size() >= 9);
+    REQUIRE(files.size() >= 12);
     for (const fs::path& file : files) {
         tavel::Netlist netlist = tavel::read_cdl(file.string());
         REQUIRE(!netlist.subckts.empty());
         for (const tavel::Subckt& subckt : netlist.subckts)
-            compare_placers(tavel::make_problem(subckt), file.filename().string() + " " + subckt.name);
+            compare_choices(tavel::make_problem(subckt), file.filename().string() + " " + subckt.name);
     }
     std::cout << "  checked " << files.size() << " case files\n";
 }
@@ -183,7 +213,7 @@ TEST_CASE("CP-SAT matches brute force on small library cells", "[place]") {
                               << " units, past brute force\n";
                     continue;
                 }
-                compare_placers(problem, subckt.name);
+                compare_choices(problem, subckt.name);
                 ++checked;
             }
         }
@@ -450,6 +480,92 @@ TEST_CASE("narrow boundaries share only quiet nets", "[place]") {
     CHECK(tavel::content_width({false, false}, {true, false}) == 1240 + 430 + 680);
 }
 
+TEST_CASE("a break without its free column is 220 nm narrower", "[place]") {
+    std::cout << "place: break.cdl, whose every order breaks both rows once\n";
+    PlaceProblem problem = load_case("break.cdl");
+
+    // Two columns share the port P4 and N4 at 680 nm and the third breaks away:
+    // 1240 + 680 + 1460 = 3380 nm is 8 sites, and with 1240 nm breaks 3160 nm is 7
+    std::vector<Objective> found;
+    for (bool column : {true, false}) {
+        problem.pitch.break_column = column;
+        const Placement placement = tavel::place_cpsat(problem, tavel::PlaceLimits{});
+        std::cout << "  " << text(problem.pitch) << ": " << text(placement.objective) << "  " << text(placement) << "\n";
+        CHECK(placement.objective.sites == (column ? 8 : 7));
+        CHECK(std::count(placement.wide.begin(), placement.wide.end(), true) == 1);
+        found.push_back(placement.objective);
+    }
+    CHECK(found[1] < found[0]);
+    CHECK_FALSE(found[0] < found[1]);
+
+    // The break pitch counts in the content width, and no other pitch is taken
+    CHECK(tavel::content_width({false, true}, {false, false}, tavel::kPitchBreak) == 1240 + 680 + 1240);
+    CHECK(tavel::content_width({false, true}, {false, false}, tavel::kPitchBreakColumn) == 1240 + 680 + 1460);
+    CHECK(tavel::break_pitch({true, false}) == 1460);
+    CHECK(tavel::break_pitch({false, false}) == 1240);
+    CHECK_THAT(refusal([] { tavel::content_width({true}, {false}, 1239); }), ContainsSubstring("1239"));
+}
+
+TEST_CASE("the narrow pitch holds one signal row only where the toml allows it", "[place]") {
+    std::cout << "place: signal.cdl and signal_both.cdl with and without narrow_signal\n";
+
+    // Y above and the quiet M below: 1240 + 430 = 1670 nm is 4 sites with the choice,
+    // 1240 + 680 = 1920 nm is 5 without it
+    PlaceProblem problem = load_case("signal.cdl");
+    std::vector<Objective> found;
+    for (bool signal : {false, true}) {
+        problem.pitch.narrow_signal = signal;
+        const Placement placement = tavel::place_cpsat(problem, tavel::PlaceLimits{});
+        std::cout << "  signal.cdl, " << text(problem.pitch) << ": " << text(placement.objective) << "  "
+                  << text(placement) << "\n";
+        CHECK(placement.objective.sites == (signal ? 4 : 5));
+        CHECK(placement.narrow == std::vector<bool>{signal});
+        found.push_back(placement.objective);
+    }
+    CHECK(found[1] < found[0]);
+
+    // Signal nets shared in both rows keep the 680 nm pitch either way
+    PlaceProblem both = load_case("signal_both.cdl");
+    for (bool signal : {false, true}) {
+        both.pitch.narrow_signal = signal;
+        const Placement placement = tavel::place_cpsat(both, tavel::PlaceLimits{});
+        std::cout << "  signal_both.cdl, " << text(both.pitch) << ": " << text(placement.objective) << "\n";
+        CHECK(placement.objective.sites == 5);
+        CHECK(placement.narrow == std::vector<bool>{false});
+    }
+
+    // The same arrangement scored directly: unflipped, MP1 and MP2 share Y, MN1 and MN2 share M
+    const std::vector<Column> shared = {column("G1", 0, false, 2, false), column("G2", 1, false, 3, false)};
+    std::vector<bool> wide;
+    problem.pitch.narrow_signal = true;
+    CHECK(tavel::evaluate(problem, shared, wide).sites == 4);
+    CHECK(tavel::narrow_boundaries(problem, shared, wide) == std::vector<bool>{true});
+    problem.pitch.narrow_signal = false;
+    CHECK(tavel::evaluate(problem, shared, wide).sites == 5);
+    CHECK(tavel::narrow_boundaries(problem, shared, wide) == std::vector<bool>{false});
+}
+
+TEST_CASE("the join keeps the narrower placement in both listing orders", "[place]") {
+    std::cout << "place: signal.cdl placed as two one-column groups in both orders\n";
+    tavel::Netlist netlist = tavel::read_cdl((kSourceDir / "tests/cases/place/signal.cdl").string());
+    const tavel::Subckt& subckt = netlist.subckts.at(0);
+    PlaceProblem problem = tavel::make_problem(subckt);
+    problem.pitch.narrow_signal = true;
+
+    // G1 then G2 shares Y and M at 430 nm (4 sites); G2 then G1 breaks both rows (6 sites)
+    std::vector<Column> apart = {column("G2", 1, false, 3, false), column("G1", 0, false, 2, false)};
+    std::vector<bool> wide;
+    CHECK(tavel::evaluate(problem, apart, wide).sites == 6);
+    for (const auto& groups : {std::vector<std::vector<std::string>>{{"MP1", "MN1"}, {"MP2", "MN2"}},
+                               std::vector<std::vector<std::string>>{{"MP2", "MN2"}, {"MP1", "MN1"}}}) {
+        const Placement joined =
+            tavel::place_grouped(problem, tavel::group_units(problem, subckt, groups), tavel::PlaceLimits{});
+        std::cout << "  " << groups[0][0] << " first: " << text(joined.objective) << "  " << text(joined) << "\n";
+        CHECK(joined.objective.sites == 4);
+        CHECK(joined.narrow == std::vector<bool>{true});
+    }
+}
+
 TEST_CASE("evaluate widens one side of a single empty slot", "[place]") {
     std::cout << "place: evaluate with an empty nfet slot between two nfets\n";
     const PlaceProblem problem = gap_units();
@@ -542,7 +658,7 @@ TEST_CASE("a placement just past the deterministic-time limit fails", "[place]")
     const PlaceProblem problem = load_case("mux2.cdl");
     REQUIRE(problem.units.size() == 8);
 
-    // The case needed 0.0138467 with OR-Tools 9.15, measured with
+    // The case needed 0.016153 with OR-Tools 9.15, measured with
     // ./build/cmake-place/unit_tests "[place]", which prints it below.
     const Placement full = tavel::place_cpsat(problem, tavel::PlaceLimits{});
     std::cout << "  needed " << full.deterministic_time << "\n";

@@ -14,3 +14,5 @@ routing_met1_target = 100000
 routing_wire_target = 100000
 extra_sites = 100
 allow_met1 = true
+break_column = true
+narrow_signal = true

@@ -18,6 +18,8 @@ routing_met1_target = 1000
 routing_wire_target = 1000
 extra_sites = 2
 allow_met1 = false
+break_column = false
+narrow_signal = false
 
 [[sizing_group]]
 name = "carry_n"

@@ -14,3 +14,5 @@ routing_met1_target = 0
 routing_wire_target = 0
 extra_sites = 0
 allow_met1 = false
+break_column = true
+narrow_signal = false

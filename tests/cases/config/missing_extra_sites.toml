@@ -13,3 +13,5 @@ routing_rlimit = 100000000
 routing_met1_target = 1000
 routing_wire_target = 1000
 allow_met1 = true
+break_column = true
+narrow_signal = false

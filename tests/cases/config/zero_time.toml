@@ -14,3 +14,5 @@ routing_met1_target = 1000
 routing_wire_target = 1000
 extra_sites = 0
 allow_met1 = true
+break_column = true
+narrow_signal = false

@@ -15,3 +15,5 @@ routing_met1_target = 1000
 routing_wire_target = 1000
 extra_sites = 1
 allow_met1 = false
+break_column = true
+narrow_signal = false

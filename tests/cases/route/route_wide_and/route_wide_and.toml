@@ -14,6 +14,8 @@ routing_met1_target = 1000
 routing_wire_target = 1000
 extra_sites = 0
 allow_met1 = true
+break_column = true
+narrow_signal = false
 
 [[sizing_group]]
 name = "nand_n"

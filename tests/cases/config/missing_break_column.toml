@@ -1,0 +1,18 @@
+# Generator without the break choice
+cell = "tavel_test_inv"
+
+[pins]
+A = "input"
+Y = "output"
+
+[generator]
+placement_deterministic_time = 30.0
+routing_candidates = 8
+routing_rounds = 600
+routing_rlimit = 100000000
+routing_met1_target = 1000
+routing_wire_target = 1000
+extra_sites = 0
+allow_met1 = true
+
+narrow_signal = false
