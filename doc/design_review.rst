@@ -39,7 +39,12 @@ from a review by a reviewer given only the specification and the plan with
 the latch and its characterisation written into its Characterisation
 section, who ran ngspice probes on a netlist of its own written from the
 plan's schematic. R108 to R110 were found while tavel_lutmx4_1 was drawn,
-characterised and put into the slice.
+characterised and put into the slice. R111 restates the plan's R62 on the
+generate stage's budget. R112 to R114 were found while the density change
+was built, from scratch runs of ``tavel gen`` that are not kept, and R115 to
+R121 came from a review of the change by a reviewer given only the
+specification and the plan with the change written into its Generator
+section.
 
 A row whose part is built later names the step of the order of work (TAVEL
 architecture, Order of work) that covers it. Until then the part keeps its
@@ -1230,3 +1235,132 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - None in step 6. The miss stays in row ``slice:timing:vclk``; the
        LUT stage's sizing is the sizing loop's (step 8).
      - reports/slice.md.
+   * - R111
+     - CI generates every cell twice, the second time to hold the layout
+       byte-identical, and the generate stages have 480 core-seconds on 2
+       cores. At ten cells that is 20 generations, about 24 core-seconds each
+       with Magic's GDS and LEF step. tavel_ama1_1's one-cell proof alone took
+       16.1 deterministic-time units, about 48 s on this host, and each toml
+       allowed 60 units, about three minutes.
+     - high
+     - Each cell's placement limit is set from its share: 8 units (24 s at
+       the 3.0 s a unit that ``make bench`` measured for tavel_ama1_1 on this
+       host) for tavel_cma_1, tavel_cfglat_1 and tavel_lutmx4_1, whose proofs
+       need 0.25, 0.78 and 0.06 units. tavel_ama1_1 keeps 20 units, past its
+       share, because its proof needs 16.1. ``make bench`` now generates every
+       cell, runs Magic's GDS and LEF step after each, and prints the library's
+       total for two generations and one Magic step against 480 core-seconds.
+     - reports/generator.md, the CI stage times, the test that fails
+       ``mux2.cdl`` at nine tenths of its deterministic time, and row
+       ``route:tavel_ama1_1:bench``.
+   * - R112
+     - The plan offers two ways to cheapen a proof: excluding the mirror of
+       each placement, and solving sites, density and span in turn, each
+       fixed at its optimum with the last solution as a hint. On tavel_ama1_1
+       with the breaks of the previous template, one weighted objective took
+       24.2 units without the mirror cut and 13.4 with it. Levels in turn took
+       4.8, 7.1 and 6.8 units (18.7) without core search, and with core search
+       the span level stopped FEASIBLE at the limit of 60 units.
+     - medium
+     - The mirror cut is kept: the first unit is held left of the first unit
+       of another gate net, which two such units can never share. The levels
+       were not kept, and the one weighted objective stays.
+     - Brute-force equality under every pitch choice on every case of
+       tests/cases/place, and its check that the cut holds.
+   * - R113
+     - Denser pitches that the placer could count but the router could not
+       follow. tavel_lutmx4_1 with breaks of 1.24 um placed in 27 sites and
+       did not route in 600 rounds (A3, S0, S1, a3n, s0n and m1 clashed).
+       tavel_ama1_1 with the narrow pitch over a signal row placed in 14 sites;
+       with 16 candidates a net and 800 rounds the negotiation cleared after
+       562 rounds and z3 then stopped at its rlimit of 100000000. The narrow
+       pitch over any shared net in both rows (13, 19 and 28 sites for the
+       adders and the LUT stage) and a 0.555 um pitch with the contact at
+       licon.11 from one gate (14, 19, 12 and 26 sites) routed no cell.
+     - high
+     - The two choices that routed are kept per cell in its toml
+       (``break_column`` and ``narrow_signal``), with no automatic fall-back.
+       tavel_cma_1 stays at 20 sites against 16, tavel_ama1_1 at 15 against
+       12, and tavel_lutmx4_1 at 29 against 21.
+     - Rows ``density:tavel_cma_1:sites``, ``density:tavel_ama1_1:sites`` and
+       ``widths:tavel_lutmx4_1:sites``.
+   * - R114
+     - With the mirror excluded, CP-SAT returns the mirror of the earlier
+       placement of the route_carry test case, and its negotiated routing no
+       longer passes the whole rule check, so z3 selects once where the test
+       expected no call.
+     - low
+     - The test now expects exactly one selection call. The path without a
+       call is held by the router test that keeps a start within both
+       targets.
+     - ``the carry stage routes with met1 in its one attempt`` and the router
+       tests.
+   * - R115
+     - The free li1 column of a 1.46 um break seems to fall off the hd grid:
+       with contacts at 960 and 1740 nm the column's centre must lie between
+       1300 and 1400 nm, and the grid's columns are at 1150 and 1610 nm.
+     - high
+     - None needed as built: the builder adds the midpoint of every break
+       (1350 nm here) to its routing x positions, 220 nm from both contacts'
+       li1. Pins stay on the hd grid. No own test routes a third net through
+       that column; tavel_lutmx4_1's failure to route with 1.24 um breaks
+       (R113) is the only run that shows the column is used.
+     - ``make cells`` for tavel_lutmx4_1.
+   * - R116
+     - A narrow signal contact lies 45 nm from both poly contacts, which at
+       the narrow pitch already need rows of their own (poly.2 between the
+       pads), so with met1 switched off its net may have no way out, while the
+       placer still counts 0.43 um.
+     - high
+     - The toml reader refuses ``narrow_signal = true`` without
+       ``allow_met1 = true``. The kit's _1 output widths never take the
+       narrow pitch, because it stays limited to nfets up to 0.435 um and
+       pfets up to 0.75 um.
+     - The refusal case ``signal_without_met1.toml``, and ``make widths`` for
+       tavel_cma_1.
+   * - R117
+     - The mirror cut is wrong in a model that is not mirror-closed, such as
+       a group whose order or end is fixed, and there it can make a join
+       infeasible or cost a break.
+     - medium
+     - None needed as built: each group is placed on its own with no side
+       constraint, and the join tries both facings of every group, so a cut
+       inside a group removes no join. No cell pins an end.
+     - The join tests in both listing orders (pairing.cdl, signal.cdl and
+       tavel_cma_1's groups).
+   * - R118
+     - Every toml allowed 60 deterministic-time units, about 88 s on the CI
+       host at the plan's rate of 1.46 s a unit, against a share of about
+       24 s a generation.
+     - medium
+     - As R111.
+     - As R111.
+   * - R119
+     - The bench seemed to leave out extraction, which the plan counts in the
+       generate stage.
+     - medium
+     - None needed: in this CI the generate stages run ``tavel gen`` twice
+       and Magic's GDS and LEF step once a cell, and extraction runs in the
+       characterise and signoff stages, so the bench counts exactly the
+       generate stages' steps.
+     - reports/generator.md beside the CI stage times.
+   * - R120
+     - CP-SAT and brute force read the same pitch rules, so their equality
+       cannot catch a wrong rule (a break of 1240 nm where the toml asks for
+       the free column, or a signal row admitted with unequal widths).
+     - medium
+     - Cases with sites counted by hand: break.cdl (8 sites with the free
+       column, 7 without), signal.cdl (5 without the narrow signal, 4 with)
+       and signal_both.cdl (5 either way), and the content width at both
+       break pitches. The builder takes the cell width from the same content
+       width, and the generate tests hold the layout's sites to the
+       placement's.
+     - The place tests on those cases.
+   * - R121
+     - The widths before the change were given as 15 and 20 sites in one
+       place and 16 and 21 in another.
+     - low
+     - Both are right for their runs: 15 and 20 at a169087 before the kit's
+       output widths, 16 and 21 at 084a3ef after them. Figures now name the
+       run that made them.
+     - reports/generator.md and reports/widths.md.

@@ -43,16 +43,16 @@ module tavel_ama1_1 (A, B, CIN, COUT, SUM);
     tavel_ama1_1_cout cout_table (COUT, A, B, CIN);
     specify
         // cell_rise and cell_fall of COUT from A, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.0033953 pF) of tavel_tt
-        (A => COUT) = (0.1637695, 0.3585946);
+        (A => COUT) = (0.1706271, 0.3776165);
         // cell_rise and cell_fall of COUT from B, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.0033953 pF) of tavel_tt
-        (B => COUT) = (0.1396537, 0.443527);
+        (B => COUT) = (0.1379263, 0.4310336);
         // cell_rise and cell_fall of COUT from CIN, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.0033953 pF) of tavel_tt
-        (CIN => COUT) = (0.1669217, 0.3917273);
+        (CIN => COUT) = (0.1726063, 0.4170234);
         // cell_rise and cell_fall of SUM from A, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00338867 pF) of tavel_tt
-        (A => SUM) = (0.5260165, 0.5073613);
+        (A => SUM) = (0.5533188, 0.5312852);
         // cell_rise and cell_fall of SUM from B, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00338867 pF) of tavel_tt
-        (B => SUM) = (0.5786245, 0.4482036);
+        (B => SUM) = (0.5753489, 0.4568825);
         // cell_rise and cell_fall of SUM from CIN, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00338867 pF) of tavel_tt
-        (CIN => SUM) = (0.1914185, 0.1839561);
+        (CIN => SUM) = (0.1940126, 0.1869064);
     endspecify
 endmodule

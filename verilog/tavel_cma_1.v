@@ -43,16 +43,16 @@ module tavel_cma_1 (A, B, CIN, COUT, SUM);
     tavel_cma_1_cout cout_table (COUT, A, B, CIN);
     specify
         // cell_rise and cell_fall of COUT from A, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.0033953 pF) of tavel_tt
-        (A => COUT) = (0.1919261, 0.4887584);
+        (A => COUT) = (0.1933219, 0.4893517);
         // cell_rise and cell_fall of COUT from B, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.0033953 pF) of tavel_tt
-        (B => COUT) = (0.1950208, 0.4889398);
+        (B => COUT) = (0.1988044, 0.4983211);
         // cell_rise and cell_fall of COUT from CIN, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.0033953 pF) of tavel_tt
-        (CIN => COUT) = (0.1824457, 0.43006);
+        (CIN => COUT) = (0.184135, 0.4315805);
         // cell_rise and cell_fall of SUM from A, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00338867 pF) of tavel_tt
-        (A => SUM) = (0.6497617, 0.5440811);
+        (A => SUM) = (0.6681485, 0.5611701);
         // cell_rise and cell_fall of SUM from B, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00338867 pF) of tavel_tt
-        (B => SUM) = (0.6493994, 0.526732);
+        (B => SUM) = (0.6764858, 0.5709978);
         // cell_rise and cell_fall of SUM from CIN, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00338867 pF) of tavel_tt
-        (CIN => SUM) = (0.5943289, 0.5419444);
+        (CIN => SUM) = (0.6142341, 0.5634102);
     endspecify
 endmodule

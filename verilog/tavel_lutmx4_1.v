@@ -25,16 +25,16 @@ module tavel_lutmx4_1 (A0, A1, A2, A3, S0, S1, X);
     tavel_lutmx4_1_x lut (X, A0, A1, A2, A3, S0, S1);
     specify
         // cell_rise and cell_fall of X from A0, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00342807 pF) of tavel_tt
-        (A0 => X) = (0.2681058, 0.5013753);
+        (A0 => X) = (0.2628077, 0.4941722);
         // cell_rise and cell_fall of X from A1, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00342807 pF) of tavel_tt
-        (A1 => X) = (0.2616057, 0.5038585);
+        (A1 => X) = (0.2594681, 0.5021783);
         // cell_rise and cell_fall of X from A2, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00342807 pF) of tavel_tt
-        (A2 => X) = (0.2608703, 0.5006208);
+        (A2 => X) = (0.2608895, 0.5070875);
         // cell_rise and cell_fall of X from A3, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00342807 pF) of tavel_tt
-        (A3 => X) = (0.244458, 0.4799913);
+        (A3 => X) = (0.2416486, 0.4764849);
         // cell_rise and cell_fall of X from S0, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00342807 pF) of tavel_tt
-        (S0 => X) = (0.3625127, 0.5396732);
+        (S0 => X) = (0.3585082, 0.5325722);
         // cell_rise and cell_fall of X from S1, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00342807 pF) of tavel_tt
-        (S1 => X) = (0.25778, 0.2856046);
+        (S1 => X) = (0.2485632, 0.2856933);
     endspecify
 endmodule

@@ -28,9 +28,9 @@ The specification allows nfets down to 0.36 um, but the kit's models have no nfe
 | tavel_cfglat_1 | configuration latch, transparent while WE = 1 | D, WE | Q | 12 | sky130_fd_sc_hd__dlxtp_1 |
 | tavel_lutmx4_1 | 4:1 LUT stage, X = A[S1 S0] | A0, A1, A2, A3, S0, S1 | X | 26 | sky130_fd_sc_hd__mux4_1 |
 
-Every cell also has VPWR, VGND, VPB and VNB. As `make` generates them, tavel_ama1_1 is 16 sites wide (7.36 um by 2.72 um, 20.02 um2) and tavel_cma_1 is 21 sites wide (9.66 um, 26.28 um2), against 16 sites (20.02 um2) for sky130_fd_sc_hd__fa_1. reports/generator.md gives their placement and routing figures. Both drive their outputs through inverters at the widths of fa_1's output inverters (nfet 0.65 um, pfet 1.00 um), and every cell named _1 takes the same output stage unless its row in the plan says otherwise. Gates sit 0.68 um apart where a shared contact must reach the channel and 0.43 um apart where it carries a supply or a stack node between devices of equal width, if both gates are one net or every device of the two columns is an nfet of at most 0.435 um or a pfet of at most 0.75 um (Design review, rows R28, R78 and R86). tavel_cma_1 is placed as two groups, its carry stage and its sum stage, because CP-SAT proves no order of all its 28 devices within its limit (row R30), and gate columns shared between the groups are given up. The groups are joined with both output inverters at the cell ends (row R81). The other cells of the plan are listed in `signoff/pending` until they are drawn.
+Every cell also has VPWR, VGND, VPB and VNB. As `make` generates them, tavel_ama1_1 is 15 sites wide (6.90 um by 2.72 um, 18.77 um2) and tavel_cma_1 is 20 sites wide (9.20 um, 25.02 um2), against 16 sites (20.02 um2) for sky130_fd_sc_hd__fa_1. reports/generator.md gives their placement and routing figures. Both drive their outputs through inverters at the widths of fa_1's output inverters (nfet 0.65 um, pfet 1.00 um), and every cell named _1 takes the same output stage unless its row in the plan says otherwise. Gates sit 0.68 um apart where a shared contact must reach the channel and 0.43 um apart where it carries a supply or a stack node between devices of equal width, if both gates are one net or every device of the two columns is an nfet of at most 0.435 um or a pfet of at most 0.75 um (Design review, rows R28, R78 and R86). A diffusion break is 1.46 um, which leaves a free li1 column between its two contacts, or 1.24 um where the cell's toml drops that column. tavel_cma_1 also takes the 0.43 um pitch where one row shares a signal net and the other a supply or a stack node, and its router must then leave that contact through met1 or a row clear of both poly contacts (rows R113 and R116). tavel_cma_1 is placed as two groups, its carry stage and its sum stage, because CP-SAT proves no order of all its 28 devices within its limit (row R30), and gate columns shared between the groups are given up. The groups are joined with both output inverters at the cell ends (row R81). The other cells of the plan are listed in `signoff/pending` until they are drawn.
 
-tavel_cfglat_1 passes D to its storage node through a transmission gate on WE and an internal WE_N. A forward inverter and a keeper that is clocked off while WE = 1 hold the node, and an output inverter at dlxtp_1's output widths drives Q, so Q never loads the node. It is 13 sites wide (5.98 um, 16.27 um2) against 12 for dlxtp_1. Each row's diffusion has four nets that end a chain (D, WE_N, the forward inverter's output and Q), so each row splits into at least two chains, and no order of the template's columns, each of which carries one gate net in both rows, puts both rows' breaks at one column boundary. CP-SAT proves two diffusion breaks and 13 sites optimal (Design review, row R93).
+tavel_cfglat_1 passes D to its storage node through a transmission gate on WE and an internal WE_N. A forward inverter and a keeper that is clocked off while WE = 1 hold the node, and an output inverter at dlxtp_1's output widths drives Q, so Q never loads the node. It is 12 sites wide (5.52 um, 15.01 um2), as wide as dlxtp_1. Each row's diffusion has four nets that end a chain (D, WE_N, the forward inverter's output and Q), so each row splits into at least two chains, and no order of the template's columns, each of which carries one gate net in both rows, puts both rows' breaks at one column boundary. CP-SAT proves two diffusion breaks optimal (Design review, row R93), and with breaks of 1.24 um they fit in 12 sites.
 
 AMA1 gives the following outputs, with A as the high bit of the input.
 
@@ -57,10 +57,12 @@ Each cell's toml must set every key under `[generator]`. Every limit is a count 
 | routing_wire_target | most wire cost, with met1 within its target (0 to 100000) |
 | extra_sites | sites added to the placed width (0 to 100) |
 | allow_met1 | whether in-cell routes may use met1 |
+| break_column | whether a diffusion break keeps a free li1 column between its contacts (1.46 um) or not (1.24 um) |
+| narrow_signal | whether the 0.43 um pitch may hold one row's shared signal net; needs allow_met1 |
 
-The last two keys are the cell's one routing attempt. There is no automatic widening and no met1 fall-back, so a cell whose attempt fails needs a new attempt in its toml. The router works in three parts. A maze search gives each net its first candidate routes. A negotiation then reroutes every net whose route clashes with another's until all routes fit, with the pin pads left out. Finally z3 picks, for every net, a connected set of objects from the union of its candidates with every rule in force. Where that routing costs more met1 than the cell's target, z3 is asked once for a routing within the target, and then the same is done for wire. Neither cost is proven least, because proving it took tens of minutes on tavel_cma_1. The generator prints each round and each z3 call, and the met1 and wire cost of the routing it keeps beside its targets.
+The last four keys are the cell's one attempt. There is no automatic widening and no met1 fall-back, so a cell whose attempt fails needs a new attempt in its toml. The router works in three parts. A maze search gives each net its first candidate routes. A negotiation then reroutes every net whose route clashes with another's until all routes fit, with the pin pads left out. Finally z3 picks, for every net, a connected set of objects from the union of its candidates with every rule in force. Where that routing costs more met1 than the cell's target, z3 is asked once for a routing within the target, and then the same is done for wire. Neither cost is proven least, because proving it took tens of minutes on tavel_cma_1. The generator prints each round and each z3 call, and the met1 and wire cost of the routing it keeps beside its targets.
 
-The router keeps in-cell met1 at 0.14 um or more from the met1 pad of the kit's L1M1_PR via on each chosen pin point, so the block router can always drop a via there. The LEF carries the true met1 shapes as obstructions. `[[placement_group]]` tables split a large cell into groups that are placed apart and then joined, and `[[sizing_group]]` tables name the widths that the sizing loop will set.
+The router keeps in-cell met1 at 0.14 um or more from the met1 pad of the kit's L1M1_PR via on each chosen pin point, so the block router can always drop a via there. The LEF carries the true met1 shapes as obstructions. CP-SAT places only one of each mirrored pair of placements, because the reversed order with every device flipped has the same objective. `[[placement_group]]` tables split a large cell into groups that are placed apart and then joined in every order and facing, and `[[sizing_group]]` tables name the widths that the sizing loop will set.
 
 Wide devices narrow the channel between the diffusions. Besides four fixed rows, every poly contact position is offered a row halfway through the gap that licon.14 and licon.9 leave between the diffusion within reach, so a gate between an nfet of 0.65 um and a pfet of 1.00 um is contacted at y = 1.16 um. A pfet contact takes at most two licon rows, and where devices of unequal width share diffusion, the wider one's diffusion ends 0.25 um (poly.7) past its gate. `make widths` generates every cell at the corners of its sizing range, each group at 0.42 um and at its largest one-finger width with the others as committed, and all groups at each, and writes reports/widths.md. A corner that does not route is listed in `signoff/pending`.
 
@@ -153,7 +155,7 @@ make lutmx4    # characterise tavel_lutmx4_1 beside mux4_1, reports/lutmx4.md
 make slice     # place and route tavel_le4 with OpenROAD-flow-scripts
 make signoff   # judge the library with signoff
 make again     # generate every cell a second time and compare the layouts byte for byte
-make bench     # generate the benchmark cells once and write reports/generator.md
+make bench     # generate every cell once with Magic's GDS and LEF step, and write reports/generator.md
 make widths    # generate every cell at the corners of its sizing range, reports/widths.md
 make charref   # compare the characterisation with a 1 ps reference, reports/characterisation.md
 ```
