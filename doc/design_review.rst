@@ -44,7 +44,7 @@ generate stage's budget. R112 to R114 were found while the density change
 was built, from scratch runs of ``tavel gen`` that are not kept, and R115 to
 R121 came from a review of the change by a reviewer given only the
 specification and the plan with the change written into its Generator
-section.
+section. R122 was found when the slice was routed with the new views.
 
 A row whose part is built later names the step of the order of work (TAVEL
 architecture, Order of work) that covers it. Until then the part keeps its
@@ -1364,3 +1364,18 @@ architecture, Order of work) that covers it. Until then the part keeps its
        output widths, 16 and 21 at 084a3ef after them. Figures now name the
        run that made them.
      - reports/generator.md and reports/widths.md.
+   * - R122
+     - tavel_cfglat_1 at 12 sites with 8 candidates a net: OpenROAD's pin
+       access found no access point for D (DRT-0073) on two of the twenty
+       latches of the tavel_le4 slice (``make slice`` at ac517a7), and on the
+       cell at the first of 17 offsets to the met1 tracks in both row
+       orientations in a scratch probe with ``pin_access`` (not kept). The
+       routing ran met1 across D's li1 column at y = 0.44 to 0.58, 1.12 to
+       1.26 and 1.80 to 1.94 um, and the generator keeps met1 clear only of
+       the L1M1_PR pad at the chosen pin point.
+     - high
+     - The cell's toml takes 12 candidates a net, whose routing (met1 80,
+       wire 169) the probe accepts at every offset in both orientations. The
+       keep-out is not widened in this step, so another routing can fail the
+       same way.
+     - ``make slice`` in CI, and row ``route:pin_access``.

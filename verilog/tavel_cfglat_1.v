@@ -21,13 +21,13 @@ module tavel_cfglat_1 (D, WE, Q);
     tavel_cfglat_1_q latch (Q, D, WE);
     specify
         // cell_rise and cell_fall of Q from D, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00342157 pF) of tavel_tt
-        (D => Q) = (0.1776318, 0.2037971);
+        (D => Q) = (0.1767344, 0.2048153);
         // cell_rise and cell_fall of Q from WE (posedge), the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00342157 pF) of tavel_tt
-        (posedge WE => (Q +: D)) = (0.213551, 0.2124766);
-        // setup and hold rise_constraint of D against WE, the largest entries, at index_1[1] (0.5 ns), index_2[2] (1.5 ns) and index_1[2] (1.5 ns), index_2[0] (0.01 ns) of tavel_tt
-        $setuphold(negedge WE, posedge D, 0.3255677, 0.143146);
+        (posedge WE => (Q +: D)) = (0.2157602, 0.2128102);
+        // setup and hold rise_constraint of D against WE, the largest entries, at index_1[2] (1.5 ns), index_2[2] (1.5 ns) and index_1[2] (1.5 ns), index_2[0] (0.01 ns) of tavel_tt
+        $setuphold(negedge WE, posedge D, 0.278001, 0.178984);
         // setup and hold fall_constraint of D against WE, the largest entries, at index_1[2] (1.5 ns), index_2[2] (1.5 ns) and index_1[0] (0.01 ns), index_2[0] (0.01 ns) of tavel_tt
-        $setuphold(negedge WE, negedge D, 1.102586, -0.03969923);
+        $setuphold(negedge WE, negedge D, 1.111985, -0.04267775);
         // min_pulse_width rise_constraint of WE, its largest entry, at index_1[2] (1.5 ns) of tavel_tt
         $width(posedge WE, 2.502);
     endspecify
