@@ -339,12 +339,16 @@ Placement place_cpsat(const PlaceProblem& problem, const PlaceLimits& limits) {
     const int64_t sites_weight = density_weight * (net_count + 1);
     model.Minimize(sites_weight * sat::LinearExpr(sites) + density_weight * density + span_weight * span);
 
-    // Solve on one worker with a work limit. Core-based search is used because it proved
-    // the span bound on 18-unit cells in about half the work of the default search.
+    // Solve on one worker with a work limit and core-based search. Without the LP
+    // relaxation, tavel_ama1_1's proof took 14.4 units and about 11 s in place of
+    // 16.1 units and 56 s. Dropping core-based search as well halved the units
+    // again, but then a repeated solve reported a deterministic time that differed
+    // in its last bits under load (design review R123).
     sat::SatParameters parameters;
     parameters.set_num_workers(1);
     parameters.set_random_seed(limits.seed);
     parameters.set_max_deterministic_time(limits.max_deterministic_time);
+    parameters.set_linearization_level(0);
     parameters.set_optimize_with_core(true);
     const sat::CpSolverResponse response = sat::SolveWithParameters(model.Build(), parameters);
     if (response.status() != sat::CpSolverStatus::OPTIMAL)

@@ -658,7 +658,7 @@ TEST_CASE("a placement just past the deterministic-time limit fails", "[place]")
     const PlaceProblem problem = load_case("mux2.cdl");
     REQUIRE(problem.units.size() == 8);
 
-    // The case needed 0.016153 with OR-Tools 9.15, measured with
+    // The case needed 0.0127988 with OR-Tools 9.15, measured with
     // ./build/cmake-place/unit_tests "[place]", which prints it below.
     const Placement full = tavel::place_cpsat(problem, tavel::PlaceLimits{});
     std::cout << "  needed " << full.deterministic_time << "\n";
@@ -687,7 +687,8 @@ TEST_CASE("two runs give the same placement", "[place]") {
         const PlaceProblem problem = load_case(name);
         const Placement first = tavel::place_cpsat(problem, tavel::PlaceLimits{});
         const Placement second = tavel::place_cpsat(problem, tavel::PlaceLimits{});
-        std::cout << "  " << name << ": " << text(first) << " / " << text(second) << "\n";
+        std::cout << "  " << name << ": " << text(first) << " / " << text(second) << " (deterministic time "
+                  << first.deterministic_time << " / " << second.deterministic_time << ")\n";
         CHECK(same_placement(first, second));
     }
 
