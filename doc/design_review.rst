@@ -44,7 +44,8 @@ generate stage's budget. R112 to R114 were found while the density change
 was built, from scratch runs of ``tavel gen`` that are not kept, and R115 to
 R121 came from a review of the change by a reviewer given only the
 specification and the plan with the change written into its Generator
-section. R122 was found when the slice was routed with the new views.
+section. R122 was found when the slice was routed with the new views, and
+R123 while the placement's cost was measured.
 
 A row whose part is built later names the step of the order of work (TAVEL
 architecture, Order of work) that covers it. Until then the part keeps its
@@ -1367,15 +1368,39 @@ architecture, Order of work) that covers it. Until then the part keeps its
    * - R122
      - tavel_cfglat_1 at 12 sites with 8 candidates a net: OpenROAD's pin
        access found no access point for D (DRT-0073) on two of the twenty
-       latches of the tavel_le4 slice (``make slice`` at ac517a7), and on the
-       cell at the first of 17 offsets to the met1 tracks in both row
-       orientations in a scratch probe with ``pin_access`` (not kept). The
-       routing ran met1 across D's li1 column at y = 0.44 to 0.58, 1.12 to
-       1.26 and 1.80 to 1.94 um, and the generator keeps met1 clear only of
-       the L1M1_PR pad at the chosen pin point.
+       latches of the tavel_le4 slice (``make slice`` at ac517a7), and in a
+       scratch probe that runs ``pin_access`` on the cell at 17 offsets to
+       the met1 tracks in both row orientations (not kept). The routing ran
+       met1 across D's li1 column at y = 0.44 to 0.58, 1.12 to 1.26 and 1.80
+       to 1.94 um, and the generator keeps met1 clear only of the L1M1_PR pad
+       at the chosen pin point. The same probe failed A2 of tavel_lutmx4_1 in
+       two routings of its placement without the LP relaxation (R123): met1
+       on the next track above the pin, 0.155 um from the pad, was enough, and
+       the probe passed once that one run was removed from the LEF.
      - high
-     - The cell's toml takes 12 candidates a net, whose routing (met1 80,
-       wire 169) the probe accepts at every offset in both orientations. The
-       keep-out is not widened in this step, so another routing can fail the
-       same way.
-     - ``make slice`` in CI, and row ``route:pin_access``.
+     - Each cell's toml takes an attempt whose routing the probe accepts:
+       12 candidates a net for tavel_cfglat_1, and the first choice of
+       tavel_lutmx4_1's placement. A pad that also covers M1M2_PR in either
+       orientation (0.32 um square) was tried and left tavel_ama1_1,
+       tavel_cfglat_1 and tavel_lutmx4_1 without a routing, so the keep-out
+       is not widened in this step and another routing can fail the same
+       way.
+     - ``make slice`` in CI, whose router meets every cell in both row
+       orientations, and row ``route:pin_access``.
+   * - R123
+     - tavel_ama1_1's one-cell proof took 16.1 deterministic-time units and
+       about 56 s, where a generation has a share of about 24 s. Scratch runs
+       of CP-SAT parameters on its placement gave: without the LP relaxation
+       (``linearization_level`` 0) 14.4 units and about 11 s; with core-based
+       search off as well 8.2 units and 7 s; higher linearization did not
+       finish within 60 units, and the lower-bound tree search within 60
+       units and 470 s ended UNKNOWN.
+     - medium
+     - The placer runs without the LP relaxation and keeps core-based
+       search. With both off, the repeated-placement test failed in 2 of 10,
+       7 of 10 and 8 of 12 runs made side by side, because the reported
+       deterministic time differed in its last bits, which a byte-identical
+       rebuild cannot accept. Without the LP relaxation alone it passed 32
+       of 32 such runs.
+     - ``two runs give the same placement``, the second generation in CI, and
+       reports/generator.md.

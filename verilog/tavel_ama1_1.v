@@ -43,16 +43,16 @@ module tavel_ama1_1 (A, B, CIN, COUT, SUM);
     tavel_ama1_1_cout cout_table (COUT, A, B, CIN);
     specify
         // cell_rise and cell_fall of COUT from A, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.0033953 pF) of tavel_tt
-        (A => COUT) = (0.1706271, 0.3776165);
+        (A => COUT) = (0.1727562, 0.3839508);
         // cell_rise and cell_fall of COUT from B, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.0033953 pF) of tavel_tt
-        (B => COUT) = (0.1379263, 0.4310336);
+        (B => COUT) = (0.1397984, 0.4342045);
         // cell_rise and cell_fall of COUT from CIN, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.0033953 pF) of tavel_tt
-        (CIN => COUT) = (0.1726063, 0.4170234);
+        (CIN => COUT) = (0.1775133, 0.4312702);
         // cell_rise and cell_fall of SUM from A, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00338867 pF) of tavel_tt
-        (A => SUM) = (0.5533188, 0.5312852);
+        (A => SUM) = (0.5807224, 0.5695313);
         // cell_rise and cell_fall of SUM from B, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00338867 pF) of tavel_tt
-        (B => SUM) = (0.5753489, 0.4568825);
+        (B => SUM) = (0.6012372, 0.4972667);
         // cell_rise and cell_fall of SUM from CIN, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00338867 pF) of tavel_tt
-        (CIN => SUM) = (0.1940126, 0.1869064);
+        (CIN => SUM) = (0.1999833, 0.1945086);
     endspecify
 endmodule

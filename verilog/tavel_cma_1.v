@@ -43,16 +43,16 @@ module tavel_cma_1 (A, B, CIN, COUT, SUM);
     tavel_cma_1_cout cout_table (COUT, A, B, CIN);
     specify
         // cell_rise and cell_fall of COUT from A, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.0033953 pF) of tavel_tt
-        (A => COUT) = (0.1933219, 0.4893517);
+        (A => COUT) = (0.1925776, 0.4889458);
         // cell_rise and cell_fall of COUT from B, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.0033953 pF) of tavel_tt
-        (B => COUT) = (0.1988044, 0.4983211);
+        (B => COUT) = (0.1895064, 0.467422);
         // cell_rise and cell_fall of COUT from CIN, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.0033953 pF) of tavel_tt
-        (CIN => COUT) = (0.184135, 0.4315805);
+        (CIN => COUT) = (0.1777705, 0.4130879);
         // cell_rise and cell_fall of SUM from A, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00338867 pF) of tavel_tt
-        (A => SUM) = (0.6681485, 0.5611701);
+        (A => SUM) = (0.6666411, 0.5903797);
         // cell_rise and cell_fall of SUM from B, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00338867 pF) of tavel_tt
-        (B => SUM) = (0.6764858, 0.5709978);
+        (B => SUM) = (0.6444861, 0.5674089);
         // cell_rise and cell_fall of SUM from CIN, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00338867 pF) of tavel_tt
-        (CIN => SUM) = (0.6142341, 0.5634102);
+        (CIN => SUM) = (0.5932391, 0.5612431);
     endspecify
 endmodule

@@ -25,16 +25,16 @@ module tavel_lutmx4_1 (A0, A1, A2, A3, S0, S1, X);
     tavel_lutmx4_1_x lut (X, A0, A1, A2, A3, S0, S1);
     specify
         // cell_rise and cell_fall of X from A0, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00342807 pF) of tavel_tt
-        (A0 => X) = (0.2628077, 0.4941722);
+        (A0 => X) = (0.2618161, 0.4963115);
         // cell_rise and cell_fall of X from A1, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00342807 pF) of tavel_tt
-        (A1 => X) = (0.2594681, 0.5021783);
+        (A1 => X) = (0.2586135, 0.5077879);
         // cell_rise and cell_fall of X from A2, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00342807 pF) of tavel_tt
-        (A2 => X) = (0.2608895, 0.5070875);
+        (A2 => X) = (0.2487912, 0.4776633);
         // cell_rise and cell_fall of X from A3, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00342807 pF) of tavel_tt
-        (A3 => X) = (0.2416486, 0.4764849);
+        (A3 => X) = (0.2386917, 0.4721936);
         // cell_rise and cell_fall of X from S0, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00342807 pF) of tavel_tt
-        (S0 => X) = (0.3585082, 0.5325722);
+        (S0 => X) = (0.3568569, 0.5180587);
         // cell_rise and cell_fall of X from S1, the largest over its timing groups at index_1[2] (0.0531329 ns), index_2[2] (0.00342807 pF) of tavel_tt
-        (S1 => X) = (0.2485632, 0.2856933);
+        (S1 => X) = (0.244076, 0.2743314);
     endspecify
 endmodule
