@@ -44,8 +44,8 @@ generate stage's budget. R112 to R114 were found while the density change
 was built, from scratch runs of ``tavel gen`` that are not kept, and R115 to
 R121 came from a review of the change by a reviewer given only the
 specification and the plan with the change written into its Generator
-section. R122 was found when the slice was routed with the new views, and
-R123 while the placement's cost was measured.
+section. R122 and R124 were found when the slice was routed and signed off
+with the new views, and R123 while the placement's cost was measured.
 
 A row whose part is built later names the step of the order of work (TAVEL
 architecture, Order of work) that covers it. Until then the part keeps its
@@ -1244,16 +1244,15 @@ architecture, Order of work) that covers it. Until then the part keeps its
        16.1 deterministic-time units, about 48 s on this host, and each toml
        allowed 60 units, about three minutes.
      - high
-     - Each cell's placement limit is set from its share: 8 units (24 s at
-       the 3.0 s a unit that ``make bench`` measured for tavel_ama1_1 on this
-       host) for tavel_cma_1, tavel_cfglat_1 and tavel_lutmx4_1, whose proofs
-       need 0.25, 0.78 and 0.06 units. tavel_ama1_1 keeps 20 units, past its
-       share, because its proof needs 16.1. ``make bench`` now generates every
-       cell, runs Magic's GDS and LEF step after each, and prints the library's
-       total for two generations and one Magic step against 480 core-seconds.
-     - reports/generator.md, the CI stage times, the test that fails
-       ``mux2.cdl`` at nine tenths of its deterministic time, and row
-       ``route:tavel_ama1_1:bench``.
+     - Every cell's placement limit is 20 units. ``make bench`` at 3580874
+       measured 14.42 units in 16.64 s for tavel_ama1_1 (1.15 s a unit), so
+       20 units is about 23 s and falls within the share; the other proofs
+       need 0.61, 0.48 and 0.03 units. ``make bench`` now generates every
+       cell, runs Magic's GDS and LEF step after each, and prints the
+       library's total for two generations and one Magic step against 480
+       core-seconds: 158.3 for the four cells.
+     - reports/generator.md, the CI stage times, and the test that fails
+       ``mux2.cdl`` at nine tenths of its deterministic time.
    * - R112
      - The plan offers two ways to cheapen a proof: excluding the mirror of
        each placement, and solving sites, density and span in turn, each
@@ -1404,3 +1403,17 @@ architecture, Order of work) that covers it. Until then the part keeps its
        of 32 such runs.
      - ``two runs give the same placement``, the second generation in CI, and
        reports/generator.md.
+   * - R124
+     - Magic's ``lef write`` leaves cut layers out of the LEF, so the block
+       router cannot see an in-cell mcon. In ``make slice`` at 3580874 it
+       dropped an L1M1 via on CIN of bit3_ama1 (tavel_ama1_1, row FS) 0.02 um
+       from the cell's own mcon on CIN, and signoff's routed check failed on
+       mcon.2 (Magic) and ct.2 (KLayout) at (20.73, 44.71) and (20.92, 44.71).
+       The generator's keep-out holds in-cell cuts only to the chosen pin
+       point, while the router may take any point of the pin's li1.
+     - high
+     - scripts/magic/gds_lef.tcl adds every mcon cut of the layout to the
+       LEF's obstructions after ``lef write``, and fails when the LEF has no
+       end of its macro or the layout has no cut. The pin-access probe of
+       R122 still found an access point for every pin of the four cells.
+     - signoff's routed check in CI, and its lef check on the new LEFs.

@@ -8,4 +8,51 @@ load $dir/mag/$cell.mag
 select top cell
 gds write $dir/gds/$cell.gds
 lef write $dir/lef/$cell.lef
+
+# Add every mcon cut to the obstructions. Magic leaves cut layers out of the
+# LEF, and the block router then dropped a via of its own 0.02 um from an
+# in-cell mcon on tavel_ama1_1's CIN (ct.2).
+set cuts {}
+set layer ""
+set mag [open $dir/mag/$cell.mag]
+foreach line [split [read $mag] "\n"] {
+    if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+    if {$layer eq "viali" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
+        # Rects are in Magic's 5 nm units (magscale 1 2)
+        lappend cuts [format "        RECT %.3f %.3f %.3f %.3f ;" \
+            [expr {$x0 * 0.005}] [expr {$y0 * 0.005}] [expr {$x1 * 0.005}] [expr {$y1 * 0.005}]]
+    }
+}
+close $mag
+
+set lef [open $dir/lef/$cell.lef]
+set lines [split [read -nonewline $lef] "\n"]
+close $lef
+set out {}
+set added 0
+foreach line $lines {
+    if {!$added && $line eq "END $cell"} {
+        if {[lsearch -exact $out "  OBS"] < 0} {
+            lappend out "  OBS"
+        } elseif {[lindex $out end] eq "  END"} {
+            set out [lrange $out 0 end-1]
+        } else {
+            puts stderr "gds_lef: $cell: the LEF's obstructions do not end the macro"
+            exit 1
+        }
+        lappend out "      LAYER mcon ;"
+        set out [concat $out $cuts]
+        lappend out "  END"
+        set added 1
+    }
+    lappend out $line
+}
+if {!$added || [llength $cuts] == 0} {
+    puts stderr "gds_lef: $cell: no END $cell line or no mcon cut in the layout"
+    exit 1
+}
+set lef [open $dir/lef/$cell.lef w]
+puts $lef [join $out "\n"]
+close $lef
+puts "gds_lef: $cell: [llength $cuts] mcon cuts added to the LEF obstructions"
 quit -noprompt
