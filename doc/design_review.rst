@@ -1049,11 +1049,10 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - None in step 5. CP-SAT proves 13 sites optimal for the committed
        netlist and for three keeper orders tried while the cell was drawn
        (13, 14 and 13 sites, scratch runs of ``tavel gen`` that are not
-       kept). Split gates, which the template lacks, or a
-       shorter diffusion break belong to the density repair (the issue
-       "Density", step 16).
-     - The placement line of ``make cells`` (12 units in 6 columns, 13
-       sites) and row ``widths:tavel_cfglat_1:sites``.
+       kept). In the density step the two breaks take 1.24 um each
+       (``break_column = false``, R113), and the cell is 12 sites wide.
+     - The placement line of ``make cells`` (12 units in 6 columns, 12
+       sites) and reports/generator.md.
    * - R94
      - The leakage of a latch that holds cannot come from a plain operating
        point, which settles in either state or between them, nor from the

@@ -1,6 +1,6 @@
 # tavel_le4 slice
 
-tavel_le4 is the 4-bit slice of README.md, placed and routed by OpenROAD-flow-scripts on sky130hd. The figures below come from one run of `make slice` (one worker) at commit 3580874 on this project's development machine, with OpenROAD 26Q2, Yosys 0.69 and OpenSTA 3.1.0. Each table names the file or command that gave it.
+tavel_le4 is the 4-bit slice of README.md, placed and routed by OpenROAD-flow-scripts on sky130hd. The figures below come from one run of `make slice` (one worker) at commit a4b49b6 on this project's development machine, with OpenROAD 26Q2, Yosys 0.69 and OpenSTA 3.1.0. Each table names the file or command that gave it.
 
 ## Area
 
@@ -35,7 +35,7 @@ As `make slice` printed it, with one worker, while other jobs shared the machine
 
 | stage | synth | floorplan | place | cts | route | finish | total |
 |---|---|---|---|---|---|---|---|
-| wall time (s) | 10 | 13 | 18 | 10 | 89 | 20 | 160 |
+| wall time (s) | 12 | 15 | 19 | 13 | 102 | 21 | 182 |
 
 ## Carry delay
 
@@ -46,7 +46,7 @@ As `make slice` printed it, with one worker, while other jobs shared the machine
 | 0 | tavel_cma_1 | 2.880 | 1.352 | 2.880 |
 | 1 | tavel_ama1_1 | 2.991 | 1.424 | 2.991 |
 
-Both cases run through the same carry selects, so the 0.111 ns between them comes from the adders and their placement. tavel_ama1_1 is now the slower of the two here, where it was 0.143 ns faster in the run at 61b8844 with the earlier layouts.
+Both cases run through the same carry selects, so the 0.111 ns between them comes from the adders and their placement. tavel_ama1_1 is now the slower of the two here, where it was 0.143 ns faster in the run at 61b8844 with the earlier layouts. The run at 3580874, before the LEFs carried the mcon cuts, gave the same carry delays.
 
 ## Timing against the virtual clock
 
@@ -54,7 +54,7 @@ slice/tavel_le4.sdc sets a 5 ns virtual clock with 1 ns of input and 1 ns of out
 
 | check | worst slack (ns) | total negative slack (ns) | worst path |
 |---|---|---|---|
-| setup | -0.59 | -1.18 | X0[0] through bit 0's LUT stage (S0 to X), tavel_ama1_1's B to COUT and the carry chain to SUM[3] |
+| setup | -0.60 | -1.18 | X0[0] through bit 0's LUT stage (S0 to X), tavel_ama1_1's B to COUT and the carry chain to SUM[3] |
 | hold | 2.28 | 0 | A[1] to SUM[1] |
 
 The setup miss stays in signoff/pending as slice:timing:vclk.
