@@ -1348,7 +1348,8 @@ architecture, Order of work) that covers it. Until then the part keeps its
        cannot catch a wrong rule (a break of 1240 nm where the toml asks for
        the free column, or a signal row admitted with unequal widths).
      - medium
-     - Cases with sites counted by hand: break.cdl (8 sites with the free
+     - Cases whose expected sites are written into the test from the pitch
+       sums in its comments: break.cdl (8 sites with the free
        column, 7 without), signal.cdl (5 without the narrow signal, 4 with)
        and signal_both.cdl (5 either way), and the content width at both
        break pitches. The builder takes the cell width from the same content
@@ -1399,9 +1400,13 @@ architecture, Order of work) that covers it. Until then the part keeps its
        7 of 10 and 8 of 12 runs made side by side, because the reported
        deterministic time differed in its last bits, which a byte-identical
        rebuild cannot accept. Without the LP relaxation alone it passed 32
-       of 32 such runs.
-     - ``two runs give the same placement``, the second generation in CI, and
-       reports/generator.md.
+       of 32 such runs. The cost falls on tavel_ama1_1's sizing corners:
+       with any carry or sum group at its largest width the proof ended
+       FEASIBLE within 20 units and within 60 (``make widths`` at 3580874 and
+       a scratch run of ``tavel widths`` at 60 units), where at 5650e8b,
+       before the density step, those corners routed within 60 units.
+     - ``two runs give the same placement``, the second generation in CI,
+       reports/generator.md, and the ``widths:tavel_ama1_1`` rows.
    * - R124
      - Magic's ``lef write`` leaves cut layers out of the LEF, so the block
        router cannot see an in-cell mcon. In ``make slice`` at 3580874 it
