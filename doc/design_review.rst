@@ -1417,7 +1417,10 @@ architecture, Order of work) that covers it. Until then the part keeps its
        point, while the router may take any point of the pin's li1.
      - high
      - scripts/magic/gds_lef.tcl adds every mcon cut of the layout to the
-       LEF's obstructions after ``lef write``, and fails when the LEF has no
-       end of its macro or the layout has no cut. The pin-access probe of
-       R122 still found an access point for every pin of the four cells.
-     - signoff's routed check in CI, and its lef check on the new LEFs.
+       LEF's obstructions after ``lef write``, and fails when the layout is
+       missing or has no cut, or the LEF has no end of its macro. Magic
+       exits 0 after a script error, so the script turns each error into an
+       exit of 1 itself. The pin-access probe of R122 still found an access
+       point for every pin of the four cells.
+     - tests/sim/gds_lef_test.sh, signoff's routed check in CI, and its lef
+       check on the new LEFs.
