@@ -1388,10 +1388,12 @@ architecture, Order of work) that covers it. Until then the part keeps its
        orientations, and row ``route:pin_access``.
    * - R123
      - tavel_ama1_1's one-cell proof took 16.1 deterministic-time units and
-       about 56 s, where a generation has a share of about 24 s. Scratch runs
-       of CP-SAT parameters on its placement gave: without the LP relaxation
-       (``linearization_level`` 0) 14.4 units and about 11 s; with core-based
-       search off as well 8.2 units and 7 s; higher linearization did not
+       55.9 s (``make bench`` at ac517a7), where a generation has a share of
+       about 24 s. Scratch runs of CP-SAT parameters on its placement, made
+       side by side with other jobs and not kept, gave: without the LP
+       relaxation (``linearization_level`` 0) 14.4 units and about 11 s, and
+       16.6 s on one core in ``make bench`` at 3580874; with core-based search
+       off as well 8.2 units and 7 s; higher linearization did not
        finish within 60 units, and the lower-bound tree search within 60
        units and 470 s ended UNKNOWN.
      - medium

@@ -60,12 +60,14 @@ constexpr double kSiteUm = 0.46;
 constexpr double kGenerateBudget = 480.0;  // generate stages, core-seconds on 2 cores
 constexpr double kHeightUm = 2.72;
 
-// Generate each cell once and print its figures, as Markdown tables when asked
 // Run Magic's GDS and LEF step on a benchmarked cell and return its seconds
 double magic_step(const std::string& magic, const std::string& cell, const std::string& out_dir) {
     namespace fs = std::filesystem;
     for (const char* folder : {"gds", "lef", "log"}) fs::create_directories(fs::path(out_dir) / folder);
     const std::string log = (fs::path(out_dir) / "log" / ("magic_" + cell + ".log")).string();
+
+    // Clear the views of an earlier run so that a stale file never passes
+    for (const char* view : {"gds", "lef"}) fs::remove(fs::path(out_dir) / view / (cell + "." + view));
     const std::string line = "DIR='" + out_dir + "' CELL='" + cell + "' " + magic + " scripts/magic/gds_lef.tcl > '" +
                              log + "' 2>&1";
     auto start = std::chrono::steady_clock::now();

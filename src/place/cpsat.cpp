@@ -340,10 +340,10 @@ Placement place_cpsat(const PlaceProblem& problem, const PlaceLimits& limits) {
     model.Minimize(sites_weight * sat::LinearExpr(sites) + density_weight * density + span_weight * span);
 
     // Solve on one worker with a work limit and core-based search. Without the LP
-    // relaxation, tavel_ama1_1's proof took 14.4 units and about 11 s in place of
-    // 16.1 units and 56 s. Dropping core-based search as well halved the units
-    // again, but then a repeated solve reported a deterministic time that differed
-    // in its last bits under load (design review R123).
+    // relaxation, tavel_ama1_1's proof took 14.4 units and 16.6 s on one core in
+    // place of 16.1 units and 55.9 s. Dropping core-based search as well halved the
+    // units again, but then a repeated solve reported a deterministic time that
+    // differed in its last bits under load (design review R123).
     sat::SatParameters parameters;
     parameters.set_num_workers(1);
     parameters.set_random_seed(limits.seed);

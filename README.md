@@ -62,7 +62,7 @@ Each cell's toml must set every key under `[generator]`. Every limit is a count 
 
 The last four keys are the cell's one attempt. There is no automatic widening and no met1 fall-back, so a cell whose attempt fails needs a new attempt in its toml. The router works in three parts. A maze search gives each net its first candidate routes. A negotiation then reroutes every net whose route clashes with another's until all routes fit, with the pin pads left out. Finally z3 picks, for every net, a connected set of objects from the union of its candidates with every rule in force. Where that routing costs more met1 than the cell's target, z3 is asked once for a routing within the target, and then the same is done for wire. Neither cost is proven least, because proving it took tens of minutes on tavel_cma_1. The generator prints each round and each z3 call, and the met1 and wire cost of the routing it keeps beside its targets.
 
-The router keeps in-cell met1 at 0.14 um or more from the met1 pad of the kit's L1M1_PR via on each chosen pin point, so the block router can always drop a via there. The LEF carries the true met1 shapes and every mcon cut as obstructions, because Magic's LEF leaves cut layers out and the block router would otherwise drop a via beside an in-cell mcon. CP-SAT places only one of each mirrored pair of placements, because the reversed order with every device flipped has the same objective. `[[placement_group]]` tables split a large cell into groups that are placed apart and then joined in every order and facing, and `[[sizing_group]]` tables name the widths that the sizing loop will set.
+The router keeps in-cell met1 at 0.14 um or more from the met1 pad of the kit's L1M1_PR via on each chosen pin point. That does not always leave OpenROAD's pin access a point to use: routings of tavel_cfglat_1 and tavel_lutmx4_1 left a pin without one, so their tomls take routings that the tavel_le4 slice accepts (Design review, row R122, and `signoff/pending`). The LEF carries the true met1 shapes and every mcon cut as obstructions, because Magic's LEF leaves cut layers out and the block router would otherwise drop a via beside an in-cell mcon. CP-SAT places only one of each mirrored pair of placements, because the reversed order with every device flipped has the same objective. `[[placement_group]]` tables split a large cell into groups that are placed apart and then joined in every order and facing, and `[[sizing_group]]` tables name the widths that the sizing loop will set.
 
 Wide devices narrow the channel between the diffusions. Besides four fixed rows, every poly contact position is offered a row halfway through the gap that licon.14 and licon.9 leave between the diffusion within reach, so a gate between an nfet of 0.65 um and a pfet of 1.00 um is contacted at y = 1.16 um. A pfet contact takes at most two licon rows, and where devices of unequal width share diffusion, the wider one's diffusion ends 0.25 um (poly.7) past its gate. `make widths` generates every cell at the corners of its sizing range, each group at 0.42 um and at its largest one-finger width with the others as committed, and all groups at each, and writes reports/widths.md. A corner that does not route is listed in `signoff/pending`.
 
