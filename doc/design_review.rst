@@ -1426,3 +1426,9 @@ architecture, Order of work) that covers it. Until then the part keeps its
        point for every pin of the four cells.
      - tests/sim/gds_lef_test.sh, signoff's routed check in CI, and its lef
        check on the new LEFs.
+   * - R125
+     - The README quoted tavel_cfglat_1's D hold and capacitance from an
+       older layout and left out late D to Q near setup.
+     - medium
+     - Figures restated from the committed Liberty; the margin named.
+     - lib/tavel_tt.lib, lib/tavel_ss.lib.

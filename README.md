@@ -104,7 +104,7 @@ A latch gets a latch group (`enable : "WE"`, `data_in : "D"`), the D to Q arc wh
 | steps | at most 16; a bisection that needs more fails before any run and names the cell, the corner, the constraint and the count |
 | stored | Q within 10 % of the supply from the level, 3 ns after the last edge, with the least load of the grid on Q |
 
-Each step is one transient, counted in `CHAR_TRANSIENTS` and `CHAR_JOB_TRANSIENTS` as if every bisection took its full count. With failure to store as the only criterion, the setup and the hold at one point nearly cancel (the latch's sampling window is the tolerance and the guard wide), where the kit's Liberty states a violation_delay_degrade_pct of 10 for its setup and hold, which leaves a margin. A latch's leakage states name Q. In a holding state a short transient writes the level, every node is read once the edges have settled, and an operating point with those voltages as nodesets in a deck of its own gives the leakage, because a transient would take milliseconds to settle its subthreshold currents. The run fails if Q at that operating point is not within 10 % of the supply from the stored level. Leakage counts the power of every source, so an input held high adds what it drives into diffusion, as D does through the transmission gate. D's capacitance is taken with the latch open, where D drives the storage node through the transmission gate, 6.1 fF at tt against 1.4 fF while the latch holds (`make lib` at ea11eca, Design review, row R105). That is three times dlxtp_1's D (2.04 fF in reports/cfglat.md), which an inverter buffers.
+Each step is one transient, counted in `CHAR_TRANSIENTS` and `CHAR_JOB_TRANSIENTS` as if every bisection took its full count. With failure to store as the only criterion, the setup and the hold at one point nearly cancel (the latch's sampling window is the tolerance and the guard wide), where the kit's Liberty states a violation_delay_degrade_pct of 10 for its setup and hold, which leaves a margin. Because the setup is the storing boundary, D that changes close to it is stored but reaches Q later than the D to Q table gives, so a path that borrows time through the latch needs a margin of its own. A latch's leakage states name Q. In a holding state a short transient writes the level, every node is read once the edges have settled, and an operating point with those voltages as nodesets in a deck of its own gives the leakage, because a transient would take milliseconds to settle its subthreshold currents. The run fails if Q at that operating point is not within 10 % of the supply from the stored level. Leakage counts the power of every source, so an input held high adds what it drives into diffusion, as D does through the transmission gate. D's capacitance is taken with the latch open, where D drives the storage node through the transmission gate: 5.78 fF at tt in lib/tavel_tt.lib from `make views` at 3580874, and much less while the latch holds (Design review, row R105). That is nearly three times dlxtp_1's D (2.04 fF in reports/cfglat.md), which an inverter buffers.
 
 `make leakcheck` holds the least leakage of each cell in `build/lib/tavel_tt.lib` to an operating point at a gmin and abstol of 1e-18, in a deck that scripts/leakage_check.sh writes apart from `tavel char`, with the kit's whole tt section. The two must agree within 10 %. CI runs it after `make lib`.
 
@@ -120,7 +120,7 @@ Each `build/verilog/NAME.v` is the functional model of `cells/NAME/NAME.v` with 
 
 ## The tavel_le4 slice
 
-slice/ holds tavel_le4, a 4-bit slice of an eFPGA logic element that proves the cells route in a real block. For each bit a LUT stage makes B from X0 and X1, tavel_cma_1 and tavel_ama1_1 both add A, B and the carry, and a select latch chooses which SUM and COUT go on. The twenty configuration latches are tavel_cfglat_1 and the four LUT stages tavel_lutmx4_1. Keep CFG_D steady until the decoded WE has fallen and its hold has passed: with a slow WE edge the latch's hold for D rising is positive (up to 0.15 ns at tt with a 1.5 ns edge, in lib/tavel_tt.lib from `make lib` at ea11eca), because its transmission gate's pfet stays on until WE_N rises. The kit's sky130_fd_sc_hd__mux2_1 stands in for the adder selects until tavel_cymx2_1 replaces it.
+slice/ holds tavel_le4, a 4-bit slice of an eFPGA logic element that proves the cells route in a real block. For each bit a LUT stage makes B from X0 and X1, tavel_cma_1 and tavel_ama1_1 both add A, B and the carry, and a select latch chooses which SUM and COUT go on. The twenty configuration latches are tavel_cfglat_1 and the four LUT stages tavel_lutmx4_1. Keep CFG_D steady until the decoded WE has fallen and its hold has passed: with a slow WE edge the latch's hold for D rising is positive (0.18 ns at tt with a 1.5 ns WE edge and 0.64 ns at ss with a 5 ns WE edge, both with a 10 ps D edge, in lib/tavel_tt.lib and lib/tavel_ss.lib from `make views` at 3580874), because its transmission gate's pfet stays on until WE_N rises. The kit's sky130_fd_sc_hd__mux2_1 stands in for the adder selects until tavel_cymx2_1 replaces it.
 
 | port | direction | width | use |
 |---|---|---|---|
