@@ -1428,7 +1428,7 @@ architecture, Order of work) that covers it. Until then the part keeps its
        check on the new LEFs.
    * - R125
      - The README quoted tavel_cfglat_1's D hold and capacitance from an
-       older layout and left out late D to Q near setup.
+       older layout, omitting late D to Q near setup.
      - medium
-     - Figures restated from the committed Liberty; the margin named.
-     - lib/tavel_tt.lib, lib/tavel_ss.lib.
+     - Restated from the committed Liberty; margin named.
+     - ``make views`` at 3580874; no test checks the README.

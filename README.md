@@ -120,7 +120,7 @@ Each `build/verilog/NAME.v` is the functional model of `cells/NAME/NAME.v` with 
 
 ## The tavel_le4 slice
 
-slice/ holds tavel_le4, a 4-bit slice of an eFPGA logic element that proves the cells route in a real block. For each bit a LUT stage makes B from X0 and X1, tavel_cma_1 and tavel_ama1_1 both add A, B and the carry, and a select latch chooses which SUM and COUT go on. The twenty configuration latches are tavel_cfglat_1 and the four LUT stages tavel_lutmx4_1. Keep CFG_D steady until the decoded WE has fallen and its hold has passed: with a slow WE edge the latch's hold for D rising is positive (0.18 ns at tt with a 1.5 ns WE edge and 0.64 ns at ss with a 5 ns WE edge, both with a 10 ps D edge, in lib/tavel_tt.lib and lib/tavel_ss.lib from `make views` at 3580874), because its transmission gate's pfet stays on until WE_N rises. The kit's sky130_fd_sc_hd__mux2_1 stands in for the adder selects until tavel_cymx2_1 replaces it.
+slice/ holds tavel_le4, a 4-bit slice of an eFPGA logic element that proves the cells route in a real block. For each bit a LUT stage makes B from X0 and X1, tavel_cma_1 and tavel_ama1_1 both add A, B and the carry, and a select latch chooses which SUM and COUT go on. The twenty configuration latches are tavel_cfglat_1 and the four LUT stages tavel_lutmx4_1. Keep CFG_D steady until the decoded WE has fallen and its hold has passed: with a slow WE edge the latch's hold for D rising is positive (0.18 ns at tt with a 1.5 ns WE edge and 0.64 ns at ss with a 5 ns WE edge, the table's end, which lies past WE's max_transition of 1.5 ns as the kit's ss tables do, both with a 10 ps D edge, in lib/tavel_tt.lib and lib/tavel_ss.lib from `make views` at 3580874), because its transmission gate's pfet stays on until WE_N rises. The kit's sky130_fd_sc_hd__mux2_1 stands in for the adder selects until tavel_cymx2_1 replaces it.
 
 | port | direction | width | use |
 |---|---|---|---|
