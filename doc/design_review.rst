@@ -46,6 +46,8 @@ R121 came from a review of the change by a reviewer given only the
 specification and the plan with the change written into its Generator
 section. R122 and R124 were found when the slice was routed and signed off
 with the new views, and R123 while the placement's cost was measured.
+R125 came from an issue filed against the README, and R126 from the CI run
+that failed on d5d6272.
 
 A row whose part is built later names the step of the order of work (TAVEL
 architecture, Order of work) that covers it. Until then the part keeps its
@@ -1432,3 +1434,24 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - medium
      - Restated from the committed Liberty; margin named.
      - ``make views`` at 3580874; no test checks the README.
+   * - R126
+     - CI at d5d6272 wrote tavel_lutmx4_1's ss leakage in state
+       A0&A1&A2&A3&S0&S1 as 5.12e9 nW, where signoff's arcs check gives
+       51.75 pW. ngspice writes its output in 4096-byte blocks and each
+       operating point's model warnings (Eta0 negative, at ss only) at once;
+       with both in one log a warning cut ``q63_leak = 3.234401e-11`` after
+       ``3.2``, and the reader took the 3.2 as a whole number. The output's
+       length changes from run to run with ngspice's progress lines during
+       transients (21021 to 21085 bytes in six runs of one deck), so the
+       cut moves, and the local CI run of the same commit read the value
+       whole. scripts/leakage_check.sh and scripts/setup_check.sh read
+       their figures from one such file as well.
+     - high
+     - Standard output and standard error go to two files, NAME.log and
+       NAME.err; figures are read from the first alone and error lines from
+       both. A printed value must be a number from end to end. Both scripts
+       do the same, and the leakage check now also fails on an error line.
+     - ``ngspice's warnings never reach a measure`` and the cut word in
+       ``ngspice fails a measure printed as nan, inf or twice``; a case with
+       a split figure in tests/sim/leakage_check_test.sh and
+       tests/sim/setup_check_test.sh. Each fails on the code of d5d6272.

@@ -110,7 +110,15 @@ for term in "${terms[@]}"; do
         { echo "leakage check: $term of state $when is not a port of $cell" >&2; exit 1; }
 done
 
-OMP_NUM_THREADS=1 ngspice -b "$deck" > "$folder/leakage.log" 2>&1 || { tail -5 "$folder/leakage.log"; echo "leakage check: ngspice failed" >&2; exit 1; }
+# Standard error apart: ngspice writes its output in 4096-byte blocks and its
+# model warnings at once, so in one file a warning could cut a printed figure
+OMP_NUM_THREADS=1 ngspice -b "$deck" > "$folder/leakage.log" 2> "$folder/leakage.err" ||
+    { tail -5 "$folder/leakage.log" "$folder/leakage.err"; echo "leakage check: ngspice failed" >&2; exit 1; }
+if grep -q -e '^[[:space:]]*Error' -e '^[[:space:]]*ERROR' "$folder/leakage.log" "$folder/leakage.err"; then
+    grep -h -m 3 -e '^[[:space:]]*Error' -e '^[[:space:]]*ERROR' "$folder/leakage.log" "$folder/leakage.err" >&2
+    echo "leakage check: ngspice reported an error" >&2
+    exit 1
+fi
 simulated_nw=$(awk '/^leakage_nw = / { print $NF }' "$folder/leakage.log")
 [ -n "$simulated_nw" ] || { tail -5 "$folder/leakage.log"; echo "leakage check: no figure in the ngspice output" >&2; exit 1; }
 

@@ -193,7 +193,7 @@ edges() {
 # most of the time of a run
 folder=$(mktemp -d)
 trap 'rm -rf "$folder"' EXIT
-deck="$folder/setup.sp" log="$folder/setup.log"
+deck="$folder/setup.sp" log="$folder/setup.log" errors="$folder/setup.err"
 last=0
 {
     echo "* $cell setup check, $data rising $setup and $short ns before $enable falls"
@@ -234,10 +234,13 @@ last=0
 } > "$deck"
 
 # Run both in the deck's folder, which also takes the model checker's
-# bsim4v5.out, then read Q at the end of each
-(cd "$folder" && OMP_NUM_THREADS=1 ngspice -b "$deck" > "$log" 2>&1) || { tail -5 "$log" >&2; fail "ngspice failed"; }
-if grep -q -e '^[[:space:]]*Error' -e '^[[:space:]]*ERROR' "$log"; then
-    grep -m 3 -e '^[[:space:]]*Error' -e '^[[:space:]]*ERROR' "$log" >&2
+# bsim4v5.out, then read Q at the end of each. Standard error goes apart:
+# ngspice writes its output in 4096-byte blocks and its model warnings at
+# once, so in one file a warning could cut a printed level.
+(cd "$folder" && OMP_NUM_THREADS=1 ngspice -b "$deck" > "$log" 2> "$errors") ||
+    { tail -5 "$log" "$errors" >&2; fail "ngspice failed"; }
+if grep -q -e '^[[:space:]]*Error' -e '^[[:space:]]*ERROR' "$log" "$errors"; then
+    grep -h -m 3 -e '^[[:space:]]*Error' -e '^[[:space:]]*ERROR' "$log" "$errors" >&2
     fail "ngspice reported an error"
 fi
 for run in value short; do

@@ -165,8 +165,12 @@ struct Exit {
     double cpu_seconds = 0;
 };
 
-// Start ngspice in the folder and wait for it
-Exit spawn_ngspice(const Run& run, const std::string& program, const fs::path& folder, const fs::path& log) {
+// Start ngspice in the folder and wait for it. Standard output goes to `log`
+// and standard error to `errors`: ngspice writes its output in 4096-byte
+// blocks and its model warnings at once, so in one file a warning could
+// land inside a printed measure and cut its number short.
+Exit spawn_ngspice(const Run& run, const std::string& program, const fs::path& folder, const fs::path& log,
+                   const fs::path& errors) {
     // Build every argument before fork because the child may only make
     // async-signal-safe calls while other worker threads hold locks.
     std::string deck_file = run.name + ".sp";
@@ -184,23 +188,33 @@ Exit spawn_ngspice(const Run& run, const std::string& program, const fs::path& f
     // Open the log and stdin here, close-on-exec, so other workers' children never inherit them
     int log_fd = open(log.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
     if (log_fd < 0) fail(run, "cannot create " + log.string() + ": " + std::strerror(errno));
+    int error_fd = open(errors.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
+    if (error_fd < 0) {
+        int open_error = errno;
+        close(log_fd);
+        fail(run, "cannot create " + errors.string() + ": " + std::strerror(open_error));
+    }
     int null_fd = open("/dev/null", O_RDONLY | O_CLOEXEC);
     if (null_fd < 0) {
+        int open_error = errno;
         close(log_fd);
-        fail(run, std::string("cannot open /dev/null: ") + std::strerror(errno));
+        close(error_fd);
+        fail(run, std::string("cannot open /dev/null: ") + std::strerror(open_error));
     }
 
     pid_t pid = fork();
     if (pid == 0) {
-        if (dup2(null_fd, 0) >= 0 && dup2(log_fd, 1) >= 0 && dup2(log_fd, 2) >= 0 && chdir(directory.c_str()) == 0)
+        if (dup2(null_fd, 0) >= 0 && dup2(log_fd, 1) >= 0 && dup2(error_fd, 2) >= 0 &&
+            chdir(directory.c_str()) == 0)
             execve(program.c_str(), arguments.data(), environment.data());
         const char message[] = "tavel: cannot start ngspice\n";
-        ssize_t ignored = write(log_fd, message, sizeof message - 1);
+        ssize_t ignored = write(error_fd, message, sizeof message - 1);
         (void)ignored;
         _exit(127);
     }
     int fork_error = errno;
     close(log_fd);
+    close(error_fd);
     close(null_fd);
     if (pid < 0) fail(run, std::string("cannot fork: ") + std::strerror(fork_error));
 
@@ -259,43 +273,48 @@ bool read_measure(const std::string& line, std::string& name, Printed& printed) 
     while (stop < line.size() && !std::isspace(static_cast<unsigned char>(line[stop]))) ++stop;
     printed.text = line.substr(start, stop - start);
     const char* first = line.data() + start;
+    // The whole word must be the number, so that a cut or joined word fails
     std::from_chars_result parsed = std::from_chars(first, line.data() + stop, printed.value);
-    printed.number = parsed.ec == std::errc() && parsed.ptr != first;
+    printed.number = parsed.ec == std::errc() && parsed.ptr != first && parsed.ptr == line.data() + stop;
     return true;
 }
 
-// Scan the log for errors and collect the expected measures
-Result read_log(const Run& run, const fs::path& log, const Exit& exit) {
-    std::ifstream in(log);
-    if (!in) fail(run, "cannot read " + log.string());
-
+// Scan both outputs for errors and failed measures, and collect the
+// expected measures from standard output alone
+Result read_log(const Run& run, const fs::path& log, const fs::path& errors, const Exit& exit) {
     std::map<std::string, std::string> expected;
     for (const std::string& measure : run.measures) expected[lower(measure)] = measure;
 
-    std::string where = ", log in " + log.string();
+    std::string where = ", log in " + log.string() + " and " + errors.string();
     std::map<std::string, Printed> printed;
     std::string first_error;
     std::string first_failed;
     std::string conflict;
-    std::string raw;
-    while (std::getline(in, raw)) {
-        std::string failed = failed_measure(raw);
-        if (!failed.empty() && expected.count(failed) && first_failed.empty()) first_failed = failed;
-        if (is_error_line(raw)) {
-            if (first_error.empty()) first_error = trim(raw);
-            continue;
-        }
+    for (const fs::path& file : {errors, log}) {
+        std::ifstream in(file);
+        if (!in) fail(run, "cannot read " + file.string());
+        bool output = file == log;
+        std::string raw;
+        while (std::getline(in, raw)) {
+            std::string failed = failed_measure(raw);
+            if (!failed.empty() && expected.count(failed) && first_failed.empty()) first_failed = failed;
+            if (is_error_line(raw)) {
+                if (first_error.empty()) first_error = trim(raw);
+                continue;
+            }
+            if (!output) continue;
 
-        std::string name;
-        Printed value;
-        if (!read_measure(raw, name, value) || !expected.count(name)) continue;
-        auto [previous, added] = printed.emplace(name, value);
-        if (added) continue;
-        bool same = previous->second.text == value.text ||
-                    (previous->second.number && value.number && previous->second.value == value.value);
-        if (!same && conflict.empty())
-            conflict = "measure " + expected[name] + " printed twice (" + previous->second.text + " and " +
-                       value.text + ")" + where;
+            std::string name;
+            Printed value;
+            if (!read_measure(raw, name, value) || !expected.count(name)) continue;
+            auto [previous, added] = printed.emplace(name, value);
+            if (added) continue;
+            bool same = previous->second.text == value.text ||
+                        (previous->second.number && value.number && previous->second.value == value.value);
+            if (!same && conflict.empty())
+                conflict = "measure " + expected[name] + " printed twice (" + previous->second.text + " and " +
+                           value.text + ")" + where;
+        }
     }
 
     // Report the exit before the output it explains
@@ -332,11 +351,12 @@ Result run_deck(const Run& run, const std::string& folder) {
 
     // Time the whole child, from fork to reap
     fs::path log = path / (run.name + ".log");
+    fs::path errors = path / (run.name + ".err");
     auto start = std::chrono::steady_clock::now();
-    Exit exit = spawn_ngspice(run, program, path, log);
+    Exit exit = spawn_ngspice(run, program, path, log, errors);
     std::chrono::duration<double> elapsed = std::chrono::steady_clock::now() - start;
 
-    Result result = read_log(run, log, exit);
+    Result result = read_log(run, log, errors, exit);
     result.seconds = elapsed.count();
     return result;
 }

@@ -22,10 +22,11 @@ struct Result {
 };
 
 // Run one deck in `folder` with `ngspice -b`, one thread (OMP_NUM_THREADS=1),
-// and read every expected measure from its output. Throws Error naming the
-// run on a missing ngspice, a missing file named by an .include or .lib line,
-// a nonzero exit, an error line in the output, and a measure that is missing,
-// failed or not finite.
+// standard output in NAME.log and standard error in NAME.err, and read every
+// expected measure from NAME.log. Throws Error naming the run on a missing
+// ngspice, a missing file named by an .include or .lib line, a nonzero exit,
+// an error line in either file, and a measure that is missing, failed, not
+// a number from end to end, or not finite.
 Result run_deck(const Run& run, const std::string& folder);
 
 // Run the decks on `workers` threads, each in its own folder root/worker_K,

@@ -28,6 +28,14 @@ expect pass "a latch state with Q held by D" scripts/leakage_check.sh tavel_test
 expect fail "a latch state with Q against D" scripts/leakage_check.sh tavel_test_latch $cases/latch_unheld.lib $latch
 expect fail "a latch state with Q that leaves WE unset" scripts/leakage_check.sh tavel_test_latch $cases/latch_no_enable.lib $latch
 
+# A figure that ngspice prints in two writes around a warning on standard
+# error is read whole; in one file with the warning it would read 4.3 nW
+fake=$(mktemp -d)
+trap 'rm -rf "$fake"' EXIT
+cp tests/cases/leakage/split_ngspice.sh "$fake/ngspice" && chmod 755 "$fake/ngspice"
+expect pass "a figure printed in two writes around a warning" \
+    env PATH="$fake:$PATH" scripts/leakage_check.sh tavel_test_latch $cases/latch_stored_one.lib $latch
+
 # The 10 % bound, just within and just past, above and below the reference
 expect pass "9.9 % above" scripts/within_share.sh 1.099 1.0 0.10 case
 expect fail "10.1 % above" scripts/within_share.sh 1.101 1.0 0.10 case

@@ -50,4 +50,13 @@ expect fail "a setup of -0.5 ns, which does not store" $check tavel_test_latch $
 expect fail "a setup of 0.053 ns, whose 70 % just stores" $check tavel_test_latch $cases/seventy_stores.lib $netlist tt 1.8 25
 expect fail "a setup of 0.031 ns, just short of the latch's own" $check tavel_test_latch $cases/just_short.lib $netlist tt 1.8 25
 
+# A level that ngspice prints in two writes around a warning on standard
+# error is read whole; in one file with the warning it would read 1 V, which
+# does not store
+fake=$(mktemp -d)
+trap 'rm -rf "$fake"' EXIT
+cp tests/cases/setup/split_ngspice.sh "$fake/ngspice" && chmod 755 "$fake/ngspice"
+expect pass "a level printed in two writes around a warning" \
+    env PATH="$fake:$PATH" $check tavel_test_latch $cases/holds.lib $netlist tt 1.8 25
+
 [ "$failures" -eq 0 ] || { echo "$failures cases wrong"; exit 1; }

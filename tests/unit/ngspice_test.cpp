@@ -165,6 +165,9 @@ TEST_CASE("ngspice fails a measure printed as nan, inf or twice", "[sim]") {
     std::cout << "sim: bad_values.sp prints d_inf as -inf\n";
     CHECK_THAT(refusal({"bad_values", deck, {"d_inf"}}, folder), ContainsSubstring("d_inf is not finite"));
 
+    std::cout << "sim: bad_values.sp prints d_cut as a number joined to a word\n";
+    CHECK_THAT(refusal({"bad_values", deck, {"d_cut"}}, folder), ContainsSubstring("d_cut printed as 3.2Warning:"));
+
     std::cout << "sim: bad_values.sp prints d_twice with two values\n";
     CHECK_THAT(refusal({"bad_values", deck, {"d_twice"}}, folder), ContainsSubstring("d_twice printed twice"));
 
@@ -190,6 +193,46 @@ TEST_CASE("ngspice must be on PATH", "[sim]") {
     setenv("PATH", path.c_str(), 1);
     std::cout << "  refused: " << message << "\n";
     CHECK_THAT(message, ContainsSubstring("ngspice not found on PATH"));
+    fs::remove_all(folder);
+}
+
+TEST_CASE("ngspice's warnings never reach a measure", "[sim]") {
+    // split_output.sh stands in for ngspice: it prints a measure in two
+    // writes with a warning on standard error between them, as ngspice's
+    // 4096-byte blocks of output and its unbuffered warnings can
+    std::cout << "sim: a measure printed in two writes around a warning\n";
+    fs::path folder = scratch("split_output");
+    fs::create_directories(folder / "bin");
+    fs::copy_file(kCases + "/split_output.sh", folder / "bin" / "ngspice");
+    fs::permissions(folder / "bin" / "ngspice", fs::perms::owner_all);
+    const char* saved = std::getenv("PATH");
+    std::string path = saved == nullptr ? "" : saved;
+    setenv("PATH", ((folder / "bin").string() + ":" + path).c_str(), 1);
+    std::string message;
+    Result result;
+    try {
+        result = tavel::sim::run_deck({"split", "* split\n.end\n", {"q_leak"}}, (folder / "run").string());
+    } catch (const tavel::Error& error) {
+        message = error.what();
+    }
+    setenv("PATH", path.c_str(), 1);
+    CHECK(message.empty());
+    REQUIRE(result.values.count("q_leak") == 1);
+    CHECK(result.values.at("q_leak") == 3.234401e-11);
+
+    std::cout << "sim: an error line on standard error alone still fails the run\n";
+    setenv("PATH", ((folder / "bin").string() + ":" + path).c_str(), 1);
+    setenv("TAVEL_SPLIT_ERROR", "1", 1);
+    message.clear();
+    try {
+        tavel::sim::run_deck({"split", "* split\n.end\n", {"q_leak"}}, (folder / "run").string());
+    } catch (const tavel::Error& error) {
+        message = error.what();
+    }
+    unsetenv("TAVEL_SPLIT_ERROR");
+    setenv("PATH", path.c_str(), 1);
+    std::cout << "  refused: " << message << "\n";
+    CHECK_THAT(message, ContainsSubstring("ngspice reported \"Error: singular matrix\""));
     fs::remove_all(folder);
 }
 
