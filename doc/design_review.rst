@@ -1442,7 +1442,8 @@ architecture, Order of work) that covers it. Until then the part keeps its
        with both in one log a warning cut ``q63_leak = 3.234401e-11`` after
        ``3.2``, and the reader took the 3.2 as a whole number. The output's
        length changes from run to run with ngspice's progress lines during
-       transients (21021 to 21085 bytes in six runs of one deck), so the
+       transients (21021 to 21085 bytes in six scratch runs of one ss
+       leakage deck, not kept), so the
        cut moves, and the local CI run of the same commit read the value
        whole. scripts/leakage_check.sh and scripts/setup_check.sh read
        their figures from one such file as well.
@@ -1450,8 +1451,11 @@ architecture, Order of work) that covers it. Until then the part keeps its
      - Standard output and standard error go to two files, NAME.log and
        NAME.err; figures are read from the first alone and error lines from
        both. A printed value must be a number from end to end. Both scripts
-       do the same, and the leakage check now also fails on an error line.
+       do the same, and the leakage check now also fails on an error line
+       and on a level of Q that is not a number.
      - ``ngspice's warnings never reach a measure`` and the cut word in
        ``ngspice fails a measure printed as nan, inf or twice``; a case with
        a split figure in tests/sim/leakage_check_test.sh and
        tests/sim/setup_check_test.sh. Each fails on the code of d5d6272.
+       The leakage test's case of a level of Q printed as 1.8x, which awk
+       read as 1.8, fails on the code of 56ae23f.

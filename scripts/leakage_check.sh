@@ -129,6 +129,8 @@ while read -r port level; do
     [ -n "$port" ] || continue
     found=$(awk -v node="v($(tr '[:upper:]' '[:lower:]' <<< "$port"))" '$1 == node && $2 == "=" { print $3 }' "$folder/leakage.log")
     [ -n "$found" ] || { echo "leakage check: no level of output $port in the ngspice output" >&2; exit 1; }
+    [[ $found =~ ^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$ ]] ||
+        { echo "leakage check: level of output $port printed as \"$found\"" >&2; exit 1; }
     awk -v found="$found" -v level="$level" 'BEGIN { d = found - level; exit (d < 0 ? -d : d) <= 0.1 * 1.8 ? 0 : 1 }' || {
         echo "leakage check: output $port settled at $found V, not at $level V of state $when" >&2
         exit 1

@@ -36,6 +36,12 @@ cp tests/cases/leakage/split_ngspice.sh "$fake/ngspice" && chmod 755 "$fake/ngsp
 expect pass "a figure printed in two writes around a warning" \
     env PATH="$fake:$PATH" scripts/leakage_check.sh tavel_test_latch $cases/latch_stored_one.lib $latch
 
+# A level of Q that is not a number from end to end fails, though awk would
+# read 1.8x as 1.8
+cp tests/cases/leakage/garbled_level_ngspice.sh "$fake/ngspice" && chmod 755 "$fake/ngspice"
+expect fail "a level of Q printed as 1.8x" \
+    env PATH="$fake:$PATH" scripts/leakage_check.sh tavel_test_latch $cases/latch_stored_one.lib $latch
+
 # The 10 % bound, just within and just past, above and below the reference
 expect pass "9.9 % above" scripts/within_share.sh 1.099 1.0 0.10 case
 expect fail "10.1 % above" scripts/within_share.sh 1.101 1.0 0.10 case
